@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases
+through it by hand and with numpy. A second reading of the plan against the specification followed. This page keeps
+the result. Each row names the failing case, its severity, the fix and the test or run that covers it. A test marked
+*pending* comes with a later part and is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The plan's 60 MHz per band over a 0.6 V window is 100 MHz/V while the filter assumed 150 MHz/V. With the
+       slope within 15 % the bandwidth falls to 1.03 to 1.55 MHz and peaking reaches 1.85 dB at every corner.
+     - serious
+     - Kvco of about 170 MHz/V within 15 % over 0.3 to 0.9 V, Icp 180 uA, filter derived from the measured slope.
+     - ``bank`` prints Kvco of every band at every corner. The model's bandwidth and peaking rows are *pending*.
+   * - DR-2
+     - The varactors put 1 to 4 pF on vctrl beside a 0.5 pF third capacitor, so the third pole falls to 2 to
+       7 MHz and peaking reaches 4.3 dB.
+     - serious
+     - The measured vctrl load is part of C3 (R3 3.2 kOhm into 2.5 pF in all).
+     - ``bank`` measures the load by AC analysis at both window ends. The agreement row is *pending*.
+   * - DR-3
+     - A one-sided MSB-first search leaves up to one step plus one count plus half the spread, so vctrl may need to
+       sit outside the pump's window at 1.14 V.
+     - serious
+     - Compare each count with a half-step offset so the search ends on the nearest band. The sign of that offset is
+       corrected by case 2 below.
+     - Band search and its cocotb case are *pending*.
+   * - DR-4
+     - A one-edge-in-64 frequency check passes any error under 1.56 %, and a stopped reference leaves ``locked`` high.
+     - serious
+     - Lock on phase from the PFD's flags, a 1,024-cycle count as backstop, watchdogs in both clock domains, and
+       ``cal_fail`` instead of a hang.
+     - The PFD's flags are tested by ``lockflag`` at every corner. The lock detector and its cases are *pending*.
+   * - DR-5
+     - A MASH 1-1-1 with zero input and non-zero state keeps p moving between 5 and 11, adding about 0.8 ps rms of
+       jitter with spread off.
+     - serious
+     - Accumulators and difference registers are held at zero while spread is off.
+     - cocotb case in ``tests/test_rtl.py``: spread on for 20,000 cycles, then p = 8 on every later cycle, and p
+       resolved from reset with ``clk_div`` stopped.
+   * - DR-6
+     - Off bank switches biased at vdd see 1.68 to 1.80 V between gate and drain at ff.
+     - serious
+     - Off switches are biased at vdd/2.
+     - ``bank`` stress_v over every device and every band at every corner, and the bank fault.
+   * - DR-7
+     - At enable the amplitude loop drives vbias to its rail and the swing overshoots the rating at every power-up
+       and band change.
+     - serious
+     - ``vco_amp`` holds vbias near vdd while disabled, releases it by a slow ramp and bounds its range.
+     - ``bank`` runs from enable through band changes and takes stress_v over the whole transient.
+   * - DR-8
+     - The shortest ``clk_div`` period is 20 oscillator cycles (6.3 ns), so a flow constrained at 8 ns passes while
+       ratio-20 cycles fail. p must settle before the last 2/3 cell samples it.
+     - moderate
+     - The flow constrains ``clk_div`` at 6.3 ns, and p comes straight from ``clk_div`` flip-flops.
+     - ``mmd`` switches p every cycle from kit flip-flops clocked by the divider at every corner. The flow is
+       *pending*.
+   * - DR-9
+     - The plan's benches add up to 25 to 80 minutes on 8 cores, with a single-thread loop run of up to an hour.
+     - serious
+     - ``loop`` measures only what it needs, the transistor run is 64 reference cycles fixed after timing a 20 ns
+       slice at ss, faults aim at short benches.
+     - The 20 ns ss slice and the time of each bench are recorded in the design notes.
+   * - DR-10
+     - An ideal 0.5 % triangle gives 16.1 dB of peak reduction in a Gaussian 100 kHz filter and 15.2 dB in a
+       rectangular one.
+     - moderate
+     - Peak reduction is read with a Gaussian filter of 100 kHz at -3 dB.
+     - The known-answer test and the model's row are *pending*.
+
+Second review
+-------------
+
+Every case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pump stays on during the band search. With the band 20 MHz high, the PFD slips cycles, the pump sinks
+       about 90 uA on average and drags the held vctrl by 0.45 V through the 5 kOhm divider.
+     - serious
+     - ``hold`` also holds both PFD flip-flops in reset, so up and dn stay low and the pump is off.
+     - ``hold`` runs PFD, pump and filter held with the oscillator off frequency, at every corner, against one
+       count of the search.
+   * - 2
+     - Band bit 1 adds capacitance, so an MSB-first search ends on the lowest band at or above its threshold.
+       Adding half a step to the target leaves the result 0.5 to 1.5 steps high.
+     - serious
+     - Band polarity is defined (1 adds capacitance, lowers f), and each count is compared with the target minus
+       half a step.
+     - The search and its case with the bands shifted across a full step are *pending*.
+   * - 3
+     - With spread on, p changes every ``clk_div`` cycle. A late p3 taken old with the other bits new turns a 7 to 8
+       step into a ratio of 16, and the flow constrains only the period.
+     - serious
+     - p's arrival window is derived from the divider and set as output delays in the flow.
+     - ``mmd`` checks every ratio with p switching every cycle at every corner. The flow's output delays are
+       *pending*.
+   * - 4
+     - A late-flag sample 0.5 ns after the reference edge flags ordinary MASH lag on about 7 % of cycles, so
+       ``locked`` drops whenever spread is on.
+     - serious
+     - The flags are sampled about 1.5 ns after the edge at tt, at least 0.9 ns at ff, beyond the largest MASH lag
+       plus the reset pulse.
+     - ``lockflag`` checks a 0.82 ns lag unflagged and a 2.5 ns lag flagged at every corner. The logic case with
+       spread on is *pending*.
+   * - 5
+     - Calibrated at -40 C, the varactor's threshold moves the lock point up by 0.12 to 0.16 V at 125 C, more than
+       the margin left in the tuning window.
+     - serious
+     - Open. A wider usable window or a varactor bias that tracks threshold, with drift in the lock-point budget.
+     - The row that calibrates at one extreme and runs at the other is *pending*.
+   * - 6
+     - A leading feedback edge is never flagged, so ``locked`` is high most of the time on a clock that slips cycles.
+     - serious
+     - A second flag, ``early``, samples dn the same delay after the feedback edge. The lock detector combines both.
+     - ``lockflag`` checks a 2.5 ns lead flagged and a 0.82 ns lead unflagged. The logic cases of both signs are
+       *pending*.

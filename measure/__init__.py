@@ -1,0 +1,5 @@
+"""Waveform measurements on ngspice results."""
+
+from . import edges, power, spice
+
+__all__ = ["edges", "power", "spice"]
