@@ -1,0 +1,56 @@
+Control logic
+=============
+
+``pll_ctrl`` is not built yet apart from ``mash111``. This page holds the rules that it must follow, so that the
+analog blocks already built and the logic still to come agree.
+
+Signals to the analog part
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Rule
+   * - ``en``
+     - to bias, pump and oscillator
+     - High from the start of calibration. The oscillator's amplitude limit needs about 1 µs after it rises.
+   * - ``hold``
+     - to ``pfd`` and ``lf``
+     - High during every count of the band search. It parks vctrl at vdd/2 and also holds both PFD flip-flops in
+       reset, so the pump is off and cannot drag the held voltage.
+   * - ``band[3:0]``
+     - to the oscillator
+     - Bit 1 closes its switch, adds capacitance and lowers the frequency.
+   * - ``p[3:0]``
+     - to ``mmd``
+     - Straight from flip-flops clocked by ``clk_div``. With spread off, p = 8.
+   * - ``clk_div``
+     - from ``mmd``
+     - One rising edge per division cycle, 6.3 ns at the shortest.
+   * - ``late``, ``early``
+     - from ``pfd``
+     - ``late`` is up sampled a delay after the reference edge, ``early`` is dn sampled the same delay after the
+       feedback edge. The delay exceeds the largest lag of the modulator plus the reset pulse at every corner.
+
+Band search
+-----------
+
+The search decides the four bits MSB first with ``hold`` high. Because a set bit lowers the frequency, a bit is kept
+while the count is still at or above the threshold, and the search ends on the lowest band at or above it. The
+threshold is therefore the target count minus half a nominal step (5 counts), which leaves the chosen band within half
+a step of the target. Adding the half step instead would leave it 0.5 to 1.5 steps high.
+
+Lock detection
+--------------
+
+``locked`` is set after 256 reference cycles in which neither ``late`` nor ``early`` was seen, and is cleared by four
+flags of either kind in 64 cycles, by a 1,024-cycle count more than one edge off, or by a missing edge in either clock
+domain. Using both flags makes a feedback edge that leads as visible as one that lags.
+
+Timing of p
+-----------
+
+The last 2/3 cell samples p3 once in every eight oscillator cycles. The flow constrains p as an output with minimum
+and maximum delays taken from the divider's own sampling window at each corner, not only by the ``clk_div`` period.
