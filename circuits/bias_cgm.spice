@@ -9,7 +9,7 @@ XMIN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic drive, no current
 XMN1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; unit device, long for matching to XMN2
 XMN2 pbias nbias src vss sg13_lv_nmos w=8u l=2u ng=8 ; four units, K = 4
 XRS src vss vss rppd w=1u l=46u b=0 ; sets 10 uA at tt, about 12 kOhm
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; Vsg about 0.6 V at 10 uA, long for output resistance
+XMP1 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; Vsg about 0.65 V at 10 uA, long for output resistance
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; same as XMP1
 XCP vdd pbias cap_cmim w=18u l=18u ; about 0.5 pF, quiets pbias against output kicks
 

@@ -3,36 +3,55 @@
 * Junction areas and perimeters of every MOS come from w and ng in the model (z1 = 0.34 um end diffusion).
 .subckt vco_core vdd vss g_p g_n s_p s_n vctrl vbias band0 band1 band2 band3
 
-* pair, 2.5 mA a side at vbias 0.6 V, gm 23 mS is 2.5 times the start-up need; twice lmin for flicker
-XM1 vss g_p s_p s_p sg13_lv_pmos w=400u l=0.26u ng=100
-XM2 vss g_n s_n s_n sg13_lv_pmos w=400u l=0.26u ng=100
+* pair, about 2.5 mA a side at 0.6 V gate swing with vbias near 0.45 V; twice lmin for flicker
+XM1 vss g_p x_p x_p sg13_lv_pmos w=500u l=0.26u ng=125
+XM2 vss g_n x_n x_n sg13_lv_pmos w=500u l=0.26u ng=125
 
-* gate to source feedback, 1.1 pF beside 0.45 pF of Cgs
-XC1P g_p s_p cap_cmim w=27u l=27u
-XC1N g_n s_n cap_cmim w=27u l=27u
-* source to ground, fixed part of the second feedback capacitor, with the varactor twice C1 keeps the source swing at a third
-XC2P s_p vss cap_cmim w=44u l=44u
-XC2N s_n vss cap_cmim w=44u l=44u
-* varactors, raising vctrl lowers C; 0.3 um length keeps Q near 30
-XV1P vctrl s_p vctrl vss sg13_lv_nmos w=120u l=0.3u ng=60 rfmode=1
-XV1N vctrl s_n vctrl vss sg13_lv_nmos w=120u l=0.3u ng=60 rfmode=1
+* A source coil alone pins the source at vdd. The swing then grows until the gate falls a threshold below
+* ground whatever vbias is. This resistor sets the current instead, so vbias controls the amplitude.
+* 130 ohm drops about 0.3 V
+XRDP s_p x_p vss rppd w=10u l=4.76u b=0
+XRDN s_n x_n vss rppd w=10u l=4.76u b=0
+* 2 pF bypass, 27 ohm at 3 GHz beside 130 ohm
+XCBP s_p x_p cap_cmim w=36.5u l=36.5u
+XCBN s_n x_n cap_cmim w=36.5u l=36.5u
 
-* bank, bit k is two MIM of 41 fF times 2^k in series with its switch
-XB0P g_p a0 cap_cmim w=5.2u l=5.2u
-XB0N g_n b0 cap_cmim w=5.2u l=5.2u
-* switch Ron about 90 ohm keeps the bit's Q near 30
-XS0 a0 band0 b0 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XB1P g_p a1 cap_cmim w=7.3u l=7.3u
-XB1N g_n b1 cap_cmim w=7.3u l=7.3u
-XS1 a1 band1 b1 vss sg13_lv_nmos w=16u l=0.13u ng=8
-XB2P g_p a2 cap_cmim w=10.3u l=10.3u
-XB2N g_n b2 cap_cmim w=10.3u l=10.3u
-XS2 a2 band2 b2 vss sg13_lv_nmos w=32u l=0.13u ng=16
-XB3P g_p a3 cap_cmim w=14.6u l=14.6u
-XB3N g_n b3 cap_cmim w=14.6u l=14.6u
-XS3 a3 band3 b3 vss sg13_lv_nmos w=64u l=0.13u ng=32
+* gate to source feedback, 0.37 pF beside 0.75 pF of Cgs
+XC1P g_p x_p cap_cmim w=15.7u l=15.7u
+XC1N g_n x_n cap_cmim w=15.7u l=15.7u
+* source to ground, 1.45 pF, with the varactors larger than C1, so the source swings well below the gate
+XC2P x_p vss cap_cmim w=31.1u l=31.1u
+XC2N x_n vss cap_cmim w=31.1u l=31.1u
 
-* switch bias, at vss when on and at vdd/2 when off so an off switch stays inside its rating
+* varactors, raising vctrl lowers C; 0.3 um length keeps Q near 20 in inversion
+* One slice sits on the source and one on the coil side of the bypass, 0.3 V higher, so their slopes
+* join over the vctrl window. The coil side swings no more than the source, which keeps its gate inside
+* the rating. 75 um each gives 140 to 300 MHz/V at the lock point. A larger varactor makes C2 and
+* with it the amplitude follow vctrl faster than the amplitude limit can correct.
+XV1P vctrl x_p vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
+XV1N vctrl x_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
+XV2P vctrl s_p vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
+XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
+
+* centre tap decoupling for the even harmonics
+XCT vbias vss cap_cmim w=36.5u l=36.5u
+
+* bank, bit k is two MIM of 30 fF times 2^k about its switch, steps of about 35 MHz
+XB0P g_p a0 cap_cmim w=4.47u l=4.47u
+XB0N g_n b0 cap_cmim w=4.47u l=4.47u
+XB1P g_p a1 cap_cmim w=6.32u l=6.32u
+XB1N g_n b1 cap_cmim w=6.32u l=6.32u
+XB2P g_p a2 cap_cmim w=8.94u l=8.94u
+XB2N g_n b2 cap_cmim w=8.94u l=8.94u
+XB3P g_p a3 cap_cmim w=12.65u l=12.65u
+XB3N g_n b3 cap_cmim w=12.65u l=12.65u
+* switches scale with their bit, Ron about 150 ohm at the LSB keeps each bit's Q above 20
+XS0 a0 band0 b0 vss sg13_lv_nmos w=8u l=0.13u ng=2
+XS1 a1 band1 b1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+XS2 a2 band2 b2 vss sg13_lv_nmos w=32u l=0.13u ng=8
+XS3 a3 band3 b3 vss sg13_lv_nmos w=64u l=0.13u ng=16
+
+* switch bias, vss when on and vdd/2 when off, so an off switch stays inside its rating
 * minimum inverters, they only drive the dividers
 XI0P bandb0 band0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI0N bandb0 band0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -42,31 +61,31 @@ XI2P bandb2 band2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI2N bandb2 band2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI3P bandb3 band3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI3N bandb3 band3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 80 kOhm halves, 7.5 uA while off
-XRD0T bandb0 m0 vss rppd w=0.5u l=154u b=0
-XRD0B m0 vss vss rppd w=0.5u l=154u b=0
-XRD1T bandb1 m1 vss rppd w=0.5u l=154u b=0
-XRD1B m1 vss vss rppd w=0.5u l=154u b=0
-XRD2T bandb2 m2 vss rppd w=0.5u l=154u b=0
-XRD2B m2 vss vss rppd w=0.5u l=154u b=0
-XRD3T bandb3 m3 vss rppd w=0.5u l=154u b=0
-XRD3B m3 vss vss rppd w=0.5u l=154u b=0
-* 40 kOhm feeds, large beside the bit's reactance so they load the tank little
-XRA0 a0 m0 vss rppd w=0.5u l=77u b=0
-XRB0 b0 m0 vss rppd w=0.5u l=77u b=0
-XRA1 a1 m1 vss rppd w=0.5u l=77u b=0
-XRB1 b1 m1 vss rppd w=0.5u l=77u b=0
-XRA2 a2 m2 vss rppd w=0.5u l=77u b=0
-XRB2 b2 m2 vss rppd w=0.5u l=77u b=0
-XRA3 a3 m3 vss rppd w=0.5u l=77u b=0
-XRB3 b3 m3 vss rppd w=0.5u l=77u b=0
+* 40 kohm halves, 15 uA a bit while off
+XRD0T bandb0 m0 vss rppd w=0.5u l=77u b=0
+XRD0B m0 vss vss rppd w=0.5u l=77u b=0
+XRD1T bandb1 m1 vss rppd w=0.5u l=77u b=0
+XRD1B m1 vss vss rppd w=0.5u l=77u b=0
+XRD2T bandb2 m2 vss rppd w=0.5u l=77u b=0
+XRD2B m2 vss vss rppd w=0.5u l=77u b=0
+XRD3T bandb3 m3 vss rppd w=0.5u l=77u b=0
+XRD3B m3 vss vss rppd w=0.5u l=77u b=0
+* 20 kohm feeds, large beside the bit's reactance, with a time constant near 12 ns at the MSB
+XRA0 a0 m0 vss rppd w=0.5u l=38.5u b=0
+XRB0 b0 m0 vss rppd w=0.5u l=38.5u b=0
+XRA1 a1 m1 vss rppd w=0.5u l=38.5u b=0
+XRB1 b1 m1 vss rppd w=0.5u l=38.5u b=0
+XRA2 a2 m2 vss rppd w=0.5u l=38.5u b=0
+XRB2 b2 m2 vss rppd w=0.5u l=38.5u b=0
+XRA3 a3 m3 vss rppd w=0.5u l=38.5u b=0
+XRB3 b3 m3 vss rppd w=0.5u l=38.5u b=0
 
 * wire
 CwGP g_p vss 10f
 * wire
 CwGN g_n vss 10f
 * wire
-CwSP s_p vss 10f
+CwXP x_p vss 10f
 * wire
-CwSN s_n vss 10f
+CwXN x_n vss 10f
 .ends vco_core

@@ -29,11 +29,11 @@ Bdnb dnb vss v = v(dnbo,vss)*v(vdd,vss)
 Blate late vss v = v(lateo,vss)*v(vdd,vss)
 Bearly early vss v = v(earlyo,vss)*v(vdd,vss)
 
-.model pfd_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-13 fall_delay=1e-13)
+.model pfd_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 .model pfd_one d_pullup(load=1e-15)
-.model pfd_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1e-13 fall_delay=1e-13 ic=0)
-.model pfd_and d_and(rise_delay=150p fall_delay=1e-13)
-.model pfd_or d_or(rise_delay=1e-13 fall_delay=1e-13)
+.model pfd_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model pfd_and d_and(rise_delay=150p fall_delay=1e-12)
+.model pfd_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_sample d_buffer(rise_delay=1.5n fall_delay=1.5n)
 .ends pfd

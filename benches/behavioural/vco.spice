@@ -14,6 +14,7 @@ Cslip slip vss 1n
 Rslip slip vss 1e15
 
 Bon on vss v = u(v(en,vss) - 0.5*v(vdd,vss))
-Bck ck vss v = v(on,vss)*0.5*v(vdd,vss)*(1 + tanh(4*sin(2*pi*(3e9*time + v(slip,vss)))))
-Bckb ckb vss v = v(on,vss)*0.5*v(vdd,vss)*(1 - tanh(4*sin(2*pi*(3e9*time + v(slip,vss)))))
+* ck starts low, which gives the transistor dividers an operating point
+Bck ck vss v = v(on,vss)*0.5*v(vdd,vss)*(1 - tanh(4*cos(2*pi*(3e9*time + v(slip,vss)))))
+Bckb ckb vss v = v(on,vss)*0.5*v(vdd,vss)*(1 + tanh(4*cos(2*pi*(3e9*time + v(slip,vss)))))
 .ends vco
