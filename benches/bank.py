@@ -1,9 +1,10 @@
 """Oscillator bank bench: tuning curves of all 16 bands, Kvco, vctrl load and device stress, from enable.
 
-One transient runs from enable through every band at three vctrl points and a final jump across all bits.
-Frequencies come from zero crossings of the differential gate voltage a few ns after each step, so they
-carry the amplitude the limit held before the step. Stress is the largest voltage between any two
-terminals of any MOS device of vco_core, vco_amp and vco_buf over the whole run.
+One transient runs from enable through every band at both ends of the vctrl window and a final jump across
+all bits. vctrl crosses the window once by a slow ramp and the band moves one bit at a time. Each frequency
+comes from zero crossings of the differential gate voltage at the end of a hold, beside the rate at which
+vbias still moves there. Stress is the largest voltage between any two terminals of any MOS device of
+vco_core, vco_amp and vco_buf over the whole run.
 """
 
 import csv
@@ -28,19 +29,27 @@ STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 BANDS = 16
-VCTRL = [0.3, 0.6, 0.9]
+VCTRL = [0.3, 0.9]
 F_LOCK = 3.0e9
-# one bit flips at each band change, and the MSB only once
+# one bit flips at each band change, and the MSB only once a sweep
 ORDER = [8, 9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0]
 
 # schedule in ns
 T_EN = 20.0
-T_START = 500.0
-# after a band change by the highest bit that flipped, about three bias time constants; 4 is several bits
-SETTLE_BIT = {0: 6.0, 1: 10.0, 2: 16.0, 3: 30.0, 4: 40.0}
-T_VSTEP = 3.0
-T_MEASURE = 3.0
-T_HOLD = 40.0
+# the amplitude has settled about 260 ns after enable at tt
+T_START = 260.0
+# after a band change by the highest bit that flipped, three bias time constants and the amplitude's recovery
+SETTLE_BIT = {0: 12.0, 1: 15.0, 2: 20.0, 3: 35.0}
+# At fixed vbias the swing moves 1.5 to 3 times across the vctrl window and the amplitude limit needs
+# about 100 ns to follow, so vctrl crosses the window once, slowly, and the bands are swept at each end.
+T_RAMP_FIRST = 20.0
+T_SETTLE_FIRST = 20.0
+T_RAMP = 60.0
+T_SETTLE = 40.0
+T_MEASURE = 2.5
+T_JUMP = 25.0
+# the swing after the jump still grows 25 ns later, and the stress must see its peak
+T_HOLD = 45.0
 MAX_STEP = 6.7e-12
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -153,37 +162,41 @@ def vexpr(a, b):
 
 # schedule
 
-def schedule():
-    """Segments of the transient: dicts with start, band, vctrl and the measure window, times in ns."""
+def schedule(vdd):
+    """Segments of the transient: dicts with start, band, vctrl, its ramp and the measure window, times in ns."""
     segments = []
     t = T_EN + T_START
-    band_now, vctrl_now = ORDER[0], None
-    for i, band in enumerate(ORDER):
-        points = VCTRL if i % 2 == 0 else VCTRL[::-1]
-        for k, vctrl in enumerate(points):
-            if k == 0 and band != band_now:
-                flipped = bin(band ^ band_now).count("1")
-                bit = (band ^ band_now).bit_length() - 1 if flipped == 1 else 4
-                settle = SETTLE_BIT[bit]
-            else:
-                settle = T_VSTEP
-            segments.append(dict(start=t, band=band, vctrl=vctrl, m0=t + settle, m1=t + settle + T_MEASURE,
-                                 step_from=vctrl_now if k > 0 else None))
-            t += settle + T_MEASURE
-            band_now, vctrl_now = band, vctrl
+    band_now, vctrl_now = ORDER[0], vdd / 2
+
+    def add(band, vctrl, ramp, settle, measure=True, **extra):
+        nonlocal t, band_now, vctrl_now
+        segments.append(dict(start=t, band=band, vctrl=vctrl, ramp=ramp, m0=t + settle if measure else None,
+                             m1=t + settle + T_MEASURE if measure else None, **extra))
+        t += settle + T_MEASURE
+        band_now, vctrl_now = band, vctrl
+
+    def sweep(order, vctrl):
+        for band in order:
+            if band != band_now:
+                if bin(band ^ band_now).count("1") != 1:
+                    fail(f"band {band_now} to {band} flips more than one bit")
+                add(band, vctrl, 0.0, SETTLE_BIT[(band ^ band_now).bit_length() - 1])
+
+    # from the hold value to the high end, every band, then one slow ramp to the low end and every band back
+    add(ORDER[0], VCTRL[-1], T_RAMP_FIRST, T_RAMP_FIRST + T_SETTLE_FIRST)
+    sweep(ORDER, VCTRL[-1])
+    add(ORDER[-1], VCTRL[0], T_RAMP, T_RAMP + T_SETTLE, step_from=VCTRL[-1])
+    sweep(ORDER[::-1], VCTRL[0])
     # every bit at once, lowest band at the low end to the highest band at the high end
-    segments.append(dict(start=t, band=BANDS - 1, vctrl=VCTRL[0], m0=None, m1=None, step_from=None))
-    t += T_HOLD
-    segments.append(dict(start=t, band=0, vctrl=VCTRL[-1], m0=t + T_HOLD - T_MEASURE, m1=t + T_HOLD,
-                         step_from=None, jump=True))
-    t += T_HOLD
+    add(BANDS - 1, VCTRL[0], 0.0, T_JUMP - T_MEASURE, measure=False)
+    add(0, VCTRL[-1], 1.0, T_HOLD - T_MEASURE, jump=True)
     return segments, t
 
 
-def pwl(points, edge=0.05):
-    """PWL text from (time_ns, value) steps with edges of `edge` ns."""
+def pwl(points):
+    """PWL text from (time_ns, value, edge_ns) changes."""
     out = [(0.0, points[0][1])]
-    for t, value in points[1:]:
+    for t, value, edge in points[1:]:
         if value != out[-1][1]:
             out.append((t, out[-1][1]))
             out.append((t + edge, value))
@@ -207,40 +220,28 @@ xvco vdd 0 en vctrl band0 band1 band2 band3 ib ck ckb vco
 
 
 def load_lines(netlist_text):
-    """Next stages on ck and ckb: an mmd's first cell and div2, or kit inverters of like input size."""
+    """Next stages on ck and ckb: the mmd's first cell and div2."""
     have = {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
-    lines = []
     for cell in ("div2", "tspc23"):
-        path = ROOT / "circuits" / f"{cell}.spice"
-        if cell not in have and path.exists():
-            lines.append(f".include {path}")
-            have.add(cell)
-    if "tspc23" in have:
-        lines += ["xtie_p plo vdd 0 sg13g2_tielo", "xtie_m mlo vdd 0 sg13g2_tielo",
-                  "xmmd vdd 0 ck mmd_out plo mlo mmd_mo tspc23"]
-    else:
-        lines += ["* mmd first cell estimated as two kit inverters",
-                  "xmmd1 mmd1 ck vdd 0 sg13g2_inv_2", "xmmd2 mmd2 ck vdd 0 sg13g2_inv_2"]
-    if "div2" in have:
-        lines += ["xdiv2 vdd 0 ckb dq dqb div2", "cdq dq 0 25f", "cdqb dqb 0 25f"]
-    else:
-        lines += ["* div2 estimated as two kit inverters",
-                  "xdiv1 div1 ckb vdd 0 sg13g2_inv_2", "xdiv2 div2 ckb vdd 0 sg13g2_inv_2"]
-    return "\n".join(lines)
+        if cell not in have:
+            fail(f"no subcircuit {cell} in the netlist")
+    return "\n".join(["xtie_p plo vdd 0 sg13g2_tielo", "xtie_m mlo vdd 0 sg13g2_tielo",
+                      "xmmd vdd 0 ck mmd_out plo mlo mmd_mo tspc23",
+                      "xdiv2 vdd 0 ckb dq dqb div2", "cdq dq 0 25f", "cdqb dqb 0 25f"])
 
 
 def tran_deck(base, vdd, pairs, segments, t_end):
     band_steps = [(0.0, ORDER[0])] + [(seg["start"], seg["band"]) for seg in segments]
-    vctrl_steps = [(0.0, vdd / 2)] + [(seg["start"], seg["vctrl"]) for seg in segments]
+    vctrl_steps = [(0.0, vdd / 2, 0.0)] + [(seg["start"], seg["vctrl"], seg["ramp"]) for seg in segments]
     sources = []
     for k in range(4):
         # kit inverter from a source, so the source carries the inverse bit
-        inverse = [(t, vdd * (1 - ((band >> k) & 1))) for t, band in band_steps]
+        inverse = [(t, vdd * (1 - ((band >> k) & 1)), 0.05) for t, band in band_steps]
         sources.append(f"vbin{k} bin{k} 0 {pwl(inverse)}")
         sources.append(f"xband{k} band{k} bin{k} vdd 0 sg13g2_inv_1")
     sources.append(f"venin enin 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.05}n {vdd})")
     sources.append("xen en enin vdd 0 sg13g2_buf_4")
-    sources.append(f"vctrl vctrl 0 {pwl(vctrl_steps, edge=1.0)}")
+    sources.append(f"vctrl vctrl 0 {pwl(vctrl_steps)}")
     nodes = sorted({n for pair in pairs for n in pair if n != "0"} | {"xvco.g_p", "xvco.g_n", "xvco.vbias", "vctrl"})
     measures = []
     for index, (a, b) in enumerate(pairs):
@@ -297,6 +298,14 @@ def frequency(t, v, t0, t1):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def drift(t, v, t0, t1):
+    """Slope of a least-squares line through v over the window, V/s."""
+    inside = window(t, t0, t1)
+    if np.count_nonzero(inside) < 10:
+        fail(f"too few points between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    return float(np.polyfit(t[inside] - t0, v[inside], 1)[0])
+
+
 def charge(t, i, t0, t1):
     inside = window(t, t0, t1)
     ti, ii = t[inside], i[inside]
@@ -332,7 +341,7 @@ def main():
     pair_list = sorted(pairs)
     base = common(header, netlist, parent, load_lines(netlist_text), vdd)
 
-    segments, t_end = schedule()
+    segments, t_end = schedule(vdd)
     text = run(tran_deck(base, vdd, pair_list, segments, t_end), "tran", directory)
     stress = {int(index): float(value) for index, value in re.findall(r"(?m)^STRESS (\d+) (\S+)", text)}
     if len(stress) != len(pair_list) or not all(math.isfinite(s) for s in stress.values()):
@@ -346,8 +355,9 @@ def main():
             writer.writerow([a, b, pairs[(a, b)], f"{stress[index]:.4f}"])
 
     data = read_wrdata(directory / "tran.dat", names=["vdiff", "ictrl", "idd", "vbias"])
-    t, v, ictrl, idd = data["time"], data["vdiff"], data["ictrl"], data["idd"]
-    curves, loads, supply = {}, {}, {}
+    t, v, ictrl, idd, vbias = data["time"], data["vdiff"], data["ictrl"], data["idd"], data["vbias"]
+    curves, supply, drifts = {}, {}, {}
+    load = math.nan
     jump_f = math.nan
     for seg in segments:
         if seg["m0"] is None:
@@ -358,14 +368,18 @@ def main():
             jump_f = f
             continue
         curves.setdefault(seg["band"], {})[seg["vctrl"]] = f
+        # vbias over the last two windows tells whether the amplitude limit has settled
+        drifts.setdefault(seg["band"], []).append(abs(drift(t, vbias, t1 - 2 * T_MEASURE * 1e-9, t1)))
         supply.setdefault(seg["band"], []).append(-float(np.mean(idd[window(t, t0, t1)])) * vdd)
-        if seg["step_from"] is not None:
-            # vctrl's source charges only the varactors, so charge over the step is their load in oscillation.
+        if seg.get("step_from") is not None:
+            # vctrl's source charges only the varactors, so charge over the ramp is their load in oscillation.
             # An AC analysis at the operating point sees no oscillation, the amplitude limit at its end and
             # the varactors far from their bias in oscillation.
             step = seg["vctrl"] - seg["step_from"]
             q = -charge(t, ictrl, seg["start"] * 1e-9 - 0.5e-9, t1)
-            loads.setdefault(seg["band"], []).append(q / step)
+            load = q / step
+    if not math.isfinite(load):
+        fail("no vctrl load measured")
     if sorted(curves) != list(range(BANDS)) or any(len(c) != len(VCTRL) for c in curves.values()):
         fail("tuning curves incomplete")
     curves = {band: [curves[band][vctrl] for vctrl in VCTRL] for band in curves}
@@ -386,11 +400,12 @@ def main():
         kvco[band] = slope
         rows.append([band] + [f"{f / 1e9:.5f}" for f in curves[band]] +
                     [f"{slope / 1e6:.1f}", "" if math.isnan(lock) else f"{lock:.3f}",
-                     f"{max(loads[band]) * 1e12:.3f}", f"{max(supply[band]) * 1e3:.2f}"])
+                     f"{max(supply[band]) * 1e3:.2f}",
+                     f"{max(drifts[band]) * 1e-6:.3f}"])
     with open(directory / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band"] + [f"f_ghz_{v}" for v in VCTRL] +
-                        ["kvco_mhz_v", "vctrl_lock", "vctrl_load_pf", "supply_mw"])
+                        ["kvco_mhz_v", "vctrl_lock", "supply_mw", "vbias_drift_v_us"])
         writer.writerows(rows)
     a, b = pair_list[worst]
     (directory / "summary.txt").write_text(
@@ -401,10 +416,10 @@ def main():
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_pct = {min(overlaps):.1f}")
     print(f"stress_v = {stress[worst]:.4f}")
+    print(f"vbias_drift_v_us = {max(max(d) for d in drifts.values()) * 1e-6:.3f}")
     for band in range(BANDS):
         print(f"kvco_b{band}_mhz_v = {kvco[band] / 1e6:.1f}")
-    for band in range(BANDS):
-        print(f"vctrl_load_b{band}_pf = {max(loads[band]) * 1e12:.3f}")
+    print(f"vctrl_load_pf = {load * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -164,7 +164,9 @@ set wr_vecnames
 
     def preset(self):
         """Binary band search at vdd/2, MSB first, then the lock point of the chosen band."""
-        # Every short run starts from the amplitude loop's state settled in the first run, as the loop run does.
+        # Each short run starts from the amplitude loop's state settled in the first run. Its frequency then
+        # still moves with the amplitude, so the slope comes from two short runs and the lock point from a
+        # settled run at the chosen band, whose end state also presets the loop.
         middle = 0.5 * self.vdd
         band, settled, log = 0, {}, []
         for bit in (3, 2, 1, 0):
@@ -177,14 +179,18 @@ set wr_vecnames
             if frequency >= TARGET - HALF_STEP:
                 band = trial
 
-        low, _ = self.oscillator("lock_low", band, middle - SPAN, SHORT, settled)
-        high, _ = self.oscillator("lock_high", band, middle + SPAN, SHORT, settled)
-        log.append(f"band {band:2d}: {low / 1e9:.4f} GHz at {middle - SPAN:.3f} V, {high / 1e9:.4f} GHz at {middle + SPAN:.3f} V")
-        (self.folder / "preset.txt").write_text("\n".join(log) + "\n")
+        low, _ = self.oscillator("slope_low", band, middle - SPAN, SHORT, settled)
+        high, _ = self.oscillator("slope_high", band, middle + SPAN, SHORT, settled)
         slope = (high - low) / (2 * SPAN)
+        log.append(f"band {band:2d}: {low / 1e9:.4f} GHz at {middle - SPAN:.3f} V, {high / 1e9:.4f} GHz at {middle + SPAN:.3f} V")
         if slope <= 0:
             raise BenchError(f"frequency does not rise with vctrl in band {band}")
-        vctrl = middle - SPAN + (TARGET - low) / slope
+        estimate = middle - SPAN + (TARGET - low) / slope
+
+        frequency, settled = self.oscillator("lock", band, estimate, SETTLE, settled)
+        vctrl = estimate + (TARGET - frequency) / slope
+        log.append(f"band {band:2d} settled: {frequency / 1e9:.4f} GHz at {estimate:.4f} V, lock point {vctrl:.4f} V")
+        (self.folder / "preset.txt").write_text("\n".join(log) + "\n")
         return band, vctrl, slope, settled
 
     # closed loop

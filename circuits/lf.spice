@@ -15,8 +15,8 @@ XC2 vctrl_cp vss cap_cmim w=44.7u l=44.7u ; C2 = 3.0 pF
 
 * third pole
 XR3 vctrl_cp vctrl vss rppd w=2u l=24.5u b=0 ; 3.2 kOhm
-* C3 is 2.5 pF less the varactors' load, 1.0 pF until the bank bench measures that load
-XC3 vctrl vss cap_cmim w=25.8u l=25.8u ; C3 = 1.0 pF
+* C3 is 2.5 pF less the varactors' load on vctrl, 0.93 pF as the bank bench measures it at tt
+XC3 vctrl vss cap_cmim w=32.4u l=32.4u ; C3 = 1.57 pF
 
 * hold
 XMHP holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic drive

@@ -36,7 +36,7 @@ XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 * centre tap decoupling for the even harmonics
 XCT vbias vss cap_cmim w=36.5u l=36.5u
 
-* bank, bit k is two MIM of 30 fF times 2^k about its switch, steps of about 35 MHz
+* bank, bit k is two MIM of 30 fF times 2^k about its switches, steps of about 30 MHz
 XB0P g_p a0 cap_cmim w=4.47u l=4.47u
 XB0N g_n b0 cap_cmim w=4.47u l=4.47u
 XB1P g_p a1 cap_cmim w=6.32u l=6.32u
@@ -45,11 +45,16 @@ XB2P g_p a2 cap_cmim w=8.94u l=8.94u
 XB2N g_n b2 cap_cmim w=8.94u l=8.94u
 XB3P g_p a3 cap_cmim w=12.65u l=12.65u
 XB3N g_n b3 cap_cmim w=12.65u l=12.65u
-* switches scale with their bit, Ron about 150 ohm at the LSB keeps each bit's Q above 20
-XS0 a0 band0 b0 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XS1 a1 band1 b1 vss sg13_lv_nmos w=16u l=0.13u ng=4
-XS2 a2 band2 b2 vss sg13_lv_nmos w=32u l=0.13u ng=8
-XS3 a3 band3 b3 vss sg13_lv_nmos w=64u l=0.13u ng=16
+* Each bit has two switches in series with their midpoint biased like the ends, so an off switch sees
+* about half the differential swing across its drain and source.
+XS0A a0 band0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20
+XS0B c0 band0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XS0A
+XS1A a1 band1 c1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; twice bit 0, Ron scales with the bit
+XS1B c1 band1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; as XS1A
+XS2A a2 band2 c2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; twice bit 1
+XS2B c2 band2 b2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XS2A
+XS3A a3 band3 c3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; twice bit 2
+XS3B c3 band3 b3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XS3A
 
 * switch bias, vss when on and vdd/2 when off, so an off switch stays inside its rating
 * minimum inverters, they only drive the dividers
@@ -73,12 +78,16 @@ XRD3B m3 vss vss rppd w=0.5u l=77u b=0
 * 20 kohm feeds, large beside the bit's reactance, with a time constant near 12 ns at the MSB
 XRA0 a0 m0 vss rppd w=0.5u l=38.5u b=0
 XRB0 b0 m0 vss rppd w=0.5u l=38.5u b=0
+XRC0 c0 m0 vss rppd w=0.5u l=38.5u b=0
 XRA1 a1 m1 vss rppd w=0.5u l=38.5u b=0
 XRB1 b1 m1 vss rppd w=0.5u l=38.5u b=0
+XRC1 c1 m1 vss rppd w=0.5u l=38.5u b=0
 XRA2 a2 m2 vss rppd w=0.5u l=38.5u b=0
 XRB2 b2 m2 vss rppd w=0.5u l=38.5u b=0
+XRC2 c2 m2 vss rppd w=0.5u l=38.5u b=0
 XRA3 a3 m3 vss rppd w=0.5u l=38.5u b=0
 XRB3 b3 m3 vss rppd w=0.5u l=38.5u b=0
+XRC3 c3 m3 vss rppd w=0.5u l=38.5u b=0
 
 * wire
 CwGP g_p vss 10f

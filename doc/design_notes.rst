@@ -1,0 +1,198 @@
+Design notes
+============
+
+Each design failure met while the first-cut blocks were built, with its cause and fix. Figures come from schematic
+runs in ngspice unless a note says otherwise.
+
+Oscillator core and bank
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The swing could not be set by vbias.
+     - A source coil alone pins the source at vdd, so the swing grows until the gate falls a threshold below ground.
+     - An rppd of 130 Ohm with a 2 pF MIM bypass between each source coil and its PMOS source sets the DC current,
+       and vbias then controls the amplitude.
+   * - The varactor slice on the coil side reached 1.60 V at tt.
+     - The source node swung too far.
+     - C2 was made larger than C1 so the source swings less.
+   * - Kvco of one slice covered only about 0.3 V on either side of its bias point.
+     - An NMOS varactor's slope is steep and narrow.
+     - Two slices biased 0.27 V apart. A third slice biased at vdd through a MIM flattened the slope to 6 % but put
+       1.49 V on its gate and was dropped.
+   * - The 10 nH source coil had a Q of 6.2.
+     - Its oxide capacitance scaled with L.
+     - Parasitics scale with the square root of L, giving Q 10.3 to 11.6.
+   * - The bank bench read bands out of order (overlap -100 %) and Kvco of 134 to 301 MHz/V.
+     - Frequencies were taken a few ns after each vctrl step or band change while the amplitude loop was still
+       settling, and this core's swing moves 1.5 to 3 times over the vctrl window at a fixed vbias.
+     - The bench now crosses the window once by a slow ramp and sweeps the bands one bit at a time at each end, and
+       reads each frequency from the last 2.5 ns of a hold (overlap 82.1 % at tt). Kvco still reads 94 to 185 MHz/V
+       at tt against 170 MHz/V within 15 %.
+   * - The first bench took 18 minutes at tt, and wrdata's default precision gave non-increasing time.
+     - One long transient with fine steps, and too few digits.
+     - Fewer points, and ``set numdgt=12``.
+   * - Hand decks hid the sensitivity of the swing to vctrl.
+     - They used a fast behavioural amplitude loop.
+     - Every later check uses the real ``vco_amp``.
+
+Attempts on the largest device voltage of the bank (``device_stress``, limit 1.65 V), all from the ``bank`` bench at tt
+unless stated. The largest pair is always drain to source of an off bank switch, which carries most of the
+differential gate swing. The design review's case (DR-6) looked only at gate to drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - stress_v
+   * - 1
+     - source resistor 75 to 130 Ohm, pair 300 to 500 um
+     - 1.74 V
+   * - 2
+     - varactors 125 to 75 um
+     - 1.648 V at tt, 1.473 V at ss, 2.048 V at ff
+   * - 3
+     - coil parasitics scaled with the square root of L
+     - 1.720 V
+   * - 4
+     - each bank switch split into two series switches of twice the width with a biased midpoint, so an off switch
+       carries half the bit's swing. The worst switch fell from 1.72 to 1.594 V, and the worst pair moved to the core
+       pair's gate during the swing's overshoot after a band change.
+     - 1.6587 V
+   * - 5
+     - the bench crosses the vctrl window once by a slow ramp and sweeps the bands one bit at a time at each end
+     - 1.7147 V, overlap 82.1 %
+   * - 6
+     - the hold after the all-bits band jump lengthened from 25 to 45 ns, so the overshoot's peak is seen
+     - 1.7262 V at tt, 2.0457 V at ff
+
+The row stays unmet. The swing overshoots to 1.8 V differential when the top bit turns off at vctrl 0.9 V and to
+2.29 V after the all-bits jump, because ``vco_amp`` starts pulling vbias up only about 20 ns after the change. At ff its
+loop limit-cycles after that band change, and the oscillation stops for about 40 ns, which also spoils the overlap
+reading at ff. A faster attack in ``vco_amp`` and slower band-switch gates are the next things to try. The doubled
+switches also added junction capacitance, so band 0's top fell from 3.405 to 3.323 GHz at tt.
+
+Amplitude limit and oscillator buffer
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The swing overshot after a slow symmetric ramp.
+     - vbias ran past the start-up point while the swing was still growing.
+     - A separate fast pull-up path with a dead zone, off while the swing is on target.
+   * - A fast pull-up by a 1:16 mirror made the swing pulse on and off.
+     - Squegging of the amplitude loop.
+     - Dropped in favour of the dead-zone path.
+   * - The ramp ran at half its intended rate.
+     - An NMOS input pair at 0.6 V common mode starved the tail.
+     - A PMOS input pair.
+   * - Current flowed backwards through the output PMOS while disabled.
+     - With vbias held at vdd, the output device conducted into a floating tail.
+     - A switch in the load's source.
+   * - A floor on vbias held the swing at 0.54 V at ss and did nothing at ff.
+     - A divider tap through an NMOS moves the wrong way with corner.
+     - Removed. The range is bounded by the amplifier's output swing.
+   * - A 1:6 mirror pull-up had a 105 mV offset and rang.
+     - Mirror mismatch inside the loop.
+     - Replaced by the dead-zone path.
+   * - The swing reached 1.734 V across devices at tt and 1.878 V at ff on an earlier core.
+     - Oscillation started abruptly against a slow amplitude loop.
+     - The later core with its source resistor and the fast pull-up.
+
+Bias, PFD, pump and filter
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The PFD's reset pulse is about 530 ps at tt, not 150 ps, and a 0.82 ns lag was flagged with a 1.5 ns sample
+       delay.
+     - The kit flip-flop's reset-to-Q (about 250 ps) and clock-to-Q (about 200 ps) add to the delay cell.
+     - The sample delay is six kit delay cells (2.06 ns at tt, 1.5 ns at ff, 2.97 ns at ss), so a flag trips between
+       0.82 and 2.5 ns of phase error at every corner.
+   * - Icp came out at 287 uA.
+     - The reference resistor was sized by the wrong number of squares.
+     - l = 101.8 um.
+   * - Icp was 9 % low.
+     - The V/R amplifier had a 25 mV offset.
+     - A wide follower and long mirror loads, leaving 1.6 mV.
+   * - Up and down currents differed by 5 to 10 % at the window ends.
+     - The kit's NMOS output resistance is poor (about 13 %/V at 2 um, ss, 125 C).
+     - A one-eighth replica loop sets the down current equal to the up current at the actual vctrl.
+   * - Mismatch was still 3.5 % at 0.9 V.
+     - Five-transistor amplifiers in the replica loop tie the output swing to the input common mode.
+     - A rail-to-rail input with mirrored outputs and Miller compensation with a 4 kOhm nulling resistor.
+   * - The dummy node sat 55 mV below vctrl at 0.9 V at ss, sharing 11 fC a cycle.
+     - Drain-induced barrier lowering of the buffer's pair and starved loads.
+     - A narrower, longer pair and wide loads (13 mV), dummy capacitor 2 to 6 pF.
+   * - The pump's bias input was left open and the replica amplifier's inputs were swapped.
+     - Netlist slips.
+     - Caught at the first simulation and corrected.
+
+Dividers and output buffer
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first 2/3 cell failed at ss even at 2.5 GHz.
+     - It sampled mi one period after fout rose, so the loop through the next cell had one period.
+     - Sample mi on the edge that raises fout, which leaves two periods.
+   * - A TSPC output glitched low and could clock the next cell twice.
+     - A TSPC output that stays high across an edge glitches.
+     - Logic chosen so that no flip-flop output stays high across an edge.
+   * - The swallow stage reached only 0.65 V at ss, 3.6 GHz.
+     - A stack of four PMOS.
+     - nand(mi, p) in a static gate, leaving a stack of three.
+   * - The div2 output node reached only 0.92 V.
+     - The phase splitter loaded the dynamic node.
+     - A buffer inverter in between and larger splitter devices.
+   * - div2's duty was 44 %.
+     - The output node falls one stage earlier than it rises.
+     - A skewed buffer and a stronger output pull-up, 50.0 % at tt.
+   * - The CML tail gave 3.27 mA instead of 4 mA.
+     - A 12 um pair.
+     - A 20 um pair.
+   * - ib of the CML buffer rippled 59 mV.
+     - Coupling from the tail.
+     - A 0.6 pF MIM on ib, leaving 26 mV.
+   * - ngspice crashed.
+     - A ``.param`` named ``ps`` clashes with the MOS instance parameter.
+     - Renamed.
+
+Modulator
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Three chained 24-bit adds came to about 6.0 ns at the slow corner in an ABC estimate, against the 6.3 ns
+       ``clk_div`` period with derate.
+     - The MASH stages were combinational in one cycle.
+     - Pipelined stages with the carries lined up (4.7 ns in the same estimate, not a flow result).
+   * - The pipelined MASH lost two cycles of input each time spread turned on, a 0.67 ns step of the divider's phase.
+     - The state held at zero empties the pipeline.
+     - A fill register holds p at 8 until the first carry reaches the output.
