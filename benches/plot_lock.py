@@ -14,8 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
+
 from loop import LOCK_CYCLES, phase_figures  # noqa: E402
-from measure import spice  # noqa: E402
+from measure import edges, spice  # noqa: E402
 
 
 def main():
@@ -40,7 +42,14 @@ def main():
     top.set_ylabel("phase error fb - ref (ps)")
     top.set_title(f"Closed loop, {options.label}: start {start:.0f} ps, last {LOCK_CYCLES} cycles within {lock:.1f} ps",
                   fontsize=10)
-    bottom.plot(data["time"] * 1e9, data["v(xpll.vctrl)"] * 1e3, linewidth=0.8)
+    # vctrl carries the oscillator's ripple, so each reference cycle's mean is drawn over it
+    time, vctrl = data["time"], data["v(xpll.vctrl)"]
+    ref = edges.crossings(time, data["v(ref)"], 0.5 * options.vdd)
+    middles = 0.5 * (ref[1:] + ref[:-1])
+    means = [np.trapezoid(vctrl[(time >= a) & (time <= b)], time[(time >= a) & (time <= b)]) / (b - a)
+             for a, b in zip(ref[:-1], ref[1:])]
+    bottom.plot(time * 1e9, vctrl * 1e3, color="lightgrey", linewidth=0.5)
+    bottom.plot(middles * 1e9, np.array(means) * 1e3, "o-", markersize=3)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl (mV)")
     for axes in (top, bottom):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -14,12 +13,10 @@ STEPS = Path(__file__).resolve().parent
 sys.path.insert(0, str(STEPS.parent.parent))
 sys.path.insert(0, str(STEPS.parent))
 
-from loop import phase_figures  # noqa: E402
+from loop import PROBLEM, phase_figures  # noqa: E402
 from measure import spice  # noqa: E402
 
 VDD = 1.2
-PROBLEM = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|aborted|timestep too small|no such vector|"
-                     r"unable to open|undefined parameter|measure.*failed|too (few|many) parameters", re.I | re.M)
 
 
 def run_step(deck, folder):

@@ -20,7 +20,33 @@ so that no device terminal pair exceeds 1.5 V, and holds the pair off until enab
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/pll.toml` in a clean clone, on the schematics in
+ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff
+(1.26 V, -40 °C, bcs). Nothing here comes from the loop model, which is not built yet.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Lowest band, lowest frequency | at most 2.925 GHz | 2.772 | 2.683 | 2.863 | bank | met |
+| Highest band, highest frequency | at least 3.075 GHz | 3.323 | 3.246 | 3.361 | bank | met |
+| Least overlap of adjacent bands | at least 20 % | 82.1 | 62.3 | -100 | bank | unmet at ff, pending |
+| Largest voltage across an oscillator device | at most 1.65 V | 1.726 | 1.550 | 2.046 | bank | unmet at tt and ff, pending |
+| Phase error at the start of the closed loop | at least 100 ps | 154.5 | 160.3 | 149.5 | loop | met |
+| Largest phase error, last 8 of 64 reference cycles | at most 50 ps | 18.3 | 12.9 | 115.6 | loop | met at tt and ss, unmet at ff, pending |
+| Power of the analog blocks in lock | at most 40 mW at tt | 12.05 | 10.47 | 13.12 | loop | met |
+| Held vctrl drift during the band search | at most 17 mV | 0.44 | 0.33 | 0.47 | hold | met |
+| PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | met |
+| Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | met |
+
+The loop starts from the band that a search at vdd/2 picks at that corner (8, 5 and 11) with vctrl preset at the
+band's lock point and the feedback edge 150 ps late. The oscillator gain at that point is 161, 132 and 107 MHz/V.
+The bandwidth, peaking, jitter, lock time, peak reduction, spur, phase noise, agreement, logic and flow rows have no
+bench yet and stand in `signoff/pending`.
+
+![Tuning curves](doc/plots/tuning.png)
+![Lock transient](doc/plots/lock.png)
+
+Both plots come from the same run at tt: `benches/plot_tuning.py` on the `bank` bench's folder and
+`benches/plot_lock.py` on the `loop` bench's folder.
 
 ## Blocks
 
