@@ -196,3 +196,102 @@ Modulator
    * - The pipelined MASH lost two cycles of input each time spread turned on, a 0.67 ns step of the divider's phase.
      - The state held at zero empties the pipeline.
      - A fill register holds p at 8 until the first carry reaches the output.
+
+Closed loop
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first closed loop on transistors at tt ended 246.8 ps off after 64 reference cycles.
+     - vctrl was preset from two short oscillator runs whose amplitude had not settled. This core's frequency moves
+       with its amplitude, so the preset missed the lock point and the slow integral path of the filter had to pull
+       the frequency in.
+     - The lock point comes from a third, settled run at the first estimate, whose end state also presets the
+       amplitude loop of the closed-loop run. The same run then ended 20.1 ps off.
+   * - The loop at ff ends 115.6 ps off after 64 reference cycles (18.3 ps at tt, 12.9 ps at ss).
+     - Not analysed yet. The oscillator gain at the ff lock point is 107 MHz/V against 161 MHz/V at tt, and ff is
+       where ``vco_amp`` limit-cycles in the ``bank`` bench.
+     - Open, listed in ``signoff/pending``.
+
+Bench times
+-----------
+
+Wall time of each bench and corner in the first whole ``signoff run`` on 8 cores, with up to eight runs at once. The
+closed loop of 512 ns took 14.6 minutes of ngspice at ss, about 0.6 minutes for each 20 ns, so 64 reference cycles fit
+the 30-minute aim. The whole run took 35 minutes, 28 of them for the benches and 7 for
+the planted fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - ``bank``
+     - 7 min
+     - 6 min
+     - 8 min
+   * - ``loop``
+     - 25 min
+     - 23 min
+     - 27 min
+   * - ``hold``
+     - 5 min
+     - 5 min
+     - 5 min
+   * - ``mmd``
+     - 7 min
+     - 7 min
+     - 8 min
+   * - ``lockflag``
+     - under 1 min
+     - 1 min
+     - 1 min
+
+Closing the loop one block at a time
+------------------------------------
+
+The decks in ``benches/steps`` close the loop at tt from the same presets, first with every block behavioural and
+then with one more block on transistors at each step (``make steps``). Figures from hand runs of those decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - On transistors
+     - Start error
+     - Largest error, last 8 cycles
+     - CPU
+   * - step0_behavioural
+     - filter only
+     - 147.5 ps
+     - 13.6 ps
+     - 0.5 min
+   * - step1_pfd
+     - PFD
+     - 147.5 ps
+     - 16.1 ps
+     - 5.4 min
+   * - step2_mmd
+     - PFD, divider
+     - 155.1 ps
+     - 18.2 ps
+     - 11.2 min
+   * - step3_cp
+     - PFD, divider, pump
+     - 155.1 ps
+     - 15.3 ps
+     - 12.3 min
+   * - step4_output
+     - PFD, divider, pump, div2, CML buffer, bias
+     - 155.0 ps
+     - 15.4 ps
+     - 14.3 min
+
+The last step, with the oscillator on transistors too, is the ``loop`` bench itself (18.3 ps at tt in the whole run).
