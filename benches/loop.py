@@ -211,7 +211,7 @@ Vbench vbench 0 {{vdd}}
 * band and p = 8 from tie cells, enabled, not held
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd 0 ref hi lo {self.bits(band)} lo lo lo hi out_p out_n fdiv late early pll
+Xpll vdd vdd 0 ref hi lo lo {self.bits(band)} lo lo lo hi hi lo out_p out_n fdiv late early pll
 
 * output receiver, clock tree root on fdiv, flag inputs on late and early
 Cout_p out_p 0 150f

@@ -1,5 +1,5 @@
 * Current-steering charge pump, 180 uA, V/R reference, replica matching
-.subckt cp vdd vss up upb dn dnb vctrl_cp en ib
+.subckt cp vdd vss up upb dn dnb vctrl_cp en ib icp0 icp1
 * Junction areas of every device come from w and ng in the kit's model, which sets the charge sharing at the
 * sources' drains.
 

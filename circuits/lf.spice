@@ -1,5 +1,5 @@
 * Third-order passive loop filter with mid-rail hold
-.subckt lf vdd vss vctrl_cp vctrl hold
+.subckt lf vdd vss vctrl_cp vctrl hold shift
 
 * zero
 XR1 vctrl_cp zero vss rppd w=2u l=53.9u b=0 ; 7.0 kOhm, 2 um wide like the pump's reference resistor

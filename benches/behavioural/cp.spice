@@ -1,5 +1,5 @@
-* cp stand-in, 180 uA each way
-.subckt cp vdd vss up upb dn dnb vctrl_cp en ib
+* cp stand-in, 180 uA each way, the pump code of 180 uA whatever icp0 and icp1 say
+.subckt cp vdd vss up upb dn dnb vctrl_cp en ib icp0 icp1
 Rib ib vss 60k
 * Off in the operating point, where an ideal current into the filter's capacitors has no solution
 Bup vdd vctrl_cp i = (time > 0 ? 180u : 0)*u(v(en,vss) - 0.5*v(vdd,vss))*max(0, min(1, v(up,vss)/v(vdd,vss)))

@@ -35,7 +35,7 @@ Xrefbuf ref refsource vbench 0 sg13g2_buf_4
 * band 7, p = 8, enabled, not held
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd 0 ref hi lo hi hi hi lo lo lo lo hi out_p out_n fdiv late early pll
+Xpll vdd vdd 0 ref hi lo lo hi hi hi lo lo lo lo hi hi lo out_p out_n fdiv late early pll
 
 * loads
 Cout_p out_p 0 150f
