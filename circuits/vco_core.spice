@@ -33,8 +33,11 @@ XV1N vctrl x_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 XV2P vctrl s_p vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 
-* centre tap decoupling for the even harmonics
-XCT vbias vss cap_cmim w=36.5u l=36.5u
+* centre tap
+* The coils meet at vbias, and the series resistor damps the common mode, in which both halves swing in phase
+* near 3.3 GHz. The capacitor is the amplitude loop's dominant pole and the resistor its zero near 28 MHz.
+XRCT vbias ct vss rppd w=10u l=15.4u b=0 ; 400 ohm, over ten times the common-mode coil reactance
+XCT ct vss cap_cmim w=96.6u l=96.6u ; 14 pF, crossover above 13 MHz at ss
 
 * bank, bit k is two MIM of 30 fF times 2^k about its switches, steps of about 30 MHz
 XB0P g_p a0 cap_cmim w=4.47u l=4.47u
@@ -47,14 +50,26 @@ XB3P g_p a3 cap_cmim w=12.65u l=12.65u
 XB3N g_n b3 cap_cmim w=12.65u l=12.65u
 * Each bit has two switches in series with their midpoint biased like the ends, so an off switch sees
 * about half the differential swing across its drain and source.
-XS0A a0 band0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20
-XS0B c0 band0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XS0A
-XS1A a1 band1 c1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; twice bit 0, Ron scales with the bit
-XS1B c1 band1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; as XS1A
-XS2A a2 band2 c2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; twice bit 1
-XS2B c2 band2 b2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XS2A
-XS3A a3 band3 c3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; twice bit 2
-XS3B c3 band3 b3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XS3A
+XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20
+XS0B c0 g0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XS0A
+XS1A a1 g1 c1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; twice bit 0, Ron scales with the bit
+XS1B c1 g1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; as XS1A
+XS2A a2 g2 c2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; twice bit 1
+XS2B c2 g2 b2 vss sg13_lv_nmos w=64u l=0.13u ng=16 ; as XS2A
+XS3A a3 g3 c3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; twice bit 2
+XS3B c3 g3 b3 vss sg13_lv_nmos w=128u l=0.13u ng=32 ; as XS3A
+
+* slow switch gates
+* Each gate node holds about 1 pF behind 50 kOhm, a time constant of 50 ns, so a switch turns over in about
+* 10 ns instead of the inverter's 50 ps.
+XRG0 band0 g0 vss rppd w=0.5u l=96u b=0 ; 50 kOhm
+XRG1 band1 g1 vss rppd w=0.5u l=96u b=0 ; as XRG0
+XRG2 band2 g2 vss rppd w=0.5u l=96u b=0 ; as XRG0
+XRG3 band3 g3 vss rppd w=0.5u l=96u b=0 ; as XRG0
+XCG0 g0 vss cap_cmim w=25u l=25u ; 0.94 pF beside 60 fF of gates
+XCG1 g1 vss cap_cmim w=24.2u l=24.2u ; 0.88 pF beside 120 fF
+XCG2 g2 vss cap_cmim w=22.7u l=22.7u ; 0.77 pF beside 230 fF
+XCG3 g3 vss cap_cmim w=19u l=19u ; 0.54 pF beside 460 fF
 
 * switch bias, vss when on and vdd/2 when off, so an off switch stays inside its rating
 * minimum inverters, they only drive the dividers
