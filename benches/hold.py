@@ -1,7 +1,6 @@
 """Drift of vctrl while hold keeps the pump off and the feedback slips against the reference."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import ngspice  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 
@@ -61,25 +61,24 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {data} v(ref) v(vctrl) i(vpump)
+echo RUN DONE
 .endc
 .end
 """
 
-STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = ngspice.kit_paths()["stdcells"]
 
 
 def simulate(folder, header, netlist):
-    deck = folder / "hold.sp"
     data = folder / "hold.dat"
-    deck.write_text(DECK.format(
+    deck = DECK.format(
         header=header, stdcells=STDCELLS, netlist=netlist,
         ref_period=1 / F_REF, ref_high=0.5 / F_REF - 50e-12,
-        fb_period=1 / F_FB, fb_high=0.5 / F_FB - 50e-12, stop=STOP, data=data.name))
-    log = folder / "hold.log"
-    with open(log, "w") as out:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if run.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {deck.name}, see {log}")
+        fb_period=1 / F_FB, fb_high=0.5 / F_FB - 50e-12, stop=STOP, data=data.name)
+    try:
+        ngspice.run(folder, "hold", deck)
+    except ngspice.SimulationError as problem:
+        raise RuntimeError(str(problem)) from None
     return read_wrdata(data, ["v(ref)", "v(vctrl)", "i(vpump)"])
 
 

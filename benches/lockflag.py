@@ -1,7 +1,6 @@
 """PFD late and early flags at the largest normal phase error and at a slip."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import ngspice  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 
@@ -43,10 +43,10 @@ xhold hold hold_src vdd 0 sg13g2_buf_1
 xdut vdd 0 ref fb hold up upb dn dnb late early pfd
 
 * pump switch gates
-xup_load vdd up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xupb_load vdd upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xdn_load 0 dn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xdnb_load 0 dnb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xup_load vdd up vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xupb_load vdd upb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xdn_load 0 dn 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xdnb_load 0 dnb 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
 * logic inputs
 xlate_load late_q late_qn ref late vdd vdd 0 sg13g2_dfrbp_1
 xearly_load early_q early_qn ref early vdd vdd 0 sg13g2_dfrbp_1
@@ -63,11 +63,12 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {data} v(ref) v(fb) v(late) v(early) v(xdut.refd)
+echo RUN DONE
 .endc
 .end
 """
 
-STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = ngspice.kit_paths()["stdcells"]
 
 
 def simulate(name, lag_ns, folder, header, netlist):
@@ -75,17 +76,15 @@ def simulate(name, lag_ns, folder, header, netlist):
     ref_delay = FIRST_EDGE + max(0.0, -lag)
     fb_delay = FIRST_EDGE + max(0.0, lag)
     stop = FIRST_EDGE + abs(lag) + EDGES * PERIOD
-    deck = folder / f"lockflag_{name}.sp"
     data = folder / f"lockflag_{name}.dat"
-    deck.write_text(DECK.format(
+    deck = DECK.format(
         lag=lag_ns, header=header, stdcells=STDCELLS, netlist=netlist,
         ref_delay=ref_delay, fb_delay=fb_delay, high=PERIOD / 2 - 50e-12, period=PERIOD,
-        release=HOLD_RELEASE, release_end=HOLD_RELEASE + 50e-12, stop=stop, data=data.name))
-    log = folder / f"lockflag_{name}.log"
-    with open(log, "w") as out:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if run.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {deck.name}, see {log}")
+        release=HOLD_RELEASE, release_end=HOLD_RELEASE + 50e-12, stop=stop, data=data.name)
+    try:
+        ngspice.run(folder, f"lockflag_{name}", deck)
+    except ngspice.SimulationError as problem:
+        raise RuntimeError(str(problem)) from None
     return read_wrdata(data, ["v(ref)", "v(fb)", "v(late)", "v(early)", "v(xdut.refd)"])
 
 

@@ -1,4 +1,4 @@
-* Current-steering charge pump, 180 uA, V/R reference, replica matching
+* Current-steering charge pump, 45 uA times (3 + code), V/R reference, replica matching
 .subckt cp vdd vss up upb dn dnb vctrl_cp en ib icp0 icp1
 * Junction areas of every device come from w and ng in the kit's model, which sets the charge sharing at the
 * sources' drains.
@@ -11,6 +11,12 @@ XMX2 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; switch, PMOS bias off
 XMX3 gr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; switch, reference off
 XMX4 pcp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; switch, up source off
 XMX5 ncp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch, down source off
+
+* pump code
+XMC0P icp0b icp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic drive
+XMC0N icp0b icp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic drive
+XMC1P icp1b icp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic drive
+XMC1N icp1b icp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic drive
 
 * bias from ib
 XMNB ib ib vss vss sg13_lv_nmos w=1u l=2u ng=1 ; takes the 10 uA, Vgs about 0.45 V
@@ -34,22 +40,39 @@ XMR2 gr vr rt vdd sg13_lv_pmos w=16u l=1u ng=4 ; input pair
 XMR3 ra ra vss vss sg13_lv_nmos w=1u l=4u ng=1 ; mirror load, long against the 0.3 V between ra and gr
 XMR4 gr ra vss vss sg13_lv_nmos w=1u l=4u ng=1 ; mirror load
 
-* up source, eight units of the diode
+* up source, 6, 8, 10 or 12 units of the diode
 XMPD pcp pcp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ; unit, 22.5 uA with 0.2 V of headroom at 1.14 V
-XMPU su pcp vdd vdd sg13_lv_pmos w=400u l=1u ng=40 ; eight units, 180 uA
+XMPU su pcp vdd vdd sg13_lv_pmos w=300u l=1u ng=30 ; six units, 135 uA at every code
+XMPU0 su pg0 vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; two units, 45 uA with icp0
+XMPU1 su pg1 vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ; four units, 90 uA with icp1
 XCP vdd pcp cap_cmim w=36u l=36u ; about 2 pF, holds pcp against switching
-XMSU vctrl_cp upb su vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; about 60 mV at 180 uA with vctrl at 0.9 V
-XMSUD vdum up su vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; dummy side, same as XMSU
+XMSU vctrl_cp upb su vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 55 mV at 270 uA with vctrl at 0.9 V
+XMSUD vdum up su vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; dummy side, same as XMSU
+* The code switches the units' gates, so the units and their drains stay the same at every code.
+XMG0N pg0 icp0 pcp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMG0P pg0 icp0b pcp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMG0O pg0 icp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the two units off
+XMG1N pg1 icp1 pcp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMG1P pg1 icp1b pcp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMG1O pg1 icp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the four units off
 
-* down source
-XMND sd ncp vss vss sg13_lv_nmos w=48u l=2u ng=8 ; eight replica units, 180 uA, long for output resistance
-XMSD vctrl_cp dn sd vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 60 mV at 180 uA with vctrl at 0.3 V
-XMSDD vdum dnb sd vss sg13_lv_nmos w=4u l=0.13u ng=2 ; dummy side, same as XMSD
+* down source, the same units as the up source
+XMND sd ncp vss vss sg13_lv_nmos w=36u l=2u ng=6 ; six replica units, 135 uA, long for output resistance
+XMND0 sd ng0 vss vss sg13_lv_nmos w=12u l=2u ng=2 ; two units with icp0
+XMND1 sd ng1 vss vss sg13_lv_nmos w=24u l=2u ng=4 ; four units with icp1
+XMSD vctrl_cp dn sd vss sg13_lv_nmos w=6u l=0.13u ng=2 ; about 55 mV at 270 uA with vctrl at 0.3 V
+XMSDD vdum dnb sd vss sg13_lv_nmos w=6u l=0.13u ng=2 ; dummy side, same as XMSD
+XMH0N ng0 icp0 ncp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMH0P ng0 icp0b ncp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMH0O ng0 icp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the two units off
+XMH1N ng1 icp1 ncp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMH1P ng1 icp1b ncp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; gate switch, no current
+XMH1O ng1 icp1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the four units off
 
-* replica, one eighth, forces the down current to the up current at vctrl
+* replica, one unit, forces the down current to the up current at vctrl
 XMPR rsu pcp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ; one unit of XMPU
-XMPRS vrep vss rsu vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ; one eighth of XMSU, on
-XMNRS vrep vdd rsd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; one eighth of XMSD, on
+XMPRS vrep vss rsu vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; one eighth of XMSU, on, its drop at code 1
+XMNRS vrep vdd rsd vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; one eighth of XMSD, on
 XMNR rsd ncp vss vss sg13_lv_nmos w=6u l=2u ng=1 ; one unit of XMND
 XCC vrep cz cap_cmim w=36u l=36u ; 2 pF Miller, splits the amplifier pole from the replica node
 XRZ cz ncp vss rppd w=1u l=15.4u b=0 ; 4 kOhm, about 1/gm of the replica, moves the Miller zero out

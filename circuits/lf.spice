@@ -1,4 +1,4 @@
-* Third-order passive loop filter with mid-rail hold
+* Third-order passive loop filter, held at vdd/2 or at 0.7 * vdd
 .subckt lf vdd vss vctrl_cp vctrl hold shift
 
 * zero
@@ -18,15 +18,32 @@ XR3 vctrl_cp vctrl vss rppd w=2u l=24.5u b=0 ; 3.2 kOhm
 * C3 is 2.5 pF less the varactors' load on vctrl, 0.93 pF as the bank bench measures it at tt
 XC3 vctrl vss cap_cmim w=32.4u l=32.4u ; C3 = 1.57 pF
 
-* hold
-XMHP holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic drive
-XMHN holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic drive
-XMTP top holdb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; about 50 Ohm against 10 kOhm, keeps mid at vdd/2
-XRT top mid vss rppd w=1u l=38.6u b=0 ; 10 kOhm
-XRB mid bottom vss rppd w=1u l=38.6u b=0 ; 10 kOhm
-XMBN bottom hold vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; about 50 Ohm, matches XMTP
-XMGN vctrl_cp hold mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate, well under the 5 kOhm of the divider
-XMGP vctrl_cp holdb mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; transmission gate
+* hold, vdd/2 or 0.7 * vdd with shift
+* The divider holds C1 directly, so the level settles with C1 and the divider, not through R1.
+XMHP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the wide top switch
+XMHN holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the wide top switch
+XSM select_mid holdb shift vdd vss sg13g2_nor2_1 ; hold with shift low
+XSMB select_midb select_mid vdd vss sg13g2_inv_1 ; gate of the PMOS side
+XSS select_shift holdb shiftb vdd vss sg13g2_nor2_1 ; hold with shift high
+XSSB select_shiftb select_shift vdd vss sg13g2_inv_1 ; gate of the PMOS side
+XSI shiftb shift vdd vss sg13g2_inv_1 ; logic drive
+XMTP top holdb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; about 30 Ohm, 1 mV off the 0.7 tap against 10 kOhm
+* ten equal units of 1 kOhm in series, 2.5 and 2.1 kOhm at the taps, about 0.4 us with C1
+XRU1 top u1 vss rppd w=2u l=7.7u b=0 ; unit
+XRU2 u1 u2 vss rppd w=2u l=7.7u b=0 ; unit
+XRU3 u2 tap70 vss rppd w=2u l=7.7u b=0 ; unit, third below top gives the 0.7 tap
+XRU4 tap70 u4 vss rppd w=2u l=7.7u b=0 ; unit
+XRU5 u4 mid vss rppd w=2u l=7.7u b=0 ; unit, fifth gives the middle
+XRU6 mid u6 vss rppd w=2u l=7.7u b=0 ; unit
+XRU7 u6 u7 vss rppd w=2u l=7.7u b=0 ; unit
+XRU8 u7 u8 vss rppd w=2u l=7.7u b=0 ; unit
+XRU9 u8 u9 vss rppd w=2u l=7.7u b=0 ; unit
+XRU10 u9 bottom vss rppd w=2u l=7.7u b=0 ; unit
+XMBN bottom hold vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; about 30 Ohm, matches XMTP so the middle stays at vdd/2
+XMGN zero select_mid mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate, well under the divider's 2.5 kOhm
+XMGP zero select_midb mid vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; transmission gate
+XMSN zero select_shift tap70 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate, weak at 0.84 V, the PMOS carries it
+XMSP zero select_shiftb tap70 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; transmission gate
 
 * wire
 Cw1 vctrl_cp vss 5f
