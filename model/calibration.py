@@ -1,0 +1,73 @@
+"""Band search and pump code from the counts the logic makes."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import oscillator
+
+COUNT_CYCLES = 1024  # reference cycles of one count
+HALF_STEP_COUNTS = 5
+GAIN_TARGET = 4 * 14  # (3 + code) * delta aimed at, 14 counts over 0.2 vdd at code 1
+SHIFT_LEVEL = 0.7  # second held level, fraction of vdd
+# The held level reaches 0.7 vdd through C1 with a time constant near 0.5 us, so the gain count waits.
+SHIFT_SETTLE_CYCLES = 256
+
+
+def count(frequency_hz, ratio, f_ref):
+    """Divider edges in one count window."""
+    if frequency_hz is None or not np.isfinite(frequency_hz):
+        raise ValueError("a band that the search counts was not run")
+    return int(np.floor(frequency_hz * COUNT_CYCLES / (ratio * f_ref)))
+
+
+@dataclass
+class Calibration:
+    band: int
+    code: int
+    count_mid: int
+    count_shift: int
+    trials: list = field(default_factory=list)  # (band, count, kept) of each decision
+    cycles: int = 0  # reference cycles spent counting
+
+
+def band_search(band_hz, ratio, f_ref):
+    """Four decisions MSB first, each keeping a bit while the count stays at or above the threshold.
+
+    Band bit 1 lowers the frequency, so the search ends on the highest band that still reaches the
+    target less half a step, which is the nearest band.
+    """
+    if len(band_hz) != 16:
+        raise ValueError(f"{len(band_hz)} band frequencies, need 16")
+    threshold = COUNT_CYCLES - HALF_STEP_COUNTS
+    band, kept_count, trials = 0, None, []
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        trial_count = count(band_hz[trial], ratio, f_ref)
+        kept = trial_count >= threshold
+        trials.append((trial, trial_count, kept))
+        if kept:
+            band, kept_count = trial, trial_count
+    return band, kept_count, trials
+
+
+def pump_code(delta):
+    """Code 0..3 whose (3 + code) * delta is closest to the target, the lower code on a tie."""
+    errors = [abs((3 + code) * delta - GAIN_TARGET) for code in range(4)]
+    return errors.index(min(errors))
+
+
+def calibrate(corner):
+    band, count_mid, trials = band_search(corner.oscillator.band_hz, corner.ratio, corner.f_ref)
+    cycles = len(trials) * COUNT_CYCLES
+
+    # Band 0 was never counted during the search.
+    if count_mid is None:
+        count_mid = count(corner.oscillator.band_hz[0], corner.ratio, corner.f_ref)
+        cycles += COUNT_CYCLES
+
+    tuning = oscillator.Tuning(corner.oscillator, band)
+    count_shift = count(tuning.shift_hz, corner.ratio, corner.f_ref)
+    cycles += SHIFT_SETTLE_CYCLES + COUNT_CYCLES
+    code = pump_code(count_shift - count_mid)
+    return Calibration(band, code, count_mid, count_shift, trials, cycles)
