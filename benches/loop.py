@@ -1,9 +1,9 @@
-"""Closed loop on transistors from the band search's preset."""
+"""Loop model from block runs at the corner, and the closed loop on transistors against it.
 
-import os
-import re
-import resource
-import subprocess
+python3 benches/loop.py model    measures every block and runs the model
+python3 benches/loop.py loop     measures what the comparison needs and runs the closed loop on transistors
+"""
+
 import sys
 from pathlib import Path
 
@@ -12,35 +12,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, power, spice  # noqa: E402
+from benches.blocks import oscillator  # noqa: E402
+from benches.blocks.context import BenchError, Context  # noqa: E402
+from measure import edges, ngspice, power, spice  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 TARGET = 3.0e9
-RATIO = 24
 CYCLES = 64
 LOCK_CYCLES = 8
+# The phase error has settled when the last cycles spread less than this.
+SETTLED_SPREAD = 10e-12
 START_LAG = 150e-12
+PRERUN = 30e-9
 MAXSTEP = "6.7p"
 KICK = 0.05
-VBIAS_START = 0.5
-
-# band search as the logic does it, 1,024 reference cycles a decision
-COUNT_HZ = 125e6 * RATIO / 1024
-HALF_STEP = 5 * COUNT_HZ
-
-# oscillator-only runs
-SETTLE = 200e-9
-PRERUN = 30e-9
-SHORT = 24e-9
-WINDOW = 12e-9
-SPAN = 0.1
-
-PROBLEM = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|aborted|timestep too small|no such vector|"
-                     r"unable to open|undefined parameter|measure.*failed|too (few|many) parameters", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 def phase_figures(data, vdd):
@@ -56,162 +41,84 @@ def phase_figures(data, vdd):
     return error, start, lock
 
 
-def inner_nodes(path, cell):
-    """Nodes of a subcircuit that are not its ports."""
-    text = Path(path).read_text()
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not body:
-        raise BenchError(f"no subcircuit {cell} in {path}")
-    ports = {word.lower() for word in body[1].split() if "=" not in word}
-    nodes = set()
-    for line in body[2].split("\n"):
-        words = line.split(";")[0].split()
-        if not words or words[0][0] in "*.+":
-            continue
-        if words[0][0].lower() == "x":
-            named = [word for word in words[1:] if "=" not in word][:-1]
-        else:
-            named = words[1:3]
-        nodes.update(word.lower() for word in named)
-    return sorted(nodes - ports - {"0"})
+def settled_spread(error):
+    """Spread of the phase error over the last cycles."""
+    last = np.asarray(error[-LOCK_CYCLES:], dtype=float)
+    if len(last) < LOCK_CYCLES or not np.all(np.isfinite(last)):
+        raise ValueError(f"need {LOCK_CYCLES} finite cycles, got {len(last)}")
+    return float(np.max(last) - np.min(last))
 
 
-class Bench:
-    def __init__(self):
-        self.corner = os.environ["SIGNOFF_CORNER"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        self.amp_nodes = ["vbias"] + [f"xamp.{node}" for node in inner_nodes(ROOT / "circuits/vco_amp.spice", "vco_amp")]
+def step_error(transistors, model):
+    """Largest difference of two phase-error responses, in percent of the first error of the transistors."""
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(transistors) < 2 or len(model) < len(transistors):
+        raise ValueError(f"{len(model)} model cycles for {len(transistors)} transistor cycles")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))):
+        raise ValueError("NaN or infinite cycle in a response")
+    if transistors[0] == 0:
+        raise ValueError("no starting step")
+    return float(np.max(np.abs(model[:len(transistors)] - transistors)) / abs(transistors[0]) * 100)
 
-    def includes(self, parents):
-        lines = [f'.include "{self.header}"', f'.include "{self.stdcells}"', f'.include "{self.netlist}"']
-        return "\n".join(lines + [f'.include "{ROOT / "circuits" / parent}.spice"' for parent in parents])
 
-    def run(self, name, text):
-        """Runs one deck, returns the CPU minutes it took."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp")
-        problem = PROBLEM.search((self.folder / f"{name}.log").read_text())
-        if problem:
-            raise BenchError(f"'{problem[0].strip()}' in {name}.log")
-        return minutes
+class Oscillator:
+    """What the loop needs of the oscillator at the corner, from the runs of benches/blocks/oscillator.py."""
 
-    def bits(self, band):
-        return " ".join("hi" if band >> bit & 1 else "lo" for bit in range(4))
+    def __init__(self, context):
+        runs = oscillator.Oscillator(context)
+        self.band_hz, readings, band = runs.search_bands()
+        self.counts = {number: oscillator.count(frequency) for number, frequency in enumerate(self.band_hz)
+                       if frequency is not None}
+        if oscillator.search(self.counts) != band:
+            raise BenchError("the search on the counts picks another band than the runs did")
+        self.tuning = runs.tuning(band, readings[band].state)
+        self.shift_hz = self.tuning.at(oscillator.SHIFT)
+        self.calibration = oscillator.calibration(self.counts, self.shift_hz)
+        self.lock_v = self.tuning.lock_point(TARGET)
+        self.gain_hz_v = self.tuning.gain(self.lock_v)
+        self.state = self.tuning.state(self.lock_v)
+        self.gain_frozen_hz_v = runs.frozen_gain(band, self.lock_v, self.state)
+        self.load_f = self.tuning.load(self.lock_v)
+        # from the frequency's settling after a step of the tuning run; the amploop bench measures the loop itself
+        self.amplitude_bandwidth_hz = self.tuning.amplitude_bandwidth(self.lock_v, self.gain_frozen_hz_v)
 
-    # oscillator alone, loaded by the dividers and the output buffer as in the loop
+    def log(self, folder):
+        lines = [f"band {band:2d} at vdd/2: count {value}" for band, value in sorted(self.counts.items())]
+        lines += [f"band {self.calibration.band} at {volts:.3f} V: {hz / 1e9:.5f} GHz"
+                  for volts, hz in zip(self.tuning.volts, self.tuning.hz)]
+        lines += [f"count at vdd/2 {self.calibration.count_mid}, at 0.7 vdd {self.calibration.count_shift}, "
+                  f"pump code {self.calibration.code}",
+                  f"lock point {self.lock_v:.4f} V, gain {self.gain_hz_v / 1e6:.1f} MHz/V settled, "
+                  f"{self.gain_frozen_hz_v / 1e6:.1f} MHz/V frozen, vctrl load {self.load_f * 1e12:.3f} pF",
+                  f"amplitude loop bandwidth {self.amplitude_bandwidth_hz / 1e6:.2f} MHz"]
+        (folder / "oscillator.txt").write_text("\n".join(lines) + "\n")
 
-    def oscillator_deck(self, band, vctrl, preset, kick, analysis):
-        settled = "\n".join(f".ic v(xvco.{node})={value:.6g}" for node, value in preset.items())
-        return f"""* oscillator, band {band}, vctrl {vctrl:.4f} V
-{self.includes(["vco", "mmd"])}
 
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-Vctrl vctrl 0 {vctrl:.6f}
-Xhi hi vbench 0 sg13g2_tiehi
-Xlo lo vbench 0 sg13g2_tielo
+# closed loop on transistors
 
-Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
-Xvco vdd 0 hi vctrl {self.bits(band)} ib_amp ck ckb vco
-Xmmd vdd 0 ck lo lo lo hi fdiv mmd
-Xdiv2 vdd 0 ckb q qb div2
-Xout vdd 0 q qb out_p out_n ib_cml cml_buf
+def bits(value, count):
+    return " ".join("hi" if value >> bit & 1 else "lo" for bit in range(count))
 
-* pump bias input, fdiv clock tree root, output receiver
-XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
-Cout_p out_p 0 150f
-Cout_n out_n 0 150f
 
-{settled}
-* The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
-{kick}
+def loop_deck(context, name, band, code, vctrl, state, reference, stop):
+    settled = "\n".join(f".ic v(xpll.xvco.{node})={value:.6g}" for node, value in state.items())
+    vbias = state["vbias"]
+    return f"""* closed loop, band {band}, pump code {code}, p = 8
+{context.includes("vco", "mmd", "pll")}
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{analysis}
-.endc
-.end
-"""
-
-    def oscillator(self, name, band, vctrl, stop, preset):
-        preset = preset or {"vbias": VBIAS_START * self.vdd}
-        vbias = preset["vbias"]
-        kick = f".ic v(xvco.g_p)={vbias + KICK:.6g} v(xvco.g_n)={vbias - KICK:.6g} v(ck)=0 v(ckb)=0"
-        vectors = " ".join(f"v(xvco.{node})" for node in self.amp_nodes)
-        analysis = f"tran {MAXSTEP} {stop:.6g} 0 {MAXSTEP}\nwrdata {name}.dat v(ck) {vectors}"
-        self.run(name, self.oscillator_deck(band, vctrl, preset, kick, analysis))
-
-        data = spice.read_wrdata(self.folder / f"{name}.dat", names=["v(ck)"] + [f"v(xvco.{node})" for node in self.amp_nodes])
-        window = data["time"] > stop - WINDOW
-        frequency = edges.frequency(data["time"][window], data["v(ck)"][window], 0.5 * self.vdd)
-        late = data["time"] > stop - 4e-9
-        settled = {node: float(np.mean(data[f"v(xvco.{node})"][late])) for node in self.amp_nodes}
-        return frequency, settled
-
-    def preset(self):
-        """Binary band search at vdd/2, MSB first, then the lock point of the chosen band."""
-        # Each short run starts from the amplitude loop's state settled in the first run. Its frequency then
-        # still moves with the amplitude, so the slope comes from two short runs and the lock point from a
-        # settled run at the chosen band, whose end state also presets the loop.
-        middle = 0.5 * self.vdd
-        band, settled, log = 0, {}, []
-        for bit in (3, 2, 1, 0):
-            trial = band | 1 << bit
-            if settled:
-                frequency, _ = self.oscillator(f"band{bit}", trial, middle, SHORT, settled)
-            else:
-                frequency, settled = self.oscillator(f"band{bit}", trial, middle, SETTLE, {})
-            log.append(f"band {trial:2d} at {middle:.3f} V: {frequency / 1e9:.4f} GHz")
-            if frequency >= TARGET - HALF_STEP:
-                band = trial
-
-        low, _ = self.oscillator("slope_low", band, middle - SPAN, SHORT, settled)
-        high, _ = self.oscillator("slope_high", band, middle + SPAN, SHORT, settled)
-        slope = (high - low) / (2 * SPAN)
-        log.append(f"band {band:2d}: {low / 1e9:.4f} GHz at {middle - SPAN:.3f} V, {high / 1e9:.4f} GHz at {middle + SPAN:.3f} V")
-        if slope <= 0:
-            raise BenchError(f"frequency does not rise with vctrl in band {band}")
-        estimate = middle - SPAN + (TARGET - low) / slope
-
-        frequency, settled = self.oscillator("lock", band, estimate, SETTLE, settled)
-        vctrl = estimate + (TARGET - frequency) / slope
-        log.append(f"band {band:2d} settled: {frequency / 1e9:.4f} GHz at {estimate:.4f} V, lock point {vctrl:.4f} V")
-        (self.folder / "preset.txt").write_text("\n".join(log) + "\n")
-        return band, vctrl, slope, settled
-
-    # closed loop
-
-    def loop_deck(self, name, band, vctrl, preset, reference, stop):
-        settled = "\n".join(f".ic v(xpll.xvco.{node})={value:.6g}" for node, value in preset.items())
-        vbias = preset["vbias"]
-        return f"""* closed loop, band {band}, p = 8
-{self.includes(["vco", "mmd", "pll"])}
-
-* the IP on vdd, the bench's own cells on vbench
+* the oscillator on its own supply, the IP's other blocks on vdd, the bench's cells on vbench
+Vosc vdd_osc 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 
 * reference
 {reference}
 
-* band and p = 8 from tie cells, enabled, not held
+* band, p = 8 and the pump code from tie cells, enabled, not held, not shifted
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd vdd 0 ref hi lo lo {self.bits(band)} lo lo lo hi hi lo out_p out_n fdiv late early pll
+Xpll vdd vdd_osc 0 ref hi lo lo {bits(band, 4)} lo lo lo hi {bits(code, 2)} out_p out_n fdiv late early pll
 
 * output receiver, clock tree root on fdiv, flag inputs on late and early
 Cout_p out_p 0 150f
@@ -231,78 +138,172 @@ Xearly_load early_load early vbench 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fdiv) v(xpll.vctrl) i(vdd) i(vosc)
 tran {MAXSTEP} {stop:.6g} 0 {MAXSTEP}
-wrdata {name}.dat v(ref) v(fdiv) v(xpll.vctrl) v(xpll.vctrl_cp) i(vdd)
+wrdata {name}.dat v(ref) v(fdiv) v(xpll.vctrl) i(vdd) i(vosc)
+echo RUN DONE
 .endc
 .end
 """
 
-    def closed_loop(self, band, vctrl, preset):
-        # The divider's first cycles after start-up are short. In the pre-run the reference buffer follows fdiv,
-        # so the pump sees only short pulses and vctrl stays at its preset, and the run shows where fdiv settles
-        # into whole cycles.
-        follow = "* fdiv through the reference buffer, so the pump stays nearly idle\nXrefbuf ref fdiv vbench 0 sg13g2_buf_4"
-        self.run("prerun", self.loop_deck("prerun", band, vctrl, preset, follow, PRERUN))
-        data = spice.read_wrdata(self.folder / "prerun.dat", names=["v(ref)", "v(fdiv)"])
-        fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * self.vdd)
-        ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * self.vdd)
-        after = np.searchsorted(ref, fdiv)
-        paired = after < len(ref)
-        if len(fdiv) < 3 or paired.sum() < 2:
-            raise BenchError(f"pre-run gave {len(fdiv)} feedback edges and {len(ref)} reference edges")
-        delay = float(np.median(ref[after[paired]] - fdiv[paired]))
-        if not 0 < delay < 0.5e-9:
-            raise BenchError(f"reference buffer delay of {delay * 1e12:.0f} ps in the pre-run")
-        whole = np.abs(np.diff(fdiv) - REFERENCE_PERIOD) < 0.5 / TARGET
-        settled = [index for index in range(len(whole)) if whole[index:].all()]
-        if not settled:
-            raise BenchError(f"fdiv never runs at the reference period in the pre-run: {np.diff(fdiv) * 1e9} ns")
 
-        # Reference edges 150 ps ahead of each start-up edge and of the first whole cycle, then every 8 ns.
-        # The source's 50 ps ramp crosses mid-rail 25 ps after it starts.
-        rises = list(fdiv[:settled[0] + 1] - START_LAG - delay - 25e-12)
-        while rises[-1] < rises[settled[0]] + CYCLES * REFERENCE_PERIOD:
-            rises.append(rises[-1] + REFERENCE_PERIOD)
-        if rises[0] < 100e-12:
-            raise BenchError(f"the first feedback edge at {fdiv[0] * 1e12:.0f} ps leaves no room for the reference")
-        points = [(0.0, 0.0)]
-        for this, following in zip(rises, rises[1:] + [rises[-1] + REFERENCE_PERIOD]):
-            high = min(0.5 * REFERENCE_PERIOD, 0.5 * (following - this))
-            points += [(this, 0.0), (this + 50e-12, self.vdd), (this + high, self.vdd), (this + high + 50e-12, 0.0)]
-        pwl = "\n".join("+ " + " ".join(f"{time:.6g} {level:.4g}" for time, level in points[start:start + 8])
-                        for start in range(0, len(points), 8))
-        source = f"""* 125 MHz reference with 50 ps edges, through a kit buffer
+def reference_edges(context, band, code, vctrl, state):
+    """Reference edges 150 ps ahead of the feedback, from a pre-run that shows where fdiv runs whole cycles."""
+    # The divider's first cycles after start-up are short. In the pre-run the reference buffer follows fdiv,
+    # so the pump sees only short pulses and vctrl stays at its preset.
+    follow = "* fdiv through the reference buffer, so the pump stays nearly idle\nXrefbuf ref fdiv vbench 0 sg13g2_buf_4"
+    context.run("prerun", loop_deck(context, "prerun", band, code, vctrl, state, follow, PRERUN))
+    data = spice.read_wrdata(context.folder / "prerun.dat", names=["v(ref)", "v(fdiv)"])
+    fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * context.vdd)
+    ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * context.vdd)
+    after = np.searchsorted(ref, fdiv)
+    paired = after < len(ref)
+    if len(fdiv) < 3 or paired.sum() < 2:
+        raise BenchError(f"pre-run gave {len(fdiv)} feedback edges and {len(ref)} reference edges")
+    delay = float(np.median(ref[after[paired]] - fdiv[paired]))
+    if not 0 < delay < 0.5e-9:
+        raise BenchError(f"reference buffer delay of {delay * 1e12:.0f} ps in the pre-run")
+    whole = np.abs(np.diff(fdiv) - REFERENCE_PERIOD) < 0.5 / TARGET
+    settled = [index for index in range(len(whole)) if whole[index:].all()]
+    if not settled:
+        raise BenchError(f"fdiv never runs at the reference period in the pre-run: {np.diff(fdiv) * 1e9} ns")
+    # The source's 50 ps ramp crosses mid-rail 25 ps after it starts.
+    rises = list(fdiv[:settled[0] + 1] - START_LAG - delay - 25e-12)
+    while rises[-1] < rises[settled[0]] + CYCLES * REFERENCE_PERIOD:
+        rises.append(rises[-1] + REFERENCE_PERIOD)
+    if rises[0] < 100e-12:
+        raise BenchError(f"the first feedback edge at {fdiv[0] * 1e12:.0f} ps leaves no room for the reference")
+    return rises, settled[0]
+
+
+def whole_cycles(data, vdd, after):
+    """Phase error at each reference edge after a time, from the nearest feedback edge."""
+    ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * vdd)
+    fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * vdd)
+    ref = ref[ref > after]
+    if len(ref) < LOCK_CYCLES + 1 or len(fdiv) == 0:
+        raise ValueError(f"{len(ref)} reference edges and {len(fdiv)} feedback edges after {after * 1e9:.2f} ns")
+    nearest = fdiv[np.argmin(np.abs(fdiv[None, :] - ref[:, None]), axis=1)]
+    error = nearest - ref
+    if np.any(np.abs(error) > 0.5 * REFERENCE_PERIOD):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    return error
+
+
+def closed_loop(context, band, code, vctrl, state):
+    """Phase errors of every edge pair, those from the first whole divider cycle on, the start and lock figures
+    and the supply power."""
+    rises, first = reference_edges(context, band, code, vctrl, state)
+    points = [(0.0, 0.0)]
+    for this, following in zip(rises, rises[1:] + [rises[-1] + REFERENCE_PERIOD]):
+        high = min(0.5 * REFERENCE_PERIOD, 0.5 * (following - this))
+        points += [(this, 0.0), (this + 50e-12, context.vdd), (this + high, context.vdd), (this + high + 50e-12, 0.0)]
+    pwl = "\n".join("+ " + " ".join(f"{time:.6g} {level:.4g}" for time, level in points[start:start + 8])
+                    for start in range(0, len(points), 8))
+    source = f"""* 125 MHz reference with 50 ps edges, through a kit buffer
 Vref refsource 0 pwl(
 {pwl} )
 Xrefbuf ref refsource vbench 0 sg13g2_buf_4"""
-        stop = rises[-1] + 0.5e-9
-        return self.run("loop", self.loop_deck("loop", band, vctrl, preset, source, stop))
+    stop = rises[-1] + 0.5e-9
+    context.run("loop", loop_deck(context, "loop", band, code, vctrl, state, source, stop))
+    data = spice.read_wrdata(context.folder / "loop.dat", names=["v(ref)", "v(fdiv)", "i(vdd)", "i(vosc)"])
+    error, start, lock = phase_figures(data, context.vdd)
+    # the divider's short start-up cycles come before the first whole one, so the model starts there
+    compared = whole_cycles(data, context.vdd, rises[first] - 0.5 * REFERENCE_PERIOD)
+    spread = settled_spread(error)
+    if spread > SETTLED_SPREAD:
+        raise BenchError(f"phase error still spreads {spread * 1e12:.1f} ps over the last {LOCK_CYCLES} cycles")
+    ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * context.vdd)
+    window = ref[-1 - LOCK_CYCLES], ref[-1]
+    supply = sum(power.average_power(data["time"], -data[current], context.vdd, *window)
+                 for current in ("i(vdd)", "i(vosc)"))
+    return compared, start, lock, supply
 
-    def figures(self):
-        data = spice.read_wrdata(self.folder / "loop.dat", names=["v(ref)", "v(fdiv)", "i(vdd)"])
-        _, start, lock = phase_figures(data, self.vdd)
-        ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * self.vdd)
-        mean_power = power.average_power(data["time"], -data["i(vdd)"], self.vdd, ref[-1 - LOCK_CYCLES], ref[-1])
-        return start, lock, mean_power * 1e3
+
+# model
+
+def parameters(context, osc, pump_figures, filter_values, noise_figures):
+    from model.parameters import Corner, Oscillator as OscillatorParameters, Pump
+    offset_hz, dbc_hz, reference_dbc_hz, divider_dbc_hz = noise_figures
+    return Corner(
+        name=context.corner, vdd=context.vdd, temp=context.temp,
+        oscillator=OscillatorParameters(
+            band_hz=list(osc.band_hz), band=osc.calibration.band, tuning_v=list(osc.tuning.volts),
+            tuning_hz=list(osc.tuning.hz), shift_hz=osc.shift_hz, gain_frozen_hz_v=osc.gain_frozen_hz_v,
+            amplitude_bandwidth_hz=osc.amplitude_bandwidth_hz, noise_offset_hz=offset_hz,
+            noise_dbc_hz=dbc_hz, vctrl_load_f=osc.load_f),
+        pump=Pump(**pump_figures), filter=filter_values,
+        reference_noise_dbc_hz=reference_dbc_hz, divider_noise_dbc_hz=divider_dbc_hz)
+
+
+def pump_figures(context, osc, with_noise):
+    from benches.blocks import pump
+    code = osc.calibration.code
+    up, down = pump.currents(context, osc.lock_v)
+    figures = {"up_a": list(up), "down_a": list(down), "on_time_s": pump.on_time(context),
+               "offset_s": pump.static_offset(context, osc.lock_v, code)}
+    if with_noise:
+        figures["noise_a2_hz"], figures["flicker_corner_hz"] = pump.noise(context, osc.lock_v, code)
+    else:
+        figures["noise_a2_hz"] = figures["flicker_corner_hz"] = None
+    return figures, pump.filter_values(context)
+
+
+def run_model(context):
+    from benches.blocks import noise
+    from model import parameters as model_parameters
+    from model import run as model_run
+    osc = Oscillator(context)
+    osc.log(context.folder)
+    pump, filter_values = pump_figures(context, osc, True)
+    offset_hz, dbc_hz = noise.oscillator(context, osc.calibration.band, osc.lock_v)
+    noise_figures = list(offset_hz), list(dbc_hz), noise.reference_floor(context), noise.divider_floor(context)
+    corner = parameters(context, osc, pump, filter_values, noise_figures)
+    model_parameters.save(corner, context.folder / "parameters.json")
+    figures = model_run.figures(corner)
+    return [(name, f"{figures[name]:.4g}") for name in
+            ("lock_time_us", "bandwidth_mhz", "peaking_db", "jitter_ps", "peak_reduction_db")] + [
+        ("band", osc.calibration.band), ("pump_code", osc.calibration.code),
+        ("kvco_mhz_v", f"{osc.gain_hz_v / 1e6:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
+
+
+def run_loop(context):
+    from model import parameters as model_parameters
+    from model import run as model_run
+    osc = Oscillator(context)
+    osc.log(context.folder)
+    pump, filter_values = pump_figures(context, osc, False)
+    # The comparison needs no noise, so this bench measures none.
+    corner = parameters(context, osc, pump, filter_values, ([], [], None, None))
+    model_parameters.save(corner, context.folder / "parameters.json")
+    band, code = osc.calibration.band, osc.calibration.code
+    error, start, lock, supply = closed_loop(context, band, code, osc.lock_v, osc.state)
+    # the model starts from the same preset and the same first error
+    model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=osc.lock_v,
+                                    band=band, code=code)
+    with open(context.folder / "step.csv", "w") as table:
+        table.write("cycle,transistors_ps,model_ps\n")
+        for cycle, (measured, modelled) in enumerate(zip(error, model)):
+            table.write(f"{cycle},{measured * 1e12:.3f},{modelled * 1e12:.3f}\n")
+    return [("start_error_ps", f"{start:.1f}"), ("lock_error_ps", f"{lock:.1f}"),
+            ("power_mw", f"{supply * 1e3:.2f}"), ("step_error_pct", f"{step_error(error, model):.1f}"),
+            ("sim_minutes", f"{context.minutes:.1f}")]
 
 
 def main():
-    bench = Bench()
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        print("usage: loop.py model|loop", file=sys.stderr)
+        return 2
+    mode = sys.argv[1]
     try:
-        band, vctrl, slope, preset = bench.preset()
-        print(f"preset_band = {band}")
-        print(f"preset_vctrl_v = {vctrl:.4f}")
-        print(f"kvco_mhz_v = {slope / 1e6:.1f}")
-        sys.stdout.flush()
-        minutes = bench.closed_loop(band, vctrl, preset)
-        start, lock, mean_power = bench.figures()
-    except (BenchError, ValueError, OSError, KeyError) as problem:
-        print(f"loop bench: {problem}", file=sys.stderr)
+        context = Context()
+        figures = run_model(context) if mode == "model" else run_loop(context)
+    except (BenchError, ValueError, TypeError, OSError, KeyError, ImportError, RuntimeError,
+            ngspice.SimulationError) as problem:
+        print(f"{mode} bench: {problem}", file=sys.stderr)
         return 1
-    print(f"start_error_ps = {start:.1f}")
-    print(f"lock_error_ps = {lock:.1f}")
-    print(f"power_mw = {mean_power:.2f}")
-    print(f"sim_minutes = {minutes:.1f}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Divider ratio with p switched every cycle by flip-flops clocked by the divider's own output."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import ngspice  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 
@@ -52,6 +52,7 @@ Cwdiv fdiv 0 15f
 set num_threads=1
 run
 wrdata {data} v(fin) v(fdiv) v(p0) v(p1) v(p2) v(p3)
+echo RUN DONE
 .endc
 .end
 """
@@ -72,18 +73,12 @@ def simulate(name, first, second, folder, header, netlist, stdcells):
     period = 1 / F_IN
     cycles = SKIPPED + CHECKED + 2
     stop = RESET_NS * 1e-9 + cycles * (16 + max(first, second)) * period
-    deck = folder / f"mmd_{name}.sp"
     data = folder / f"mmd_{name}.dat"
-    deck.write_text(DECK.format(
+    deck = DECK.format(
         first=first, second=second, header=header, stdcells=stdcells, netlist=netlist, root=ROOT,
         high=period / 2 - 20e-12, period=period, reset=RESET_NS * 1e-9,
-        release=RESET_NS * 1e-9 + 50e-12, flops=flop_lines(first), stop=stop, data=data.name))
-    log = folder / f"mmd_{name}.log"
-    with open(log, "w") as out:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text().lower()
-    if run.returncode != 0 or not data.exists() or "error" in text or "aborted" in text or "too small" in text:
-        raise RuntimeError(f"ngspice failed on {deck.name}, see {log}")
+        release=RESET_NS * 1e-9 + 50e-12, flops=flop_lines(first), stop=stop, data=data.name)
+    ngspice.run(folder, f"mmd_{name}", deck)
     return read_wrdata(data, ["fin", "fdiv", "p0", "p1", "p2", "p3"])
 
 
@@ -141,6 +136,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError) as problem:
+    except (RuntimeError, ValueError, KeyError, ngspice.SimulationError) as problem:
         print(f"mmd bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 """Waveform measurements on ngspice results."""
 
-from . import edges, power, spice
+from . import edges, isf, jitter, ngspice, power, spice, spread, spur
 
-__all__ = ["edges", "power", "spice"]
+__all__ = ["edges", "isf", "jitter", "ngspice", "power", "spice", "spread", "spur"]

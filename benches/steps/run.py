@@ -13,8 +13,9 @@ STEPS = Path(__file__).resolve().parent
 sys.path.insert(0, str(STEPS.parent.parent))
 sys.path.insert(0, str(STEPS.parent))
 
-from loop import PROBLEM, phase_figures  # noqa: E402
+from loop import phase_figures  # noqa: E402
 from measure import spice  # noqa: E402
+from measure.ngspice import PROBLEM  # noqa: E402
 
 VDD = 1.2
 

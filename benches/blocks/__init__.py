@@ -1,0 +1,1 @@
+"""Block measurements shared by the benches: oscillator, pump and filter, noise."""

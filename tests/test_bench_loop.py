@@ -1,0 +1,217 @@
+import numpy as np
+import pytest
+
+from benches import loop
+
+VDD = 1.2
+PERIOD = 8e-9
+EDGE = 50e-12
+
+
+def clock(rises, stop, high=4e-9):
+    """Corner points of a 0 to vdd clock rising at each time, so its mid-rail crossings are the times plus 25 ps."""
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        times += [rise, rise + EDGE, rise + EDGE + high, rise + 2 * EDGE + high]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(stop)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def run_data(errors, cycles=20, missing=()):
+    """Reference edges every 8 ns and feedback edges errors later, on one time axis."""
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    fdiv = [r + e for index, (r, e) in enumerate(zip(ref, errors)) if index not in missing]
+    stop = ref[-1] + PERIOD
+    t_ref, v_ref = clock(ref, stop)
+    t_fdiv, v_fdiv = clock(fdiv, stop)
+    time = np.union1d(t_ref, t_fdiv)
+    return {"time": time, "v(ref)": np.interp(time, t_ref, v_ref), "v(fdiv)": np.interp(time, t_fdiv, v_fdiv)}
+
+
+def decaying(first=150e-12, ratio=-0.6, cycles=20):
+    return first * ratio ** np.arange(cycles)
+
+
+# phase figures
+
+def test_phase_figures_known_errors():
+    errors = decaying()
+    found, start, lock = loop.phase_figures(run_data(errors), VDD)
+    np.testing.assert_allclose(found, errors, rtol=0, atol=1e-16)
+    assert start == pytest.approx(150.0, abs=1e-6)
+    # worst of the last 8 cycles is cycle 12
+    assert lock == pytest.approx(150 * 0.6 ** 12, rel=1e-6)
+
+
+def test_phase_figures_late_feedback_is_positive():
+    found, _, _ = loop.phase_figures(run_data(decaying(first=150e-12)), VDD)
+    assert found[0] > 0
+    found, start, _ = loop.phase_figures(run_data(decaying(first=-150e-12)), VDD)
+    assert found[0] < 0
+    assert start == pytest.approx(150.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("last", [30e-12, -30e-12])
+def test_phase_figures_lock_is_the_largest_in_both_orders(last):
+    errors = np.full(20, 5e-12)
+    errors[0] = 100e-12
+    errors[-1] = last
+    errors[-3] = -12e-12
+    _, _, lock = loop.phase_figures(run_data(errors), VDD)
+    assert lock == pytest.approx(30.0, abs=1e-6)
+    errors[-1], errors[-3] = -12e-12, last
+    _, _, lock = loop.phase_figures(run_data(errors), VDD)
+    assert lock == pytest.approx(30.0, abs=1e-6)
+
+
+def test_phase_figures_missing_feedback_edges_raise():
+    with pytest.raises(ValueError):
+        loop.phase_figures(run_data(decaying(), missing=(3, 4, 5)), VDD)
+
+
+def test_phase_figures_too_few_cycles_raise():
+    with pytest.raises(ValueError):
+        loop.phase_figures(run_data(decaying(cycles=6), cycles=6), VDD)
+
+
+# whole cycles
+
+def test_whole_cycles_after_a_time():
+    errors = decaying()
+    found = loop.whole_cycles(run_data(errors), VDD, 2e-9 + 4.5 * PERIOD)
+    np.testing.assert_allclose(found, errors[5:], rtol=0, atol=1e-16)
+
+
+def test_whole_cycles_far_edge_raises():
+    errors = decaying()
+    with pytest.raises(ValueError):
+        loop.whole_cycles(run_data(errors, missing=(9,)), VDD, 2e-9 + 4.5 * PERIOD)
+
+
+def test_whole_cycles_too_few_raises():
+    with pytest.raises(ValueError):
+        loop.whole_cycles(run_data(decaying()), VDD, 2e-9 + 12.5 * PERIOD)
+
+
+# settled spread
+
+def test_settled_spread_of_the_last_cycles():
+    errors = np.zeros(20)
+    # a large error before the last 8 cycles is left out
+    errors[11] = 50e-12
+    errors[12:] = [1e-12, -3e-12, 2e-12, 4e-12, 0, 1e-12, -2e-12, 0]
+    assert loop.settled_spread(errors) == pytest.approx(7e-12, abs=1e-18)
+    assert loop.settled_spread(-errors) == pytest.approx(7e-12, abs=1e-18)
+    assert loop.settled_spread(2 * errors) == pytest.approx(14e-12, abs=1e-18)
+
+
+def test_settled_spread_too_few_cycles_raises():
+    with pytest.raises(ValueError):
+        loop.settled_spread([1e-12, 3e-12, 2e-12])
+
+
+def test_settled_spread_nan_raises():
+    with pytest.raises(ValueError):
+        loop.settled_spread([1e-12] * 7 + [np.nan])
+
+
+# step error
+
+def test_step_error_known_answer():
+    transistors = [100e-12, 50e-12, 20e-12]
+    model = [100e-12, 60e-12, 10e-12, 99e-12]
+    assert loop.step_error(transistors, model) == pytest.approx(10.0, rel=1e-9)
+    assert loop.step_error([-t for t in transistors], [-m for m in model]) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_step_error_picks_the_largest_difference_in_both_orders():
+    transistors = [100e-12, 50e-12, 20e-12, 5e-12]
+    assert loop.step_error(transistors, [100e-12, 62e-12, 15e-12, 5e-12]) == pytest.approx(12.0, rel=1e-9)
+    assert loop.step_error(transistors, [100e-12, 45e-12, 32e-12, 5e-12]) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_step_error_scales_with_the_first_error():
+    assert loop.step_error([50e-12, 20e-12], [50e-12, 30e-12]) == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("transistors, model", [([100e-12], [100e-12]), ([100e-12, 50e-12, 20e-12], [100e-12, 50e-12]),
+                                                ([0.0, 50e-12], [0.0, 50e-12])])
+def test_step_error_bad_input_raises(transistors, model):
+    with pytest.raises(ValueError):
+        loop.step_error(transistors, model)
+
+
+def test_step_error_nan_raises():
+    with pytest.raises(ValueError):
+        loop.step_error([100e-12, 50e-12], [100e-12, np.nan])
+
+
+# pin ties
+
+def test_bits_least_significant_first():
+    assert loop.bits(8, 4) == "lo lo lo hi"
+    assert loop.bits(1, 4) == "hi lo lo lo"
+    assert loop.bits(2, 2) == "lo hi"
+
+
+# reference edges from the pre-run
+
+class Context:
+    """A bench context whose run writes a given pre-run instead of simulating."""
+
+    def __init__(self, folder, data):
+        self.vdd = VDD
+        self.folder = folder
+        self.data = data
+
+    def includes(self, *parents):
+        return "* kit and netlists"
+
+    def run(self, name, deck):
+        names = ["time", "v(ref)", "v(fdiv)"]
+        table = np.column_stack([self.data[key] for key in names])
+        np.savetxt(self.folder / f"{name}.dat", table, fmt="%.12e", header=" ".join(names), comments="")
+        return "RUN DONE\n"
+
+
+def prerun(fdiv, delay):
+    """fdiv crossing mid-rail at the given times and the reference buffer following it after delay."""
+    fdiv = np.asarray(fdiv)
+    stop = fdiv[-1] + PERIOD
+    t_ref, v_ref = clock(fdiv + delay - EDGE / 2, stop, high=1e-9)
+    t_fdiv, v_fdiv = clock(fdiv - EDGE / 2, stop, high=1e-9)
+    time = np.union1d(t_ref, t_fdiv)
+    return {"time": time, "v(ref)": np.interp(time, t_ref, v_ref), "v(fdiv)": np.interp(time, t_fdiv, v_fdiv)}
+
+
+def reference_edges(tmp_path, fdiv, delay=60e-12):
+    return loop.reference_edges(Context(tmp_path, prerun(fdiv, delay)), 8, 1, 0.6, {"vbias": 0.55})
+
+
+def test_reference_edges_come_before_the_first_whole_cycle(tmp_path):
+    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
+    rises, first = reference_edges(tmp_path, fdiv)
+    assert first == 2
+    # 150 ps ahead, less the buffer's 60 ps and the source's 25 ps to mid-rail
+    np.testing.assert_allclose(rises[:3], fdiv[:3] - 235e-12, rtol=0, atol=0.1e-12)
+    np.testing.assert_allclose(np.diff(rises[2:]), PERIOD, rtol=1e-9)
+    assert len(rises) == 3 + loop.CYCLES
+    assert rises[-1] == pytest.approx(fdiv[2] - 235e-12 + loop.CYCLES * PERIOD, abs=0.1e-12)
+
+
+def test_reference_edges_later_buffer_moves_them_earlier(tmp_path):
+    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
+    early, _ = reference_edges(tmp_path, fdiv, 60e-12)
+    late, _ = reference_edges(tmp_path, fdiv, 100e-12)
+    assert early[0] - late[0] == pytest.approx(40e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("fdiv, delay", [([1.0, 3.5, 7.0, 15.0, 23.0, 31.0], 0.6e-9),
+                                          ([1.0, 3.5, 7.0, 10.0, 13.0, 16.0], 60e-12),
+                                          ([0.2, 8.2, 16.2, 24.2], 60e-12),
+                                          ([1.0, 9.0], 60e-12)])
+def test_reference_edges_bad_prerun_raises(tmp_path, fdiv, delay):
+    with pytest.raises(loop.BenchError):
+        reference_edges(tmp_path, np.array(fdiv) * 1e-9, delay)
