@@ -1,19 +1,21 @@
-"""Oscillator bank bench: tuning curves of all 16 bands, Kvco, vctrl load and device stress, from enable.
+"""Oscillator bank bench: tuning curves, Kvco at lock, envelope settling, supply pushing and device stress.
 
-One transient runs from enable through every band at both ends of the vctrl window and a final jump across
-all bits. vctrl crosses the window once by a slow ramp and the band moves one bit at a time. Each frequency
-comes from zero crossings of the differential gate voltage at the end of a hold, beside the rate at which
-vbias still moves there. Stress is the largest voltage between any two terminals of any MOS device of
-vco_core, vco_amp and vco_buf over the whole run.
+Every run starts from enable. The sweep reads each band at five vctrl points, the band moving one bit at a
+time and vctrl stepping up in one band and down in the next, so a band change never comes with a vctrl step.
+It ends with every bit turning off at once while vctrl jumps to the top of the window. Each frequency comes
+from the zero crossings of the differential gate voltage at the end of a hold, and a hold counts only if the
+envelope has stayed within 3 % of its final value for its last 5 ns. The lock run holds band 8 (or the band
+nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's own supply at vdd and 30 mV either side.
+Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
+over every run.
 """
 
 import csv
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,38 +24,47 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import crossings  # noqa: E402
-from measure.spice import read_wrdata  # noqa: E402
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+from measure.ngspice import SimulationError, kit_paths, run  # noqa: E402
 
 BANDS = 16
-VCTRL = [0.3, 0.9]
+VCTRL = [0.3, 0.45, 0.6, 0.75, 0.9]
 F_LOCK = 3.0e9
-# one bit flips at each band change, and the MSB only once a sweep
-ORDER = [8, 9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0]
+# pushing by vdd_osc 30 mV either side, in band 8 if it reaches 3.0 GHz
+PUSH_V = 0.03
+PUSH_BAND = 8
+# One bit flips at each band change. The order starts where the band search starts and ends in band 15 at
+# the low end, from where every bit turns off at once.
+ORDER = [8, 9, 11, 10, 2, 3, 1, 0, 4, 5, 7, 6, 14, 12, 13, 15]
+# Two sweep runs at once, each from enable. The second starts in the band where the first ends, so every band
+# change of the order is simulated once, and its readings of that first band are dropped.
+SWEEP_RUNS = [ORDER[:8], ORDER[7:]]
 
 # schedule in ns
+# The swing settles within 3 % about 250 ns after enable, 18 to 30 ns after a vctrl step and 60 to 80 ns
+# after a band change at tt and ff; the frequency follows the band's slow switch gates some tens of ns more.
 T_EN = 20.0
-# the amplitude has settled about 260 ns after enable at tt
-T_START = 260.0
-# after a band change by the highest bit that flipped, three bias time constants and the amplitude's recovery
-SETTLE_BIT = {0: 12.0, 1: 15.0, 2: 20.0, 3: 35.0}
-# At fixed vbias the swing moves 1.5 to 3 times across the vctrl window and the amplitude limit needs
-# about 100 ns to follow, so vctrl crosses the window once, slowly, and the bands are swept at each end.
-T_RAMP_FIRST = 20.0
-T_SETTLE_FIRST = 20.0
-T_RAMP = 60.0
-T_SETTLE = 40.0
+T_START = 280.0
+T_VRAMP = 5.0
+T_VHOLD = 40.0
+# after a band change, by the highest bit that flipped
+T_BAND = {0: 80.0, 1: 90.0, 2: 100.0, 3: 120.0}
+# the frequency still moves some 0.5 MHz 30 ns after a step, as much as the pushing over 30 mV
+T_SRAMP = 10.0
+T_SHOLD = 70.0
+# a 1 ns ramp stopped ngspice at ss at the jump
+T_JRAMP = 5.0
+T_JUMP = 150.0
 T_MEASURE = 2.5
-T_JUMP = 25.0
-# the swing after the jump still grows 25 ns later, and the stress must see its peak
-T_HOLD = 45.0
+# a hold has settled when its envelope stays within SETTLE of its final value for at least T_QUIET
+SETTLE = 0.03
+T_QUIET = 5.0
 MAX_STEP = 6.7e-12
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 OSCILLATOR_CELLS = ("vco_core", "vco_amp", "vco_buf")
+# bench nodes of the vco's ports
+VCO_PORTS = {"vdd": "vdd_osc", "vss": "0", "en": "en", "vctrl": "vctrl", "band0": "band0", "band1": "band1",
+             "band2": "band2", "band3": "band3", "ib": "ib", "ck": "ck", "ckb": "ckb"}
 
 
 def fail(message):
@@ -131,17 +142,26 @@ def flatten(subckts, cell, nodes, path, owner, devices):
             flatten(subckts, model, terminals, instance, inner, devices)
 
 
-def stress_pairs(netlist_text, parent_text):
-    subckts = read_subckts(netlist_text, parent_text)
-    for cell in ("vco",) + OSCILLATOR_CELLS:
+def vco_nodes(subckts):
+    if "vco" not in subckts:
+        fail("no subcircuit vco")
+    ports = subckts["vco"]["ports"]
+    unknown = [p for p in ports if p not in VCO_PORTS]
+    if unknown or len(ports) != len(VCO_PORTS):
+        fail(f"vco ports {' '.join(ports)} do not match {' '.join(VCO_PORTS)}")
+    return [VCO_PORTS[p] for p in ports]
+
+
+def stress_pairs(subckts):
+    for cell in OSCILLATOR_CELLS:
         if cell not in subckts:
             fail(f"no subcircuit {cell}")
-    top = ["vdd", "0", "en", "vctrl", "band0", "band1", "band2", "band3", "ib", "ck", "ckb"]
     devices = []
-    flatten(subckts, "vco", top, "xvco", None, devices)
+    flatten(subckts, "vco", vco_nodes(subckts), "xvco", None, devices)
     devices = [d for d in devices if d[1] in OSCILLATOR_CELLS]
-    if not any(d[1] == "vco_core" for d in devices):
-        fail("no MOS device found in vco_core")
+    for cell in OSCILLATOR_CELLS:
+        if not any(d[1] == cell for d in devices):
+            fail(f"no MOS device found in {cell}")
     pairs = {}
     for instance, owner, terminals in devices:
         for i in range(len(terminals)):
@@ -160,37 +180,172 @@ def vexpr(a, b):
     return f"v({a})-v({b})"
 
 
+# measurement
+
+def envelope(t, v):
+    """Differential peak swing of each cycle, half the peak to peak between rising zero crossings.
+
+    Returns the cycles' start and end times and their swings.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = crossings(t, v, 0.0, edge="rise")
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} rising zero crossings, need 2")
+    index = np.searchsorted(t, edges)
+    swing = np.empty(len(edges) - 1)
+    for k in range(len(edges) - 1):
+        cycle = v[index[k]:index[k + 1]]
+        swing[k] = (cycle.max() - cycle.min()) / 2
+    return edges[:-1], edges[1:], swing
+
+
+def settle_time(starts, ends, swing, t_change, t_end, t_final, tolerance=SETTLE):
+    """Time from t_change until the swing stays within tolerance of its mean after t_final, up to t_end.
+
+    Cycles that end after t_end are not counted. A hold whose swing never enters the band gives t_end - t_change.
+    """
+    if not t_change < t_final < t_end:
+        raise ValueError("need t_change < t_final < t_end")
+    inside = (starts >= t_change) & (ends <= t_end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two cycles between {t_change * 1e9:.2f} and {t_end * 1e9:.2f} ns")
+    s, e, a = starts[inside], ends[inside], swing[inside]
+    tail = s >= t_final
+    if not np.any(tail):
+        raise ValueError(f"no whole cycle between {t_final * 1e9:.2f} and {t_end * 1e9:.2f} ns")
+    final = float(np.mean(a[tail]))
+    if final <= 0:
+        raise ValueError("no swing")
+    outside = np.flatnonzero(np.abs(a / final - 1) > tolerance)
+    if len(outside) == 0:
+        return 0.0, final
+    return float(e[outside[-1]] - t_change), final
+
+
+def longest_gap(edges, t0, t1):
+    """Longest time without a rising crossing between t0 and t1."""
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    return float(np.max(np.diff(np.concatenate([[t0], inside, [t1]]))))
+
+
+def frequency(edges, t0, t1):
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if len(inside) < 6:
+        raise ValueError(f"only {len(inside)} cycles between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def drift(t, v, t0, t1):
+    """Slope of a least-squares line through v over the window, V/s."""
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"too few points between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    return float(np.polyfit(t[inside] - t0, v[inside], 1)[0])
+
+
+def charge(t, i, t0, t1):
+    inside = (t >= t0) & (t <= t1)
+    ti, ii = t[inside], i[inside]
+    if len(ti) < 2:
+        raise ValueError(f"no samples between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    return float(np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)))
+
+
+def local_slope(v, f, target=F_LOCK):
+    """Lock vctrl and the slope there, from a parabola through the three points nearest the target.
+
+    A curve that does not reach the target gives the slope at the window end nearest it and no lock vctrl.
+    """
+    v = np.asarray(v, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if len(v) < 3 or v.shape != f.shape or not np.all(np.diff(v) > 0):
+        raise ValueError("need three or more points at increasing vctrl")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise ValueError("NaN or infinite point")
+    above = f >= target
+    brackets = np.flatnonzero(above[:-1] != above[1:])
+    if len(brackets) == 0:
+        # the loop drives vctrl to the end where the frequency is nearest the target
+        end = int(np.argmin(np.abs(f[[0, -1]] - target))) * (len(v) - 1)
+        three = slice(0, 3) if end == 0 else slice(len(v) - 3, len(v))
+        p = np.polyfit(v[three], f[three], 2)
+        return math.nan, float(np.polyval(np.polyder(p), v[end]))
+    k = int(brackets[0])
+    linear = v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
+    middle = int(np.clip(k if linear - v[k] < v[k + 1] - linear else k + 1, 1, len(v) - 2))
+    p = np.polyfit(v[middle - 1:middle + 2], f[middle - 1:middle + 2], 2)
+    roots = np.roots(p - np.array([0, 0, target]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and v[k] <= r.real <= v[k + 1]]
+    lock = min(roots, key=lambda r: abs(r - linear)) if roots else linear
+    return float(lock), float(np.polyval(np.polyder(p), lock))
+
+
+def value_at(v, f, x):
+    """The curve at x from a parabola through the three points nearest it."""
+    v = np.asarray(v, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if len(v) < 3 or v.shape != f.shape or not np.all(np.diff(v) > 0):
+        raise ValueError("need three or more points at increasing vctrl")
+    if not (np.all(np.isfinite(f)) and math.isfinite(x) and v[0] <= x <= v[-1]):
+        raise ValueError(f"{x} outside the points or NaN")
+    middle = int(np.clip(np.argmin(np.abs(v - x)), 1, len(v) - 2))
+    return float(np.polyval(np.polyfit(v[middle - 1:middle + 2], f[middle - 1:middle + 2], 2), x))
+
+
 # schedule
 
-def schedule(vdd):
-    """Segments of the transient: dicts with start, band, vctrl, its ramp and the measure window, times in ns."""
-    segments = []
-    t = T_EN + T_START
-    band_now, vctrl_now = ORDER[0], vdd / 2
+def hold(kind, start, length, band, vctrl, supply, ramp=0.0):
+    return dict(kind=kind, start=start, end=start + length, band=band, vctrl=vctrl, supply=supply, ramp=ramp)
 
-    def add(band, vctrl, ramp, settle, measure=True, **extra):
-        nonlocal t, band_now, vctrl_now
-        segments.append(dict(start=t, band=band, vctrl=vctrl, ramp=ramp, m0=t + settle if measure else None,
-                             m1=t + settle + T_MEASURE if measure else None, **extra))
-        t += settle + T_MEASURE
-        band_now, vctrl_now = band, vctrl
 
-    def sweep(order, vctrl):
-        for band in order:
-            if band != band_now:
-                if bin(band ^ band_now).count("1") != 1:
-                    fail(f"band {band_now} to {band} flips more than one bit")
-                add(band, vctrl, 0.0, SETTLE_BIT[(band ^ band_now).bit_length() - 1])
+def sweep_schedule(bands, first_index, vdd, jump):
+    """Holds of one sweep run, bands ORDER[first_index:first_index + len(bands)], ending in the jump if asked."""
+    holds = []
 
-    # from the hold value to the high end, every band, then one slow ramp to the low end and every band back
-    add(ORDER[0], VCTRL[-1], T_RAMP_FIRST, T_RAMP_FIRST + T_SETTLE_FIRST)
-    sweep(ORDER, VCTRL[-1])
-    add(ORDER[-1], VCTRL[0], T_RAMP, T_RAMP + T_SETTLE, step_from=VCTRL[-1])
-    sweep(ORDER[::-1], VCTRL[0])
-    # every bit at once, lowest band at the low end to the highest band at the high end
-    add(BANDS - 1, VCTRL[0], 0.0, T_JUMP - T_MEASURE, measure=False)
-    add(0, VCTRL[-1], 1.0, T_HOLD - T_MEASURE, jump=True)
-    return segments, t
+    def points(index):
+        return VCTRL if index % 2 == 0 else VCTRL[::-1]
+
+    t = T_EN
+    band = bands[0]
+    for n, band_next in enumerate(bands):
+        index = first_index + n
+        levels = points(index)
+        if n == 0:
+            holds.append(hold("enable", t, T_START, band_next, levels[0], vdd))
+        else:
+            flipped = band ^ band_next
+            if bin(flipped).count("1") != 1:
+                fail(f"band {band} to {band_next} flips more than one bit")
+            holds.append(hold("band", t, T_BAND[flipped.bit_length() - 1], band_next, levels[0], vdd))
+        t = holds[-1]["end"]
+        band = band_next
+        for level in levels[1:]:
+            holds.append(hold("vctrl", t, T_VHOLD, band, level, vdd, ramp=T_VRAMP))
+            t = holds[-1]["end"]
+    if jump:
+        if (band, holds[-1]["vctrl"]) != (BANDS - 1, VCTRL[0]):
+            fail("the sweep does not end in the lowest band at the low end")
+        holds.append(hold("jump", t, T_JUMP, 0, VCTRL[-1], vdd, ramp=T_JRAMP))
+    return holds
+
+
+def sweep_schedules(vdd):
+    """Name, holds and repeated first band of each sweep run."""
+    schedules, first = [], 0
+    for number, bands in enumerate(SWEEP_RUNS):
+        schedules.append((f"sweep{number + 1}", sweep_schedule(bands, first, vdd, jump=number == len(SWEEP_RUNS) - 1),
+                          bands[0] if number else None))
+        first += len(bands) - 1
+    return schedules
+
+
+def lock_schedule(band, vctrl, vdd):
+    """The lock point at vdd, then at vdd_osc 30 mV above and below."""
+    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd)]
+    for supply in (vdd + PUSH_V, vdd - PUSH_V):
+        holds.append(hold("supply", holds[-1]["end"], T_SHOLD, band, vctrl, supply, ramp=T_SRAMP))
+    return holds
 
 
 def pwl(points):
@@ -200,127 +355,166 @@ def pwl(points):
         if value != out[-1][1]:
             out.append((t, out[-1][1]))
             out.append((t + edge, value))
-    return "pwl(" + " ".join(f"{t:.3f}n {v:.4g}" for t, v in out) + ")"
+    return "pwl(" + " ".join(f"{t:.3f}n {v:.5g}" for t, v in out) + ")"
 
 
-def common(header, netlist, parent, loads, vdd):
-    return f"""* bank
-.include {header}
-.include {STDCELLS}
-.include {netlist}
-.include {parent}
-{loads}
-vdd vdd 0 {{vdd}}
-xbias vdd 0 en ib_cp ib ib_cml bias_cgm
-* consumers' diodes on the unused outputs
-xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xvco vdd 0 en vctrl band0 band1 band2 band3 ib ck ckb vco
-"""
-
-
-def load_lines(netlist_text):
+def load_lines(subckts):
     """Next stages on ck and ckb: the mmd's first cell and div2."""
-    have = {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
     for cell in ("div2", "tspc23"):
-        if cell not in have:
+        if cell not in subckts:
             fail(f"no subcircuit {cell} in the netlist")
     return "\n".join(["xtie_p plo vdd 0 sg13g2_tielo", "xtie_m mlo vdd 0 sg13g2_tielo",
                       "xmmd vdd 0 ck mmd_out plo mlo mmd_mo tspc23",
                       "xdiv2 vdd 0 ckb dq dqb div2", "cdq dq 0 25f", "cdqb dqb 0 25f"])
 
 
-def tran_deck(base, vdd, pairs, segments, t_end):
-    band_steps = [(0.0, ORDER[0])] + [(seg["start"], seg["band"]) for seg in segments]
-    vctrl_steps = [(0.0, vdd / 2, 0.0)] + [(seg["start"], seg["vctrl"], seg["ramp"]) for seg in segments]
-    sources = []
+def deck(header, netlist, parent, subckts, vdd, pairs, holds):
+    first = holds[0]
+    band_steps = [(0.0, first["band"], 0.05)] + [(h["start"], h["band"], 0.05) for h in holds]
+    vctrl_steps = [(0.0, first["vctrl"], 0.0)] + [(h["start"], h["vctrl"], h["ramp"]) for h in holds]
+    supply_steps = [(0.0, first["supply"], 0.0)] + [(h["start"], h["supply"], h["ramp"]) for h in holds]
+    sources = [f"vdd vdd 0 {vdd:.5g}", f"vdd_osc vdd_osc 0 {pwl(supply_steps)}"]
     for k in range(4):
         # kit inverter from a source, so the source carries the inverse bit
-        inverse = [(t, vdd * (1 - ((band >> k) & 1)), 0.05) for t, band in band_steps]
+        inverse = [(t, vdd * (1 - ((band >> k) & 1)), edge) for t, band, edge in band_steps]
         sources.append(f"vbin{k} bin{k} 0 {pwl(inverse)}")
         sources.append(f"xband{k} band{k} bin{k} vdd 0 sg13g2_inv_1")
-    sources.append(f"venin enin 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.05}n {vdd})")
+    sources.append(f"venin enin 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.05}n {vdd:.5g})")
     sources.append("xen en enin vdd 0 sg13g2_buf_4")
     sources.append(f"vctrl vctrl 0 {pwl(vctrl_steps)}")
-    nodes = sorted({n for pair in pairs for n in pair if n != "0"} | {"xvco.g_p", "xvco.g_n", "xvco.vbias", "vctrl"})
+    nodes = sorted({n for pair in pairs for n in pair if n != "0"} | {"xvco.g_p", "xvco.g_n", "xvco.vbias"})
     measures = []
     for index, (a, b) in enumerate(pairs):
         measures.append(f"let s{index} = vecmax(abs({vexpr(a, b)}))")
         measures.append(f"echo STRESS {index} $&s{index}")
-    return base + "\n".join(sources) + f"""
+    t_end = holds[-1]["end"]
+    return f"""* bank
+.include {header}
+.include {kit_paths()['stdcells']}
+.include {netlist}
+.include {parent}
+{load_lines(subckts)}
+xbias vdd 0 en ib_cp ib ib_cml bias_cgm
+* consumers' diodes on the unused outputs
+xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xvco {' '.join(vco_nodes(subckts))} vco
+{chr(10).join(sources)}
 .control
 set num_threads=1
-set numdgt=12
+set numdgt=16
 set wr_singlescale
 option method=trap
-save {' '.join(f'v({n})' for n in nodes)} i(vctrl) i(vdd)
+save {' '.join(f'v({n})' for n in nodes)} i(vctrl) i(vdd_osc)
 tran 1p {t_end:.1f}n 0 {MAX_STEP}
 let vdiff = v(xvco.g_p)-v(xvco.g_n)
 let ictrl = i(vctrl)
-let idd = i(vdd)
+let idd = i(vdd_osc)
 let vbias = v(xvco.vbias)
 wrdata tran.dat vdiff ictrl idd vbias
 {chr(10).join(measures)}
-echo DONE
+echo RUN DONE
 .endc
 .end
 """
 
 
-def run(deck_text, name, directory):
-    deck = directory / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = directory / f"{name}.log"
-    environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"ngspice {name} exited with {result.returncode}, see {log}")
-    for pattern in (r"(?im)^\s*error", r"(?i)timestep too small", r"(?i)singular matrix", r"(?i)aborted"):
-        if re.search(pattern, text):
-            fail(f"ngspice {name} reported an error, see {log}")
-    if not re.search(r"(?m)^DONE", text):
-        fail(f"ngspice {name} did not finish, see {log}")
-    return text
+def read_tran(path):
+    """The deck's wrdata file, time and four vectors, with repeated time points dropped."""
+    table = np.loadtxt(path, dtype=float, ndmin=2)
+    if table.shape[1] != 5 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: not five finite columns")
+    return single_times(dict(zip(["time", "vdiff", "ictrl", "idd", "vbias"], table.T)))
 
 
-def window(t, t0, t1):
-    return (t >= t0) & (t <= t1)
+def single_times(data):
+    """Drops repeated time points, which ngspice can accept at a breakpoint; time must not go back."""
+    step = np.diff(data["time"])
+    if np.any(step < 0):
+        raise ValueError("time goes back")
+    keep = np.concatenate([[True], step > 0])
+    return {name: vector[keep] for name, vector in data.items()}
 
 
-def frequency(t, v, t0, t1):
-    edges = crossings(t, v, 0.0, edge="rise")
-    edges = edges[(edges >= t0) & (edges <= t1)]
-    if len(edges) < 6:
-        fail(f"only {len(edges)} cycles between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def simulate(folder, name, text, pairs):
+    """Runs one deck, returns its waveforms, the stress of each pair and the CPU minutes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        log, minutes = run(folder, name, text)
+        data = read_tran(folder / "tran.dat")
+    except (SimulationError, ValueError, OSError) as error:
+        fail(f"{name}: {error}")
+    stress = {int(i): float(s) for i, s in re.findall(r"(?m)^STRESS (\d+) (\S+)\s*$", log)}
+    if len(stress) != len(pairs) or not all(math.isfinite(s) for s in stress.values()):
+        fail(f"{name}: stress measurement incomplete")
+    return data, stress, minutes
 
 
-def drift(t, v, t0, t1):
-    """Slope of a least-squares line through v over the window, V/s."""
-    inside = window(t, t0, t1)
-    if np.count_nonzero(inside) < 10:
-        fail(f"too few points between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
-    return float(np.polyfit(t[inside] - t0, v[inside], 1)[0])
+def read_holds(name, data, holds):
+    """Frequency, final swing, settling, vbias drift, supply power and vctrl charge of each hold.
+
+    A hold whose tank stops or whose envelope has not settled gets a problem, which fails the bench at its end.
+    """
+    t, v = data["time"], data["vdiff"]
+    try:
+        edges = crossings(t, v, 0.0, edge="rise")
+        starts, ends, swing = envelope(t, v)
+    except ValueError as error:
+        fail(f"{name}: {error}")
+    results = []
+    for h in holds:
+        t0, t1 = h["start"] * 1e-9, h["end"] * 1e-9
+        m0 = t1 - T_MEASURE * 1e-9
+        where = (f"{name}, {h['kind']} hold to band {h['band']} at {h['vctrl']:.3f} V, "
+                 f"{h['start']:.1f} to {h['end']:.1f} ns")
+        problem = None
+        # the tank must not stop after the change
+        t_first = t0 + (h["ramp"] if h["kind"] != "enable" else 0.0) * 1e-9
+        if h["kind"] != "enable" and longest_gap(edges, t_first, t1) > 1e-9:
+            problem = f"oscillation stopped in the {where}"
+        try:
+            settle, final = settle_time(starts, ends, swing, t0, t1, m0)
+            f = frequency(edges, m0, t1)
+            f_before = frequency(edges, m0 - T_MEASURE * 1e-9, m0)
+            slope = drift(t, data["vbias"], t1 - 2 * T_MEASURE * 1e-9, t1)
+            power = -float(np.mean(data["idd"][(t >= m0) & (t <= t1)])) * h["supply"]
+            q = -charge(t, data["ictrl"], t0 - 0.5e-9, t1)
+        except ValueError as error:
+            fail(f"{where}: {error}")
+        if problem is None and (t1 - t0) - settle < T_QUIET * 1e-9:
+            problem = (f"envelope not within {SETTLE * 100:.0f} % of its final value for the last {T_QUIET:.0f} ns of"
+                       f" the {where}, settles {settle * 1e9:.1f} ns after the change")
+        results.append(dict(h, f=f, f_step=f - f_before, swing=final, settle=settle, drift=slope, power=power,
+                            charge=q, problem=problem))
+    return results
 
 
-def charge(t, i, t0, t1):
-    inside = window(t, t0, t1)
-    ti, ii = t[inside], i[inside]
-    return float(np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)))
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
-def kvco_and_lock(fs):
-    """Slope at the 3.0 GHz lock point if the band reaches it, else across the window; lock vctrl or nan."""
-    v = np.array(VCTRL)
-    f = np.array(fs)
-    if np.all(np.diff(f) > 0) and f[0] <= F_LOCK <= f[-1]:
-        k = int(np.clip(np.searchsorted(f, F_LOCK), 1, len(f) - 1))
-        slope = (f[k] - f[k - 1]) / (v[k] - v[k - 1])
-        return slope, v[k - 1] + (F_LOCK - f[k - 1]) / slope
-    return (f[-1] - f[0]) / (v[-1] - v[0]), math.nan
+def reading_rows(readings):
+    return [[r["band"], f"{r['vctrl']:.4f}", f"{r['supply']:.3f}", f"{r['f'] / 1e9:.5f}", f"{r['f_step'] / 1e6:.3f}",
+             f"{r['swing']:.4f}", f"{r['settle'] * 1e9:.2f}", "no" if r["problem"] else "yes",
+             f"{r['drift'] * 1e-6:.4f}", f"{r['power'] * 1e3:.3f}", r["kind"], r["run"], f"{r['start']:.1f}"]
+            for r in readings]
+
+
+# f_change_mhz: the frequency's change from the 2.5 ns before the reading's window
+READING_HEADER = ["band", "vctrl_v", "vdd_osc_v", "f_ghz", "f_change_mhz", "swing_v", "settle_ns", "settled",
+                  "vbias_drift_v_us", "supply_mw", "hold", "run", "start_ns"]
+
+
+def curve(readings, band, supply):
+    points = {r["vctrl"]: r["f"] for r in readings
+              if r["band"] == band and abs(r["supply"] - supply) < 1e-6
+              and r["kind"] in ("enable", "band", "vctrl", "supply")}
+    if sorted(points) != VCTRL:
+        fail(f"band {band} at vdd_osc {supply:.3f} V read at {sorted(points)}, not at {VCTRL}")
+    return [points[level] for level in VCTRL]
 
 
 def main():
@@ -329,60 +523,78 @@ def main():
     directory = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     parent = ROOT / "circuits" / "vco.spice"
-    for path in (Path(header), Path(netlist), parent, STDCELLS, SPICEINIT):
+    for path in (Path(header), Path(netlist), parent, *kit_paths().values()):
         if not path.exists():
             fail(f"missing {path}")
-    if shutil.which("ngspice") is None:
-        fail("ngspice not found")
-    shutil.copy(SPICEINIT, directory / ".spiceinit")
 
-    netlist_text = Path(netlist).read_text()
-    pairs = stress_pairs(netlist_text, parent.read_text())
+    subckts = read_subckts(Path(netlist).read_text(), parent.read_text())
+    pairs = stress_pairs(subckts)
     pair_list = sorted(pairs)
-    base = common(header, netlist, parent, load_lines(netlist_text), vdd)
+    stress = np.zeros(len(pair_list))
+    stress_run = [""] * len(pair_list)
+    minutes = {}
+    readings = []
 
-    segments, t_end = schedule(vdd)
-    text = run(tran_deck(base, vdd, pair_list, segments, t_end), "tran", directory)
-    stress = {int(index): float(value) for index, value in re.findall(r"(?m)^STRESS (\d+) (\S+)", text)}
-    if len(stress) != len(pair_list) or not all(math.isfinite(s) for s in stress.values()):
-        fail("stress measurement incomplete")
-    worst = max(stress, key=stress.get)
-    with open(directory / "stress.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["node_a", "node_b", "device", "max_v"])
-        for index in sorted(stress, key=stress.get, reverse=True):
-            a, b = pair_list[index]
-            writer.writerow([a, b, pairs[(a, b)], f"{stress[index]:.4f}"])
+    def simulated(name, holds):
+        return simulate(directory / name, name, deck(header, netlist, parent, subckts, vdd, pair_list, holds),
+                        pair_list)
 
-    data = read_wrdata(directory / "tran.dat", names=["vdiff", "ictrl", "idd", "vbias"])
-    t, v, ictrl, idd, vbias = data["time"], data["vdiff"], data["ictrl"], data["idd"], data["vbias"]
-    curves, supply, drifts = {}, {}, {}
-    load = math.nan
-    jump_f = math.nan
-    for seg in segments:
-        if seg["m0"] is None:
-            continue
-        t0, t1 = seg["m0"] * 1e-9, seg["m1"] * 1e-9
-        f = frequency(t, v, t0, t1)
-        if seg.get("jump"):
-            jump_f = f
-            continue
-        curves.setdefault(seg["band"], {})[seg["vctrl"]] = f
-        # vbias over the last two windows tells whether the amplitude limit has settled
-        drifts.setdefault(seg["band"], []).append(abs(drift(t, vbias, t1 - 2 * T_MEASURE * 1e-9, t1)))
-        supply.setdefault(seg["band"], []).append(-float(np.mean(idd[window(t, t0, t1)])) * vdd)
-        if seg.get("step_from") is not None:
-            # vctrl's source charges only the varactors, so charge over the ramp is their load in oscillation.
-            # An AC analysis at the operating point sees no oscillation, the amplitude limit at its end and
-            # the varactors far from their bias in oscillation.
-            step = seg["vctrl"] - seg["step_from"]
-            q = -charge(t, ictrl, seg["start"] * 1e-9 - 0.5e-9, t1)
-            load = q / step
-    if not math.isfinite(load):
-        fail("no vctrl load measured")
-    if sorted(curves) != list(range(BANDS)) or any(len(c) != len(VCTRL) for c in curves.values()):
-        fail("tuning curves incomplete")
-    curves = {band: [curves[band][vctrl] for vctrl in VCTRL] for band in curves}
+    def one_run(name, holds, result, repeated_band=None):
+        data, run_stress, cpu = result
+        minutes[name] = cpu
+        for index, value in run_stress.items():
+            if value > stress[index]:
+                stress[index] = value
+                stress_run[index] = name
+        results = [r for r in read_holds(name, data, holds) if r["band"] != repeated_band]
+        for r in results:
+            r["run"] = name
+        readings.extend(results)
+        return results
+
+    schedules = sweep_schedules(vdd)
+    with ThreadPoolExecutor(len(schedules)) as pool:
+        results = list(pool.map(lambda schedule: simulated(*schedule[:2]), schedules))
+    for (name, holds, repeated_band), result in zip(schedules, results):
+        one_run(name, holds, result, repeated_band)
+
+    nominal = [r for r in readings if abs(r["supply"] - vdd) < 1e-6 and r["kind"] in ("enable", "band", "vctrl")]
+    write_csv(directory / "tuning.csv", READING_HEADER,
+              reading_rows(sorted(nominal, key=lambda r: (r["band"], r["vctrl"]))))
+    curves = {band: curve(readings, band, vdd) for band in range(BANDS)}
+
+    # vctrl's source charges only the varactors, so the charge of each step, taken until the swing has settled,
+    # over its size is their load in oscillation. This is the charge over a ramp across the window in four
+    # steps, not an AC analysis, which would see no oscillation.
+    load = {}
+    for band in range(BANDS):
+        steps = [(r["charge"], r["vctrl"] - previous["vctrl"]) for previous, r in zip(readings, readings[1:])
+                 if r["kind"] == "vctrl" and r["band"] == band and abs(r["supply"] - vdd) < 1e-6
+                 and previous["run"] == r["run"]]
+        if len(steps) != len(VCTRL) - 1:
+            fail(f"band {band} has {len(steps)} vctrl steps at vdd")
+        load[band] = sum(q for q, _ in steps) / sum(dv for _, dv in steps)
+
+    kvco, lock = {}, {}
+    for band in range(BANDS):
+        try:
+            lock[band], kvco[band] = local_slope(VCTRL, curves[band], F_LOCK)
+        except ValueError as error:
+            fail(f"band {band}: {error}")
+
+    # pushing in band 8 at its lock point, or else in the band nearest 3.0 GHz at vdd/2 that reaches it
+    if math.isfinite(lock[PUSH_BAND]):
+        push_band = PUSH_BAND
+    else:
+        at_half = {b: value_at(VCTRL, curves[b], vdd / 2) for b in range(BANDS) if math.isfinite(lock[b])}
+        if not at_half:
+            fail("no band reaches 3.0 GHz")
+        push_band = min(at_half, key=lambda b: abs(at_half[b] - F_LOCK))
+    holds = lock_schedule(push_band, lock[push_band], vdd)
+    f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds))]
+    pushing = (f_plus - f_minus) / (2 * PUSH_V)
+    write_csv(directory / "pushing.csv", READING_HEADER,
+              reading_rows([r for r in readings if r["band"] == push_band and all(r is not n for n in nominal)]))
 
     f_low = min(curves[BANDS - 1])
     f_high = max(curves[0])
@@ -392,34 +604,43 @@ def main():
         step = float(np.mean(upper - lower))
         # a band that is not below its neighbour breaks the search, and counts as no overlap at all
         overlaps.append(100.0 * (lower.max() - upper.min()) / step if step > 0 else -100.0)
+    changes = [r for r in readings if r["kind"] in ("band", "jump")]
+    settle = max(changes, key=lambda r: r["settle"])
+    jump = next(r for r in readings if r["kind"] == "jump")
 
-    rows = []
-    kvco = {}
-    for band in range(BANDS):
-        slope, lock = kvco_and_lock(curves[band])
-        kvco[band] = slope
-        rows.append([band] + [f"{f / 1e9:.5f}" for f in curves[band]] +
-                    [f"{slope / 1e6:.1f}", "" if math.isnan(lock) else f"{lock:.3f}",
-                     f"{max(supply[band]) * 1e3:.2f}",
-                     f"{max(drifts[band]) * 1e-6:.3f}"])
-    with open(directory / "tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band"] + [f"f_ghz_{v}" for v in VCTRL] +
-                        ["kvco_mhz_v", "vctrl_lock", "supply_mw", "vbias_drift_v_us"])
-        writer.writerows(rows)
+    write_csv(directory / "bands.csv", ["band", "kvco_mhz_v", "slope_at_v", "vctrl_lock_v", "vctrl_load_pf"],
+              [[b, f"{kvco[b] / 1e6:.1f}",
+                f"{lock[b]:.4f}" if math.isfinite(lock[b]) else (VCTRL[-1] if curves[b][-1] < F_LOCK else VCTRL[0]),
+                f"{lock[b]:.4f}" if math.isfinite(lock[b]) else "", f"{load[b] * 1e12:.4f}"] for b in range(BANDS)])
+    write_csv(directory / "stress.csv", ["node_a", "node_b", "device", "max_v", "run"],
+              [[*pair_list[i], pairs[pair_list[i]], f"{stress[i]:.4f}", stress_run[i]] for i in np.argsort(-stress)])
+    worst = int(np.argmax(stress))
     a, b = pair_list[worst]
-    (directory / "summary.txt").write_text(
-        f"worst stress {stress[worst]:.4f} V between {a} and {b} ({pairs[(a, b)]})\n"
-        f"band 0 at the high end after the jump from band 15 at the low end {jump_f / 1e9:.5f} GHz\n")
+    lines = [f"worst stress {stress[worst]:.4f} V between {a} and {b} ({pairs[(a, b)]}) in run {stress_run[worst]}",
+             f"longest settling {settle['settle'] * 1e9:.1f} ns, {settle['kind']} change to band {settle['band']} at "
+             f"{settle['vctrl']:.2f} V, {settle['start']:.1f} ns into run {settle['run']}",
+             f"lock point of band {push_band} {lock[push_band]:.4f} V, {f_centre / 1e9:.5f} GHz there at vdd, "
+             f"{f_plus / 1e9:.5f} GHz at vdd_osc + {PUSH_V * 1e3:.0f} mV, "
+             f"{f_minus / 1e9:.5f} GHz at - {PUSH_V * 1e3:.0f} mV",
+             f"band 0 at {VCTRL[-1]} V after the jump from band 15 at {VCTRL[0]} V {jump['f'] / 1e9:.5f} GHz, "
+             f"{curves[0][-1] / 1e9:.5f} GHz in the sweep"]
+    lines += [f"run {name} {cpu:.2f} CPU minutes" for name, cpu in minutes.items()]
+    problems = [r["problem"] for r in readings if r["problem"]]
+    (directory / "summary.txt").write_text("\n".join(lines + problems) + "\n")
+    if problems:
+        fail(f"{len(problems)} holds unsettled or stopped, the first: {problems[0]}; "
+             f"all in {directory / 'summary.txt'}")
 
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_pct = {min(overlaps):.1f}")
     print(f"stress_v = {stress[worst]:.4f}")
-    print(f"vbias_drift_v_us = {max(max(d) for d in drifts.values()) * 1e-6:.3f}")
+    print(f"settle_ns = {settle['settle'] * 1e9:.1f}")
+    print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
+    print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings) * 1e-6:.3f}")
     for band in range(BANDS):
         print(f"kvco_b{band}_mhz_v = {kvco[band] / 1e6:.1f}")
-    print(f"vctrl_load_pf = {load * 1e12:.3f}")
+    print(f"vctrl_load_pf = {load[push_band] * 1e12:.3f}")
 
 
 if __name__ == "__main__":
