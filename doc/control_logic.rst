@@ -20,6 +20,12 @@ Signals to the analog part
      - to ``pfd`` and ``lf``
      - High during every count of the band search. It parks vctrl at vdd/2 and also holds both PFD flip-flops in
        reset, so the pump is off and cannot drag the held voltage.
+   * - ``shift``
+     - to ``lf``
+     - High only while ``hold`` is high, for the gain count. It moves the held vctrl from vdd/2 to 0.7 vdd.
+   * - ``icp[1:0]``
+     - to ``cp``
+     - Pump code from the gain calibration. Icp is 45 µA times (3 + code), so code 1 gives the nominal 180 µA.
    * - ``band[3:0]``
      - to the oscillator
      - Bit 1 closes its switch, adds capacitance and lowers the frequency.
@@ -41,6 +47,27 @@ The search decides the four bits MSB first with ``hold`` high. Because a set bit
 while the count is still at or above the threshold, and the search ends on the lowest band at or above it. The
 threshold is therefore the target count minus half a nominal step (5 counts), which leaves the chosen band within half
 a step of the target. Adding the half step instead would leave it 0.5 to 1.5 steps high.
+
+Gain calibration
+----------------
+
+The bandwidth moves with the product of Icp and the oscillator's gain, and the gain at lock differs by half between
+corners. The logic therefore measures the gain in the chosen band and sets the pump code from it.
+
+After the search, the count of the final band at vdd/2 is already known, because the final band is the last trial
+that was kept. The logic raises ``shift``, waits 256 reference cycles while the held level moves through C1 (a time
+constant near 0.5 µs), and makes one more count of 1,024 reference cycles with vctrl held at 0.7 vdd. Then ``hold``
+and ``shift`` fall together, and the loop closes from 0.7 vdd. The difference of the two counts is the gain over 0.2 vdd in counts (about 14 at 170 MHz/V and 1.2 V). The
+pump code is the one that makes (3 + code) times the difference closest to 56, and a tie goes to the lower code.
+When no trial was kept (band 0), the logic counts band 0 at vdd/2 first.
+
+Icp follows vdd/R through the pump's V/R reference and the held step is a fixed fraction of vdd, so the product of
+Icp and the measured gain does not depend on the supply. The loop model performs the same steps on the counts that
+its corner's tuning curve gives.
+
+The search and the calibration take five counts of 1,024 reference cycles and the wait, 43 µs, which leaves about
+7 µs of the 50 µs lock time for the amplitude loop's first microsecond, the loop's settling and the 256 cycles of the
+lock detector.
 
 Lock detection
 --------------

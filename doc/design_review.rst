@@ -29,7 +29,9 @@ First review
        7 MHz and peaking reaches 4.3 dB.
      - serious
      - The measured vctrl load is part of C3 (R3 3.2 kOhm into 2.5 pF in all).
-     - ``bank`` measures the load by AC analysis at both window ends. The agreement row is *pending*.
+     - ``bank`` measures the load from the charge that vctrl's source delivers over a slow ramp across the window.
+       The model and the loop bench measure it the same way, and the agreement row compares the model with the
+       transistors.
    * - DR-3
      - A one-sided MSB-first search leaves up to one step plus one count plus half the spread, so vctrl may need to
        sit outside the pump's window at 1.14 V.
@@ -136,3 +138,74 @@ Every case below held for the plan as written.
      - A second flag, ``early``, samples dn the same delay after the feedback edge. The lock detector combines both.
      - ``lockflag`` checks a 2.5 ns lead flagged and a 0.82 ns lead unflagged. The logic cases of both signs are
        *pending*.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read netlist by netlist and rerun whole in a clean clone. The failing cases quote
+that run's figures (schematic, ngspice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - After the top band bit turns off at ff, ``vco_amp`` limit-cycles and the tank stops for about 40 ns, so the
+       bank reads bands out of order (overlap -100 %).
+     - serious
+     - FIX_R1
+     - COVER_R1
+   * - R-2
+     - The core pair's gate reaches 1.726 V against its drain at tt and 2.046 V at ff after band changes, and
+       ``vco_buf``'s input inverters take the whole tank swing (1.705 V at tt).
+     - serious
+     - FIX_R2
+     - COVER_R2
+   * - R-3
+     - Kvco at lock is 161, 132 and 107 MHz/V at tt, ss and ff. With the plan's filter and 180 uA the closed-loop
+       bandwidth is 1.90, 1.52 and 1.22 MHz, below 1.4 MHz at ff.
+     - serious
+     - A two-bit pump code (45 uA times 3 to 6) set by a gain count at a second held level, 0.7 vdd, after the band
+       search. The rule is in the control-logic page, and the model performs it.
+     - COVER_R3
+   * - R-4
+     - ``vco_amp`` needs about 100 ns to follow, near the loop's 1.3 MHz crossover, and the frequency moves with the
+       amplitude. At ff the settled run lands 9.2 MHz above the short runs' prediction and the loop ends 115.6 ps
+       off after 64 cycles.
+     - serious
+     - FIX_R4
+     - COVER_R4
+   * - R-5
+     - Each band is read at 0.3 and 0.9 V only, so the curves are straight lines and Kvco at lock is the window's
+       mean slope.
+     - moderate
+     - FIX_R5
+     - COVER_R5
+   * - R-6
+     - The PFD's reset pulse is 530 ps at tt, so both pump sources conduct 6.6 % of the time, and the loop settles
+       with the feedback edge 18 ps ahead.
+     - moderate
+     - FIX_R6
+     - COVER_R6
+   * - R-7
+     - Five benches carry their own copy of the ngspice run and log check, and four more benches were due.
+     - moderate
+     - One runner, ``measure/ngspice.py``, and one package of block runs, ``benches/blocks``, that the model, loop,
+       spur and bank benches call.
+     - Every bench runs through the runner, read in ``benches/``.
+   * - R-8
+     - This table said that DR-2 is covered by an AC analysis, and the bank fault called a schematic change drawn.
+     - minor
+     - Both now say what is done.
+     - Read in this page and in ``tests/faults/bank_msb_as_lsb.patch``.
+   * - R-9
+     - The coils hang the core from the vdd that also feeds the dividers, the PFD and the 4 mA CML buffer, and no
+       bench measures the supply pushing.
+     - moderate
+     - The oscillator (core, amplitude limit and buffer) has its own supply pin, ``vdd_osc``, on ``pll``.
+     - COVER_R9
