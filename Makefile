@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+RUNS := build/signoff/pll
 
-.PHONY: setup test signoff steps bank loop plots clean
+.PHONY: setup test signoff steps bank loop model spur plots clean
 
 setup:
 	bash .ci/setup
@@ -16,11 +17,14 @@ signoff: setup
 steps:
 	$(PYTHON) benches/steps/run.py
 
-bank:
-	signoff sim $(CONFIG) bank --corner tt --out build/sim/bank
+bank loop model spur:
+	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@
 
-loop:
-	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop
+# plots from the run folders of a whole sign-off run
+plots:
+	$(PYTHON) benches/plot_tuning.py $(RUNS)/spec/bank/tt
+	$(PYTHON) benches/plot_lock.py $(RUNS)/spec/loop/tt
+	$(PYTHON) benches/plot_model.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss $(RUNS)/spec/model/ff
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ SWEEP_RUNS = [ORDER[:8], ORDER[7:]]
 T_EN = 20.0
 T_START = 280.0
 T_VRAMP = 5.0
-T_VHOLD = 40.0
+T_VHOLD = 45.0
 # after a band change, by the highest bit that flipped
 T_BAND = {0: 80.0, 1: 90.0, 2: 100.0, 3: 120.0}
 # the frequency still moves some 0.5 MHz 30 ns after a step, as much as the pushing over 30 mV
@@ -546,7 +546,11 @@ def main():
             if value > stress[index]:
                 stress[index] = value
                 stress_run[index] = name
-        results = [r for r in read_holds(name, data, holds) if r["band"] != repeated_band]
+        results = read_holds(name, data, holds)
+        if repeated_band is not None:
+            # the first band of a later sweep run was read in the run before; its holds end at the first change
+            first_change = next(i for i, h in enumerate(holds) if h["kind"] != "enable" and h["band"] != repeated_band)
+            results = results[first_change:]
         for r in results:
             r["run"] = name
         readings.extend(results)

@@ -26,10 +26,10 @@ VBIAS_START = 0.5
 KICK = 0.05
 SETTLE = 100e-9
 RAMP = 1e-9
-AFTER = 40e-9
+AFTER = 80e-9
 WINDOW = 6e-9
-BEFORE_WINDOW = 30e-9
-AFTER_WINDOW = 20e-9
+BEFORE_WINDOW = 32e-9
+AFTER_WINDOW = 32e-9
 SETTLED = 0.1
 # a count of 1,024 reference cycles, and the calibration's target of 14 counts over 0.2 * vdd at code 1
 COUNT_HZ = F_REF * RATIO / 1024
@@ -97,7 +97,8 @@ echo RUN DONE
                 edges.frequency(*cut(t, ck, end - span / 2, end), level),
                 edges.frequency(*cut(t, ck, end - span, end), level))
 
-    # The amplitude loop wobbles by about a megahertz, so each level is read over a long window.
+    # The amplitude loop wobbles by about a megahertz, so each level is read over a long window whose halves
+    # hold two divider periods each.
     drifts = windows(SETTLE, BEFORE_WINDOW), windows(stop, AFTER_WINDOW)
     before, after = drifts[0][2], drifts[1][2]
     # settled when the halves of each window differ by a small part of the step's frequency change

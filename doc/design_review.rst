@@ -23,7 +23,8 @@ First review
        slope within 15 % the bandwidth falls to 1.03 to 1.55 MHz and peaking reaches 1.85 dB at every corner.
      - serious
      - Kvco of about 170 MHz/V within 15 % over 0.3 to 0.9 V, Icp 180 uA, filter derived from the measured slope.
-     - ``bank`` prints Kvco of every band at every corner. The model's bandwidth and peaking rows are *pending*.
+     - ``bank`` prints Kvco of every band at every corner from the local slope at lock, and the ``model`` bench
+       prints the bandwidth and peaking rows at every corner.
    * - DR-2
      - The varactors put 1 to 4 pF on vctrl beside a 0.5 pF third capacitor, so the third pole falls to 2 to
        7 MHz and peaking reaches 4.3 dB.
@@ -38,7 +39,9 @@ First review
      - serious
      - Compare each count with a half-step offset so the search ends on the nearest band. The sign of that offset is
        corrected by case 2 below.
-     - Band search and its cocotb case are *pending*.
+     - The model performs the search, and ``tests/test_model.py`` shifts the bands across a whole step. The
+       ``drift`` bench checks the lock point after a temperature swing. The RTL search and its cocotb case are
+       *pending*.
    * - DR-4
      - A one-edge-in-64 frequency check passes any error under 1.56 %, and a stopped reference leaves ``locked`` high.
      - serious
@@ -81,7 +84,8 @@ First review
        rectangular one.
      - moderate
      - Peak reduction is read with a Gaussian filter of 100 kHz at -3 dB.
-     - The known-answer test and the model's row are *pending*.
+     - ``tests/test_measure_spread.py`` (16.07 dB Gaussian and 15.18 dB rectangular on the ideal triangle), and
+       the model's peak_reduction row at every corner.
 
 Second review
 -------------
@@ -130,8 +134,10 @@ Every case below held for the plan as written.
      - Calibrated at -40 C, the varactor's threshold moves the lock point up by 0.12 to 0.16 V at 125 C, more than
        the margin left in the tuning window.
      - serious
-     - Open. A wider usable window or a varactor bias that tracks threshold, with drift in the lock-point budget.
-     - The row that calibrates at one extreme and runs at the other is *pending*.
+     - The gain calibration sets the pump code in the band that the search picks, and the drift bench shows
+       the lock point well inside the window both ways.
+     - The ``drift`` bench at tt, calibrated at -40 C and run at 125 C and the reverse, with its rows
+       drift_window, drift_bandwidth and drift_peaking.
    * - 6
      - A leading feedback edge is never flagged, so ``locked`` is high most of the time on a clock that slips cycles.
      - serious
@@ -158,40 +164,56 @@ that run's figures (schematic, ngspice).
      - After the top band bit turns off at ff, ``vco_amp`` limit-cycles and the tank stops for about 40 ns, so the
        bank reads bands out of order (overlap -100 %).
      - serious
-     - FIX_R1
-     - COVER_R1
+     - ``vco_amp`` is rebuilt as a linear loop. A peak detector against a replica drives a degenerated
+       transconductance amplifier into vbias, the centre tap's 14 pF is the dominant pole with a 400 Ohm zero
+       near 28 MHz, and the nonlinear attack and descent paths are gone.
+     - ``amploop`` at every corner (rows amplitude_crossover, at least 13 MHz, and amplitude_margin, at least
+       45 degrees, in band 8), the ``bank`` row amplitude_settle after every band change, and bank_overlap.
    * - R-2
      - The core pair's gate reaches 1.726 V against its drain at tt and 2.046 V at ff after band changes, and
        ``vco_buf``'s input inverters take the whole tank swing (1.705 V at tt).
      - serious
-     - FIX_R2
-     - COVER_R2
+     - Band-switch gates behind 50 kOhm with about 1 pF (50 ns), a target of 0.12 vdd at the detector, and a
+       capacitive divider of 0.6 at ``vco_buf``'s input.
+     - device_stress over the whole bank transient at every corner. It is still unmet at ff and listed in
+       ``signoff/pending``, with nine attempts in the design notes.
    * - R-3
      - Kvco at lock is 161, 132 and 107 MHz/V at tt, ss and ff. With the plan's filter and 180 uA the closed-loop
        bandwidth is 1.90, 1.52 and 1.22 MHz, below 1.4 MHz at ff.
      - serious
      - A two-bit pump code (45 uA times 3 to 6) set by a gain count at a second held level, 0.7 vdd, after the band
        search. The rule is in the control-logic page, and the model performs it.
-     - COVER_R3
+     - The ``model`` bench's bandwidth and peaking rows at every corner, over the lock point and the reach
+       that calibration, spread and drift allow, and the ``drift`` bench. The pump fault halves Icp against the
+       bandwidth row. Both rows are still unmet over the reach, because the band's slope falls toward the ends
+       of the window, and stand in ``signoff/pending``.
    * - R-4
      - ``vco_amp`` needs about 100 ns to follow, near the loop's 1.3 MHz crossover, and the frequency moves with the
        amplitude. At ff the settled run lands 9.2 MHz above the short runs' prediction and the loop ends 115.6 ps
        off after 64 cycles.
      - serious
-     - FIX_R4
-     - COVER_R4
+     - The amplitude loop's closed-loop bandwidth is 13 to 89 MHz, ten times the loop's crossover or more. The
+       model carries the oscillator's transfer, the settled gain at DC and the frozen gain above the amplitude
+       loop's bandwidth, both measured at the corner.
+     - lock_corners at every corner, the agreement row, and ``amploop``'s gain_frozen_mhz_v and
+       gain_settled_mhz_v.
    * - R-5
      - Each band is read at 0.3 and 0.9 V only, so the curves are straight lines and Kvco at lock is the window's
        mean slope.
      - moderate
-     - FIX_R5
-     - COVER_R5
+     - ``bank`` reads five points a band and takes Kvco from a parabola through the three points nearest the
+       lock point. The model's curve comes from the chosen band's own run of five or six points.
+     - ``bank``'s tuning.csv at every corner and ``doc/plots/tuning.png``.
    * - R-6
      - The PFD's reset pulse is 530 ps at tt, so both pump sources conduct 6.6 % of the time, and the loop settles
        with the feedback edge 18 ps ahead.
      - moderate
-     - FIX_R6
-     - COVER_R6
+     - One kit a21oi gate resets the PFD, 388 ps at tt, 543 ps at ss and 283 ps at ff. The PFD and pump alone
+       settle with the feedback 5 to 13 ps late, so the 18 ps lead of the first loop was the unsettled end of the
+       start step. The pump runs measure the on-time and the offset at each corner for the spur bench and the
+       model.
+     - ref_spur and ref_spur_mismatch, the jitter row (pump noise scaled by the measured on-time), and
+       lock_corners.
    * - R-7
      - Five benches carry their own copy of the ngspice run and log check, and four more benches were due.
      - moderate
@@ -208,4 +230,5 @@ that run's figures (schematic, ngspice).
        bench measures the supply pushing.
      - moderate
      - The oscillator (core, amplitude limit and buffer) has its own supply pin, ``vdd_osc``, on ``pll``.
-     - COVER_R9
+     - ``bank`` prints pushing_mhz_v at the lock point of band 8, or of the band nearest 3.0 GHz, at every
+       corner.

@@ -172,8 +172,11 @@ def test_sweep_schedule_reads_every_point_once():
     holds, read = [], []
     for _, run_holds, repeated in bank.sweep_schedules(1.2):
         holds += run_holds
-        read += [h for h in run_holds if h["band"] != repeated]
+        first_change = next(i for i, h in enumerate(run_holds) if h["kind"] != "enable" and h["band"] != repeated) \
+            if repeated is not None else 0
+        read += run_holds[first_change:]
     assert holds[-1]["kind"] == "jump" and holds[-1]["band"] == 0 and holds[-2]["band"] == 15
+    assert read[-1]["kind"] == "jump"
     changes = [(a["band"], b["band"]) for a, b in zip(holds, holds[1:]) if a["band"] != b["band"]]
     for before, after in zip(bank.ORDER, bank.ORDER[1:]):
         assert (before, after) in changes

@@ -112,16 +112,17 @@ def stepped(before, after, at):
 
 
 def test_settled_frequency_steady():
-    rising = edges_of(stepped(3.0e9, 3.0e9, 0.0), 60e-9)
-    frequency, drift = oscillator.settled_frequency(rising, 50e-9)
+    rising = edges_of(stepped(3.0e9, 3.0e9, 0.0), 90e-9)
+    frequency, drift = oscillator.settled_frequency(rising, 80e-9)
     assert frequency == pytest.approx(3.0e9, rel=1e-6)
     assert abs(drift) < 1e3
 
 
 @pytest.mark.parametrize("before, after", [(2.9e9, 3.0e9), (3.0e9, 2.9e9)])
 def test_settled_frequency_sees_a_step(before, after):
-    rising = edges_of(stepped(before, after, 30e-9), 50e-9)
-    frequency, drift = oscillator.settled_frequency(rising, 40e-9)
+    end = 80e-9
+    rising = edges_of(stepped(before, after, end - oscillator.SEPARATION), end + 10e-9)
+    frequency, drift = oscillator.settled_frequency(rising, end)
     assert frequency == pytest.approx(after, rel=1e-5)
     assert drift == pytest.approx(after - before, rel=1e-3)
 

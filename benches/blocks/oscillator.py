@@ -26,25 +26,26 @@ TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
 MAXSTEP = 6.7e-12
 VBIAS_START = 0.5
 KICK = 0.05
-# Readings end each hold. The divider loads the oscillator in a pattern that repeats every 24 cycles, so a
-# frequency is read over 24 cycles and a mean over one reference period.
-READ_CYCLES = RATIO
+# Frequency is read over three divider periods, so the divider's load pattern drops out. At ss the edges of one
+# 24-cycle reading scatter by about 1 MHz with the time step, while vbias stays put.
+READ_CYCLES = 3 * RATIO
 WINDOW = 1 / F_REF
-# A reading counts as settled when the frequency read a separation earlier differs by less than this.
-SETTLED_HZ = 0.5e6
-SEPARATION = 16e-9
+# A reading counts as settled when the frequency read over the three periods before differs by less than this,
+# a third of one count of the band search. The separation is longer than a reading down to 2.77 GHz.
+SETTLED_HZ = 1.0e6
+SEPARATION = 26e-9
 
 # schedule; every reading is checked for settling, and a run whose readings have not settled runs again with
 # its holds doubled
 SETTLE_RUNS = 3
-START_HOLD = 100e-9
-BAND_HOLD = 50e-9
+START_HOLD = 120e-9
+BAND_HOLD = 80e-9
 VCTRL_RAMP = 10e-9
-VCTRL_HOLD = 45e-9
+VCTRL_HOLD = 75e-9
 GAIN_STEP = 0.05
-FROZEN_START = 40e-9
+FROZEN_START = 55e-9
 FROZEN_RAMP = 2e-9
-FROZEN_HOLD = 40e-9
+FROZEN_HOLD = 55e-9
 
 
 def count(frequency):
