@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks import pump  # noqa: E402
+from benches.blocks.oscillator import LOADS  # noqa: E402
 from benches.blocks.context import BenchError, Context  # noqa: E402
 from measure import edges, spur  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
@@ -62,15 +63,7 @@ Xlo lo vbench 0 sg13g2_tielo
 
 Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
 Xvco vdd_osc 0 hi vctrl {bits} ib_amp ck ckb vco
-Xmmd vdd 0 ck lo lo lo hi fdiv mmd
-Xdiv2 vdd 0 ckb q qb div2
-Xout vdd 0 q qb out_p out_n ib_cml cml_buf
-
-* pump bias input, fdiv clock tree root, output receiver
-XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
-Cout_p out_p 0 150f
-Cout_n out_n 0 150f
+{LOADS}
 
 * The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
 .ic v(xvco.g_p)={vbias + KICK:.6g} v(xvco.g_n)={vbias - KICK:.6g} v(ck)=0 v(ckb)=0

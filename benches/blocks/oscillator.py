@@ -24,6 +24,16 @@ SHIFT = 0.7
 TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 MAXSTEP = 6.7e-12
+# the oscillator's loads in the loop, on nets hi, lo, ck, ckb, ib_cp, ib_cml and vbench
+LOADS = """Xmmd vdd 0 ck lo lo lo hi fdiv mmd
+Xdiv2 vdd 0 ckb q qb div2
+Xout vdd 0 q qb out_p out_n ib_cml cml_buf
+
+* pump bias input, fdiv clock tree root, output receiver
+XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
+Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
+Cout_p out_p 0 150f
+Cout_n out_n 0 150f"""
 VBIAS_START = 0.5
 KICK = 0.05
 # Frequency is read over three divider periods, so the divider's load pattern drops out. At ss the edges of one
@@ -269,15 +279,7 @@ Xlo lo vbench 0 sg13g2_tielo
 
 Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
 {oscillator_leaves(frozen)}
-Xmmd vdd 0 ck lo lo lo hi fdiv mmd
-Xdiv2 vdd 0 ckb q qb div2
-Xout vdd 0 q qb out_p out_n ib_cml cml_buf
-
-* pump bias input, fdiv clock tree root, output receiver
-XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
-Cout_p out_p 0 150f
-Cout_n out_n 0 150f
+{LOADS}
 
 {settled}
 * The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
