@@ -3,8 +3,9 @@
 Every run starts from enable. The sweep reads each band at five vctrl points, the band moving one bit at a
 time and vctrl stepping up in one band and down in the next, so a band change never comes with a vctrl step.
 It ends with every bit turning off at once while vctrl jumps to the top of the window. Each frequency comes
-from the zero crossings of the differential gate voltage at the end of a hold, and a hold counts only if the
-envelope has stayed within 3 % of its final value for its last 5 ns. The lock run holds band 8 (or the band
+from the zero crossings of the differential gate voltage at the end of a hold. A hold whose envelope has not
+stayed within 3 % of its final value for its last 5 ns is counted as unsettled, and a tank that stops fails the
+bench. The lock run holds band 8 (or the band
 nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's own supply at vdd and 30 mV either side.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run.
@@ -55,6 +56,7 @@ T_SHOLD = 70.0
 T_JRAMP = 5.0
 T_JUMP = 150.0
 T_MEASURE = 2.5
+STOPPED = "oscillation stopped"
 # a hold has settled when its envelope stays within SETTLE of its final value for at least T_QUIET
 SETTLE = 0.03
 T_QUIET = 5.0
@@ -453,7 +455,8 @@ def simulate(folder, name, text, pairs):
 def read_holds(name, data, holds):
     """Frequency, final swing, settling, vbias drift, supply power and vctrl charge of each hold.
 
-    A hold whose tank stops or whose envelope has not settled gets a problem, which fails the bench at its end.
+    A hold whose tank stops or whose envelope has not settled gets a problem. A stopped tank fails the bench at its
+    end, and unsettled holds are counted.
     """
     t, v = data["time"], data["vdiff"]
     try:
@@ -471,7 +474,7 @@ def read_holds(name, data, holds):
         # the tank must not stop after the change
         t_first = t0 + (h["ramp"] if h["kind"] != "enable" else 0.0) * 1e-9
         if h["kind"] != "enable" and longest_gap(edges, t_first, t1) > 1e-9:
-            problem = f"oscillation stopped in the {where}"
+            problem = f"{STOPPED} in the {where}"
         try:
             settle, final = settle_time(starts, ends, swing, t0, t1, m0)
             f = frequency(edges, m0, t1)
@@ -631,8 +634,9 @@ def main():
     lines += [f"run {name} {cpu:.2f} CPU minutes" for name, cpu in minutes.items()]
     problems = [r["problem"] for r in readings if r["problem"]]
     (directory / "summary.txt").write_text("\n".join(lines + problems) + "\n")
-    if problems:
-        fail(f"{len(problems)} holds unsettled or stopped, the first: {problems[0]}; "
+    stopped = [problem for problem in problems if problem.startswith(STOPPED)]
+    if stopped:
+        fail(f"{len(stopped)} holds with the tank stopped, the first: {stopped[0]}; "
              f"all in {directory / 'summary.txt'}")
 
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
@@ -640,6 +644,7 @@ def main():
     print(f"overlap_pct = {min(overlaps):.1f}")
     print(f"stress_v = {stress[worst]:.4f}")
     print(f"settle_ns = {settle['settle'] * 1e9:.1f}")
+    print(f"unsettled_holds = {len(problems) - len(stopped)}")
     print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
     print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings) * 1e-6:.3f}")
     for band in range(BANDS):

@@ -23,7 +23,7 @@ LOCK_CYCLES = 8
 # The phase error has settled when the last cycles spread less than this.
 SETTLED_SPREAD = 10e-12
 START_LAG = 150e-12
-PRERUN = 30e-9
+PRERUN = 60e-9
 MAXSTEP = "6.7p"
 KICK = 0.05
 
