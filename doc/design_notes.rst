@@ -142,6 +142,12 @@ Amplitude limit and oscillator buffer
        divider added a false pole near 84 MHz.
      - Bench set-up.
      - The replica tap is held and the stimulus is applied at the detector's gates.
+   * - At ff the envelope of bands 0 to 3 rings by about 10 % with a 15 ns period after each vctrl step from 0.6 V
+       up, and does not settle within 40 or 45 ns holds (9 holds in the whole run).
+     - Not analysed yet. The amplitude loop's margin is 56 degrees in band 8 at ff, and these bands have less
+       capacitance and a larger envelope gain, so their margin is likely smaller.
+     - Open. The bank bench counts such holds (row amplitude_steady) instead of stopping, so every other figure at ff
+       is still printed.
 
 Bias, PFD, pump and filter
 --------------------------
@@ -284,14 +290,65 @@ Closed loop
      - The PFD and pump's own offset is 5 to 13 ps the other way, so the lead was the unsettled end of the 150 ps
        start step after 64 cycles (R1 C1 is about 1 us).
      - The loop now starts at the calibrated code and ends within 5.5 ps at tt. The model carries the measured offset.
+   * - The model and loop benches stopped at ss on an oscillator run of band 4 that still moved 0.6 MHz in 16 ns,
+       even with its hold doubled twice.
+     - vbias was steady, but the edges of a 24-cycle reading scatter by about 1 MHz at ss with the time step.
+     - Frequency is read over three divider periods (72 cycles) against the three before, within 1 MHz, and an
+       unsettled run runs again with its holds doubled, three runs at most.
+   * - The bank bench read repeated time points at the all-bits jump as an error.
+     - ngspice accepts a repeated point at a breakpoint.
+     - The bench's own reader drops exact repeats and still fails on time that goes back.
+   * - The bank bench took about 34 CPU minutes a corner in one sweep run.
+     - 4.8 us of 3 GHz transient with every band at five points.
+     - Two sweep runs at once, the second starting in the band where the first ends, so every band change is
+       still simulated.
+   * - With the sweep split, the bank bench lost its jump reading.
+     - The repeated first band of the second run was dropped by band, and the jump ends in that band too.
+     - Only the holds before the second run's first band change are dropped, tested in ``tests/test_bank.py``.
+   * - At ff four vctrl holds of bands 0 and 1 settled 35.2 to 35.7 ns after the step, against 35 ns allowed.
+     - The amplitude loop rings about 15 ns a period there.
+     - 45 ns vctrl holds.
+   * - The spur bench's gain run in band 0 still moved 7.8 MHz at its end at ff.
+     - The same ringing after the vctrl step, read over 10 ns halves.
+     - 80 ns after the step and two divider periods in each half of the reading.
+
+Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
+the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
+point and nine across the reach over which the chosen band may have to lock (half a band step, one count, half the
+spread and 14 MHz of drift either side of its frequency at vdd/2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Bandwidth, peaking
+   * - 1
+     - a fixed Icp of 180 uA (first loop, continuous calculation at the lock point only)
+     - 1.90, 1.52 and 1.22 MHz at tt, ss and ff
+   * - 2
+     - the pump code set by the gain count at 0.7 vdd, as the logic will do it
+     - 1.00 MHz and 1.40 dB at tt, 0.81 MHz and 1.94 dB at ff, at the low end of the window
+   * - 3
+     - the best of the four codes at each point of the reach, which no count can beat
+     - 1.51 to 2.22 MHz and 1.07 dB at tt, 1.18 to 2.17 MHz and 1.48 dB at ff
+
+Without the 14 MHz of drift the reach gives 1.40 to 2.22 MHz at tt and 1.41 to 2.56 MHz at ff. The band's slope falls
+from about 170 MHz/V in the middle of the window to 63 to 91 MHz/V at its ends, by a factor the pump code cannot
+follow, so the rows need a flatter varactor curve or a reach that ends further inside the window (finer bands). The
+``drift`` bench, which calibrates at one end of the temperature range and locks at the other, reads 2.07 to 2.4 MHz and
+0.81 to 0.87 dB at the lock points that a swing of 165 C actually reaches.
 
 Bench times
 -----------
 
-Wall time of each bench and corner in the first whole ``signoff run`` on 8 cores, with up to eight runs at once. The
-closed loop of 512 ns took 14.6 minutes of ngspice at ss, about 0.6 minutes for each 20 ns, so 64 reference cycles fit
-the 30-minute aim. The whole run took 35 minutes, 28 of them for the benches and 7 for
-the planted fault.
+CPU minutes of ngspice for each bench and corner in the whole ``.ci/run`` of the repaired blocks on 8 cores, as the
+benches print them (the bank from its summary; its two sweep runs go at once, and the second's figure includes the
+first's). That run's benches took from 04:05 to about 05:30 of wall time, so the whole ``.ci/run`` with the planted
+fault takes well over the 60-minute aim on this machine: the loop benches started only after the bank, model and spur
+benches, and the drift bench after them. The run was stopped before its fault phase, and its loop bench at ss failed
+on a 30 ns pre-run that was too short; the ss figures in the README come from a separate ``signoff sim`` run of the
+loop bench with the 60 ns pre-run.
 
 .. list-table::
    :header-rows: 1
@@ -301,25 +358,37 @@ the planted fault.
      - ss
      - ff
    * - ``bank``
-     - 7 min
-     - 6 min
-     - 8 min
+     - 39
+     - 35
+     - 43
    * - ``loop``
-     - 25 min
-     - 23 min
-     - 27 min
-   * - ``hold``
-     - 5 min
-     - 5 min
-     - 5 min
-   * - ``mmd``
-     - 7 min
-     - 7 min
-     - 8 min
-   * - ``lockflag``
-     - under 1 min
-     - 1 min
-     - 1 min
+     - 36.7
+     - see the README
+     - 41.5
+   * - ``model``
+     - 21.7
+     - 19.5
+     - 23.8
+   * - ``vconoise``
+     - 5.7
+     - not run
+     - not run
+   * - ``amploop``
+     - 4.0
+     - 3.7
+     - 3.9
+   * - ``drift``
+     - about 25
+     - not run
+     - not run
+   * - ``spur``
+     - about 3 a run, 10 mismatch samples at tt
+     - about 3
+     - about 3
+   * - ``hold``, ``mmd``, ``lockflag``
+     - 5, 7, under 1
+     - 5, 7, 1
+     - 5, 8, 1
 
 Closing the loop one block at a time
 ------------------------------------

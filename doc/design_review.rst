@@ -168,7 +168,9 @@ that run's figures (schematic, ngspice).
        transconductance amplifier into vbias, the centre tap's 14 pF is the dominant pole with a 400 Ohm zero
        near 28 MHz, and the nonlinear attack and descent paths are gone.
      - ``amploop`` at every corner (rows amplitude_crossover, at least 13 MHz, and amplitude_margin, at least
-       45 degrees, in band 8), the ``bank`` row amplitude_settle after every band change, and bank_overlap.
+       45 degrees, in band 8), the ``bank`` rows amplitude_settle after every band change and amplitude_steady over
+       every hold, and bank_overlap. At ff the loop still rings without settling in bands 0 to 3 at vctrl 0.6 to
+       0.9 V, about 15 ns a period, so amplitude_steady stands in ``signoff/pending``.
    * - R-2
      - The core pair's gate reaches 1.726 V against its drain at tt and 2.046 V at ff after band changes, and
        ``vco_buf``'s input inverters take the whole tank swing (1.705 V at tt).
