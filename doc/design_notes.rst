@@ -270,7 +270,8 @@ Closed loop
    * - The loop at ff ends 115.6 ps off after 64 reference cycles (18.3 ps at tt, 12.9 ps at ss).
      - Not analysed yet. The oscillator gain at the ff lock point is 107 MHz/V against 161 MHz/V at tt, and ff is
        where ``vco_amp`` limit-cycles in the ``bank`` bench.
-     - Open, listed in ``signoff/pending``.
+     - The amplitude loop now settles in tens of ns (R-4), the pump code follows the gain count, and the loop bench
+       presets from settled runs of the chosen band. The whole run ends 4.5 ps off at tt and 32.0 ps at ff.
    * - The model bench stopped because an operating point fell outside the band's measured curve.
      - The reach of half a step, one count, half the spread and 14 MHz of drift (42 MHz) exceeds what band 7 covers
        below vdd/2 at tt.
@@ -287,7 +288,7 @@ Closed loop
      - Single-node kicks put net charge on vbias, and a fit of each kick's slow settling with cancelling terms.
      - Differential kicks, and one settling shape for all kicks with its size as a Fourier series of the phase.
    * - The loop at tt settled with the feedback about 18 ps ahead.
-     - The PFD and pump's own offset is 5 to 13 ps the other way, so the lead was the unsettled end of the 150 ps
+     - The PFD and pump's own offset is 5 to 13 ps the other way, so the early feedback edge was the unsettled end of the 150 ps
        start step after 64 cycles (R1 C1 is about 1 us).
      - The loop now starts at the calibrated code and ends within 5.5 ps at tt. The model carries the measured offset.
    * - The model and loop benches stopped at ss on an oscillator run of band 4 that still moved 0.6 MHz in 16 ns,
@@ -311,6 +312,11 @@ Closed loop
    * - The spur bench's gain run in band 0 still moved 7.8 MHz at its end at ff.
      - The same ringing after the vctrl step, read over 10 ns halves.
      - 80 ns after the step and two divider periods in each half of the reading.
+   * - The loop bench stopped at ss, first on its 30 ns pre-run (fdiv never at the reference period), then with a
+       60 ns pre-run on only 17 of 69 reference edges paired.
+     - The repaired oscillator starts slowly from the preset at ss, and the divider's first edges come irregularly (a
+       12.6 ns gap), so reference edges placed on them do not match the loop run. Not analysed further.
+     - Open, listed in ``signoff/pending`` (lock_corners, lock_start and agreement at ss).
 
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
@@ -344,11 +350,11 @@ Bench times
 
 CPU minutes of ngspice for each bench and corner in the whole ``.ci/run`` of the repaired blocks on 8 cores, as the
 benches print them (the bank from its summary; its two sweep runs go at once, and the second's figure includes the
-first's). That run's benches took from 04:05 to about 05:30 of wall time, so the whole ``.ci/run`` with the planted
+first's). That run's benches took 4,476 s of wall time, so the whole ``.ci/run`` with the planted
 fault takes well over the 60-minute aim on this machine: the loop benches started only after the bank, model and spur
 benches, and the drift bench after them. The run was stopped before its fault phase, and its loop bench at ss failed
-on a 30 ns pre-run that was too short; the ss figures in the README come from a separate ``signoff sim`` run of the
-loop bench with the 60 ns pre-run.
+on a 30 ns pre-run that was too short, and a separate ``signoff sim`` run of the loop bench at ss with a 60 ns
+pre-run failed too (listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +369,7 @@ loop bench with the 60 ns pre-run.
      - 43
    * - ``loop``
      - 36.7
-     - see the README
+     - failed
      - 41.5
    * - ``model``
      - 21.7

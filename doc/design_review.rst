@@ -198,7 +198,8 @@ that run's figures (schematic, ngspice).
        model carries the oscillator's transfer, the settled gain at DC and the frozen gain above the amplitude
        loop's bandwidth, both measured at the corner.
      - lock_corners at every corner, the agreement row, and ``amploop``'s gain_frozen_mhz_v and
-       gain_settled_mhz_v.
+       gain_settled_mhz_v. lock_corners is met at tt and ff. The loop bench does not finish at ss yet, so both rows
+       stand in ``signoff/pending`` there.
    * - R-5
      - Each band is read at 0.3 and 0.9 V only, so the curves are straight lines and Kvco at lock is the window's
        mean slope.

@@ -2,64 +2,108 @@
 
 pyrspreadclock is a spread-spectrum LC clock generator, hard IP for a network-switch ASIC on IHP SG13G2. It locks a
 3.0 GHz differential PMOS Colpitts oscillator to a 125 MHz reference and divides it by two into a 1.5 GHz CML fabric
-clock, with an optional 0.5 % triangular down-spread from a MASH 1-1-1 modulator. Everything runs from one 1.2 V
-supply (±5 %, -40 to 125 °C) on sg13_lv devices.
+clock, with an optional 0.5 % triangular down-spread from a MASH 1-1-1 modulator. Everything runs from 1.2 V
+(±5 %, -40 to 125 °C) on sg13_lv devices, and the oscillator has a supply pin of its own, `vdd_osc`.
 
 The oscillator uses coils as the current sources of its PMOS pair and a MOS varactor as one of the two feedback
-capacitors of each half, so the swing at the gates exceeds the supply. An amplitude limit moves the pair's gate bias
-so that no device terminal pair exceeds 1.5 V, and holds the pair off until enable, then releases it by a slow ramp.
+capacitors of each half, so the swing at the gates exceeds the supply. Its amplitude loop is a linear loop: a peak
+detector against a replica drives a transconductance amplifier into the centre tap of the tank coil, whose 14 pF is
+the dominant pole. The loop crosses over at 13 MHz or more at every corner, ten times the PLL's crossover, so the PLL
+sees the oscillator's settled gain. The pair is held off until enable and released by a slow ramp, and the bank's
+switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands and
+the swing still overshoots the rating after a jump across all bits, both listed in `signoff/pending`.
+
+The loop's bandwidth moves with Icp times Kvco, which changes between corners and along each band. After the band
+search, a gain count at a second held level (0.7 vdd) sets a two-bit pump code, 135 to 270 µA. The rules that the
+control logic must follow are in `doc/control_logic.rst`.
 
 ```
- ref ─► buffer ─► pfd ─up/dn─► cp ─► lf ──vctrl──► vco (Colpitts, 4-bit bank, amplitude limit, buffer)
-                   ▲            ▲     ▲ hold              ▲ band[3:0]              │ ck          │ ckb
-                   │ fb         │     │                   │                        ▼             ▼
-                   └────────────┼─────┼──── fdiv ◄── mmd 4 × tspc23 (16 + p)     div2 ─► cml_buf ─► out_p, out_n
+ ref ─► buffer ─► pfd ─up/dn─► cp ─► lf ──vctrl──► vco on vdd_osc (Colpitts, 4-bit bank, amplitude loop, buffer)
+                   ▲            ▲     ▲ hold, shift        ▲ band[3:0]              │ ck          │ ckb
+                   │ fb         │ icp[1:0]                 │                        ▼             ▼
+                   └────────────┼─────┼──── fdiv ◄── mmd 4 × tspc23 (16 + p)      div2 ─► cml_buf ─► out_p, out_n
                                 │     │                   ▲ p[3:0]
-                          bias_cgm    pll_ctrl: sequencer, band search, lock detect, registers, mash111
+                          bias_cgm    pll_ctrl: sequencer, band search, gain count, lock detect, registers, mash111
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/pll.toml` in a clean clone, on the schematics in
-ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff
-(1.26 V, -40 °C, bcs). Nothing here comes from the loop model, which is not built yet.
+Every figure below comes from one whole `.ci/run` in a clean clone (its benches took 75 minutes on 8 cores), on the
+schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
+wcs) and ff (1.26 V, -40 °C, bcs), with two exceptions. In that run the bank bench at ff stopped on holds that never
+settle, so its ff figures come from the same run's simulation outputs read again by the bench as it now stands, which
+counts such holds in a row of their own. The loop bench at ss failed there on a pre-run that was too short, and a
+separate `signoff sim` run with a longer pre-run failed too, as `signoff/pending` says, so the loop has no ss figures. The source column says
+whether a figure comes from the transistors or from the loop model on parameters that the same bench measured at that
+corner.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| Lowest band, lowest frequency | at most 2.925 GHz | 2.772 | 2.683 | 2.863 | bank | met |
-| Highest band, highest frequency | at least 3.075 GHz | 3.323 | 3.246 | 3.361 | bank | met |
-| Least overlap of adjacent bands | at least 20 % | 82.1 | 62.3 | -100 | bank | unmet at ff, pending |
-| Largest voltage across an oscillator device | at most 1.65 V | 1.726 | 1.550 | 2.046 | bank | unmet at tt and ff, pending |
-| Phase error at the start of the closed loop | at least 100 ps | 154.5 | 160.3 | 149.5 | loop | met |
-| Largest phase error, last 8 of 64 reference cycles | at most 50 ps | 18.3 | 12.9 | 115.6 | loop | met at tt and ss, unmet at ff, pending |
-| Power of the analog blocks in lock | at most 40 mW at tt | 12.05 | 10.47 | 13.12 | loop | met |
-| Held vctrl drift during the band search | at most 17 mV | 0.44 | 0.33 | 0.47 | hold | met |
-| PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | met |
-| Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | met |
+| Row | Limit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.848 | bank | transistors | met |
+| Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.219 | 3.381 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.4 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.553 | 1.434 | 1.991 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.2 | 96.2 | bank | transistors | met |
+| Holds whose envelope never settles | 0 | 0 | 0 | 9 | bank | transistors | unmet at ff, pending |
+| Supply pushing at the lock point (MHz/V) | printed | 7.5 | 15.0 | -1.3 | bank | transistors | |
+| Amplitude loop crossover (MHz) | at least 13 | 29.05 | 13.31 | 48.28 | amploop | transistors | met |
+| Amplitude loop phase margin (degrees) | at least 45 | 83.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
+| Cold-start lock time, band search and gain count included (µs) | at most 50 | 46.51 | 46.06 | 46.39 | model | model | met |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.92 | 0.81 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.26 | 1.94 | model | model | unmet at ff, pending |
+| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.50 | model | model, an estimate | met |
+| Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.4 | -91.0 | spur | transistors with the measured gain | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.5 | | | spur | transistors | met |
+| Phase error at the start of the closed loop (ps) | at least 100 | 154.5 | not measured | 149.6 | loop | transistors | ss pending |
+| Largest phase error, last 8 of 64 reference cycles (ps) | at most 50 | 4.5 | not measured | 32.0 | loop | transistors | met at tt and ff, ss pending |
+| Model against transistors on the phase step (% of the step) | at most 20 | 9.8 | not measured | 12.9 | loop | both | ss pending |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | not measured | 14.05 | loop | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.189 | | | drift | transistors | met |
+| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
+| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.81 to 0.87 | | | drift | model on transistor curves | met |
+| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.2 | | | vconoise | transistors, an estimate | stretch, not met |
+| Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
+| PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
+| Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 
-The loop starts from the band that a search at vdd/2 picks at that corner (8, 5 and 11) with vctrl preset at the
-band's lock point and the feedback edge 150 ps late. The oscillator gain at that point is 161, 132 and 107 MHz/V.
-The bandwidth, peaking, jitter, lock time, peak reduction, spur, phase noise, agreement, logic and flow rows have no
-bench yet and stand in `signoff/pending`.
+The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
+the band's lock point and starts with the feedback edge 150 ps late. The search picked bands 7, 5 and 10 and pump
+codes 1, 3 and 1 at tt, ss and ff in the model bench.
 
-![Tuning curves](doc/plots/tuning.png)
-![Lock transient](doc/plots/lock.png)
+The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
+the band's lock point and starts with the feedback edge 150 ps late. The model takes every parameter from block runs
+at the same corner in the `model` bench: the search bands and the chosen band's tuning curve (settled and with vbias
+frozen), the pump currents of each code, the reset pulse, the static offset and the pump noise, the filter's values
+fitted to an AC run, the varactor load, and the oscillator, reference and divider noise. Jitter and phase noise are
+estimates from device noise, since ngspice has no periodic noise analysis.
 
-Both plots come from the same run at tt: `benches/plot_tuning.py` on the `bank` bench's folder and
-`benches/plot_lock.py` on the `loop` bench's folder.
+The bandwidth and peaking rows are read at the worst point of the range over which the chosen band may have to lock:
+half a band step, one count, half the spread and 14 MHz of temperature drift on either side of its frequency at
+vdd/2. The band's slope falls toward the ends of the window, so both rows are unmet there, while the lock points of
+the drift bench give 2.07 to 2.40 MHz.
+
+![Tuning curves at tt](doc/plots/tuning.png)
+![Closed-loop response at tt, ss and ff](doc/plots/response.png)
+![Output phase noise by source at tt](doc/plots/phase_noise.png)
+![Lock transient at tt](doc/plots/lock.png)
+
+The plots come from the run folders of the same whole run: `benches/plot_tuning.py` on the `bank` bench's folder at
+tt, `benches/plot_model.py` on the `model` bench's folders at tt, ss and ff (the model on the parameters that each
+measured), and `benches/plot_lock.py` on the `loop` bench's folder at tt (`make plots`).
 
 ## Blocks
 
 | Cell | File | Function |
 |---|---|---|
-| bias_cgm | circuits/bias_cgm.spice | constant-gm reference with start-up, 10 µA to the pump, amplitude limit and CML buffer |
-| pfd | circuits/pfd.spice | tristate PFD of kit flip-flops, reset delay, `hold`, and the `late` and `early` flags |
-| cp | circuits/cp.spice | current-steering pump, 180 µA from a V/R reference, dummy branch held by a unity-gain OTA |
-| lf | circuits/lf.spice | third-order passive filter in rppd and cap_cmim, hold switch to mid-rail |
-| vco_core | circuits/vco_core.spice | PMOS Colpitts pair, feedback capacitors, varactors, 4-bit switched cap_cmim bank |
+| bias_cgm | circuits/bias_cgm.spice | constant-gm reference with start-up, 10 µA to the pump, amplitude loop and CML buffer |
+| pfd | circuits/pfd.spice | tristate PFD of kit flip-flops reset by one a21oi gate, `hold`, and the `late` and `early` flags |
+| cp | circuits/cp.spice | current-steering pump, 45 µA times (3 + code) from a V/R reference, dummy branch held by a unity-gain OTA |
+| lf | circuits/lf.spice | third-order passive filter in rppd and cap_cmim, held at vdd/2 or, with `shift`, at 0.7 vdd |
+| vco_core | circuits/vco_core.spice | PMOS Colpitts pair, feedback capacitors, varactors, 4-bit switched cap_cmim bank with slow gates, centre tap |
 | coil_pi | circuits/coil_pi.spice | pi model of a coil, Q about 11 at 3 GHz |
-| vco_amp | circuits/vco_amp.spice | peak detector and error amplifier on the gate bias, held off and ramped at enable |
-| vco_buf | circuits/vco_buf.spice | AC-coupled self-biased inverters from the tank to 3 GHz CMOS |
+| vco_amp | circuits/vco_amp.spice | amplitude loop: peak detector, replica and degenerated transconductance amplifier into vbias |
+| vco_buf | circuits/vco_buf.spice | AC-coupled self-biased inverters behind a 0.6 capacitive divider, tank to 3 GHz CMOS |
 | tspc23 | circuits/tspc23.spice | TSPC 2/3 cell of the multi-modulus divider |
 | div2 | circuits/div2.spice | TSPC divide-by-2 with both phases |
 | cml_buf | circuits/cml_buf.spice | CML output buffer into 150 fF each side |
@@ -68,6 +112,15 @@ Both plots come from the same run at tt: `benches/plot_tuning.py` on the `bank` 
 
 Band bit 1 closes its switch, adds capacitance and lowers the frequency. With spread off, p is 8 and the feedback
 ratio is 24.
+
+## Loop model
+
+`model/` is a sampled description of the loop, one file a part. Each reference cycle the pump's charge enters the
+filter's state equations, which are integrated exactly over the pulse and the rest of the cycle, and the oscillator
+integrates vctrl through the local slope of its measured tuning curve. Its transfer follows the amplitude loop, with
+the settled gain at low frequency and the frozen gain above the amplitude loop's bandwidth. The divider follows the
+modulator of `model/mash.py`. The band search and the gain calibration work on counts, as the logic will. Transfer
+functions use python-control for the bandwidth, the peaking and the noise of each source at the output.
 
 ## Sign-off and tests
 
@@ -79,21 +132,22 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 
 | Command | What it runs |
 |---|---|
-| `make test` | pytest: the measurement code's known answers and the cocotb bench of `mash111` on Icarus |
+| `make test` | pytest: known answers of the measurement code, the benches' readers and the model, and the cocotb bench of `mash111` on Icarus |
 | `make signoff` | `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
-`make steps` reruns the decks that closed the loop one block at a time at tt, and `make bank` and `make loop` run one
-bench at tt while designing.
+`make bank`, `make loop`, `make model` and `make spur` run one bench at tt while designing, and `make plots` redraws
+the plots from the folders of a whole run. `make steps` runs the decks that closed the first loop one block at a time;
+they have not been rerun on the repaired blocks.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, leaves and parents |
-| benches/ | command benches, behavioural stand-ins, the decks of the loop's closure |
+| benches/ | command benches, block runs shared by them (`benches/blocks`), behavioural stand-ins, the decks of the first loop's closure |
 | rtl/, tb/ | SystemVerilog and its cocotb bench |
-| model/ | bit-exact model of the modulator |
-| measure/ | waveform measurements |
+| model/ | the sampled loop model and the bit-exact model of the modulator |
+| measure/ | waveform measurements and the ngspice runner |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest, planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, control-logic rules, plots |
