@@ -84,6 +84,7 @@ def bandwidth(end, band, code, lock):
             amplitude_bandwidth_hz=curve.amplitude_bandwidth(lock, frozen), noise_offset_hz=[], noise_dbc_hz=[],
             vctrl_load_f=curve.load(lock)),
         pump=Pump(up_a=list(up), down_a=list(down), on_time_s=pump.on_time(end.context),
+                  # the static offset and the noise do not enter the small-signal transfer, so they are not run here
                   offset_s=0.0, noise_a2_hz=None, flicker_corner_hz=None),
         filter=pump.filter_values(end.context), reference_noise_dbc_hz=None, divider_noise_dbc_hz=None)
     closed = model_loop.closed_loop(model_loop.open_loop(corner, band, code, lock), corner.ratio)
