@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test signoff steps bank loop model spur plots clean
+.PHONY: setup test signoff steps bank loop model spur crossings plots clean
 
 setup:
 	bash .ci/setup
@@ -19,6 +19,13 @@ steps:
 
 bank loop model spur:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold ff_hot ff_wcs ss_bcs
+crossings:
+	for corner in $(CROSSINGS); do for bench in amploop hold lockflag mmd; do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || exit 1; \
+	done; done
 
 # plots from the run folders of a whole sign-off run
 plots:

@@ -5,8 +5,9 @@ time and vctrl stepping up in one band and down in the next, so a band change ne
 It ends with every bit turning off at once while vctrl jumps to the top of the window. Each frequency comes
 from the zero crossings of the differential gate voltage at the end of a hold. A hold whose envelope has not
 stayed within 3 % of its final value for its last 5 ns is counted as unsettled, and a tank that stops fails the
-bench. The lock run holds band 8 (or the band
-nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's own supply at vdd and 30 mV either side.
+bench. The lock run holds band 8 (or the band nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's
+own supply at vdd and 30 mV either side. With no band reaching 3.0 GHz there is no lock run, and the other
+figures still print.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run.
 """
@@ -36,9 +37,10 @@ PUSH_BAND = 8
 # One bit flips at each band change. The order starts where the band search starts and ends in band 15 at
 # the low end, from where every bit turns off at once.
 ORDER = [8, 9, 11, 10, 2, 3, 1, 0, 4, 5, 7, 6, 14, 12, 13, 15]
-# Two sweep runs at once, each from enable. The second starts in the band where the first ends, so every band
-# change of the order is simulated once, and its readings of that first band are dropped.
-SWEEP_RUNS = [ORDER[:8], ORDER[7:]]
+# Three sweep runs at once, each from enable and of about equal length. A later run starts in the band where the
+# one before ends, so every band change of the order is simulated once, and its readings of that first band are
+# dropped.
+SWEEP_RUNS = [ORDER[:6], ORDER[5:11], ORDER[10:]]
 
 # schedule in ns
 # The swing settles within 3 % about 250 ns after enable, 18 to 30 ns after a vctrl step and 60 to 80 ns
@@ -590,18 +592,21 @@ def main():
             fail(f"band {band}: {error}")
 
     # pushing in band 8 at its lock point, or else in the band nearest 3.0 GHz at vdd/2 that reaches it
+    at_half = {b: value_at(VCTRL, curves[b], vdd / 2) for b in range(BANDS) if math.isfinite(lock[b])}
     if math.isfinite(lock[PUSH_BAND]):
         push_band = PUSH_BAND
-    else:
-        at_half = {b: value_at(VCTRL, curves[b], vdd / 2) for b in range(BANDS) if math.isfinite(lock[b])}
-        if not at_half:
-            fail("no band reaches 3.0 GHz")
+    elif at_half:
         push_band = min(at_half, key=lambda b: abs(at_half[b] - F_LOCK))
-    holds = lock_schedule(push_band, lock[push_band], vdd)
-    f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds))]
-    pushing = (f_plus - f_minus) / (2 * PUSH_V)
-    write_csv(directory / "pushing.csv", READING_HEADER,
-              reading_rows([r for r in readings if r["band"] == push_band and all(r is not n for n in nominal)]))
+    else:
+        # The bank's own figures still print, and fail their rows.
+        push_band = None
+        print("bank: no band reaches 3.0 GHz, so pushing is not measured", file=sys.stderr)
+    if push_band is not None:
+        holds = lock_schedule(push_band, lock[push_band], vdd)
+        f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds))]
+        pushing = (f_plus - f_minus) / (2 * PUSH_V)
+        write_csv(directory / "pushing.csv", READING_HEADER,
+                  reading_rows([r for r in readings if r["band"] == push_band and all(r is not n for n in nominal)]))
 
     f_low = min(curves[BANDS - 1])
     f_high = max(curves[0])
@@ -628,7 +633,8 @@ def main():
              f"{settle['vctrl']:.2f} V, {settle['start']:.1f} ns into run {settle['run']}",
              f"lock point of band {push_band} {lock[push_band]:.4f} V, {f_centre / 1e9:.5f} GHz there at vdd, "
              f"{f_plus / 1e9:.5f} GHz at vdd_osc + {PUSH_V * 1e3:.0f} mV, "
-             f"{f_minus / 1e9:.5f} GHz at - {PUSH_V * 1e3:.0f} mV",
+             f"{f_minus / 1e9:.5f} GHz at - {PUSH_V * 1e3:.0f} mV" if push_band is not None
+             else "no band reaches 3.0 GHz, so no lock run and no pushing",
              f"band 0 at {VCTRL[-1]} V after the jump from band 15 at {VCTRL[0]} V {jump['f'] / 1e9:.5f} GHz, "
              f"{curves[0][-1] / 1e9:.5f} GHz in the sweep"]
     lines += [f"run {name} {cpu:.2f} CPU minutes" for name, cpu in minutes.items()]
@@ -645,11 +651,13 @@ def main():
     print(f"stress_v = {stress[worst]:.4f}")
     print(f"settle_ns = {settle['settle'] * 1e9:.1f}")
     print(f"unsettled_holds = {len(problems) - len(stopped)}")
-    print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
+    if push_band is not None:
+        print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
     print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings) * 1e-6:.3f}")
     for band in range(BANDS):
         print(f"kvco_b{band}_mhz_v = {kvco[band] / 1e6:.1f}")
-    print(f"vctrl_load_pf = {load[push_band] * 1e12:.3f}")
+    if push_band is not None:
+        print(f"vctrl_load_pf = {load[push_band] * 1e12:.3f}")
 
 
 if __name__ == "__main__":

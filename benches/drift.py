@@ -1,6 +1,7 @@
 """Calibration at one end of the temperature range, lock at the other with the same band and pump code."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +39,7 @@ class End:
     def __init__(self, temp):
         self.context = AtTemperature(temp)
         self.runs = oscillator.Oscillator(self.context)
-        self.band_hz, self.readings, band = self.runs.search_bands()
+        self.band_hz, self.readings, band = self.runs.search_bands(neighbours=False)
         self.curves = {}
         counts = {number: oscillator.count(f) for number, f in enumerate(self.band_hz) if f is not None}
         self.calibration = oscillator.calibration(counts, self.curve(band).at(oscillator.SHIFT))
@@ -92,7 +93,9 @@ def bandwidth(end, band, code, lock):
 
 
 def main():
-    ends = {temp: End(temp) for temp in ENDS}
+    # both ends at once, one ngspice run each
+    with ThreadPoolExecutor(len(ENDS)) as pool:
+        ends = dict(zip(ENDS, pool.map(End, ENDS)))
     lines, figures = [], []
     for calibrated, running in (ENDS, ENDS[::-1]):
         chosen = ends[calibrated].calibration

@@ -24,14 +24,24 @@ LOCK_CYCLES = 8
 SETTLED_SPREAD = 10e-12
 START_LAG = 150e-12
 PRERUN = 60e-9
+# The pre-run must show this many whole divider cycles before the reference takes over.
+WHOLE_CYCLES = 3
+# The reference takes over this long after a feedback edge, when the PFD has reset and fdiv is low again.
+SWITCH_AFTER = 1e-9
+# Before the switch the loop run is the pre-run's deck, so its feedback edges must match to within this.
+SAME_EDGES = 1e-12
+EDGE = 50e-12
 MAXSTEP = "6.7p"
-KICK = 0.05
+# At ss a 50 mV kick overshoots the settled swing by a third, and in the dip that follows the divider's first
+# cell skips clock edges. With 35 mV the swing starts within a tenth of its settled size.
+KICK = 0.035
 
 
-def phase_figures(data, vdd):
-    """Phase error of each compared edge pair, the first one and the worst of the last cycles, in ps."""
+def phase_figures(data, vdd, after=0.0):
+    """Phase error of each compared edge pair after a time, the first one and the worst of the last cycles, in ps."""
     level = 0.5 * vdd
     ref = edges.crossings(data["time"], data["v(ref)"], level)
+    ref = ref[ref > after]
     fdiv = edges.crossings(data["time"], data["v(fdiv)"], level)
     error = edges.phase_error(ref, fdiv)
     if len(error) < len(ref) - 1 or len(error) < LOCK_CYCLES + 1:
@@ -147,12 +157,36 @@ echo RUN DONE
 """
 
 
+def reference(vdd, rises, switch):
+    """The reference pin driven by a kit mux, fdiv until the switch and then a source with 50 ps edges.
+
+    With no switch the mux follows fdiv to the end, and the deck equals the loop run's up to its switch.
+    """
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        high = 0.5 * REFERENCE_PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    if len(points) == 1:
+        points.append((1.0, 0.0))
+    select = [(0.0, 0.0), (1.0, 0.0)] if switch is None else [(0.0, 0.0), (switch, 0.0), (switch + EDGE, vdd)]
+    pwl = "\n".join("+ " + " ".join(f"{time:.6g} {level:.4g}" for time, level in points[start:start + 8])
+                    for start in range(0, len(points), 8))
+    select_pwl = " ".join(f"{time:.6g} {level:.4g}" for time, level in select)
+    return f"""* fdiv through the mux, so the pump stays nearly idle, then the 125 MHz source after the switch
+Vref refsource 0 pwl(
+{pwl} )
+Vselect selectsource 0 pwl({select_pwl})
+Xselect select selectsource vbench 0 sg13g2_buf_1
+Xref ref fdiv refsource select vbench 0 sg13g2_mux2_1"""
+
+
 def reference_edges(context, band, code, vctrl, state):
-    """Reference edges 150 ps ahead of the feedback, from a pre-run that shows where fdiv runs whole cycles."""
-    # The divider's first cycles after start-up are short. In the pre-run the reference buffer follows fdiv,
-    # so the pump sees only short pulses and vctrl stays at its preset.
-    follow = "* fdiv through the reference buffer, so the pump stays nearly idle\nXrefbuf ref fdiv vbench 0 sg13g2_buf_4"
-    context.run("prerun", loop_deck(context, "prerun", band, code, vctrl, state, follow, PRERUN))
+    """Switch time, reference edges 150 ps ahead of the feedback and the feedback edges up to the switch, from a
+    pre-run in which the reference follows fdiv throughout."""
+    # The divider's first cycles after start-up are irregular, and at ss they hang on 20 mV of clock swing.
+    # The loop run repeats the pre-run exactly up to the switch, so it meets the same edges.
+    context.run("prerun", loop_deck(context, "prerun", band, code, vctrl, state,
+                                    reference(context.vdd, [], None), PRERUN))
     data = spice.read_wrdata(context.folder / "prerun.dat", names=["v(ref)", "v(fdiv)"])
     fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * context.vdd)
     ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * context.vdd)
@@ -160,20 +194,51 @@ def reference_edges(context, band, code, vctrl, state):
     paired = after < len(ref)
     if len(fdiv) < 3 or paired.sum() < 2:
         raise BenchError(f"pre-run gave {len(fdiv)} feedback edges and {len(ref)} reference edges")
+    # through the mux's other input, whose delay is nearly the same
     delay = float(np.median(ref[after[paired]] - fdiv[paired]))
     if not 0 < delay < 0.5e-9:
-        raise BenchError(f"reference buffer delay of {delay * 1e12:.0f} ps in the pre-run")
+        raise BenchError(f"reference mux delay of {delay * 1e12:.0f} ps in the pre-run")
     whole = np.abs(np.diff(fdiv) - REFERENCE_PERIOD) < 0.5 / TARGET
     settled = [index for index in range(len(whole)) if whole[index:].all()]
-    if not settled:
-        raise BenchError(f"fdiv never runs at the reference period in the pre-run: {np.diff(fdiv) * 1e9} ns")
+    if not settled or len(whole) - settled[0] < WHOLE_CYCLES:
+        raise BenchError(f"fdiv runs fewer than {WHOLE_CYCLES} whole cycles at the end of the pre-run: "
+                         f"periods {np.round(np.diff(fdiv) * 1e9, 3)} ns")
+    start = settled[0]
+    switch = fdiv[start] + SWITCH_AFTER
     # The source's 50 ps ramp crosses mid-rail 25 ps after it starts.
-    rises = list(fdiv[:settled[0] + 1] - START_LAG - delay - 25e-12)
-    while rises[-1] < rises[settled[0]] + CYCLES * REFERENCE_PERIOD:
-        rises.append(rises[-1] + REFERENCE_PERIOD)
-    if rises[0] < 100e-12:
-        raise BenchError(f"the first feedback edge at {fdiv[0] * 1e12:.0f} ps leaves no room for the reference")
-    return rises, settled[0]
+    first = fdiv[start + 1] - START_LAG - delay - 0.5 * EDGE
+    rises = [first + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
+    return rises, switch, fdiv[:start + 1]
+
+
+def edge_times(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)) or not np.all(np.diff(values) > 0):
+        raise ValueError("edge times must be finite and increasing")
+    return values
+
+
+def departure(expected, found, until):
+    """Largest difference between the feedback edges before a time and those expected there."""
+    expected = edge_times(expected)
+    found = edge_times(found)
+    found = found[found < until]
+    if len(expected) == 0 or np.any(expected >= until):
+        raise ValueError(f"{len(expected)} expected edges, the last must come before {until * 1e9:.2f} ns")
+    if len(found) != len(expected):
+        return float("inf")
+    return float(np.max(np.abs(found - expected)))
+
+
+def miscounts(fdiv, after):
+    """Time and length of each feedback period after a time that is not a whole reference period."""
+    fdiv = edge_times(fdiv)
+    fdiv = fdiv[fdiv > after]
+    if len(fdiv) < 2:
+        raise ValueError(f"{len(fdiv)} feedback edges after {after * 1e9:.2f} ns")
+    periods = np.diff(fdiv)
+    wrong = np.abs(periods - REFERENCE_PERIOD) >= 0.5 / TARGET
+    return [(float(time), float(period)) for time, period in zip(fdiv[:-1][wrong], periods[wrong])]
 
 
 def whole_cycles(data, vdd, after):
@@ -191,25 +256,24 @@ def whole_cycles(data, vdd, after):
 
 
 def closed_loop(context, band, code, vctrl, state):
-    """Phase errors of every edge pair, those from the first whole divider cycle on, the start and lock figures
-    and the supply power."""
-    rises, first = reference_edges(context, band, code, vctrl, state)
-    points = [(0.0, 0.0)]
-    for this, following in zip(rises, rises[1:] + [rises[-1] + REFERENCE_PERIOD]):
-        high = min(0.5 * REFERENCE_PERIOD, 0.5 * (following - this))
-        points += [(this, 0.0), (this + 50e-12, context.vdd), (this + high, context.vdd), (this + high + 50e-12, 0.0)]
-    pwl = "\n".join("+ " + " ".join(f"{time:.6g} {level:.4g}" for time, level in points[start:start + 8])
-                    for start in range(0, len(points), 8))
-    source = f"""* 125 MHz reference with 50 ps edges, through a kit buffer
-Vref refsource 0 pwl(
-{pwl} )
-Xrefbuf ref refsource vbench 0 sg13g2_buf_4"""
+    """Phase errors of every edge pair after the switch, the start and lock figures and the supply power."""
+    rises, switch, before = reference_edges(context, band, code, vctrl, state)
     stop = rises[-1] + 0.5e-9
-    context.run("loop", loop_deck(context, "loop", band, code, vctrl, state, source, stop))
-    data = spice.read_wrdata(context.folder / "loop.dat", names=["v(ref)", "v(fdiv)", "i(vdd)", "i(vosc)"])
-    error, start, lock = phase_figures(data, context.vdd)
-    # the divider's short start-up cycles come before the first whole one, so the model starts there
-    compared = whole_cycles(data, context.vdd, rises[first] - 0.5 * REFERENCE_PERIOD)
+    context.run("loop", loop_deck(context, "loop", band, code, vctrl, state,
+                                  reference(context.vdd, rises, switch), stop))
+    data = spice.read_wrdata(context.folder / "loop.dat",
+                             names=["v(ref)", "v(fdiv)", "v(xpll.vctrl)", "i(vdd)", "i(vosc)"])
+    fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * context.vdd)
+    moved = departure(before, fdiv, switch)
+    if moved > SAME_EDGES:
+        raise BenchError(f"before the switch at {switch * 1e9:.2f} ns the loop run's feedback edges differ from "
+                         f"the pre-run's by {moved * 1e12:.1f} ps")
+    wrong = miscounts(fdiv, switch)
+    if wrong:
+        listed = ", ".join(f"{period * 1e9:.2f} ns at {time * 1e9:.1f} ns" for time, period in wrong[:6])
+        raise BenchError(f"the divider miscounts in the closed loop, {len(wrong)} periods off 8 ns: {listed}")
+    error, start, lock = phase_figures(data, context.vdd, switch)
+    compared = whole_cycles(data, context.vdd, switch)
     spread = settled_spread(error)
     if spread > SETTLED_SPREAD:
         raise BenchError(f"phase error still spreads {spread * 1e12:.1f} ps over the last {LOCK_CYCLES} cycles")
@@ -217,6 +281,10 @@ Xrefbuf ref refsource vbench 0 sg13g2_buf_4"""
     window = ref[-1 - LOCK_CYCLES], ref[-1]
     supply = sum(power.average_power(data["time"], -data[current], context.vdd, *window)
                  for current in ("i(vdd)", "i(vosc)"))
+    at_start = float(np.interp(rises[0], data["time"], data["v(xpll.vctrl)"]))
+    (context.folder / "loop.txt").write_text(
+        f"switch at {switch * 1e9:.3f} ns after {len(before)} feedback edges of the pre-run\n"
+        f"vctrl {at_start:.4f} V at the first reference edge, preset {vctrl:.4f} V\n")
     return compared, start, lock, supply
 
 

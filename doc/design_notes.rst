@@ -306,6 +306,15 @@ Closed loop
    * - With the sweep split, the bank bench lost its jump reading.
      - The repeated first band of the second run was dropped by band, and the jump ends in that band too.
      - Only the holds before the second run's first band change are dropped, tested in ``tests/test_bank.py``.
+   * - Under the planted bank fault the bank bench stopped with "no band reaches 3.0 GHz", so ``bank_low`` gave no
+       value and sign-off's fault check could not count the fault (whole CI run of 2acff7d).
+     - The pushing run needs a band that reaches 3.0 GHz, and the bench took its absence for a failed simulation.
+     - With no band at 3.0 GHz the bench skips the pushing run, says so, and prints its other figures, so
+       ``bank_low`` fails under the fault.
+   * - The bank bench's longer sweep run took 26 minutes of wall time in the whole run, and the fault phase reruns
+       it at every corner.
+     - 2.8 us of transient in the run with the jump, against 2.36 us in the other.
+     - Three sweep runs of 1.82 to 1.99 us at once, in the same band order.
    * - At ff four vctrl holds of bands 0 and 1 settled 35.2 to 35.7 ns after the step, against 35 ns allowed.
      - The amplitude loop rings about 15 ns a period there.
      - 45 ns vctrl holds.
@@ -317,6 +326,17 @@ Closed loop
      - The repaired oscillator starts slowly from the preset at ss, and the divider's first edges come irregularly (a
        12.6 ns gap), so reference edges placed on them do not match the loop run. Not analysed further.
      - Open, listed in ``signoff/pending`` (lock_corners, lock_start and agreement at ss).
+   * - Hand reruns of that ss pre-run and loop run gave the same edges, so the runs are deterministic. The tank
+       reaches full swing within 1 ns, overshoots to 1.40 V differential after the 50 mV kick and dips to 1.04 V at
+       8 to 12 ns.
+     - In the dip ck tops at 0.93 V, and at ss the MMD's first TSPC cell skips edges whenever ck tops below about
+       0.94 V (replaying the simulated ck into the MMD alone shows it). Its settled top is 0.95 V. The skips made
+       the start irregular, and small differences between the two decks then changed the count.
+     - The reference pin is a kit mux that follows fdiv and switches to the 125 MHz source 1 ns after the first
+       whole divider cycle, so the loop run repeats the pre-run up to the switch (checked to 1 ps), and any divider
+       period off 8 ns after it stops the bench. The kick is 35 mV. ``signoff sim`` loop runs read 163.1 ps start,
+       42.2 ps lock and 10.9 % agreement at ss, and 156.6 ps, 13.8 ps and 10.8 % at tt. The divider's 20 mV margin
+       is listed in ``signoff/pending``.
 
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
@@ -344,6 +364,27 @@ from about 170 MHz/V in the middle of the window to 63 to 91 MHz/V at its ends, 
 follow, so the rows need a flatter varactor curve or a reach that ends further inside the window (finer bands). The
 ``drift`` bench, which calibrates at one end of the temperature range and locks at the other, reads 2.07 to 2.4 MHz and
 0.81 to 0.87 dB at the lock points that a swing of 165 C actually reaches.
+
+Attempts on the amplitude loop's ringing in bands 0 to 3 at ff (``amplitude_steady``), from hand runs of the amploop
+method at band 0 and vctrl 0.9 V at ff and from ``signoff sim`` runs of amploop and bank. The envelope gain there is
+-6.14 V/V against -1.20 V/V at ss in band 8, so with 13 MHz at ss the ff crossover lands near 60 MHz. The detector's
+pole near 200 MHz (10 uA discharge) adds most of the lag there, and the transient rings with each peak 0.45 times the
+one before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+   * - Centre tap 200 Ohm and 12.5 pF
+     - Sustained ringing, 29 % peak to peak in the last 20 ns
+   * - Detector discharge 20 uA
+     - Settles in 13.0 ns, swing 13 % higher
+   * - 20 uA with the replica divider retuned (XR1 101.4u, XR2 14u)
+     - Settles in 7.8 ns. bank at ff gives 0 unsettled holds, settle 61.8 ns and stress 1.764 V. amploop gives
+       38.33 MHz and 82.0 degrees at ff but 9.08 MHz at ss, under the 13 MHz row, so it is not in the design.
+
+The next attempt keeps 20 uA and shrinks the centre-tap capacitor to about 9.5 pF with the zero kept near 28 MHz.
 
 Bench times
 -----------
@@ -395,6 +436,48 @@ pre-run failed too (listed in ``signoff/pending``).
      - 5, 7, under 1
      - 5, 7, 1
      - 5, 8, 1
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, from
+``signoff/crossings.toml`` (``make crossings``) on the blocks of commit 2acff7d with the benches of that commit. The
+corners are ss at -40 C and 1.14 V with passives wcs (ss_cold), ff at 125 C and 1.14 V with bcs (ff_hot), ff at -40 C
+and 1.26 V with wcs (ff_wcs) and ss at 125 C and 1.14 V with bcs (ss_bcs). The loop, model, bank and spur benches did
+not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot
+     - ff_wcs
+     - ss_bcs
+   * - ``amploop`` crossover (MHz), margin (deg)
+     - 17.88, 94.6
+     - 34.55, 77.4
+     - 23.09, 94.5
+     - 30.11, 78.9
+   * - ``hold`` drift (mV)
+     - 0.24
+     - 0.351
+     - 0.032
+     - 0.313
+   * - ``lockflag`` flags wrong
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``mmd`` ratio errors
+     - no operating point
+     - 0
+     - 0
+     - 0
+
+At ss_cold the ``mmd`` bench found no operating point. The TSPC cells have no DC solution of their own, and at
+-40 C on slow devices gmin and source stepping fail. The bench's clock buffer alone converges there, and the same
+deck runs with the transient started from ``uic``.
 
 Closing the loop one block at a time
 ------------------------------------

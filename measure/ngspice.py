@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -40,14 +39,16 @@ def run(folder, name, deck):
         shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # CPU time of this ngspice alone, since a bench may run several at once
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-    minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    minutes = usage.ru_utime / 60
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {name}.sp, see {log}")
     problem = PROBLEM.search(text)
     if problem:
         raise SimulationError(f"'{problem[0].strip()}' in {log}")

@@ -66,6 +66,15 @@ def test_phase_figures_lock_is_the_largest_in_both_orders(last):
     assert lock == pytest.approx(30.0, abs=1e-6)
 
 
+def test_phase_figures_after_a_time_leave_earlier_edges_out():
+    errors = decaying()
+    errors[:3] = -100e-12
+    found, start, lock = loop.phase_figures(run_data(errors), VDD, 2e-9 + 2.5 * PERIOD)
+    np.testing.assert_allclose(found, errors[3:], rtol=0, atol=1e-16)
+    assert start == pytest.approx(150 * 0.6 ** 3, rel=1e-6)
+    assert lock == pytest.approx(150 * 0.6 ** 12, rel=1e-6)
+
+
 def test_phase_figures_missing_feedback_edges_raise():
     with pytest.raises(ValueError):
         loop.phase_figures(run_data(decaying(), missing=(3, 4, 5)), VDD)
@@ -177,7 +186,7 @@ class Context:
 
 
 def prerun(fdiv, delay):
-    """fdiv crossing mid-rail at the given times and the reference buffer following it after delay."""
+    """fdiv crossing mid-rail at the given times and the reference mux following it after delay."""
     fdiv = np.asarray(fdiv)
     stop = fdiv[-1] + PERIOD
     t_ref, v_ref = clock(fdiv + delay - EDGE / 2, stop, high=1e-9)
@@ -190,28 +199,115 @@ def reference_edges(tmp_path, fdiv, delay=60e-12):
     return loop.reference_edges(Context(tmp_path, prerun(fdiv, delay)), 8, 1, 0.6, {"vbias": 0.55})
 
 
-def test_reference_edges_come_before_the_first_whole_cycle(tmp_path):
+def test_reference_edges_start_after_the_first_whole_cycle(tmp_path):
     fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
-    rises, first = reference_edges(tmp_path, fdiv)
-    assert first == 2
-    # 150 ps ahead, less the buffer's 60 ps and the source's 25 ps to mid-rail
-    np.testing.assert_allclose(rises[:3], fdiv[:3] - 235e-12, rtol=0, atol=0.1e-12)
-    np.testing.assert_allclose(np.diff(rises[2:]), PERIOD, rtol=1e-9)
-    assert len(rises) == 3 + loop.CYCLES
-    assert rises[-1] == pytest.approx(fdiv[2] - 235e-12 + loop.CYCLES * PERIOD, abs=0.1e-12)
+    rises, switch, before = reference_edges(tmp_path, fdiv)
+    np.testing.assert_allclose(before, fdiv[:3], rtol=0, atol=0.1e-12)
+    assert switch == pytest.approx(8.0e-9, abs=0.1e-12)
+    # 150 ps ahead of the edge that ends the first whole cycle, less the mux's 60 ps and the source's 25 ps
+    assert rises[0] == pytest.approx(15.0e-9 - 235e-12, abs=0.1e-12)
+    np.testing.assert_allclose(np.diff(rises), PERIOD, rtol=1e-9)
+    assert len(rises) == loop.CYCLES + 1
 
 
-def test_reference_edges_later_buffer_moves_them_earlier(tmp_path):
+def test_reference_edges_later_mux_moves_them_earlier(tmp_path):
     fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
-    early, _ = reference_edges(tmp_path, fdiv, 60e-12)
-    late, _ = reference_edges(tmp_path, fdiv, 100e-12)
+    early, _, _ = reference_edges(tmp_path, fdiv, 60e-12)
+    late, _, _ = reference_edges(tmp_path, fdiv, 100e-12)
     assert early[0] - late[0] == pytest.approx(40e-12, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("fdiv, delay", [([1.0, 3.5, 7.0, 15.0, 23.0, 31.0], 0.6e-9),
                                           ([1.0, 3.5, 7.0, 10.0, 13.0, 16.0], 60e-12),
-                                          ([0.2, 8.2, 16.2, 24.2], 60e-12),
+                                          ([1.0, 3.5, 7.0, 15.0, 23.0], 60e-12),
                                           ([1.0, 9.0], 60e-12)])
 def test_reference_edges_bad_prerun_raises(tmp_path, fdiv, delay):
     with pytest.raises(loop.BenchError):
         reference_edges(tmp_path, np.array(fdiv) * 1e-9, delay)
+
+
+# reference source
+
+def sources(text):
+    """Corner points of the reference and select sources in a reference's deck text."""
+    found = {}
+    for name in ("refsource", "selectsource"):
+        line = text[text.index(f"{name} 0 pwl("):]
+        body = line[line.index("(") + 1:line.index(")")].replace("+", " ")
+        values = [float(word) for word in body.split()]
+        found[name] = np.array(values[0::2]), np.array(values[1::2])
+    return found
+
+
+def test_reference_follows_fdiv_without_a_switch():
+    found = sources(loop.reference(VDD, [], None))
+    for times, levels in found.values():
+        assert np.all(levels == 0)
+
+
+def test_reference_source_after_the_switch():
+    rises = [20e-9, 28e-9]
+    found = sources(loop.reference(VDD, rises, 12e-9))
+    times, levels = found["selectsource"]
+    assert np.interp(11.9e-9, times, levels) == 0
+    assert np.interp(12.1e-9, times, levels) == pytest.approx(VDD)
+    times, levels = found["refsource"]
+    assert np.all(levels[times < 20e-9] == 0)
+    # mid-rail 25 ps after each rise, high for half a period
+    assert np.interp(20.025e-9, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(24.0e-9, times, levels) == pytest.approx(VDD)
+    assert np.interp(24.025e-9, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(28.025e-9, times, levels) == pytest.approx(VDD / 2)
+
+
+# the loop run against the pre-run
+
+def test_departure_of_equal_edges_is_zero():
+    edges = np.array([1.0, 3.5, 7.0]) * 1e-9
+    assert loop.departure(edges, np.append(edges, [15e-9, 23e-9]), 8e-9) == 0
+
+
+@pytest.mark.parametrize("shift", [2e-12, -2e-12])
+def test_departure_is_the_largest_difference(shift):
+    expected = np.array([1.0, 3.5, 7.0]) * 1e-9
+    found = expected + np.array([0.5e-12, shift, 0.0])
+    assert loop.departure(expected, found, 8e-9) == pytest.approx(2e-12, abs=1e-18)
+
+
+def test_departure_of_a_missing_or_extra_edge_is_infinite():
+    expected = np.array([1.0, 3.5, 7.0]) * 1e-9
+    assert loop.departure(expected, expected[[0, 2]], 8e-9) == float("inf")
+    assert loop.departure(expected, np.append(expected, 7.5e-9), 8e-9) == float("inf")
+
+
+@pytest.mark.parametrize("expected, found", [([], [1e-9]), ([1e-9, 9e-9], [1e-9, 9e-9]),
+                                              ([1e-9, np.nan], [1e-9, 2e-9]), ([2e-9, 1e-9], [1e-9, 2e-9])])
+def test_departure_bad_input_raises(expected, found):
+    with pytest.raises(ValueError):
+        loop.departure(expected, found, 8e-9)
+
+
+def test_miscounts_of_regular_edges_are_none():
+    fdiv = 5e-9 + PERIOD * np.arange(10) + np.linspace(0, 100e-12, 10)
+    assert loop.miscounts(fdiv, 4e-9) == []
+
+
+def test_miscounts_find_long_and_short_periods():
+    # 36 and 23 clock cycles instead of 24, and one 100 ps long that still counts 24
+    periods = [PERIOD, 1.5 * PERIOD, PERIOD, PERIOD - 1 / 3e9, PERIOD + 100e-12, PERIOD]
+    fdiv = 5e-9 + np.concatenate([[0], np.cumsum(periods)])
+    wrong = loop.miscounts(fdiv, 4e-9)
+    assert [time for time, _ in wrong] == pytest.approx([fdiv[1], fdiv[3]], abs=1e-18)
+    assert [period for _, period in wrong] == pytest.approx([12e-9, PERIOD - 1 / 3e9], abs=1e-18)
+
+
+def test_miscounts_before_the_time_are_left_out():
+    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
+    assert loop.miscounts(fdiv, 6.5e-9) == []
+    assert len(loop.miscounts(fdiv, 0.5e-9)) == 2
+
+
+@pytest.mark.parametrize("fdiv", [[1e-9], [1e-9, np.nan, 17e-9], [9e-9, 1e-9, 17e-9]])
+def test_miscounts_bad_input_raises(fdiv):
+    with pytest.raises(ValueError):
+        loop.miscounts(fdiv, 0.0)

@@ -344,13 +344,13 @@ echo RUN DONE
 
     # measurements
 
-    def search_bands(self):
+    def search_bands(self, neighbours=True):
         """Settled frequency at vdd/2 of the bands that the search counts, and of the chosen band's neighbours.
 
         The logic counts four bands, MSB first, so only those run, each with its bits steady from the start (a
         band change turns the bank's switch gates over some tens of ns) and preset with the state of the band
-        run before it. The neighbours give the model the chosen band's step. Returns 16 frequencies, None for a
-        band not run, the readings, and the chosen band.
+        run before it. The neighbours give the model the chosen band's step, and a bench that needs no step
+        leaves them out. Returns 16 frequencies, None for a band not run, the readings, and the chosen band.
         """
         middle = MIDDLE * self.vdd
         readings, band, previous = {}, 0, None
@@ -370,7 +370,7 @@ echo RUN DONE
             visit(trial)
             if count(readings[trial].frequency) >= THRESHOLD:
                 band = trial
-        for number in (band - 1, band + 1, band):
+        for number in (band - 1, band + 1, band) if neighbours else (band,):
             if 0 <= number < BANDS and number not in readings:
                 visit(number)
         return ([readings[b].frequency if b in readings else None for b in range(BANDS)], readings, band)

@@ -67,9 +67,11 @@ corner.
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 
-The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
-the band's lock point and starts with the feedback edge 150 ps late. The search picked bands 7, 5 and 10 and pump
-codes 1, 3 and 1 at tt, ss and ff in the model bench.
+The loop bench has since been changed to switch its reference from fdiv to the 125 MHz source after the first whole
+divider cycle (see the design notes). Single `signoff sim` runs of the changed bench read a start error of 163.1 ps,
+a lock error of 42.2 ps, 10.9 % agreement and 10.87 mW at ss, and 156.6 ps, 13.8 ps, 10.8 % and 12.64 mW at tt. It has
+not run at ff, nor in a whole run. The search picked bands 7, 5 and 10 and pump codes 1, 3 and 1 at tt, ss and ff in
+the model bench.
 
 The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
 the band's lock point and starts with the feedback edge 150 ps late. The model takes every parameter from block runs
