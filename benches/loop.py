@@ -5,6 +5,7 @@ python3 benches/loop.py loop     measures what the comparison needs and runs the
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -73,11 +74,14 @@ def step_error(transistors, model):
 
 
 class Oscillator:
-    """What the loop needs of the oscillator at the corner, from the runs of benches/blocks/oscillator.py."""
+    """What the loop needs of the oscillator at the corner, from the runs of benches/blocks/oscillator.py.
 
-    def __init__(self, context):
-        runs = oscillator.Oscillator(context)
-        self.band_hz, readings, band = runs.search_bands()
+    The band runs and the tuning run come first, and the frozen run (freeze) may then go beside other blocks' runs.
+    """
+
+    def __init__(self, context, neighbours=True):
+        self.runs = runs = oscillator.Oscillator(context)
+        self.band_hz, readings, band = runs.search_bands(neighbours)
         self.counts = {number: oscillator.count(frequency) for number, frequency in enumerate(self.band_hz)
                        if frequency is not None}
         if oscillator.search(self.counts) != band:
@@ -88,8 +92,10 @@ class Oscillator:
         self.lock_v = self.tuning.lock_point(TARGET)
         self.gain_hz_v = self.tuning.gain(self.lock_v)
         self.state = self.tuning.state(self.lock_v)
-        self.gain_frozen_hz_v = runs.frozen_gain(band, self.lock_v, self.state)
         self.load_f = self.tuning.load(self.lock_v)
+
+    def freeze(self):
+        self.gain_frozen_hz_v = self.runs.frozen_gain(self.calibration.band, self.lock_v, self.state)
         # from the frequency's settling after a step of the tuning run; the amploop bench measures the loop itself
         self.amplitude_bandwidth_hz = self.tuning.amplitude_bandwidth(self.lock_v, self.gain_frozen_hz_v)
 
@@ -255,9 +261,10 @@ def whole_cycles(data, vdd, after):
     return error
 
 
-def closed_loop(context, band, code, vctrl, state):
-    """Phase errors of every edge pair after the switch, the start and lock figures and the supply power."""
-    rises, switch, before = reference_edges(context, band, code, vctrl, state)
+def closed_loop(context, band, code, vctrl, state, start):
+    """Phase errors of every edge pair after the switch, the start and lock figures and the supply power, from
+    the pre-run's reference edges, switch and feedback edges."""
+    rises, switch, before = start
     stop = rises[-1] + 0.5e-9
     context.run("loop", loop_deck(context, "loop", band, code, vctrl, state,
                                   reference(context.vdd, rises, switch), stop))
@@ -322,10 +329,17 @@ def run_model(context):
     from model import parameters as model_parameters
     from model import run as model_run
     osc = Oscillator(context)
+    # the runs at the lock point share no circuit state
+    with ThreadPoolExecutor(4) as pool:
+        frozen = pool.submit(osc.freeze)
+        pumped = pool.submit(pump_figures, context, osc, True)
+        noisy = pool.submit(noise.oscillator, context, osc.calibration.band, osc.lock_v)
+        floors = pool.submit(lambda: (noise.reference_floor(context), noise.divider_floor(context)))
+    frozen.result()
     osc.log(context.folder)
-    pump, filter_values = pump_figures(context, osc, True)
-    offset_hz, dbc_hz = noise.oscillator(context, osc.calibration.band, osc.lock_v)
-    noise_figures = list(offset_hz), list(dbc_hz), noise.reference_floor(context), noise.divider_floor(context)
+    pump, filter_values = pumped.result()
+    offset_hz, dbc_hz = noisy.result()
+    noise_figures = list(offset_hz), list(dbc_hz), *floors.result()
     corner = parameters(context, osc, pump, filter_values, noise_figures)
     model_parameters.save(corner, context.folder / "parameters.json")
     figures = model_run.figures(corner)
@@ -338,14 +352,20 @@ def run_model(context):
 def run_loop(context):
     from model import parameters as model_parameters
     from model import run as model_run
-    osc = Oscillator(context)
+    # the step response runs in the chosen band alone, so the band's neighbours are left out
+    osc = Oscillator(context, neighbours=False)
+    band, code = osc.calibration.band, osc.calibration.code
+    with ThreadPoolExecutor(3) as pool:
+        frozen = pool.submit(osc.freeze)
+        pumped = pool.submit(pump_figures, context, osc, False)
+        prerun = pool.submit(reference_edges, context, band, code, osc.lock_v, osc.state)
+    frozen.result()
     osc.log(context.folder)
-    pump, filter_values = pump_figures(context, osc, False)
+    pump, filter_values = pumped.result()
     # The comparison needs no noise, so this bench measures none.
     corner = parameters(context, osc, pump, filter_values, ([], [], None, None))
     model_parameters.save(corner, context.folder / "parameters.json")
-    band, code = osc.calibration.band, osc.calibration.code
-    error, start, lock, supply = closed_loop(context, band, code, osc.lock_v, osc.state)
+    error, start, lock, supply = closed_loop(context, band, code, osc.lock_v, osc.state, prerun.result())
     # the model starts from the same preset and the same first error
     model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=osc.lock_v,
                                     band=band, code=code)

@@ -23,7 +23,7 @@ def kit_paths():
 
 
 def run(folder, name, deck):
-    """Writes NAME.sp, runs it, returns the log text and the CPU minutes.
+    """Writes NAME.sp, runs it, returns the log text and the CPU minutes, which cpu.txt in the folder lists.
 
     The deck's control block must end by echoing DONE, so that a run cut short is never read as a result.
     """
@@ -46,6 +46,8 @@ def run(folder, name, deck):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     minutes = usage.ru_utime / 60
+    with open(folder / "cpu.txt", "a") as table:
+        table.write(f"{name} {minutes:.2f}\n")
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with {process.returncode} on {name}.sp, see {log}")

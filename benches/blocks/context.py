@@ -1,6 +1,7 @@
 """What a bench knows about its corner, and how it runs a deck there."""
 
 import os
+import threading
 from pathlib import Path
 
 from measure import ngspice
@@ -32,6 +33,7 @@ class Context:
             if not path.exists():
                 raise BenchError(f"missing {path}")
         self.minutes = 0.0
+        self._adding = threading.Lock()
 
     def includes(self, *parents):
         """Header, kit cells, the leaves under test, then parents that only wire leaves."""
@@ -40,10 +42,11 @@ class Context:
         return "\n".join(lines)
 
     def run(self, name, deck):
-        """Runs one deck in the bench's folder and returns its log; CPU time adds up in minutes."""
+        """Runs one deck in the bench's folder and returns its log; CPU time adds up in minutes, from any thread."""
         try:
             text, minutes = ngspice.run(self.folder, name, deck)
         except ngspice.SimulationError as problem:
             raise BenchError(str(problem)) from None
-        self.minutes += minutes
+        with self._adding:
+            self.minutes += minutes
         return text

@@ -24,14 +24,15 @@ SHIFT = 0.7
 TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 MAXSTEP = 6.7e-12
-# the oscillator's loads in the loop, on nets hi, lo, ck, ckb, ib_cp, ib_cml and vbench
-LOADS = """Xmmd vdd 0 ck lo lo lo hi fdiv mmd
+# The oscillator's loads in the loop, on nets hi, lo, ck, ckb, ib_cp and ib_cml. Of the MMD only its first two
+# cells run: in band 8 at tt the whole MMD moved the frequency by under 0.1 MHz and took 40 % more CPU time.
+LOADS = """Xmmd0 vdd 0 ck f0 lo hi m0 tspc23
+Xmmd1 vdd 0 f0 f1 lo hi m1 tspc23
 Xdiv2 vdd 0 ckb q qb div2
 Xout vdd 0 q qb out_p out_n ib_cml cml_buf
 
-* pump bias input, fdiv clock tree root, output receiver
+* pump bias input, output receiver
 XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f"""
 VBIAS_START = 0.5
