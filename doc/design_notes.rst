@@ -389,53 +389,81 @@ The next attempt keeps 20 uA and shrinks the centre-tap capacitor to about 9.5 p
 Bench times
 -----------
 
-CPU minutes of ngspice for each bench and corner in the whole ``.ci/run`` of the repaired blocks on 8 cores, as the
-benches print them (the bank from its summary; its two sweep runs go at once, and the second's figure includes the
-first's). That run's benches took 4,476 s of wall time, so the whole ``.ci/run`` with the planted
-fault takes well over the 60-minute aim on this machine: the loop benches started only after the bank, model and spur
-benches, and the drift bench after them. The run was stopped before its fault phase, and its loop bench at ss failed
-on a 30 ns pre-run that was too short, and a separate ``signoff sim`` run of the loop bench at ss with a 60 ns
-pre-run failed too (listed in ``signoff/pending``).
+The whole ``.ci/run`` of 2acff7d took 104 minutes in CI and that of 45df892 90 minutes, both over the 60-minute aim.
+On this machine the whole run of 7a8bb69 in a clean clone failed its specification check after 7,207 s, because
+the bank bench had not finished within its 60 minutes at tt and ff. Its three sweep runs at each corner took 50 to 57
+minutes of wall time beside the model and spur benches, some 20 ngspice processes on 8 cores, and the lock run came
+after them. The bank's time-out is now 90 minutes, like the loop's. Every other row of that run printed its
+figures. The model benches ended 51 to 59 minutes after the start and the loop benches started then and took 55 to
+61 minutes (56 to 63 CPU minutes as they print), the drift bench 45 CPU minutes, the vconoise bench 12.6, the spur
+bench 5.3 to 5.7 a run and 55 over its ten samples, and the amplitude loop bench 8 to 9.4 a corner. The planted bank fault then reran the bank bench at three corners in 2,073 s, and failed as well, since bank_low had no value without the fault. The whole ``.ci/run`` took 156 minutes.
+
+Each bench folder now lists the CPU minutes of its ngspice runs in ``cpu.txt``. These single runs at tt came from
+``signoff sim`` with at most five other ngspice processes on the machine. Under a whole run, with 15 or more, the same
+runs take two to three times the CPU time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tt
-     - ss
-     - ff
-   * - ``bank``
-     - 39
-     - 35
-     - 43
-   * - ``loop``
-     - 36.7
-     - failed
-     - 41.5
-   * - ``model``
-     - 21.7
-     - 19.5
-     - 23.8
-   * - ``vconoise``
-     - 5.7
-     - not run
-     - not run
-   * - ``amploop``
+   * - Run
+     - Simulated
+     - CPU minutes
+   * - One band of the search, oscillator with its loads
+     - 80 to 120 ns
+     - 1.1 to 1.5
+   * - Tuning run of the chosen band, six points
+     - 575 ns
+     - 7.3
+   * - Frozen-gain run
+     - 110 ns
+     - 2.0
+   * - Pump runs (currents, reset pulse, offset)
+     - 
+     - 1.5
+   * - Oscillator noise (pre-run, kicks, held bias points)
+     - 
+     - 6.0
+   * - ``spur`` bench, whole
+     - 181 ns of oscillator and four pump runs
+     - 3.3
+   * - ``model`` bench, whole
+     - 
+     - 22.6
+   * - Pre-run of the closed loop, whole PLL
+     - 60 ns
      - 4.0
-     - 3.7
-     - 3.9
-   * - ``drift``
-     - about 25
-     - not run
-     - not run
-   * - ``spur``
-     - about 3 a run, 10 mismatch samples at tt
-     - about 3
-     - about 3
-   * - ``hold``, ``mmd``, ``lockflag``
-     - 5, 7, under 1
-     - 5, 7, 1
-     - 5, 8, 1
+   * - Closed loop, whole PLL, 64 reference cycles
+     - 530 ns
+     - about 38, from a 15 ns run at 85.6 s
+
+The closed loop is the longest chain. A time step of the whole PLL costs 6.4 ms of Newton iterations against 2.3 ms for
+the oscillator with its loads, at about 3.7 iterations a step, and the step stays near 7 ps in both: a band run with
+its maximum step raised from 6.7 to 10 and 13.4 ps took 263 and 270 s against 279 s, with median steps of 7.2 and
+7.0 ps. The sparse solver and KLU differ by under 10 %. signoff starts runs in the order of the rows, so the loop
+bench starts only after the bank, model and spur runs, the ten mismatch samples included, and the planted bank fault
+reruns the bank bench at three corners after everything else.
+
+Cuts made here, each checked at tt:
+
+- The oscillator runs of ``benches/blocks`` load ck with the MMD's first two cells, as the bank and noise runs do.
+  In band 8 the whole MMD took 255 s against 182 s and moved the frequency by under 0.1 MHz. The model bench at tt
+  printed the same figures as before to four digits, and the spur bench's gain moved from 223.00 to 223.16 MHz/V.
+- The model bench runs the frozen run, the pump runs, the oscillator noise and the edge floors side by side, and the
+  loop bench the frozen run, the pump runs and the closed loop's pre-run.
+- The loop bench skips the chosen band's neighbours, which only the model's band step uses.
+
+These do not reach the aim. The specification allows two runs in place of a closed loop that takes over 30 minutes a
+corner: 64 cycles with a behavioural oscillator and dividers fitted to their benches, and ten cycles on transistors
+started in lock. A trial of the first at tt, with PFD, pump and filter on transistors, the oscillator as the band's
+measured curve through the amplitude loop's pole with the frozen gain above it, its phase kept as cycles slipped
+against 3 GHz, and fdiv drawn from that phase, ran 64 cycles in 2.4 CPU minutes (5.0 while the whole run went on
+beside it). From a start of about 156 ps it ended 0.7 ps off with a spline through the measured points, and 9.3 ps
+off with straight lines between them, which differ by 0.7 MHz at the preset. The filter's integral path is still
+pulling at 64 cycles, so the figure follows the preset's frequency error. The transistor run of 7a8bb69 at tt
+ended 13.8 ps late with vctrl at 557 mV, and the trial with the spline at 556.6 mV but only 0.7 ps late, so the
+stand-ins still miss an offset of about 13 ps that the transistor divider or the PFD's inputs add. Before the trial
+can stand in for the transistor run, it has to match that run over the same 64 cycles at each corner. It is not in
+the bench.
 
 Crossings of the ranges
 -----------------------

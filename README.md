@@ -28,12 +28,11 @@ control logic must follow are in `doc/control_logic.rst`.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone (its benches took 75 minutes on 8 cores), on the
-schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs), with two exceptions. In that run the bank bench at ff stopped on holds that never
-settle, so its ff figures come from the same run's simulation outputs read again by the bench as it now stands, which
-counts such holds in a row of their own. The loop bench at ss failed there on a pre-run that was too short, and a
-separate `signoff sim` run with a longer pre-run failed too, as `signoff/pending` says, so the loop has no ss figures. The source column says
+The figures below come from two whole `.ci/run`s in clean clones, on the schematics in ngspice (no layout is drawn
+yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). Every
+figure comes from the run of commit 7a8bb69 on an 8-core machine except the bank rows at tt and ff, where that run's
+bank bench timed out (see `signoff/pending`). Those come from the run of commit 38824c0 on the same circuits, its ff
+figures read again by the bank bench as it now stands, which counts holds that never settle. The source column says
 whether a figure comes from the transistors or from the loop model on parameters that the same bench measured at that
 corner.
 
@@ -43,9 +42,9 @@ corner.
 | Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.219 | 3.381 | bank | transistors | met |
 | Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.4 | bank | transistors | met |
 | Largest voltage across an oscillator device (V) | at most 1.65 | 1.553 | 1.434 | 1.991 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.2 | 96.2 | bank | transistors | met |
+| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.0 | 96.2 | bank | transistors | met |
 | Holds whose envelope never settles | 0 | 0 | 0 | 9 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 7.5 | 15.0 | -1.3 | bank | transistors | |
+| Supply pushing at the lock point (MHz/V) | printed | 7.5 | 14.7 | -1.3 | bank | transistors | |
 | Amplitude loop crossover (MHz) | at least 13 | 29.05 | 13.31 | 48.28 | amploop | transistors | met |
 | Amplitude loop phase margin (degrees) | at least 45 | 83.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
 | Cold-start lock time, band search and gain count included (µs) | at most 50 | 46.51 | 46.06 | 46.39 | model | model | met |
@@ -53,12 +52,12 @@ corner.
 | Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.26 | 1.94 | model | model | unmet at ff, pending |
 | Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.50 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
-| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.4 | -91.0 | spur | transistors with the measured gain | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.3 | -91.0 | spur | transistors with the measured gain | met |
 | Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.5 | | | spur | transistors | met |
-| Phase error at the start of the closed loop (ps) | at least 100 | 154.5 | not measured | 149.6 | loop | transistors | ss pending |
-| Largest phase error, last 8 of 64 reference cycles (ps) | at most 50 | 4.5 | not measured | 32.0 | loop | transistors | met at tt and ff, ss pending |
-| Model against transistors on the phase step (% of the step) | at most 20 | 9.8 | not measured | 12.9 | loop | both | ss pending |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | not measured | 14.05 | loop | transistors | met |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 163.0 | 151.8 | loop | transistors | met |
+| Largest phase error, last 8 of 64 reference cycles (ps) | at most 50 | 13.8 | 42.1 | 38.3 | loop | transistors | met |
+| Model against transistors on the phase step (% of the step) | at most 20 | 10.8 | 11.0 | 15.4 | loop | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | 10.87 | 14.04 | loop | transistors | met |
 | Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.189 | | | drift | transistors | met |
 | Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
 | Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.81 to 0.87 | | | drift | model on transistor curves | met |
@@ -67,11 +66,8 @@ corner.
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 
-The loop bench has since been changed to switch its reference from fdiv to the 125 MHz source after the first whole
-divider cycle (see the design notes). Single `signoff sim` runs of the changed bench read a start error of 163.1 ps,
-a lock error of 42.2 ps, 10.9 % agreement and 10.87 mW at ss, and 156.6 ps, 13.8 ps, 10.8 % and 12.64 mW at tt. It has
-not run at ff, nor in a whole run. The search picked bands 7, 5 and 10 and pump codes 1, 3 and 1 at tt, ss and ff in
-the model bench.
+The loop bench switches its reference from fdiv to the 125 MHz source after the first whole divider cycle (see the
+design notes). The search picked bands 7, 5 and 10 and pump codes 1, 3 and 1 at tt, ss and ff in the model bench.
 
 The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
 the band's lock point and starts with the feedback edge 150 ps late. The model takes every parameter from block runs
@@ -90,9 +86,9 @@ the drift bench give 2.07 to 2.40 MHz.
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the same whole run: `benches/plot_tuning.py` on the `bank` bench's folder at
-tt, `benches/plot_model.py` on the `model` bench's folders at tt, ss and ff (the model on the parameters that each
-measured), and `benches/plot_lock.py` on the `loop` bench's folder at tt (`make plots`).
+The plots come from the run folders of the whole runs (`make plots`): `benches/plot_model.py` on the `model` bench's
+folders at tt, ss and ff of 7a8bb69 (the model on the parameters that each measured), `benches/plot_lock.py` on the
+`loop` bench's folder at tt of 7a8bb69, and `benches/plot_tuning.py` on the `bank` bench's folder at tt of 38824c0.
 
 ## Blocks
 
