@@ -48,9 +48,9 @@ corner.
 | Amplitude loop crossover (MHz) | at least 13 | 29.05 | 13.31 | 48.28 | amploop | transistors | met |
 | Amplitude loop phase margin (degrees) | at least 45 | 83.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
 | Cold-start lock time, band search and gain count included (µs) | at most 50 | 46.51 | 46.06 | 46.39 | model | model | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.92 | 0.81 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.26 | 1.94 | model | model | unmet at ff, pending |
-| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.50 | model | model, an estimate | met |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.91 | 0.81 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.27 | 1.94 | model | model | unmet at ff, pending |
+| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.97 | 0.50 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
 | Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.3 | -91.0 | spur | transistors with the measured gain | met |
 | Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.5 | | | spur | transistors | met |
