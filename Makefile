@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test signoff steps bank loop model spur crossings plots clean
+.PHONY: setup test signoff steps bank loop model spur weights crossings plots clean
 
 setup:
 	bash .ci/setup
@@ -16,6 +16,9 @@ signoff: setup
 
 steps:
 	$(PYTHON) benches/steps/run.py
+
+weights:
+	$(PYTHON) benches/weights.py
 
 bank loop model spur:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@

@@ -1,7 +1,17 @@
-"""Loop model from block runs at the corner, and the closed loop on transistors against it.
+"""Loop model from block runs at the corner, and the closed loop against it.
 
 python3 benches/loop.py model    measures every block and runs the model
-python3 benches/loop.py loop     measures what the comparison needs and runs the closed loop on transistors
+python3 benches/loop.py loop     measures what the comparison needs and runs the closed loop
+
+The closed loop runs twice from the lock point with the feedback 150 ps late, in the two-run form that the
+specification allows where the whole loop on transistors would take over 30 minutes a corner.
+
+| Run | Blocks | Cycles | Figures |
+|---|---|---|---|
+| settle | PFD, pump, filter and bias on transistors; oscillator and divider as the model has them | 128 | lock_error_ps, settle_step_error_pct |
+| loop | every block on transistors | 10 | start_error_ps, correction_ps, power_mw, step_error_pct |
+
+The transistor run also fails the bench when the divider counts a period other than 24 oscillator cycles.
 """
 
 import sys
@@ -19,10 +29,15 @@ from measure import edges, ngspice, power, spice  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 TARGET = 3.0e9
-CYCLES = 64
+RATIO = 24
+# The whole loop on transistors costs about 38 CPU minutes for 64 cycles at tt. The settling run's 128 cycles are
+# about one time constant of the filter's zero, R1 C1.
+SETTLING_CYCLES = 128
+TRANSISTOR_CYCLES = 10
+SETTLE_FIRST = 2e-9
 LOCK_CYCLES = 8
-# The phase error has settled when the last cycles spread less than this.
-SETTLED_SPREAD = 10e-12
+# The settling run has settled when its last cycles spread less than this.
+SETTLED_SPREAD = 2e-12
 START_LAG = 150e-12
 PRERUN = 60e-9
 # The pre-run must show this many whole divider cycles before the reference takes over.
@@ -33,6 +48,9 @@ SWITCH_AFTER = 1e-9
 SAME_EDGES = 1e-12
 EDGE = 50e-12
 MAXSTEP = "6.7p"
+# No 3 GHz waveform in the settling run, but the PFD's flip-flops need fdiv's edge resolved. At 100 ps the phase
+# error wandered by 2 to 5 ps at ss and ff.
+SETTLE_MAXSTEP = "20p"
 # At ss a 50 mV kick overshoots the settled swing by a third, and in the dip that follows the divider's first
 # cell skips clock edges. With 35 mV the swing starts within a tenth of its settled size.
 KICK = 0.035
@@ -163,6 +181,93 @@ echo RUN DONE
 """
 
 
+def settled_curve(tuning, points=25):
+    """The band's settled tuning curve as PWL pairs (V, GHz), sampled from the model's curve."""
+    grid = np.linspace(tuning.low, tuning.high, points)
+    return ", ".join(f"{volts:.6g},{tuning.frequency(volts) / 1e9:.8g}" for volts in grid)
+
+
+def settle_deck(context, corner, band, code, stop):
+    """PFD, pump, filter and bias on transistors, the oscillator and the divider by 24 as the model has them.
+
+    The oscillator follows the band's settled curve through the amplitude loop's pole, with the frozen gain
+    above it, and loads vctrl with the varactors' charge. Its phase is kept as cycles slipped against 3 GHz,
+    and the divider turns that into fdiv with 50 ps edges and no delay of its own. The run starts at the
+    curve's lock point with the feedback START_LAG after the reference.
+    """
+    from model.oscillator import Tuning
+    tuning = Tuning(corner.oscillator, band)
+    vctrl = tuning.vctrl(TARGET)
+    pole = corner.oscillator.amplitude_bandwidth_hz
+    frozen = corner.oscillator.gain_frozen_hz_v
+    # fdiv rises where the reference phase plus the slipped cycles over 24 is a whole number
+    phase = (SETTLE_FIRST + START_LAG) / REFERENCE_PERIOD
+    sharp = 2 / (EDGE * 2 * np.pi / REFERENCE_PERIOD)
+    icp0, icp1 = bits(code, 2).split()
+    return f"""* loop settling, band {band}, pump code {code}, oscillator and divider as the model has them
+{context.includes()}
+
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Vref ref 0 pulse(0 {{vdd}} {SETTLE_FIRST - 0.5 * EDGE:.6g} {EDGE:.3g} {EDGE:.3g} {0.5 * REFERENCE_PERIOD - EDGE:.6g} {REFERENCE_PERIOD:.6g})
+Xhi hi vbench 0 sg13g2_tiehi
+Xlo lo vbench 0 sg13g2_tielo
+
+* the blocks of pll that stay transistors, enabled, not held, not shifted
+Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
+Xpfd vdd 0 ref fdiv lo up upb dn dnb late early pfd
+Xcp vdd 0 up upb dn dnb vctrl_cp hi ib_cp {icp0} {icp1} cp
+Xlf vdd 0 vctrl_cp vctrl lo lo lf
+XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=2u ng=1
+
+* oscillator, {frozen / 1e6:.1f} MHz/V frozen, amplitude loop pole {pole / 1e6:.2f} MHz
+Cvaractor vctrl 0 {corner.oscillator.vctrl_load_f:.6g}
+Bcopy vcopy 0 v = v(vctrl)
+Rpole vcopy vpole 1k
+Cpole vpole 0 {1 / (2 * np.pi * 1e3 * pole):.6g}
+Bfrequency frequency 0 v = pwl(v(vpole), {settled_curve(tuning)})
++ + {frozen / 1e9:.6g}*(v(vctrl) - v(vpole))
+Bslip 0 slip i = v(frequency) - {TARGET / 1e9:.6g}
+Cslip slip 0 1n
+Rslip slip 0 1e15
+
+* divider by {RATIO}, clock tree root, flag inputs
+Bfdiv fdiv 0 v = 0.5*{{vdd}}*(1 + tanh({sharp:.5g}*sin(2*pi*(time/{REFERENCE_PERIOD:.6g} + v(slip)/{RATIO} - {phase:.6g}))))
+Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
+Xlate_load late_load late vbench 0 sg13g2_inv_1
+Xearly_load early_load early vbench 0 sg13g2_inv_1
+
+.ic v(vctrl_cp)={vctrl:.6g} v(vctrl)={vctrl:.6g} v(xlf.zero)={vctrl:.6g} v(vpole)={vctrl:.6g} v(slip)=0
+
+.options method=trap
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fdiv) v(vctrl)
+tran 10p {stop:.6g} 0 {SETTLE_MAXSTEP}
+wrdata settle.dat v(ref) v(fdiv) v(vctrl)
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def settling(context, corner, band, code):
+    """Phase error at every reference edge of the settling run, its first one and the worst of the last cycles."""
+    stop = SETTLE_FIRST + SETTLING_CYCLES * REFERENCE_PERIOD + 1e-9
+    context.run("settle", settle_deck(context, corner, band, code, stop))
+    data = spice.read_wrdata(context.folder / "settle.dat", names=["v(ref)", "v(fdiv)", "v(vctrl)"])
+    error, start, lock = phase_figures(data, context.vdd)
+    spread = settled_spread(error)
+    if spread > SETTLED_SPREAD:
+        raise BenchError(f"settling run: phase error still spreads {spread * 1e12:.1f} ps over the last "
+                         f"{LOCK_CYCLES} cycles")
+    return error, start, lock
+
+
 def reference(vdd, rises, switch):
     """The reference pin driven by a kit mux, fdiv until the switch and then a source with 50 ps edges.
 
@@ -213,7 +318,7 @@ def reference_edges(context, band, code, vctrl, state):
     switch = fdiv[start] + SWITCH_AFTER
     # The source's 50 ps ramp crosses mid-rail 25 ps after it starts.
     first = fdiv[start + 1] - START_LAG - delay - 0.5 * EDGE
-    rises = [first + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
+    rises = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES + 1)]
     return rises, switch, fdiv[:start + 1]
 
 
@@ -261,9 +366,19 @@ def whole_cycles(data, vdd, after):
     return error
 
 
+def correction(error):
+    """How far the phase error has come back toward zero from its first cycle to its last, positive the right way."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 2 or not np.all(np.isfinite(error)):
+        raise ValueError(f"need two or more finite cycles, got {len(error)}")
+    if error[0] == 0:
+        raise ValueError("no starting error")
+    return float((error[0] - error[-1]) * np.sign(error[0]))
+
+
 def closed_loop(context, band, code, vctrl, state, start):
-    """Phase errors of every edge pair after the switch, the start and lock figures and the supply power, from
-    the pre-run's reference edges, switch and feedback edges."""
+    """Phase error at each reference edge after the switch, the first one, the correction over the run and the
+    supply power, from the pre-run's reference edges, switch and feedback edges."""
     rises, switch, before = start
     stop = rises[-1] + 0.5e-9
     context.run("loop", loop_deck(context, "loop", band, code, vctrl, state,
@@ -279,11 +394,8 @@ def closed_loop(context, band, code, vctrl, state, start):
     if wrong:
         listed = ", ".join(f"{period * 1e9:.2f} ns at {time * 1e9:.1f} ns" for time, period in wrong[:6])
         raise BenchError(f"the divider miscounts in the closed loop, {len(wrong)} periods off 8 ns: {listed}")
-    error, start, lock = phase_figures(data, context.vdd, switch)
+    _, start, _ = phase_figures(data, context.vdd, switch)
     compared = whole_cycles(data, context.vdd, switch)
-    spread = settled_spread(error)
-    if spread > SETTLED_SPREAD:
-        raise BenchError(f"phase error still spreads {spread * 1e12:.1f} ps over the last {LOCK_CYCLES} cycles")
     ref = edges.crossings(data["time"], data["v(ref)"], 0.5 * context.vdd)
     window = ref[-1 - LOCK_CYCLES], ref[-1]
     supply = sum(power.average_power(data["time"], -data[current], context.vdd, *window)
@@ -292,7 +404,7 @@ def closed_loop(context, band, code, vctrl, state, start):
     (context.folder / "loop.txt").write_text(
         f"switch at {switch * 1e9:.3f} ns after {len(before)} feedback edges of the pre-run\n"
         f"vctrl {at_start:.4f} V at the first reference edge, preset {vctrl:.4f} V\n")
-    return compared, start, lock, supply
+    return compared, start, correction(compared), supply
 
 
 # model
@@ -365,17 +477,26 @@ def run_loop(context):
     # The comparison needs no noise, so this bench measures none.
     corner = parameters(context, osc, pump, filter_values, ([], [], None, None))
     model_parameters.save(corner, context.folder / "parameters.json")
-    error, start, lock, supply = closed_loop(context, band, code, osc.lock_v, osc.state, prerun.result())
-    # the model starts from the same preset and the same first error
+    with ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settling, context, corner, band, code)
+        transistors = pool.submit(closed_loop, context, band, code, osc.lock_v, osc.state, prerun.result())
+    settle_error, _, lock = settled.result()
+    error, start, correction, supply = transistors.result()
+    # the model starts as each run does, the transistors at the preset and the settling run at the curve's lock point
     model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=osc.lock_v,
                                     band=band, code=code)
+    model_settle = model_run.step_response(corner, phase_step_s=float(settle_error[0]), cycles=len(settle_error),
+                                           band=band, code=code)
     with open(context.folder / "step.csv", "w") as table:
-        table.write("cycle,transistors_ps,model_ps\n")
-        for cycle, (measured, modelled) in enumerate(zip(error, model)):
-            table.write(f"{cycle},{measured * 1e12:.3f},{modelled * 1e12:.3f}\n")
+        table.write("cycle,transistors_ps,model_ps,settling_ps,model_settling_ps\n")
+        for cycle in range(len(settle_error)):
+            columns = [f"{error[cycle] * 1e12:.3f}", f"{model[cycle] * 1e12:.3f}"] if cycle < len(error) else ["", ""]
+            columns += [f"{settle_error[cycle] * 1e12:.3f}", f"{model_settle[cycle] * 1e12:.3f}"]
+            table.write(f"{cycle},{','.join(columns)}\n")
     return [("start_error_ps", f"{start:.1f}"), ("lock_error_ps", f"{lock:.1f}"),
             ("power_mw", f"{supply * 1e3:.2f}"), ("step_error_pct", f"{step_error(error, model):.1f}"),
-            ("sim_minutes", f"{context.minutes:.1f}")]
+            ("settle_step_error_pct", f"{step_error(settle_error, model_settle):.1f}"),
+            ("correction_ps", f"{correction * 1e12:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
 
 
 def main():

@@ -18,17 +18,26 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from benches.loop import LOCK_CYCLES  # noqa: E402
-from measure import edges, spice  # noqa: E402
+
+
+def column(rows, key):
+    """One column of step.csv in ps, up to its first empty cell."""
+    values = []
+    for row in rows:
+        if row[key] == "":
+            break
+        values.append(float(row[key]))
+    return np.array(values)
 
 
 def read_step(path):
-    """Cycle, transistors' and model's phase error in ps, from the bench's step.csv."""
+    """Phase error in ps of the transistor run, its model, the settling run and its model, from step.csv."""
     with open(path) as file:
         rows = list(csv.DictReader(file))
     if not rows:
         raise ValueError(f"{path}: no rows")
     try:
-        return tuple(np.array([float(row[key]) for row in rows]) for key in ("cycle", "transistors_ps", "model_ps"))
+        return tuple(column(rows, key) for key in ("transistors_ps", "model_ps", "settling_ps", "model_settling_ps"))
     except (KeyError, TypeError, ValueError) as problem:
         raise ValueError(f"{path}: {problem}") from None
 
@@ -43,32 +52,28 @@ def main():
     folder = Path(options.folder)
 
     corner = json.loads((folder / "parameters.json").read_text())
-    vdd = float(corner["vdd"])
-    cycles, transistors, model = read_step(folder / "step.csv")
-    data = spice.read_wrdata(folder / "loop.dat", names=["v(ref)", "v(fdiv)", "v(xpll.vctrl)"])
+    transistors, model, settling, model_settling = read_step(folder / "step.csv")
+    if len(model) != len(transistors) or len(model_settling) != len(settling) or len(settling) <= LOCK_CYCLES:
+        raise ValueError(f"{folder / 'step.csv'}: columns of unequal length")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
-    top.plot(cycles, transistors, "o-", markersize=3, label="transistors")
-    top.plot(cycles, model, "-", color="tab:orange", label="model")
-    top.axhline(0, color="grey", linewidth=0.5)
+    cycles = np.arange(len(settling))
+    top.plot(cycles, settling, "o-", markersize=2, label="settling run")
+    top.plot(cycles, model_settling, "-", color="tab:orange", label="model")
     top.axvspan(cycles[-1] - LOCK_CYCLES + 0.5, cycles[-1] + 0.5, color="tab:green", alpha=0.15)
-    top.set_xlabel("reference cycle")
-    top.set_ylabel("phase error fb - ref (ps)")
-    top.legend(fontsize=8)
-    lock = np.max(np.abs(transistors[-LOCK_CYCLES:]))
-    top.set_title(f"Closed loop, {corner['name']}, band {corner['oscillator']['band']}: start {transistors[0]:.0f} ps, "
-                  f"last {LOCK_CYCLES} cycles within {lock:.1f} ps", fontsize=9)
-    # vctrl carries the oscillator's ripple, so each reference cycle's mean is drawn over it
-    time, vctrl = data["time"], data["v(xpll.vctrl)"]
-    ref = edges.crossings(time, data["v(ref)"], 0.5 * vdd)
-    middles = 0.5 * (ref[1:] + ref[:-1])
-    means = [np.trapezoid(vctrl[(time >= a) & (time <= b)], time[(time >= a) & (time <= b)]) / (b - a)
-             for a, b in zip(ref[:-1], ref[1:])]
-    bottom.plot(time * 1e9, vctrl * 1e3, color="lightgrey", linewidth=0.5)
-    bottom.plot(middles * 1e9, np.array(means) * 1e3, "o-", markersize=3)
-    bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("vctrl (mV)")
+    lock = np.max(np.abs(settling[-LOCK_CYCLES:]))
+    top.set_title(f"Loop, {corner['name']}, band {corner['oscillator']['band']}. Settling run, PFD, pump and filter "
+                  f"on transistors:\nlast {LOCK_CYCLES} cycles within {lock:.1f} ps", fontsize=9)
+    cycles = np.arange(len(transistors))
+    bottom.plot(cycles, transistors, "o-", markersize=3, label="transistor run")
+    bottom.plot(cycles, model, "-", color="tab:orange", label="model")
+    bottom.set_title(f"Every block on transistors: start {transistors[0]:.0f} ps, "
+                     f"{transistors[-1]:.0f} ps after {len(transistors) - 1} cycles", fontsize=9)
     for axes in (top, bottom):
+        axes.axhline(0, color="grey", linewidth=0.5)
+        axes.set_xlabel("reference cycle")
+        axes.set_ylabel("fb - ref (ps)")
+        axes.legend(fontsize=8)
         axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(options.out, metadata={"Software": "benches/plot_lock.py",

@@ -337,6 +337,35 @@ Closed loop
        period off 8 ns after it stops the bench. The kick is 35 mV. ``signoff sim`` loop runs read 163.1 ps start,
        42.2 ps lock and 10.9 % agreement at ss, and 156.6 ps, 13.8 ps and 10.8 % at tt. The divider's 20 mV margin
        is listed in ``signoff/pending``.
+   * - The closed loop on transistors took about 38 CPU minutes a corner at tt for 64 reference cycles, and 56 to
+       63 in the whole run of 7a8bb69, which took 156 minutes.
+     - The whole PLL costs 6.4 ms of Newton iterations a time step, and the step stays near 7 ps (Bench times
+       below).
+     - The two-run form that the specification allows over 30 minutes a corner. The settling run keeps PFD, pump,
+       filter and bias on transistors with the oscillator and the divider as the model has them, and gives the
+       lock figure. Ten cycles with every block on transistors give the start figure, the count, the correction's
+       sign, the power and the comparison with the model.
+   * - A first settling run ended 0.7 ps or 9.3 ps off after 64 cycles, depending on how its curve ran between
+       the measured points, against 13.8 ps on transistors.
+     - The run started at the bench's lock point, read by straight lines between the points and 4.5 mV below the
+       spline's, so it began 0.7 MHz off. The transistor run begins about 15 mV below its preset, since the
+       varactors take charge as the swing builds from the kick, and its 13.8 ps was the tail of that error through
+       R1 C1, not an offset. From the same start the model gives -7.7 ps at cycle 64 and the settling run -7.9 ps.
+     - The settling run starts at the lock point of the model's own curve and runs 128 cycles, about one time
+       constant of R1 C1. ``signoff sim`` loop at tt (working tree): lock 7.6 ps, start 156.6 ps, agreement
+       10.8 %, settling run against the model 13.7 %, correction 24.9 ps, 34.6 CPU minutes.
+   * - The settling run's phase error still wandered by 2.4 ps at ss and 4.5 ps at ff over its last 8 cycles
+       (hand runs on the parameters that the loop benches of 7a8bb69 measured).
+     - With a 100 ps maximum step the PFD's flip-flops met fdiv's 90 ps edge in one or two steps, so each
+       cycle's detected phase carried an error of a few ps.
+     - A 20 ps maximum step. The last 8 cycles then spread 0.44 ps at ss and 0.52 ps at ff, for 7.5 and
+       6.8 CPU minutes. ngspice then wrote some breakpoints twice, so ``measure/spice.py`` drops an exactly
+       repeated time point, as the bank bench's reader does, and still fails on time that goes back.
+   * - The planted bank fault reran the bank bench at three corners, 2,073 s of the whole run of 7a8bb69.
+     - A fault on a row reruns that row's bench at each of its corners.
+     - ``benches/weights.py`` reads the capacitance each band bit adds at 3 GHz in one AC run of vco_core at tt
+       and requires 1.6 to 2.4 times the bit below. It reads 2.03, 1.99 and 1.93 on the schematic and 0.12 for
+       bit 3 under the fault, in about 3 s. The fault's command is that check, and ``make test`` runs it too.
 
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
@@ -435,6 +464,20 @@ runs take two to three times the CPU time.
    * - Closed loop, whole PLL, 64 reference cycles
      - 530 ns
      - about 38, from a 15 ns run at 85.6 s
+   * - ``bank`` sweep runs, five points a band (aafd615)
+     - 1.82 to 1.99 us each
+     - 22.1, 22.5 and 25.1
+   * - ``bank`` lock run
+     - 440 ns
+     - 5.1
+
+The bank rows come from ``signoff sim`` of the bank bench at tt on the schematic, 30 minutes of wall time. The whole
+run of 7a8bb69 took 26.3 to 28.8 CPU minutes for the same sweeps, so the load adds 15 to 20 % to them.
+
+A trial with three points a band (0.3, 0.6 and 0.9 V) cut the sweeps to 14.9 to 16.7 CPU minutes at tt and left
+f_low, f_high, overlap, stress, settling and the vctrl load within 0.2 % (working tree, ``signoff sim`` at tt). But
+the parabola's slope at 0.6 V is then the window's mean slope, and at the window ends it read 47 to 71 % above the
+five-point figure, which is the failure of R-5. The bank keeps five points.
 
 The closed loop is the longest chain. A time step of the whole PLL costs 6.4 ms of Newton iterations against 2.3 ms for
 the oscillator with its loads, at about 3.7 iterations a step, and the step stays near 7 ps in both: a band run with

@@ -197,9 +197,9 @@ that run's figures (schematic, ngspice).
      - The amplitude loop's closed-loop bandwidth is 13 to 89 MHz, ten times the loop's crossover or more. The
        model carries the oscillator's transfer, the settled gain at DC and the frozen gain above the amplitude
        loop's bandwidth, both measured at the corner.
-     - lock_corners at every corner, the agreement row, and ``amploop``'s gain_frozen_mhz_v and
-       gain_settled_mhz_v. lock_corners is met at tt and ff. The loop bench does not finish at ss yet, so both rows
-       stand in ``signoff/pending`` there.
+     - lock_corners at every corner from the loop bench's settling run, whose oscillator follows the settled curve
+       through the amplitude loop's pole with the frozen gain above it, the agreement row on the ten transistor
+       cycles, and ``amploop``'s gain_frozen_mhz_v and gain_settled_mhz_v.
    * - R-5
      - Each band is read at 0.3 and 0.9 V only, so the curves are straight lines and Kvco at lock is the window's
        mean slope.

@@ -95,8 +95,12 @@ def read_wrdata(path, names=None):
                 data[name] = data[lower[name.lower()]]
 
     if "time" in data:
+        step = np.diff(data["time"])
+        if np.any(step < 0) or not np.all(np.isfinite(data["time"])):
+            raise ValueError(f"{path}: time does not increase")
+        # ngspice may write a breakpoint twice
+        keep = np.concatenate([[True], step > 0])
+        data = {name: vector[keep] for name, vector in data.items()}
         if len(data["time"]) < 2:
             raise ValueError(f"{path}: fewer than two time points")
-        if not np.all(np.diff(data["time"]) > 0):
-            raise ValueError(f"{path}: time does not increase")
     return data

@@ -207,7 +207,7 @@ def test_reference_edges_start_after_the_first_whole_cycle(tmp_path):
     # 150 ps ahead of the edge that ends the first whole cycle, less the mux's 60 ps and the source's 25 ps
     assert rises[0] == pytest.approx(15.0e-9 - 235e-12, abs=0.1e-12)
     np.testing.assert_allclose(np.diff(rises), PERIOD, rtol=1e-9)
-    assert len(rises) == loop.CYCLES + 1
+    assert len(rises) == loop.TRANSISTOR_CYCLES + 1
 
 
 def test_reference_edges_later_mux_moves_them_earlier(tmp_path):
@@ -311,3 +311,36 @@ def test_miscounts_before_the_time_are_left_out():
 def test_miscounts_bad_input_raises(fdiv):
     with pytest.raises(ValueError):
         loop.miscounts(fdiv, 0.0)
+
+
+class Curve:
+    """A straight tuning curve, 2.95 GHz at 0.3 V and 100 MHz/V."""
+    low, high = 0.3, 0.9
+
+    def frequency(self, volts):
+        return 2.95e9 + 1e8 * (volts - 0.3)
+
+    def vctrl(self, hz):
+        return 0.3 + (hz - 2.95e9) / 1e8
+
+
+def test_settled_curve_spans_the_window_on_the_curve():
+    pairs = [float(word) for word in loop.settled_curve(Curve(), points=5).split(",")]
+    assert pairs[0::2] == pytest.approx([0.3, 0.45, 0.6, 0.75, 0.9])
+    assert pairs[1::2] == pytest.approx([2.95, 2.965, 2.98, 2.995, 3.01])
+
+
+def test_settled_curve_is_dense_by_default():
+    assert len(loop.settled_curve(Curve()).split(",")) == 50
+
+
+@pytest.mark.parametrize("error, expected", [([150e-12, 120e-12], 30e-12), ([-150e-12, -100e-12], 50e-12),
+                                             ([150e-12, 170e-12], -20e-12), ([-150e-12, 40e-12], 190e-12)])
+def test_correction_is_positive_toward_zero(error, expected):
+    assert loop.correction(error) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("error", [[150e-12], [], [0.0, 1e-12], [150e-12, np.nan]])
+def test_correction_bad_input_raises(error):
+    with pytest.raises(ValueError):
+        loop.correction(error)

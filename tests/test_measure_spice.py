@@ -157,9 +157,23 @@ def test_paired_scales_differ(tmp_path):
         read_wrdata(write(tmp_path / "out.txt", lines))
 
 
-@pytest.mark.parametrize("second", [TIME[0], TIME[2] * 2])
+@pytest.mark.parametrize("second", [TIME[0] - 1e-9, TIME[2] * 2, float("nan")])
 def test_time_not_increasing(tmp_path, second):
     lines = singlescale_lines()
     lines[2] = row(second, A[1], B[1])
+    with pytest.raises(ValueError):
+        read_wrdata(write(tmp_path / "out.txt", lines))
+
+
+def test_repeated_time_point_is_dropped(tmp_path):
+    lines = singlescale_lines()
+    lines.insert(2, row(TIME[0], A[0], B[0]))
+    data = read_wrdata(write(tmp_path / "out.txt", lines))
+    np.testing.assert_array_equal(data["time"], TIME)
+
+
+def test_one_repeated_time_point_is_too_few(tmp_path):
+    lines = singlescale_lines()[:2]
+    lines.append(row(TIME[0], A[0], B[0]))
     with pytest.raises(ValueError):
         read_wrdata(write(tmp_path / "out.txt", lines))

@@ -66,15 +66,22 @@ corner.
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 
-The loop bench switches its reference from fdiv to the 125 MHz source after the first whole divider cycle (see the
-design notes). The search picked bands 7, 5 and 10 and pump codes 1, 3 and 1 at tt, ss and ff in the model bench.
+The closed loop on transistors costs about 38 CPU minutes a corner for 64 reference cycles, so the loop bench uses
+the two runs that the specification allows in its place. Both start at the band's lock point with the feedback edge
+150 ps late, after the bench has searched the band at vdd/2 as the logic will and set the pump code from the gain
+count.
 
-The loop bench searches the band at vdd/2 as the logic will, sets the pump code from the gain count, presets vctrl at
-the band's lock point and starts with the feedback edge 150 ps late. The model takes every parameter from block runs
-at the same corner in the `model` bench: the search bands and the chosen band's tuning curve (settled and with vbias
-frozen), the pump currents of each code, the reset pulse, the static offset and the pump noise, the filter's values
-fitted to an AC run, the varactor load, and the oscillator, reference and divider noise. Jitter and phase noise are
-estimates from device noise, since ngspice has no periodic noise analysis.
+| Run | Transistors | Behavioural | Cycles | Figures |
+|---|---|---|---|---|
+| settling | PFD, pump, filter, bias | oscillator on the band's measured curve through the amplitude loop's pole, divider by 24 | 128 | lock error |
+| transistor | every block | none | 10 | start error, divider count, correction, power, agreement with the model |
+
+The transistor run's reference follows fdiv through a kit mux until the first whole divider cycle, then switches to
+the 125 MHz source (see the design notes). The model takes every parameter from block runs at the same corner in the
+`model` bench: the search bands and the chosen band's tuning curve (settled and with vbias frozen), the pump currents
+of each code, the reset pulse, the static offset and the pump noise, the filter's values fitted to an AC run, the
+varactor load, and the oscillator, reference and divider noise. Jitter and phase noise are estimates from device
+noise, since ngspice has no periodic noise analysis.
 
 The bandwidth and peaking rows are read at the worst point of the range over which the chosen band may have to lock:
 half a band step, one count, half the spread and 14 MHz of temperature drift on either side of its frequency at
