@@ -352,8 +352,10 @@ Closed loop
        varactors take charge as the swing builds from the kick, and its 13.8 ps was the tail of that error through
        R1 C1, not an offset. From the same start the model gives -7.7 ps at cycle 64 and the settling run -7.9 ps.
      - The settling run starts at the lock point of the model's own curve and runs 128 cycles, about one time
-       constant of R1 C1. ``signoff sim`` loop at tt (working tree): lock 7.6 ps, start 156.6 ps, agreement
-       10.8 %, settling run against the model 13.7 %, correction 24.9 ps, 34.6 CPU minutes.
+       constant of R1 C1. ``signoff sim`` loop at tt (working tree, 100 ps step): lock 7.6 ps, start
+       156.6 ps, agreement 10.8 %, settling run against the model 13.7 %, correction 24.9 ps, 34.6 CPU minutes.
+       The whole run of 1bdabb4, with the 20 ps step below, read lock 6.1, 15.8 and 7.4 ps, agreement 10.8,
+       11.0 and 14.5 % and correction 24.9, 73.7 and 18.0 ps at tt, ss and ff.
    * - The settling run's phase error still wandered by 2.4 ps at ss and 4.5 ps at ff over its last 8 cycles
        (hand runs on the parameters that the loop benches of 7a8bb69 measured).
      - With a 100 ps maximum step the PFD's flip-flops met fdiv's 90 ps edge in one or two steps, so each
@@ -495,18 +497,48 @@ Cuts made here, each checked at tt:
   loop bench the frozen run, the pump runs and the closed loop's pre-run.
 - The loop bench skips the chosen band's neighbours, which only the model's band step uses.
 
-These do not reach the aim. The specification allows two runs in place of a closed loop that takes over 30 minutes a
-corner: 64 cycles with a behavioural oscillator and dividers fitted to their benches, and ten cycles on transistors
-started in lock. A trial of the first at tt, with PFD, pump and filter on transistors, the oscillator as the band's
-measured curve through the amplitude loop's pole with the frozen gain above it, its phase kept as cycles slipped
-against 3 GHz, and fdiv drawn from that phase, ran 64 cycles in 2.4 CPU minutes (5.0 while the whole run went on
-beside it). From a start of about 156 ps it ended 0.7 ps off with a spline through the measured points, and 9.3 ps
-off with straight lines between them, which differ by 0.7 MHz at the preset. The filter's integral path is still
-pulling at 64 cycles, so the figure follows the preset's frequency error. The transistor run of 7a8bb69 at tt
-ended 13.8 ps late with vctrl at 557 mV, and the trial with the spline at 556.6 mV but only 0.7 ps late, so the
-stand-ins still miss an offset of about 13 ps that the transistor divider or the PFD's inputs add. Before the trial
-can stand in for the transistor run, it has to match that run over the same 64 cycles at each corner. It is not in
-the bench.
+These did not reach the aim. The loop bench now uses the two runs that the specification allows in place of a closed
+loop that takes over 30 minutes a corner (Closed loop above). At tt the settling run takes 3.9 CPU minutes for 128
+cycles at a 100 ps maximum step, and 7 to 7.5 at ss and ff at the 20 ps step it now has. The transistor run takes 6.0
+for ten cycles after its 4.0-minute pre-run. The whole bench took 34.6 CPU minutes at tt, 27 minutes of wall time,
+against 56 to 63 CPU minutes a corner before. Its longest chain is now the band search (four runs of 1.4 to 2.0),
+the tuning run (10.0), the pre-run and the ten cycles. The bank fault no longer reruns the bank bench (Closed loop
+above).
+
+The whole ``.ci/run`` of 1bdabb4 in a clean clone on this machine took 98 minutes and ended in SIGNOFF OPEN. Its
+specification phase took 5,762 s and its fault 4 s. The benches' ngspice runs took 719 CPU minutes in all, so on 8
+cores the run cannot end much before 90 minutes, whatever the order. The loop benches started 51 minutes in, after
+the bank, model and spur runs, and ended within 45 minutes. The hold benches came last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes, all corners and samples
+   * - ``bank``
+     - 270
+   * - ``loop``
+     - 122 (39 to 42 a corner)
+   * - ``model``
+     - 98
+   * - ``spur``, three corners and ten samples
+     - 70
+   * - ``mmd``
+     - 49
+   * - ``drift``
+     - 39
+   * - ``hold``
+     - 33
+   * - ``amploop``
+     - 22
+   * - ``vconoise``
+     - 11
+   * - ``lockflag``
+     - 5
+
+The 60-minute aim needs about a third less CPU time. The bank bench is the largest part, and its vctrl holds, set by
+the ringing at ff, are half of it. The oscillator's band and tuning runs, which the model, loop and drift benches each
+make for themselves, come next.
 
 Crossings of the ranges
 -----------------------

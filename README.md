@@ -10,8 +10,8 @@ capacitors of each half, so the swing at the gates exceeds the supply. Its ampli
 detector against a replica drives a transconductance amplifier into the centre tap of the tank coil, whose 14 pF is
 the dominant pole. The loop crosses over at 13 MHz or more at every corner, ten times the PLL's crossover, so the PLL
 sees the oscillator's settled gain. The pair is held off until enable and released by a slow ramp, and the bank's
-switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands and
-the swing still overshoots the rating after a jump across all bits, both listed in `signoff/pending`.
+switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands, and
+the swing there still exceeds the rating. Both are listed in `signoff/pending`.
 
 The loop's bandwidth moves with Icp times Kvco, which changes between corners and along each band. After the band
 search, a gain count at a second held level (0.7 vdd) sets a two-bit pump code, 135 to 270 µA. The rules that the
@@ -28,21 +28,18 @@ control logic must follow are in `doc/control_logic.rst`.
 
 ## Results
 
-The figures below come from two whole `.ci/run`s in clean clones, on the schematics in ngspice (no layout is drawn
-yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). Every
-figure comes from the run of commit 7a8bb69 on an 8-core machine except the bank rows at tt and ff, where that run's
-bank bench timed out (see `signoff/pending`). Those come from the run of commit 38824c0 on the same circuits, its ff
-figures read again by the bank bench as it now stands, which counts holds that never settle. The source column says
-whether a figure comes from the transistors or from the loop model on parameters that the same bench measured at that
-corner.
+The figures below come from one whole `.ci/run` of commit 1bdabb4 in a clean clone on an 8-core machine, on the
+schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
+wcs) and ff (1.26 V, -40 °C, bcs). The run took 98 minutes and ended in SIGNOFF OPEN. The source column says whether a
+figure comes from the transistors or from the loop model on parameters that the same bench measured at that corner.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.848 | bank | transistors | met |
 | Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.219 | 3.381 | bank | transistors | met |
 | Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.4 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.553 | 1.434 | 1.991 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.0 | 96.2 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.552 | 1.434 | 1.896 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 82.2 | 93.0 | 96.3 | bank | transistors | met |
 | Holds whose envelope never settles | 0 | 0 | 0 | 9 | bank | transistors | unmet at ff, pending |
 | Supply pushing at the lock point (MHz/V) | printed | 7.5 | 14.7 | -1.3 | bank | transistors | |
 | Amplitude loop crossover (MHz) | at least 13 | 29.05 | 13.31 | 48.28 | amploop | transistors | met |
@@ -54,10 +51,11 @@ corner.
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
 | Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.3 | -91.0 | spur | transistors with the measured gain | met |
 | Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.5 | | | spur | transistors | met |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 163.0 | 151.8 | loop | transistors | met |
-| Largest phase error, last 8 of 64 reference cycles (ps) | at most 50 | 13.8 | 42.1 | 38.3 | loop | transistors | met |
-| Model against transistors on the phase step (% of the step) | at most 20 | 10.8 | 11.0 | 15.4 | loop | both | met |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | 10.87 | 14.04 | loop | transistors | met |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 163.0 | 151.8 | loop, transistor run | transistors | met |
+| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.1 | 15.8 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 24.9 | 73.7 | 18.0 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.8 | 11.0 | 14.5 | loop, transistor run | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | 10.85 | 14.03 | loop, transistor run | transistors | met |
 | Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.189 | | | drift | transistors | met |
 | Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
 | Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.81 to 0.87 | | | drift | model on transistor curves | met |
@@ -93,9 +91,10 @@ the drift bench give 2.07 to 2.40 MHz.
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole runs (`make plots`): `benches/plot_model.py` on the `model` bench's
-folders at tt, ss and ff of 7a8bb69 (the model on the parameters that each measured), `benches/plot_lock.py` on the
-`loop` bench's folder at tt of 7a8bb69, and `benches/plot_tuning.py` on the `bank` bench's folder at tt of 38824c0.
+The plots come from the run folders of the whole run of 1bdabb4 (`make plots RUNS=...`): `benches/plot_model.py` on
+the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
+on the `loop` bench's folder at tt (both runs, each with the model started as it was), and `benches/plot_tuning.py` on
+the `bank` bench's folder at tt.
 
 ## Blocks
 
@@ -140,6 +139,8 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 | `make test` | pytest: known answers of the measurement code, the benches' readers and the model, and the cocotb bench of `mash111` on Icarus |
 | `make signoff` | `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
+`make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
+unless each bit adds 1.6 to 2.4 times the bit below. `make test` runs it, and it catches the planted bank fault.
 `make bank`, `make loop`, `make model` and `make spur` run one bench at tt while designing, and `make plots` redraws
 the plots from the folders of a whole run. `make steps` runs the decks that closed the first loop one block at a time;
 they have not been rerun on the repaired blocks.
