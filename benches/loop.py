@@ -481,7 +481,7 @@ def run_loop(context):
         settled = pool.submit(settling, context, corner, band, code)
         transistors = pool.submit(closed_loop, context, band, code, osc.lock_v, osc.state, prerun.result())
     settle_error, _, lock = settled.result()
-    error, start, correction, supply = transistors.result()
+    error, start, moved, supply = transistors.result()
     # the model starts as each run does, the transistors at the preset and the settling run at the curve's lock point
     model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=osc.lock_v,
                                     band=band, code=code)
@@ -496,7 +496,7 @@ def run_loop(context):
     return [("start_error_ps", f"{start:.1f}"), ("lock_error_ps", f"{lock:.1f}"),
             ("power_mw", f"{supply * 1e3:.2f}"), ("step_error_pct", f"{step_error(error, model):.1f}"),
             ("settle_step_error_pct", f"{step_error(settle_error, model_settle):.1f}"),
-            ("correction_ps", f"{correction * 1e12:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
+            ("correction_ps", f"{moved * 1e12:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
 
 
 def main():
