@@ -344,7 +344,9 @@ Closed loop
      - The two-run form that the specification allows over 30 minutes a corner. The settling run keeps PFD, pump,
        filter and bias on transistors with the oscillator and the divider as the model has them, and gives the
        lock figure. Ten cycles with every block on transistors give the start figure, the count, the correction's
-       sign, the power and the comparison with the model.
+       sign, the power and the comparison with the model. The settling run's reference is an ideal source with
+       50 ps edges on the PFD's pin, and its fdiv has no delay of its own, while the transistor run's reference
+       passes a kit mux. Both runs read the phase error at the PFD's pins.
    * - A first settling run ended 0.7 ps or 9.3 ps off after 64 cycles, depending on how its curve ran between
        the measured points, against 13.8 ps on transistors.
      - The run started at the bench's lock point, read by straight lines between the points and 4.5 mV below the
