@@ -46,16 +46,12 @@ def band_sources(vdd):
 
 
 def loads():
-    """Bias, the MMD's first cell on ck and div2 on ckb."""
+    """Bias, and the charge that the MMD's first cell and div2 draw a cycle on ck and ckb."""
     return """Xbias vdd 0 en ib_cp ib ib_cml bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
-Xplo plo vdd 0 sg13g2_tielo
-Xmlo mlo vdd 0 sg13g2_tielo
-Xmmd vdd 0 ck mmd_out plo mlo mmd_mo tspc23
-Xdiv2 vdd 0 ckb dq dqb div2
-Cdq dq 0 25f
-Cdqb dqb 0 25f"""
+Cmmd ck 0 21f
+Cdiv2 ckb 0 9f"""
 
 
 def transient(stop, outputs, name):

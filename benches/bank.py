@@ -8,6 +8,9 @@ stayed within 3 % of its final value for its last 5 ns is counted as unsettled, 
 bench. The lock run holds band 8 (or the band nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's
 own supply at vdd and 30 mV either side. With no band reaching 3.0 GHz there is no lock run, and the other
 figures still print.
+The sweeps load ck and ckb with capacitors that draw the charge of the MMD's first cell and div2 a cycle, and
+the lock run with the cells themselves. Its frequency at the lock point read from the sweeps' curve, as an offset
+from 3.0 GHz, covers the curve's fit and the loads' difference together.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run.
 """
@@ -362,8 +365,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.3f}n {v:.5g}" for t, v in out) + ")"
 
 
-def load_lines(subckts):
-    """Next stages on ck and ckb: the mmd's first cell and div2."""
+def load_lines(subckts, cells):
+    """Next stages on ck and ckb, the mmd's first cell and div2, as cells or as the charge they draw a cycle."""
+    if not cells:
+        return "\n".join(["cmmd ck 0 21f", "cdiv2 ckb 0 9f"])
     for cell in ("div2", "tspc23"):
         if cell not in subckts:
             fail(f"no subcircuit {cell} in the netlist")
@@ -372,7 +377,7 @@ def load_lines(subckts):
                       "xdiv2 vdd 0 ckb dq dqb div2", "cdq dq 0 25f", "cdqb dqb 0 25f"])
 
 
-def deck(header, netlist, parent, subckts, vdd, pairs, holds):
+def deck(header, netlist, parent, subckts, vdd, pairs, holds, cells):
     first = holds[0]
     band_steps = [(0.0, first["band"], 0.05)] + [(h["start"], h["band"], 0.05) for h in holds]
     vctrl_steps = [(0.0, first["vctrl"], 0.0)] + [(h["start"], h["vctrl"], h["ramp"]) for h in holds]
@@ -397,7 +402,7 @@ def deck(header, netlist, parent, subckts, vdd, pairs, holds):
 .include {kit_paths()['stdcells']}
 .include {netlist}
 .include {parent}
-{load_lines(subckts)}
+{load_lines(subckts, cells)}
 xbias vdd 0 en ib_cp ib ib_cml bias_cgm
 * consumers' diodes on the unused outputs
 xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -540,9 +545,9 @@ def main():
     minutes = {}
     readings = []
 
-    def simulated(name, holds):
-        return simulate(directory / name, name, deck(header, netlist, parent, subckts, vdd, pair_list, holds),
-                        pair_list)
+    def simulated(name, holds, cells=False):
+        return simulate(directory / name, name,
+                        deck(header, netlist, parent, subckts, vdd, pair_list, holds, cells), pair_list)
 
     def one_run(name, holds, result, repeated_band=None):
         data, run_stress, cpu = result
@@ -603,7 +608,7 @@ def main():
         print("bank: no band reaches 3.0 GHz, so pushing is not measured", file=sys.stderr)
     if push_band is not None:
         holds = lock_schedule(push_band, lock[push_band], vdd)
-        f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds))]
+        f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds, cells=True))]
         pushing = (f_plus - f_minus) / (2 * PUSH_V)
         write_csv(directory / "pushing.csv", READING_HEADER,
                   reading_rows([r for r in readings if r["band"] == push_band and all(r is not n for n in nominal)]))
@@ -653,6 +658,7 @@ def main():
     print(f"unsettled_holds = {len(problems) - len(stopped)}")
     if push_band is not None:
         print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
+        print(f"lock_offset_mhz = {(f_centre - F_LOCK) / 1e6:.2f}")
     print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings) * 1e-6:.3f}")
     for band in range(BANDS):
         print(f"kvco_b{band}_mhz_v = {kvco[band] / 1e6:.1f}")

@@ -47,7 +47,7 @@ xlogic logicq logicqn fdiv logicqn reset_b vdd 0 sg13g2_dfrbp_1
 Cwdiv fdiv 0 15f
 
 .option method=trap
-.tran 5p {stop:.4e} 0 6p
+.tran 5p {stop:.4e} 0 20p
 .control
 set num_threads=1
 run

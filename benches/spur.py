@@ -52,7 +52,7 @@ def oscillator(context):
     stop = SETTLE + RAMP + AFTER
     bits = " ".join("hi" if BAND >> bit & 1 else "lo" for bit in range(4))
     deck = f"""* oscillator gain, band {BAND}, vctrl {low:.3f} to {high:.3f} V
-{context.includes("vco", "mmd")}
+{context.includes("vco")}
 
 Vosc vdd_osc 0 {vdd:.6g}
 Vdd vdd 0 {vdd:.6g}
@@ -65,8 +65,7 @@ Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
 Xvco vdd_osc 0 hi vctrl {bits} ib_amp ck ckb vco
 {LOADS}
 
-* The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
-.ic v(xvco.g_p)={vbias + KICK:.6g} v(xvco.g_n)={vbias - KICK:.6g} v(ck)=0 v(ckb)=0
+.ic v(xvco.g_p)={vbias + KICK:.6g} v(xvco.g_n)={vbias - KICK:.6g}
 
 .options method=trap
 .control

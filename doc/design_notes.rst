@@ -542,6 +542,42 @@ The 60-minute aim needs about a third less CPU time. The bank bench is the large
 the ringing at ff, are half of it. The oscillator's band and tuning runs, which the model, loop and drift benches each
 make for themselves, come next.
 
+Three cuts followed, each checked with ``signoff sim`` at one corner against the same bench in the whole run of
+1bdabb4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Check
+     - CPU time
+   * - The oscillator runs of ``bank``, ``amploop`` and ``benches/blocks`` load ck with 21 fF and ckb with 9 fF in
+       place of the MMD's first cell and div2. These are the charges the two cells drew a cycle over the 1.2 V swing in
+       band 8 at tt, 25 fC and 11.4 fC, and vco_buf's two inverters keep the loads off the tank. The bank's lock run
+       keeps the cells, and the bench prints its frequency at the lock point that the sweeps' curve gives, as
+       ``lock_offset_mhz`` from 3.0 GHz.
+     - A band 8 run of ``benches/blocks`` read 2.971613 GHz against 2.971612 GHz with the cells. ``bank`` at tt read
+       the same f_low, f_high and overlap, stress 1.5528 V against 1.5517 V, settling 81.5 ns against 82.2 ns and a
+       lock offset of 0.04 MHz. ``model`` at tt printed its five rows as before to three digits, ``spur`` at tt the
+       same spur and a gain of 223.83 against 223.16 MHz/V, ``vconoise`` at tt -112.16 dBc/Hz as before,
+       ``amploop`` at ss the same five figures, and ``loop`` at tt lock 6.1 ps, start 156.7 ps, agreement 10.7 % and
+       correction 25.1 ps against 6.1 ps, 156.6 ps, 10.8 % and 24.9 ps.
+     - A band run took 55 % less, a bank sweep 36 % less at the same number of time points.
+   * - ``mmd`` caps its time step at 20 ps in place of 6 ps. The divider's edges set the step.
+     - p switched 4 and 11 at tt gave no wrong period and a shortest pulse of 292.3 ps against 292.7 ps by hand, and
+       ``mmd`` at ss gave no wrong period and 277.2 ps against 277.7 ps.
+     - 301 s against about 520 s for the p4_11 run.
+   * - Every ngspice run of the tree waits for one of as many slots as the machine has cores, first come first
+       served (``measure/ngspice.py``).
+     - 60 ns of the bank's oscillator took 12.8 CPU seconds alone, 17.3 s each with eight at once and 23.0 s each
+       with sixteen at once. The whole run of 1bdabb4 had 15 to 20 at once.
+     - About a quarter less for the same runs.
+
+A 1 ns cap on the hold bench's step, against 100 ps, was slower (1.3 us of its 2 us in 17 minutes), since the PFD's
+edges set the step there, and was dropped. Shorter vctrl holds in the bank were not taken. At 35 ns in place of 45 ns
+the frequency read up to 0.3 MHz at tt and 0.5 MHz at ss from its value at 45 ns, from the sweeps of the whole run of
+1bdabb4.
+
 Crossings of the ranges
 -----------------------
 

@@ -69,11 +69,12 @@ def bits(band):
 
 
 def oscillator_copy(name, band):
-    """One oscillator with its bias and the first cells of both dividers as its load."""
+    """One oscillator with its bias, loaded with the charge that the first cells of both dividers draw a cycle,
+    as in benches/blocks/oscillator.py."""
     return f"""Xbias{name} vdd 0 hi ib_cp{name} ib_amp{name} ib_cml{name} bias_cgm
 Xvco{name} vdd 0 hi vctrl {bits(band)} ib_amp{name} ck{name} ckb{name} vco
-Xcell{name} vdd 0 ck{name} f{name} lo hi m{name} tspc23
-Xdiv{name} vdd 0 ckb{name} q{name} qb{name} div2
+Cmmd{name} ck{name} 0 21f
+Cdiv2{name} ckb{name} 0 9f
 * pump and output buffer bias inputs
 XMcp{name} ib_cp{name} ib_cp{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XMcml{name} ib_cml{name} ib_cml{name} 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1"""

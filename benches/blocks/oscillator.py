@@ -24,17 +24,16 @@ SHIFT = 0.7
 TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 MAXSTEP = 6.7e-12
-# The oscillator's loads in the loop, on nets hi, lo, ck, ckb, ib_cp and ib_cml. Of the MMD only its first two
-# cells run: in band 8 at tt the whole MMD moved the frequency by under 0.1 MHz and took 40 % more CPU time.
-LOADS = """Xmmd0 vdd 0 ck f0 lo hi m0 tspc23
-Xmmd1 vdd 0 f0 f1 lo hi m1 tspc23
-Xdiv2 vdd 0 ckb q qb div2
-Xout vdd 0 q qb out_p out_n ib_cml cml_buf
+# The oscillator's loads in the loop, on nets ck, ckb, ib_cp and ib_cml. vco_buf's inverters keep them off the
+# tank, so the MMD's first cell and div2 are the charge each draws a cycle, 25 fC and 11.4 fC over 1.2 V in band 8
+# at tt. Against the cells themselves this moved the frequency by 1 kHz and cut the run's CPU time by 55 %.
+LOADS = """* the MMD's first cell and div2
+Cmmd ck 0 21f
+Cdiv2 ckb 0 9f
 
-* pump bias input, output receiver
+* pump and output buffer bias inputs
 XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-Cout_p out_p 0 150f
-Cout_n out_n 0 150f"""
+XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1"""
 VBIAS_START = 0.5
 KICK = 0.05
 # Frequency is read over three divider periods, so the divider's load pattern drops out. At ss the edges of one
@@ -217,8 +216,7 @@ class Reading:
 
 
 class Oscillator:
-    """Runs of the oscillator from its leaves, loaded by the divider, div2 with the CML buffer and the pump's
-    bias input, at the context's corner."""
+    """Runs of the oscillator from its leaves, loaded as in the loop, at the context's corner."""
 
     def __init__(self, context):
         self.context = context
@@ -267,7 +265,7 @@ class Oscillator:
                 measures.append(f"echo STATE {index} {number} $&s{index}_{number}")
         measure_text = "\n".join(measures)
         return f"""* oscillator runs, {len(segments)} segments
-{self.context.includes("mmd")}
+{self.context.includes()}
 
 * the oscillator on its own supply, the IP's other blocks on vdd, the bench's cells on vbench
 Vosc vdd_osc 0 {{vdd}}
@@ -283,8 +281,7 @@ Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
 {LOADS}
 
 {settled}
-* The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
-.ic v(g_p)={vbias + KICK:.6g} v(g_n)={vbias - KICK:.6g} v(ck)=0 v(ckb)=0
+.ic v(g_p)={vbias + KICK:.6g} v(g_n)={vbias - KICK:.6g}
 
 .options method=trap
 .control
