@@ -40,10 +40,10 @@ PUSH_BAND = 8
 # One bit flips at each band change. The order starts where the band search starts and ends in band 15 at
 # the low end, from where every bit turns off at once.
 ORDER = [8, 9, 11, 10, 2, 3, 1, 0, 4, 5, 7, 6, 14, 12, 13, 15]
-# Three sweep runs at once, each from enable and of about equal length. A later run starts in the band where the
-# one before ends, so every band change of the order is simulated once, and its readings of that first band are
+# Two sweep runs at once, each from enable and of about equal length. The second starts in the band where the
+# first ends, so every band change of the order is simulated once, and its readings of that first band are
 # dropped.
-SWEEP_RUNS = [ORDER[:6], ORDER[5:11], ORDER[10:]]
+SWEEP_RUNS = [ORDER[:9], ORDER[8:]]
 
 # schedule in ns
 # The swing settles within 3 % about 250 ns after enable, 18 to 30 ns after a vctrl step and 60 to 80 ns

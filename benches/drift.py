@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop as loop_bench  # noqa: E402
 from benches.blocks import oscillator, pump  # noqa: E402
 from benches.blocks.context import BenchError, Context  # noqa: E402
+from measure import ngspice  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model.parameters import Corner, Oscillator, Pump  # noqa: E402
 
@@ -93,6 +94,8 @@ def bandwidth(end, band, code, lock):
 
 
 def main():
+    # a chain of runs at each end, which starts late in a whole run
+    ngspice.QUEUE_CLASS = 0
     # both ends at once, one ngspice run each
     with ThreadPoolExecutor(len(ENDS)) as pool:
         ends = dict(zip(ENDS, pool.map(End, ENDS)))

@@ -83,6 +83,8 @@ def simulate(folder, header, netlist):
 
 
 def main():
+    # one long run, so that it does not end a whole run
+    ngspice.QUEUE_CLASS = 0
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

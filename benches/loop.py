@@ -504,6 +504,8 @@ def main():
         print("usage: loop.py model|loop", file=sys.stderr)
         return 2
     mode = sys.argv[1]
+    # the longest chain of runs of the sign-off
+    ngspice.QUEUE_CLASS = 0
     try:
         context = Context()
         figures = run_model(context) if mode == "model" else run_loop(context)

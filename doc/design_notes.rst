@@ -573,10 +573,54 @@ Three cuts followed, each checked with ``signoff sim`` at one corner against the
        with sixteen at once. The whole run of 1bdabb4 had 15 to 20 at once.
      - About a quarter less for the same runs.
 
-A 1 ns cap on the hold bench's step, against 100 ps, was slower (1.3 us of its 2 us in 17 minutes), since the PFD's
-edges set the step there, and was dropped. Shorter vctrl holds in the bank were not taken. At 35 ns in place of 45 ns
-the frequency read up to 0.3 MHz at tt and 0.5 MHz at ss from its value at 45 ns, from the sweeps of the whole run of
-1bdabb4.
+Three more were tried and not taken.
+
+- A larger cap on the hold bench's step. The PFD's edges set the step there, and 400 ns at tt took 5,606 time points
+  and 146 s at a 400 ps cap against 6,207 and 156 s at 100 ps, by hand on a quiet machine.
+- Shorter vctrl holds in the bank. At 35 ns in place of 45 ns the frequency read up to 0.3 MHz at tt and 0.5 MHz at ss
+  from its value at 45 ns (sweeps of the whole run of 1bdabb4), and at ff four holds settle 35.2 to 35.7 ns after
+  their step (Oscillator core and bank above).
+- A 40 ps cap on the loop bench's settling run, against 20 ps. It took half the time, but from the same decks at tt,
+  ss and ff the lock error read 4.7, 18.2 and 18.5 ps against 6.1, 15.7 and 7.4 ps, and at ff the last 8 cycles
+  spread 3.3 ps, over the bench's 2 ps.
+
+The whole ``.ci/run`` of 6b12baa, with the three cuts, took 66 minutes in a clean clone on this machine and ended in
+SIGNOFF OPEN. Its specification phase took 3,875 s and its fault 8 s, and the benches' ngspice runs took 455 CPU
+minutes against 719.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes, all corners and samples
+   * - ``bank``
+     - 149
+   * - ``loop``
+     - 102 (34 a corner, the settling run 11 to 12 of it)
+   * - ``model``
+     - 46
+   * - ``spur``, three corners and ten samples
+     - 45
+   * - ``hold``
+     - 42 (14 a corner)
+   * - ``mmd``
+     - 28
+   * - ``drift``
+     - 19
+   * - ``amploop``
+     - 13
+   * - ``vconoise``
+     - 6
+   * - ``lockflag``
+     - 6
+
+With at most eight runs at once, 455 CPU minutes need 57 minutes on 8 cores. The loop benches, the longest chain of
+runs, started 35 minutes in, after the model benches, which had waited behind the bank's nine sweeps, and the hold
+bench at ff started last and ended the run. Two changes followed. Runs queue by class, and the loop, model, drift and
+hold benches put theirs in the first class, so the bank's sweeps and the spur samples fill the cores around their
+chains. The bank sweeps in two runs of 2.64 and 2.52 us again, which drops one start from enable and one repeated
+band, 8.5 % of its simulated time. The hold row comes right after the drift rows, so signoff starts the hold bench
+before the amplitude loop, mmd and lockflag benches.
 
 Crossings of the ranges
 -----------------------

@@ -1,8 +1,9 @@
 """One ngspice batch run in a bench's folder, with its log checked.
 
-Every run of the project's tree takes one of as many slots as the machine has cores, first come first served, so
-that the benches that signoff starts side by side never run more ngspice processes than there are cores. On this
-machine 16 runs at once took 33 % more CPU time each than 8.
+Every run of the project's tree takes one of as many slots as the machine has cores, so that the benches that
+signoff starts side by side never run more ngspice processes than there are cores. On this machine 16 runs at once
+took 33 % more CPU time each than 8. Runs queue first by class, then in order of arrival. A bench whose runs form a
+long chain sets QUEUE_CLASS to 0 at its start, so that the runs of wide benches fill the cores around its chain.
 """
 
 import fcntl
@@ -23,6 +24,7 @@ DONE = "RUN DONE"
 
 SLOTS = Path(__file__).resolve().parent.parent / "build" / "ngspice_slots"
 POLL = 0.1
+QUEUE_CLASS = 1
 
 
 class SimulationError(Exception):
@@ -40,19 +42,20 @@ def alive(pid):
 
 
 @contextmanager
-def slot(folder=None, count=None):
+def slot(folder=None, count=None, queue_class=None):
     """Holds one slot while the block runs. Waiters queue by ticket, and a dead process's ticket is dropped."""
     folder = Path(folder or SLOTS)
     count = count or os.cpu_count() or 1
+    queue_class = QUEUE_CLASS if queue_class is None else queue_class
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
-    ticket = queue / f"{time.time_ns():020d}_{os.getpid()}_{threading.get_ident()}"
+    ticket = queue / f"{queue_class}_{time.time_ns():020d}_{os.getpid()}_{threading.get_ident()}"
     ticket.touch()
     handle = None
     try:
         while handle is None:
             waiting = sorted(queue.iterdir())
-            head = next((entry for entry in waiting if alive(int(entry.name.split("_")[1]))), None)
+            head = next((entry for entry in waiting if alive(int(entry.name.split("_")[2]))), None)
             for entry in waiting:
                 if entry is head:
                     break

@@ -55,7 +55,7 @@ def test_a_dead_process_ticket_is_dropped(tmp_path):
     queue = tmp_path / "queue"
     queue.mkdir()
     # a ticket older than any new one, of a process that no longer runs
-    (queue / f"{0:020d}_{2 ** 22 + 12345}_1").touch()
+    (queue / f"0_{0:020d}_{2 ** 22 + 12345}_1").touch()
     done = []
 
     def one():
@@ -77,3 +77,28 @@ def test_a_failure_inside_frees_the_slot(tmp_path):
         pass
     with ngspice.slot(tmp_path, 1):
         pass
+
+
+def test_a_lower_class_goes_before_earlier_arrivals(tmp_path):
+    order = []
+    first = threading.Event()
+
+    def holder():
+        with ngspice.slot(tmp_path, 1):
+            first.set()
+            time.sleep(0.5)
+
+    def waiter(name, queue_class):
+        with ngspice.slot(tmp_path, 1, queue_class):
+            order.append(name)
+
+    threads = [threading.Thread(target=holder)]
+    threads[0].start()
+    first.wait()
+    for name, queue_class in (("wide", 1), ("wider", 1), ("chain", 0)):
+        threads.append(threading.Thread(target=waiter, args=(name, queue_class)))
+        threads[-1].start()
+        time.sleep(0.05)
+    for thread in threads:
+        thread.join()
+    assert order == ["chain", "wide", "wider"]
