@@ -82,7 +82,9 @@ differential gate swing. The design review's case (DR-6) looked only at gate to 
      - the same with vco_buf's input divided by 0.6 and the detector's inputs by 2, whole bank run
      - 1.550 V at tt, 1.433 V at ss, 1.788 V at ff
 
-Attempt 9 is the bank bench of the whole sign-off run (its figures are in the README). The row stays unmet at ff.
+Attempt 9 is the bank bench of the whole sign-off run (its figures are in the README). The row stays unmet at ff. There
+its figure follows where each sweep run starts from enable. It read 1.896 V and 1.911 V with the sweeps split in
+three (whole runs of 1bdabb4 and 6b12baa) and 1.789 V with two (0050851).
 When a top bit turns off, the amplitude first dips to 0.5 to 0.9 V differential within a few ns, partly because the
 switch passes through a lossy region and partly as the tank's own response. The amplitude loop lowers vbias during the
 dip, and the swing then overshoots to about 2.2 V differential. Gate time constants in the tens of ns barely help.
@@ -615,12 +617,45 @@ minutes against 719.
      - 6
 
 With at most eight runs at once, 455 CPU minutes need 57 minutes on 8 cores. The loop benches, the longest chain of
-runs, started 35 minutes in, after the model benches, which had waited behind the bank's nine sweeps, and the hold
+runs, started 31 to 32 minutes in, after the model benches, which had waited behind the bank's nine sweeps, and the hold
 bench at ff started last and ended the run. Two changes followed. Runs queue by class, and the loop, model, drift and
 hold benches put theirs in the first class, so the bank's sweeps and the spur samples fill the cores around their
 chains. The bank sweeps in two runs of 2.64 and 2.52 us again, which drops one start from enable and one repeated
 band, 8.5 % of its simulated time. The hold row comes right after the drift rows, so signoff starts the hold bench
-before the amplitude loop, mmd and lockflag benches.
+before the amplitude loop, mmd and lockflag benches. At tt the two sweeps read the same figures as the three, overlap
+123.2 % against 123.3 % and settling 81.9 ns against 81.5 ns (``signoff sim``).
+
+The whole ``.ci/run`` of 0050851 took 55 minutes in a clean clone on this machine and ended in SIGNOFF OPEN. Its
+specification phase took 3,200 s and its fault 4 s, and the benches' ngspice runs took 395 CPU minutes. The bank's six
+sweeps, which started first, held six of the eight slots for 17 to 22 minutes, so the loop benches began 27 to 29
+minutes in. The mmd benches, whose two runs go one after the other, ended the run three minutes after the last loop
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes, all corners and samples
+   * - ``bank``
+     - 128
+   * - ``loop``
+     - 88
+   * - ``model``
+     - 43
+   * - ``spur``, three corners and ten samples
+     - 41
+   * - ``hold``
+     - 37
+   * - ``mmd``
+     - 20
+   * - ``drift``
+     - 18
+   * - ``amploop``
+     - 9
+   * - ``vconoise``
+     - 6
+   * - ``lockflag``
+     - 4
 
 Crossings of the ranges
 -----------------------

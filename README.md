@@ -28,35 +28,36 @@ control logic must follow are in `doc/control_logic.rst`.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 1bdabb4 in a clean clone on an 8-core machine, on the
+The figures below come from one whole `.ci/run` of commit 0050851 in a clean clone on an 8-core machine, on the
 schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs). The run took 98 minutes and ended in SIGNOFF OPEN. The source column says whether a
+wcs) and ff (1.26 V, -40 °C, bcs). The run took 55 minutes and ended in SIGNOFF OPEN. The source column says whether a
 figure comes from the transistors or from the loop model on parameters that the same bench measured at that corner.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.848 | bank | transistors | met |
 | Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.219 | 3.381 | bank | transistors | met |
-| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.4 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.552 | 1.434 | 1.896 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 82.2 | 93.0 | 96.3 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 123.2 | 78.8 | 159.3 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.553 | 1.434 | 1.789 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.5 | 96.0 | bank | transistors | met |
 | Holds whose envelope never settles | 0 | 0 | 0 | 9 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 7.5 | 14.7 | -1.3 | bank | transistors | |
-| Amplitude loop crossover (MHz) | at least 13 | 29.05 | 13.31 | 48.28 | amploop | transistors | met |
-| Amplitude loop phase margin (degrees) | at least 45 | 83.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
+| Supply pushing at the lock point (MHz/V) | printed | 7.3 | 15.0 | -1.2 | bank | transistors | |
+| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.04 | 0.96 | 0.14 | bank | transistors | |
+| Amplitude loop crossover (MHz) | at least 13 | 29.99 | 13.31 | 48.33 | amploop | transistors | met |
+| Amplitude loop phase margin (degrees) | at least 45 | 85.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
 | Cold-start lock time, band search and gain count included (µs) | at most 50 | 46.51 | 46.06 | 46.39 | model | model | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.91 | 0.81 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.27 | 1.94 | model | model | unmet at ff, pending |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.92 | 0.81 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.26 | 1.94 | model | model | unmet at ff, pending |
 | Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.97 | 0.50 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
 | Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.3 | -91.0 | spur | transistors with the measured gain | met |
-| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.5 | | | spur | transistors | met |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 163.0 | 151.8 | loop, transistor run | transistors | met |
-| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.1 | 15.8 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
-| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 24.9 | 73.7 | 18.0 | loop, transistor run | transistors | met |
-| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.8 | 11.0 | 14.5 | loop, transistor run | both | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.4 | | | spur | transistors | met |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 163.0 | 151.8 | loop, transistor run | transistors | met |
+| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.1 | 15.7 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 25.1 | 69.5 | 18.0 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.7 | 13.5 | 14.5 | loop, transistor run | both | met |
 | Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | 10.85 | 14.03 | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.189 | | | drift | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.190 | | | drift | transistors | met |
 | Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
 | Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.81 to 0.87 | | | drift | model on transistor curves | met |
 | Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.2 | | | vconoise | transistors, an estimate | stretch, not met |
@@ -91,7 +92,7 @@ the drift bench give 2.07 to 2.40 MHz.
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole run of 1bdabb4 (`make plots RUNS=...`): `benches/plot_model.py` on
+The plots come from the run folders of the whole run of 0050851 (`make plots RUNS=...`): `benches/plot_model.py` on
 the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
 on the `loop` bench's folder at tt (both runs, each with the model started as it was), and `benches/plot_tuning.py` on
 the `bank` bench's folder at tt.
