@@ -26,29 +26,34 @@ def test_slots_limit_the_runs_at_once(tmp_path):
     assert list((tmp_path / "queue").iterdir()) == []
 
 
-def test_slots_go_in_order_of_arrival(tmp_path):
+def order_of_waiters(folder, waiters):
+    """Names in the order they got the one slot, each arriving 50 ms after the one before while it is held."""
     order = []
     first = threading.Event()
 
     def holder():
-        with ngspice.slot(tmp_path, 1):
+        with ngspice.slot(folder, 1):
             first.set()
             time.sleep(0.5)
 
-    def waiter(number):
-        with ngspice.slot(tmp_path, 1):
-            order.append(number)
+    def waiter(name, queue_class):
+        with ngspice.slot(folder, 1, queue_class):
+            order.append(name)
 
     threads = [threading.Thread(target=holder)]
     threads[0].start()
     first.wait()
-    for number in range(4):
-        threads.append(threading.Thread(target=waiter, args=(number,)))
+    for name, queue_class in waiters:
+        threads.append(threading.Thread(target=waiter, args=(name, queue_class)))
         threads[-1].start()
         time.sleep(0.05)
     for thread in threads:
         thread.join()
-    assert order == [0, 1, 2, 3]
+    return order
+
+
+def test_slots_go_in_order_of_arrival(tmp_path):
+    assert order_of_waiters(tmp_path, [(number, 1) for number in range(4)]) == [0, 1, 2, 3]
 
 
 def test_a_dead_process_ticket_is_dropped(tmp_path):
@@ -80,25 +85,5 @@ def test_a_failure_inside_frees_the_slot(tmp_path):
 
 
 def test_a_lower_class_goes_before_earlier_arrivals(tmp_path):
-    order = []
-    first = threading.Event()
-
-    def holder():
-        with ngspice.slot(tmp_path, 1):
-            first.set()
-            time.sleep(0.5)
-
-    def waiter(name, queue_class):
-        with ngspice.slot(tmp_path, 1, queue_class):
-            order.append(name)
-
-    threads = [threading.Thread(target=holder)]
-    threads[0].start()
-    first.wait()
-    for name, queue_class in (("wide", 1), ("wider", 1), ("chain", 0)):
-        threads.append(threading.Thread(target=waiter, args=(name, queue_class)))
-        threads[-1].start()
-        time.sleep(0.05)
-    for thread in threads:
-        thread.join()
-    assert order == ["chain", "wide", "wider"]
+    waiters = [("wide", 1), ("wider", 1), ("chain", 0)]
+    assert order_of_waiters(tmp_path, waiters) == ["chain", "wide", "wider"]
