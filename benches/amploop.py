@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks.context import BenchError, Context  # noqa: E402
+from benches.blocks.oscillator import divider_loads  # noqa: E402
 from measure import edges, spice  # noqa: E402
 
 BAND = 8
@@ -50,8 +51,7 @@ def loads():
     return """Xbias vdd 0 en ib_cp ib ib_cml bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
-Cmmd ck 0 21f
-Cdiv2 ckb 0 9f"""
+""" + divider_loads()
 
 
 def transient(stop, outputs, name):

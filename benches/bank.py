@@ -28,6 +28,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.blocks.oscillator import divider_loads  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.ngspice import SimulationError, kit_paths, run  # noqa: E402
 
@@ -368,7 +369,7 @@ def pwl(points):
 def load_lines(subckts, cells):
     """Next stages on ck and ckb, the mmd's first cell and div2, as cells or as the charge they draw a cycle."""
     if not cells:
-        return "\n".join(["cmmd ck 0 21f", "cdiv2 ckb 0 9f"])
+        return divider_loads()
     for cell in ("div2", "tspc23"):
         if cell not in subckts:
             fail(f"no subcircuit {cell} in the netlist")

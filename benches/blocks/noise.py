@@ -22,6 +22,7 @@ import numpy as np
 from measure import edges, isf, spice
 
 from .context import ROOT, BenchError
+from .oscillator import divider_loads
 
 MAXSTEP = "6.7p"
 # pre-run from vbias at mid-rail, long enough for the amplitude loop to settle
@@ -73,8 +74,7 @@ def oscillator_copy(name, band):
     as in benches/blocks/oscillator.py."""
     return f"""Xbias{name} vdd 0 hi ib_cp{name} ib_amp{name} ib_cml{name} bias_cgm
 Xvco{name} vdd 0 hi vctrl {bits(band)} ib_amp{name} ck{name} ckb{name} vco
-Cmmd{name} ck{name} 0 21f
-Cdiv2{name} ckb{name} 0 9f
+{divider_loads(name)}
 * pump and output buffer bias inputs
 XMcp{name} ib_cp{name} ib_cp{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XMcml{name} ib_cml{name} ib_cml{name} 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1"""

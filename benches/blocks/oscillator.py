@@ -24,12 +24,18 @@ SHIFT = 0.7
 TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 MAXSTEP = 6.7e-12
-# The oscillator's loads in the loop, on nets ck, ckb, ib_cp and ib_cml. vco_buf's inverters keep them off the
-# tank, so the MMD's first cell and div2 are the charge each draws a cycle, 25 fC and 11.4 fC over 1.2 V in band 8
-# at tt. Against the cells themselves this moved the frequency by 1 kHz and cut the run's CPU time by 55 %.
-LOADS = """* the MMD's first cell and div2
-Cmmd ck 0 21f
-Cdiv2 ckb 0 9f
+
+
+def divider_loads(name=""):
+    """The MMD's first cell on ck and div2 on ckb as the charge each draws a cycle, 25 fC and 11.4 fC over 1.2 V in
+    band 8 at tt. vco_buf's inverters keep them off the tank. Against the cells themselves this moved the frequency
+    by 1 kHz and cut the run's CPU time by 55 %."""
+    return f"Cmmd{name} ck{name} 0 21f\nCdiv2{name} ckb{name} 0 9f"
+
+
+# The oscillator's loads in the loop, on nets ck, ckb, ib_cp and ib_cml.
+LOADS = f"""* the MMD's first cell and div2
+{divider_loads()}
 
 * pump and output buffer bias inputs
 XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
