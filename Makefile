@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test signoff steps bank loop model spur weights crossings plots clean
+.PHONY: setup test signoff bank loop model spur weights crossings plots clean
 
 setup:
 	bash .ci/setup
@@ -14,9 +14,6 @@ signoff: setup
 	signoff run $(CONFIG)
 	@cat signoff/pending
 
-steps:
-	$(PYTHON) benches/steps/run.py
-
 weights:
 	$(PYTHON) benches/weights.py
 
@@ -25,10 +22,14 @@ bank loop model spur:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold ff_hot ff_wcs ss_bcs
+READ_BENCHES := import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/crossings.toml', 'rb'))['bench']))
+CROSSING_BENCHES = $(shell $(PYTHON) -c "$(READ_BENCHES)")
+# A failed bench fails the target after all the others have run, so every crossing is recorded.
 crossings:
-	for corner in $(CROSSINGS); do for bench in amploop hold lockflag mmd; do \
-	  signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || exit 1; \
-	done; done
+	@test -n "$(CROSSING_BENCHES)" || { echo "no bench read from signoff/crossings.toml" >&2; exit 1; }
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
+	done; done; exit $$status
 
 # plots from the run folders of a whole sign-off run
 plots:

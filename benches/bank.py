@@ -13,6 +13,8 @@ the lock run with the cells themselves. Its frequency at the lock point read fro
 from 3.0 GHz, covers the curve's fit and the loads' difference together.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run.
+With the argument ends it reads only band 15 at 0.3 V and band 0 at 0.9 V, each at the end of an enable hold
+in a run of its own.
 """
 
 import csv
@@ -528,7 +530,8 @@ def curve(readings, band, supply):
     return [points[level] for level in VCTRL]
 
 
-def main():
+def setting():
+    """Netlists, folder, supply and the oscillator's subcircuits with their device pairs, from signoff's variables."""
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     directory = Path(env("SIGNOFF_DIR"))
@@ -537,9 +540,12 @@ def main():
     for path in (Path(header), Path(netlist), parent, *kit_paths().values()):
         if not path.exists():
             fail(f"missing {path}")
-
     subckts = read_subckts(Path(netlist).read_text(), parent.read_text())
-    pairs = stress_pairs(subckts)
+    return header, netlist, directory, vdd, parent, subckts, stress_pairs(subckts)
+
+
+def main():
+    header, netlist, directory, vdd, parent, subckts, pairs = setting()
     pair_list = sorted(pairs)
     stress = np.zeros(len(pair_list))
     stress_run = [""] * len(pair_list)
@@ -667,5 +673,46 @@ def main():
         print(f"vctrl_load_pf = {load[push_band] * 1e12:.3f}")
 
 
+# ends mode
+
+# the bank's f_low and f_high: the lowest band at the bottom of the window, the highest band at the top
+END_READINGS = {"low": (BANDS - 1, VCTRL[0]), "high": (0, VCTRL[-1])}
+
+
+def end_reading(name, band, vctrl):
+    """One band at one vctrl, read at the end of the sweep's enable hold from its own deck; the reading and the CPU
+    minutes."""
+    header, netlist, directory, vdd, parent, subckts, pairs = setting()
+    pairs = sorted(pairs)
+    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd)]
+    data, _, minutes = simulate(directory / name, name,
+                                deck(header, netlist, parent, subckts, vdd, pairs, holds, False), pairs)
+    return read_holds(name, data, holds)[0], minutes
+
+
+def ends():
+    """Only the two readings of the sweep that decide the bank's coverage."""
+    with ThreadPoolExecutor(len(END_READINGS)) as pool:
+        results = dict(zip(END_READINGS, pool.map(lambda item: end_reading(item[0], *item[1]),
+                                                   END_READINGS.items())))
+    for reading, minutes in results.values():
+        print(f"band {reading['band']} at {reading['vctrl']} V: {reading['f'] / 1e9:.5f} GHz, swing "
+              f"{reading['swing']:.4f} V, settled {reading['settle'] * 1e9:.1f} ns after enable, "
+              f"{minutes:.2f} CPU minutes", file=sys.stderr)
+    problems = [reading["problem"] for reading, _ in results.values() if reading["problem"]]
+    for problem in problems:
+        print(f"bank: {problem}", file=sys.stderr)
+    print(f"f_low_ghz = {results['low'][0]['f'] / 1e9:.4f}")
+    print(f"f_high_ghz = {results['high'][0]['f'] / 1e9:.4f}")
+    print(f"swing_low_v = {results['low'][0]['swing']:.4f}")
+    print(f"swing_high_v = {results['high'][0]['swing']:.4f}")
+    print(f"unsettled_holds = {len(problems)}")
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["ends"]:
+        ends()
+    elif sys.argv[1:]:
+        fail(f"unknown mode {' '.join(sys.argv[1:])}, the modes are the default and 'ends'")
+    else:
+        main()

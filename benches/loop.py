@@ -454,9 +454,15 @@ def run_model(context):
     noise_figures = list(offset_hz), list(dbc_hz), *floors.result()
     corner = parameters(context, osc, pump, filter_values, noise_figures)
     model_parameters.save(corner, context.folder / "parameters.json")
-    figures = model_run.figures(corner)
+    report = model_run.report(corner)
+    chosen = report["calibration"]
+    if (chosen.band, chosen.code) != (osc.calibration.band, osc.calibration.code):
+        raise BenchError(f"the model calibrates to band {chosen.band}, pump code {chosen.code}, on the counts that "
+                         f"gave band {osc.calibration.band}, pump code {osc.calibration.code}")
+    figures = report["figures"]
     return [(name, f"{figures[name]:.4g}") for name in
             ("lock_time_us", "bandwidth_mhz", "peaking_db", "jitter_ps", "peak_reduction_db")] + [
+        ("reach_margin_mhz", f"{report['reach_margin_mhz']:.4g}"),
         ("band", osc.calibration.band), ("pump_code", osc.calibration.code),
         ("kvco_mhz_v", f"{osc.gain_hz_v / 1e6:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
 

@@ -46,8 +46,11 @@ xlogic logicq logicqn fdiv logicqn reset_b vdd 0 sg13g2_dfrbp_1
 * wire
 Cwdiv fdiv 0 15f
 
+* The TSPC cells have no DC solution of their own, and at ss and -40 C no operating point is found, so the
+* transient starts from uic with the supplies and the tie net preset and reset held low.
+.ic v(vdd)={{vdd}} v(xdut.hi)={{vdd}} v(reset)=0 v(reset_b)=0
 .option method=trap
-.tran 5p {stop:.4e} 0 20p
+.tran 5p {stop:.4e} 0 20p uic
 .control
 set num_threads=1
 run

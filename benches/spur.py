@@ -14,6 +14,7 @@ from benches.blocks.oscillator import LOADS  # noqa: E402
 from benches.blocks.context import BenchError, Context  # noqa: E402
 from measure import edges, spur  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
+from model import calibration  # noqa: E402
 
 F_REF = 125e6
 PERIOD = 1 / F_REF
@@ -32,9 +33,8 @@ WINDOW = 6e-9
 BEFORE_WINDOW = 32e-9
 AFTER_WINDOW = 32e-9
 SETTLED = 0.1
-# a count of 1,024 reference cycles, and the calibration's target of 14 counts over 0.2 * vdd at code 1
+# a count of 1,024 reference cycles
 COUNT_HZ = F_REF * RATIO / 1024
-TARGET_PRODUCT = 4 * 14
 CYCLES = 8
 SEARCH_CYCLES = 3
 # net charge of the ripple run, as a lag of the feedback edge
@@ -120,9 +120,7 @@ def cut(t, v, start, stop):
 
 def code_for(gain, vdd):
     """Pump code the calibration picks for this gain, from the counts of the held step."""
-    delta = round(gain * 0.2 * vdd / COUNT_HZ)
-    products = [abs((3 + code) * delta - TARGET_PRODUCT) for code in range(4)]
-    return products.index(min(products))
+    return calibration.pump_code(round(gain * 0.2 * vdd / COUNT_HZ))
 
 
 def ripple_run(context, name, vctrl, code, lag, load, cycles):

@@ -15,10 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from blocks import noise  # noqa: E402
 from blocks.context import BenchError, Context  # noqa: E402
+from model import calibration  # noqa: E402
 
-TARGET = 3.0e9
-# half a nominal band step, 5 counts of the 1,024-cycle search
-HALF_STEP = 5 * 125e6 * 24 / 1024
+F_REF = 125e6
+RATIO = 24
 OFFSET = 1e6
 # search runs, long enough to read the frequency within one count
 SEARCH = 80e-9
@@ -32,7 +32,7 @@ def search(context):
         trial = band | 1 << bit
         frequency, _ = noise.prerun(context, trial, middle, SEARCH, f"noise_search{bit}")
         rows.append(f"| {trial} | {frequency / 1e9:.4f} |")
-        if frequency >= TARGET - HALF_STEP:
+        if calibration.count(frequency, RATIO, F_REF) >= calibration.THRESHOLD:
             band = trial
     return band, middle, rows
 

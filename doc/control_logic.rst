@@ -43,10 +43,21 @@ Signals to the analog part
 Band search
 -----------
 
-The search decides the four bits MSB first with ``hold`` high. Because a set bit lowers the frequency, a bit is kept
-while the count is still at or above the threshold, and the search ends on the lowest band at or above it. The
-threshold is therefore the target count minus half a nominal step (5 counts), which leaves the chosen band within half
-a step of the target. Adding the half step instead would leave it 0.5 to 1.5 steps high.
+The search decides the four bits MSB first with ``hold`` high and spread off, so the divider counts by 24. The target
+is the centre of the spread range, so spread can be switched without searching again. With the 0.5 % down-spread that
+centre is 1,024 times (1 - 0.0025), 1021.44 counts of the 1,024-cycle window.
+
+Because a set bit lowers the frequency, a bit is kept while the count is still at or above the threshold, and the
+search ends on the slowest band whose count is at or above it. The threshold is therefore the target less half a
+nominal step (5 counts), 1016.44, so the logic keeps a trial bit when its count is 1,017 or more. This leaves the
+chosen band within half a step and one count of the centre. Adding the half step instead would leave it 0.5 to 1.5
+steps high.
+
+Each count starts 32 reference cycles (256 ns) after the band changes. The bank's switch gates take about 50 ns to turn
+over, and the envelope settles within 3 % up to 96 ns after the change at ff (``bank`` bench, whole run of 0050851).
+The frequency follows the amplitude, so the wait is more than twice the longest settling. The logic waits after each
+trial bit is set, and a trial that is not kept is cleared on the same edge that sets the next one. It also waits after
+the band falls back to band 0 for its count when no trial was kept.
 
 Gain calibration
 ----------------
@@ -59,15 +70,17 @@ that was kept. The logic raises ``shift``, waits 256 reference cycles while the 
 constant near 0.5 µs), and makes one more count of 1,024 reference cycles with vctrl held at 0.7 vdd. Then ``hold``
 and ``shift`` fall together, and the loop closes from 0.7 vdd. The difference of the two counts is the gain over 0.2 vdd in counts (about 14 at 170 MHz/V and 1.2 V). The
 pump code is the one that makes (3 + code) times the difference closest to 56, and a tie goes to the lower code.
-When no trial was kept (band 0), the logic counts band 0 at vdd/2 first.
+When no trial was kept (band 0), the logic counts band 0 at vdd/2 first. When the last trial was not kept, the band
+returns to the last kept trial as ``shift`` rises, and the wait of 256 cycles covers that band change too.
 
 Icp follows vdd/R through the pump's V/R reference and the held step is a fixed fraction of vdd, so the product of
 Icp and the measured gain does not depend on the supply. The loop model performs the same steps on the counts that
 its corner's tuning curve gives.
 
-The search and the calibration take five counts of 1,024 reference cycles and the wait, 43 µs, which leaves about
-7 µs of the 50 µs lock time for the amplitude loop's first microsecond, the loop's settling and the 256 cycles of the
-lock detector.
+The search and the calibration take five counts of 1,024 reference cycles, four waits of 32 cycles and the wait of
+256 cycles, 5,504 cycles or 44 µs. That leaves about 6 µs of the 50 µs lock time for the amplitude loop's first
+microsecond, the loop's settling and the 256 cycles of the lock detector. When no trial is kept, the count of band 0
+and its wait add 8.4 µs.
 
 Lock detection
 --------------

@@ -277,8 +277,9 @@ Closed loop
    * - The model bench stopped because an operating point fell outside the band's measured curve.
      - The reach of half a step, one count, half the spread and 14 MHz of drift (42 MHz) exceeds what band 7 covers
        below vdd/2 at tt.
-     - The model reads bandwidth and peaking over the reach within the curve and prints how much room is left
-       (reach_margin_mhz). The drift bench checks the lock point after a temperature swing on its own.
+     - The model reads bandwidth and peaking over the reach within the curve, and the ``model`` bench prints the
+       room left as reach_margin_mhz, the row reach_margin. The drift bench checks the lock point after a
+       temperature swing on its own.
    * - Readings of the oscillator jittered by about 0.2 MHz over 3 ns windows.
      - The divider's 24-cycle load pattern.
      - Frequency is read over 24 cycles, one divider period.
@@ -338,7 +339,7 @@ Closed loop
        whole divider cycle, so the loop run repeats the pre-run up to the switch (checked to 1 ps), and any divider
        period off 8 ns after it stops the bench. The kick is 35 mV. ``signoff sim`` loop runs read 163.1 ps start,
        42.2 ps lock and 10.9 % agreement at ss, and 156.6 ps, 13.8 ps and 10.8 % at tt. The divider's 20 mV margin
-       is listed in ``signoff/pending``.
+       is mended in ``vco_buf`` (Dividers and output buffer above).
    * - The closed loop on transistors took about 38 CPU minutes a corner at tt for 64 reference cycles, and 56 to
        63 in the whole run of 7a8bb69, which took 156 minutes.
      - The whole PLL costs 6.4 ms of Newton iterations a time step, and the step stays near 7 ps (Bench times
@@ -372,6 +373,29 @@ Closed loop
      - ``benches/weights.py`` reads the capacitance each band bit adds at 3 GHz in one AC run of vco_core at tt
        and requires 1.6 to 2.4 times the bit below. It reads 2.03, 1.99 and 1.93 on the schematic and 0.12 for
        bit 3 under the fault, in about 3 s. The fault's command is that check, and ``make test`` runs it too.
+   * - The search aimed at 3.0 GHz with spread off while the model's reach took half the spread either side, so
+       the down-spread moved the lock point by the whole 15 MHz below the searched band's centre (R-16).
+     - The search's target and the reach were defined apart.
+     - The search aims at the spread's centre, 1,021.44 counts of 1,024, and keeps a trial bit at 1,017 counts or
+       more, in ``model/calibration.py`` and in the bench's search, which imports the model's constants. The
+       ``model`` bench checks that the model and the bench pick the same band and code on the same counts.
+   * - Each count of the search started as its band changed, while the bank's gates turn over in about 50 ns and
+       the envelope settles for up to 96 ns at ff (R-17).
+     - No wait after a band change.
+     - Each count waits 32 reference cycles (256 ns), twice the longest settling and more. ``signoff sim`` model at
+       tt gives a lock time of 47.54 us against 46.51 us in the whole run of 0050851, with the same band 7, code 1,
+       bandwidth 0.993 MHz, peaking 1.408 dB, jitter 0.644 ps and peak reduction 16.18 dB. reach_margin_mhz reads
+       -3.34 at tt, unmet.
+   * - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
+       not count it. With the pump currents halved the model gave 0.53 MHz, 2.25 dB and 1.02 ps at tt against
+       0.99 MHz, 1.41 dB and 0.64 ps.
+     - A fault must turn a passing row into a failing one.
+     - ``tests/faults/pump_min_length.patch`` draws the pump's current sources and replica units at 0.13 um. The
+       pump still works (153 to 288 uA up at tt), but its flicker corner rises from 120 to 520 kHz and its white
+       floor 3.3 times. ``signoff sim`` of the model bench with the patch gives jitter of 1.33, 1.85 and 1.07 ps at
+       tt, ss and ff against 0.64, 0.97 and 0.50 ps, so the jitter row catches it at ss. The three runs took 11.8,
+       9.8 and 9.4 CPU minutes, 8 to 11 minutes of wall time each. The fault is caught at ss alone, by 0.35 ps, so a
+       later repair that lowers the jitter at ss must rerun it.
 
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
@@ -702,8 +726,10 @@ deck runs with the transient started from ``uic``.
 Closing the loop one block at a time
 ------------------------------------
 
-The decks in ``benches/steps`` close the loop at tt from the same presets, first with every block behavioural and
-then with one more block on transistors at each step (``make steps``). Figures from hand runs of those decks.
+The first loop was closed at tt from one set of presets, first with every block behavioural and then with one more
+block on transistors at each step. The table is the record of that closure, from hand runs of decks on the first-cut
+blocks. Those decks and their behavioural stand-ins were removed once the blocks were repaired, since their presets no
+longer matched the loop.
 
 .. list-table::
    :header-rows: 1

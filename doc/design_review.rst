@@ -186,8 +186,7 @@ that run's figures (schematic, ngspice).
      - A two-bit pump code (45 uA times 3 to 6) set by a gain count at a second held level, 0.7 vdd, after the band
        search. The rule is in the control-logic page, and the model performs it.
      - The ``model`` bench's bandwidth and peaking rows at every corner, over the lock point and the reach
-       that calibration, spread and drift allow, and the ``drift`` bench. The pump fault halves Icp against the
-       bandwidth row. Both rows are still unmet over the reach, because the band's slope falls toward the ends
+       that calibration, spread and drift allow, and the ``drift`` bench. Both rows are still unmet over the reach, because the band's slope falls toward the ends
        of the window, and stand in ``signoff/pending``.
    * - R-4
      - ``vco_amp`` needs about 100 ns to follow, near the loop's 1.3 MHz crossover, and the frequency moves with the
@@ -235,3 +234,87 @@ that run's figures (schematic, ngspice).
      - The oscillator (core, amplitude limit and buffer) has its own supply pin, ``vdd_osc``, on ``pll``.
      - ``bank`` prints pushing_mhz_v at the lock point of band 8, or of the band nearest 3.0 GHz, at every
        corner.
+
+Review of the corners
+---------------------
+
+The loop locked at tt, ss and ff and the model printed every row when this review read the netlists, the design
+notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its failing cases quote that run
+(schematic, ngspice) and the model on the parameters that its ``model`` bench measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-10
+     - At ss the MMD's first TSPC cell skips edges when ck tops below about 0.94 V, and ``vco_buf`` gave 0.95 V
+       settled and 0.93 V in the start's dip. The ``mmd`` bench drove the cells from a rail-to-rail kit buffer, so no
+       row saw the real driver. Driven through the former ``vco_buf`` at 0.8 of the smallest settled swing, ck swung
+       0.35 to 0.71 V at ss and all 210 periods were wrong.
+     - serious
+     - FIX_R10
+     - The own row divider_drive (``divdrive``) at tt, ss and ff, which drives ``vco_buf`` at 3.1 GHz from 0.8 of
+       the smallest settled swing (0.96 V differential, band 15 at 0.3 V at ss) into the MMD with p switched every
+       cycle and into div2 with ``cml_buf``. The crossings table of the design notes has the same bench at the four
+       crossings.
+   * - R-11
+     - ``mmd`` found no operating point at ss_cold, no oscillator range or spur was read at the crossings, and the
+       four benches that ran there did so on older blocks.
+     - moderate
+     - ``mmd`` starts its transient from ``uic``. ``make crossings`` runs amploop, hold, lockflag, mmd, divdrive,
+       spur at nominal and the bank's two end readings (``bank.py ends``) at ss_cold, ff_hot, ff_wcs and ss_bcs.
+     - The crossings table of the design notes. FIX_R11
+   * - R-12
+     - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
+       not count it.
+     - moderate
+     - ``tests/faults/pump_min_length.patch`` draws the pump's current sources and replica units at 0.13 um. The
+       model's jitter rises from 0.64 to 1.33 ps at tt and from 0.97 to 1.85 ps at ss, over the 1.5 ps limit. The
+       half-current patch is removed.
+     - ``[[fault]]`` on the jitter row, which reruns the ``model`` bench at every corner.
+   * - R-13
+     - ``benches/steps`` closed the first loop from first-cut presets, and ``make steps`` ran them.
+     - minor
+     - The decks and their behavioural stand-ins are removed. Their table stays in the design notes as the record of
+       the first closure.
+     - Read in the tree and the Makefile.
+   * - R-14
+     - The worst bandwidth over the reach is 0.99, 0.92 and 0.81 MHz at tt, ss and ff, peaking 1.94 dB at ff, and at
+       ss the reach also runs above the window, to 2.67 MHz at 0.57 to 0.64 V. The band's slope falls from about
+       170 MHz/V mid-window to 63 to 91 MHz/V at its ends, and the best of the four pump codes at every point still
+       gives 1.18 MHz at ff.
+     - serious
+     - None yet. Three attempts are recorded in the design notes, so the rows stay open until the whole
+       specification is built. The repair is then a flatter and wider varactor curve, finer bank steps, a wider and
+       finer pump code and a gain count near the lock point, with its own review.
+     - The bandwidth and peaking rows over the reach, listed in ``signoff/pending``.
+   * - R-15
+     - ``device_stress`` is 1.789 V at ff, and nine holds of bands 0 to 3 ring without settling there.
+     - serious
+     - None yet. Nine and three attempts are recorded, so both rows stay open under the same rule. The directions
+       are slower band-switch gates with longer holds and a retuned detector pole and centre tap.
+     - device_stress and amplitude_steady, listed in ``signoff/pending``.
+   * - R-16
+     - The model counted half the spread either side of the band's frequency at vdd/2, but the search calibrated at
+       a ratio of 24, so the down-spread moved the lock point by the whole 15 MHz below it. The reach margin was
+       -3.3, -6.3 and 0.0 MHz at tt, ss and ff, and no bench printed it.
+     - serious
+     - The search's target is the spread's centre, 1,021.44 counts, and a trial is kept at 1,017 counts or more, in
+       the model and the bench alike. The reach is then half a step, one count, half the spread and the drift either
+       side of the band's frequency at vdd/2. The ``model`` bench prints reach_margin_mhz.
+     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. It is unmet and listed with R-14, whose repair
+       must meet it.
+   * - R-17
+     - Every count of the search started on the edge that set its trial bit, while the bank's gates turn over in
+       about 50 ns and the envelope settles for up to 96 ns at ff. An MSB trial then counted a 176 MHz step for about
+       50 ns, about 0.4 of the 5-count margin.
+     - moderate
+     - Each count waits 32 reference cycles (256 ns) after its band changes, in the control-logic page and the
+       model. The model's lock time at tt rises from 46.51 to 47.54 us.
+     - lock_time at every corner, and the logic's cold-start cases that compare the RTL with the model when the
+       logic is built.

@@ -1,5 +1,6 @@
 """Band search and pump code from the counts the logic makes."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -7,10 +8,18 @@ import numpy as np
 from model import oscillator
 
 COUNT_CYCLES = 1024  # reference cycles of one count
-HALF_STEP_COUNTS = 5
+HALF_STEP_COUNTS = 5  # half a nominal band step
+SPREAD_FRACTION = 0.005  # down-spread depth
+# The search aims at the centre of the spread range, so spread can be switched without searching again.
+TARGET_COUNTS = COUNT_CYCLES * (1 - 0.5 * SPREAD_FRACTION)
+THRESHOLD = math.ceil(TARGET_COUNTS - HALF_STEP_COUNTS)
+# The envelope settles up to 96 ns after a band change, about 50 ns of it the bank's switch gates turning over, and the
+# frequency follows the amplitude, so a count after a band change waits more than twice that.
+BAND_SETTLE_CYCLES = 32
 GAIN_TARGET = 4 * 14  # (3 + code) * delta aimed at, 14 counts over 0.2 vdd at code 1
 SHIFT_LEVEL = 0.7  # second held level, fraction of vdd
-# The held level reaches 0.7 vdd through C1 with a time constant near 0.5 us, so the gain count waits.
+# The held level reaches 0.7 vdd through C1 with a time constant near 0.5 us, so the gain count waits. The wait also
+# covers the band's return to the last kept trial.
 SHIFT_SETTLE_CYCLES = 256
 
 
@@ -28,23 +37,22 @@ class Calibration:
     count_mid: int
     count_shift: int
     trials: list = field(default_factory=list)  # (band, count, kept) of each decision
-    cycles: int = 0  # reference cycles spent counting
+    cycles: int = 0  # reference cycles spent waiting and counting
 
 
 def band_search(band_hz, ratio, f_ref):
     """Four decisions MSB first, each keeping a bit while the count stays at or above the threshold.
 
     Band bit 1 lowers the frequency, so the search ends on the highest band that still reaches the
-    target less half a step, which is the nearest band.
+    target less half a step, which is the band nearest the centre of the spread range.
     """
     if len(band_hz) != 16:
         raise ValueError(f"{len(band_hz)} band frequencies, need 16")
-    threshold = COUNT_CYCLES - HALF_STEP_COUNTS
     band, kept_count, trials = 0, None, []
     for bit in (8, 4, 2, 1):
         trial = band | bit
         trial_count = count(band_hz[trial], ratio, f_ref)
-        kept = trial_count >= threshold
+        kept = trial_count >= THRESHOLD
         trials.append((trial, trial_count, kept))
         if kept:
             band, kept_count = trial, trial_count
@@ -59,12 +67,12 @@ def pump_code(delta):
 
 def calibrate(corner):
     band, count_mid, trials = band_search(corner.oscillator.band_hz, corner.ratio, corner.f_ref)
-    cycles = len(trials) * COUNT_CYCLES
+    cycles = len(trials) * (BAND_SETTLE_CYCLES + COUNT_CYCLES)
 
     # Band 0 was never counted during the search.
     if count_mid is None:
         count_mid = count(corner.oscillator.band_hz[0], corner.ratio, corner.f_ref)
-        cycles += COUNT_CYCLES
+        cycles += BAND_SETTLE_CYCLES + COUNT_CYCLES
 
     tuning = oscillator.Tuning(corner.oscillator, band)
     count_shift = count(tuning.shift_hz, corner.ratio, corner.f_ref)

@@ -6,15 +6,15 @@ from measure import spread
 from model import calibration, divider, loop, noise, oscillator, startup
 
 TARGET_BANDWIDTH_HZ = 2e6
-SPREAD_FRACTION = 0.005
 RBW_HZ = 100e3
 
 
 def reach_hz(corner, calibrated):
     """How far from its frequency at vdd/2 the chosen band may have to lock.
 
-    The search leaves the band within half a step and one count of the target at vdd/2. Half the
-    spread and the temperature drift after calibration add to that.
+    The search leaves the band within half a step and one count of the spread's centre at vdd/2. The
+    lock point moves half the spread either side of that centre, and the temperature drift after
+    calibration adds to that.
     """
     bands = corner.oscillator.band_hz
     neighbours = [bands[b] for b in (calibrated.band - 1, calibrated.band + 1) if 0 <= b < 16 and bands[b] is not None]
@@ -22,7 +22,8 @@ def reach_hz(corner, calibrated):
         raise ValueError(f"no neighbour of band {calibrated.band} was run, so its step is not known")
     half_step = 0.5 * max(abs(bands[calibrated.band] - f) for f in neighbours)
     one_count = corner.ratio * corner.f_ref / calibration.COUNT_CYCLES
-    return half_step + one_count + 0.5 * SPREAD_FRACTION * corner.ratio * corner.f_ref + corner.oscillator.drift_hz
+    half_spread = 0.5 * calibration.SPREAD_FRACTION * corner.ratio * corner.f_ref
+    return half_step + one_count + half_spread + corner.oscillator.drift_hz
 
 
 def reach_margin_hz(corner, calibrated):

@@ -19,7 +19,7 @@ def lock_cycles(simulated, cycles_limit=20000):
 
 
 def lock_time_s(corner, calibrated=None):
-    """Enable, amplitude settling, counts of search and calibration, then the closed loop.
+    """Enable, amplitude settling, the waits and counts of search and calibration, then the closed loop.
 
     The loop closes from the second held level, where the gain count left vctrl. The divider restarts
     with the reference when hold falls, so the first edges arrive together.

@@ -7,6 +7,7 @@ from scipy.signal import lfilter
 
 from benches.blocks import oscillator
 from benches.blocks.context import BenchError
+from model import calibration
 
 # one count of the search, in Hz
 COUNT_HZ = 24 * 125e6 / 1024
@@ -51,19 +52,32 @@ def test_search_visits_msb_first():
 @pytest.mark.parametrize("shift", range(10))
 def test_search_ends_on_the_nearest_band(shift):
     counts = falling_counts(1100 + shift)
-    # nearest count to 1024, the higher band on a tie of 1019 against 1029
-    nearest = min(range(16), key=lambda band: (abs(counts[band] - 1024), -band))
+    # nearest count to the spread's centre, 1021.44
+    nearest = min(range(16), key=lambda band: abs(counts[band] - 1021.44))
     assert oscillator.search(counts) == nearest
-    assert abs(counts[oscillator.search(counts)] - 1024) <= 5
+    assert abs(counts[oscillator.search(counts)] - 1021.44) <= 5
 
 
-def test_search_threshold_is_target_less_five():
-    counts = falling_counts(1099)
-    assert counts[8] == 1019
+def test_search_threshold_is_the_spread_centre_less_half_a_step():
+    assert oscillator.THRESHOLD == 1017
+    counts = falling_counts(1097)
+    assert counts[8] == 1017
     assert oscillator.search(counts) == 8
-    counts = falling_counts(1098)
-    assert counts[7] == 1028
+    counts = falling_counts(1096)
+    assert counts[7] == 1026
     assert oscillator.search(counts) == 7
+
+
+def test_search_steps_once_across_a_step():
+    picks = [oscillator.search(falling_counts(top)) for top in range(1090, 1101)]
+    assert picks == [7] * 7 + [8] * 4
+
+
+@pytest.mark.parametrize("shift", np.linspace(0, 31e6, 16))
+def test_search_and_calibration_agree_with_the_model(shift):
+    frequencies = [3.0e9 * (1 - 0.0025) - 15.5e6 + shift + 31e6 * (8 - band) for band in range(16)]
+    counts = {band: oscillator.count(frequency) for band, frequency in enumerate(frequencies)}
+    assert oscillator.search(counts) == calibration.band_search(frequencies, 24, 125e6)[0]
 
 
 def test_search_ends_of_the_range():

@@ -7,6 +7,8 @@ from model.parameters import Corner, Filter, Oscillator, Pump
 
 TARGET = 3.0e9
 COUNT_HZ = TARGET / 1024
+# centre of the 0.5 % down-spread
+CENTRE = TARGET * (1 - 0.0025)
 
 
 def example_corner(gain=160e6, current=180e-6, band=8, offset=2e6, step=31e6, curvature=0.0,
@@ -220,26 +222,38 @@ def test_sampled_loop_tracks_nonlinear_curve():
 
 @pytest.mark.parametrize("shift", np.linspace(0, 31e6, 32))
 def test_band_search_picks_nearest(shift):
-    bands = [TARGET - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
+    bands = [CENTRE - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
     band, count, trials = calibration.band_search(bands, 24, 125e6)
-    threshold = 1024 - 5
     counts = [calibration.count(f, 24, 125e6) for f in bands]
-    assert band == max(b for b in range(16) if counts[b] >= threshold)
+    assert band == max(b for b in range(16) if counts[b] >= 1017)
     assert count == counts[band]
-    assert -15.5e6 - COUNT_HZ <= bands[band] - TARGET <= 15.5e6 + COUNT_HZ
-    nearest = int(np.argmin([abs(f - TARGET) for f in bands]))
-    if abs(abs(bands[nearest] - TARGET) - 15.5e6) > 2 * COUNT_HZ:
+    assert -15.5e6 - COUNT_HZ <= bands[band] - CENTRE <= 15.5e6 + COUNT_HZ
+    nearest = int(np.argmin([abs(f - CENTRE) for f in bands]))
+    if abs(abs(bands[nearest] - CENTRE) - 15.5e6) > 2 * COUNT_HZ:
         assert band == nearest
     assert [trial for trial, _, _ in trials][0] == 8
 
 
+def test_band_search_threshold_is_the_spread_centre_less_half_a_step():
+    assert calibration.TARGET_COUNTS == pytest.approx(1021.44)
+    assert calibration.THRESHOLD == 1017
+
+
+@pytest.mark.parametrize("count, band", [(1017, 8), (1016, 7)])
+def test_band_search_count_at_and_below_the_threshold(count, band):
+    bands = [(count + 0.5 + 10 * (8 - b)) * COUNT_HZ for b in range(16)]
+    assert calibration.band_search(bands, 24, 125e6)[0] == band
+
+
 def test_band_search_steps_once_across_a_step():
-    picks = []
+    picks, counts = [], []
     for shift in np.linspace(0, 31e6, 64):
-        bands = [TARGET - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
+        bands = [CENTRE - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
         picks.append(calibration.band_search(bands, 24, 125e6)[0])
+        counts.append(calibration.count(bands[8], 24, 125e6))
     assert picks[0] == 7 and picks[-1] == 8
     assert np.count_nonzero(np.diff(picks)) == 1
+    assert all((pick == 8) == (count >= 1017) for pick, count in zip(picks, counts))
 
 
 def test_band_search_none_kept_costs_one_count():
@@ -247,7 +261,8 @@ def test_band_search_none_kept_costs_one_count():
     result = calibration.calibrate(corner)
     assert result.band == 0
     assert all(not kept for _, _, kept in result.trials)
-    assert result.cycles == 6 * 1024 + 256
+    # four trials, band 0, then the gain count, each after its wait
+    assert result.cycles == 4 * (32 + 1024) + (32 + 1024) + (256 + 1024)
 
 
 def test_band_search_wrong_length_raises():
@@ -268,7 +283,7 @@ def test_calibration_picks_each_code(delta, code):
     assert result.band == 8
     assert result.count_shift - result.count_mid == delta
     assert result.code == code
-    assert result.cycles == 5 * 1024 + 256
+    assert result.cycles == 4 * (32 + 1024) + (256 + 1024)
 
 
 # lock detector
@@ -296,7 +311,7 @@ def test_lock_time_counts_timeline():
     corner = example_corner()
     result = calibration.calibrate(corner)
     time = startup.lock_time_s(corner, result)
-    assert time >= 1e-6 + (5 * 1024 + 256) * 8e-9 - 1e-12
+    assert time >= 1e-6 + 5504 * 8e-9 - 1e-12
     assert time < 50e-6
 
 
@@ -399,6 +414,29 @@ def test_operating_points_span_the_reach():
     assert tuning.frequency(points[0]) == pytest.approx(TARGET, abs=1.0)
     assert tuning.frequency(points[1]) == pytest.approx(corner.oscillator.band_hz[8] - reach, abs=1.0)
     assert tuning.frequency(points[-1]) == pytest.approx(corner.oscillator.band_hz[8] + reach, abs=1.0)
+
+
+@pytest.mark.parametrize("curvature", [-60e6, 60e6])
+def test_reach_margin_on_the_short_end(curvature):
+    # 160 MHz/V over 0.3 V either side, less 5.4 MHz at one end, against 39.93 MHz of reach
+    corner = example_corner(curvature=curvature)
+    result = calibration.calibrate(corner)
+    assert result.band == 8
+    assert run.reach_margin_hz(corner, result) == pytest.approx(48e6 - 5.4e6 - 39.9296875e6, abs=1e3)
+
+
+def test_reach_margin_short_curve_is_negative():
+    corner = example_corner(gain=120e6)
+    report = run.report(corner)
+    assert report["reach_margin_mhz"] == pytest.approx(36.0 - 39.9296875, abs=1e-3)
+
+
+def test_reach_margin_without_a_neighbour_raises():
+    corner = example_corner()
+    result = calibration.calibrate(corner)
+    corner.oscillator.band_hz[7] = corner.oscillator.band_hz[9] = None
+    with pytest.raises(ValueError, match="no neighbour"):
+        run.reach_margin_hz(corner, result)
 
 
 @pytest.mark.parametrize("curvature", [-60e6, 60e6])

@@ -8,16 +8,11 @@ import numpy as np
 
 from benches.blocks.context import ROOT, BenchError
 from measure import edges, ngspice, spice
+from model.calibration import COUNT_CYCLES as SEARCH_CYCLES, GAIN_TARGET as TARGET_PRODUCT, THRESHOLD
 
 F_REF = 125e6
 RATIO = 24
 BANDS = 16
-SEARCH_CYCLES = 1024
-TARGET_COUNT = 1024
-# half a nominal band step of 10 counts
-THRESHOLD = TARGET_COUNT - 5
-# 14 counts over the held step of 0.2 * vdd is 170 MHz/V, at the nominal code 1
-TARGET_PRODUCT = 4 * 14
 CODES = 4
 MIDDLE = 0.5
 SHIFT = 0.7

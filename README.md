@@ -143,15 +143,15 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 `make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
 unless each bit adds 1.6 to 2.4 times the bit below. `make test` runs it, and it catches the planted bank fault.
 `make bank`, `make loop`, `make model` and `make spur` run one bench at tt while designing, and `make plots` redraws
-the plots from the folders of a whole run. `make steps` runs the decks that closed the first loop one block at a time;
-they have not been rerun on the repaired blocks.
+the plots from the folders of a whole run. `make crossings` runs each block's shortest bench at the four crossings of
+the specification's ranges, outside CI, and the design notes record its figures.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, leaves and parents |
-| benches/ | command benches, block runs shared by them (`benches/blocks`), behavioural stand-ins, the decks of the first loop's closure |
+| benches/ | command benches, block runs shared by them (`benches/blocks`), plot scripts |
 | rtl/, tb/ | SystemVerilog and its cocotb bench |
 | model/ | the sampled loop model and the bit-exact model of the modulator |
 | measure/ | waveform measurements and the ngspice runner |
