@@ -234,6 +234,30 @@ Dividers and output buffer
    * - ngspice crashed.
      - A ``.param`` named ``ps`` clashes with the MOS instance parameter.
      - Renamed.
+   * - At ss the MMD's first cell skipped edges whenever ck topped below about 0.94 V, and ``vco_buf`` gave 0.95 V
+       settled and 0.93 V in the start's dip (R-10). Driven from 0.8 of the smallest settled swing, ck swung only
+       0.35 to 0.71 V at ss and every one of 210 periods was wrong (``divdrive`` at ss on the former buffer).
+     - The 3u/6u output inverter loaded the input inverter down to a gain of about 0.6 at 3.1 GHz.
+     - A light second inverter and three more, tapered. ``divdrive`` then gave no wrong period at tt, ss, ff, ff_hot,
+       ff_wcs and ss_bcs.
+   * - One added inverter gave a 77 % duty with ck's bottom at 0.49 V. Cross-coupled latches of inverters or DCVSL
+       after the input stuck in one state.
+     - Offsets grow along an unbiased chain whose stages do not reach the rails, and the input could not flip a
+       latch.
+     - Enough gain that the last two stages reach the rails.
+   * - At ss_cold the tapered chain stuck with ck near 0 V, and the former buffer swung 0.39 to 0.66 V.
+     - At ss and -40 C the two thresholds add up to about the 1.14 V supply. An inverter biased at its own trip
+       point carries about 8 uA and gains less than 1 at 3.1 GHz, so the stages swung 0.27, 0.38 and 0.40 V peak to
+       peak, and the chain's offset then saturated it.
+     - Three NMOS gain stages with rppd loads, each AC-coupled and biased from a mirror, then an AC-coupled inverter
+       at its own threshold and the 3u/6u driver. Hand decks of inverters AC-coupled at their own thresholds (20 and
+       40 kOhm feedback, two or three stages) stuck or gave a 31 % duty, and four NMOS stages took 3.7 mW at tt.
+       The buffer now takes 2.20 mW at tt (hand deck, 4 ns of its supply current).
+   * - ``divdrive`` drove ss_cold with 0.8 of 0.96 V, the smallest settled swing at tt, ss and ff, while the swing
+       settles at 0.86 V there.
+     - The swing was read at the three corners only.
+     - The bench drives 0.8 of 0.86 V at every corner, the least settled swing at any corner or crossing (band 15 at
+       0.3 V at ss_cold, settled band runs at 0.3 and 0.9 V of bands 0 and 15).
 
 Modulator
 ---------
@@ -685,43 +709,81 @@ Crossings of the ranges
 -----------------------
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, from
-``signoff/crossings.toml`` (``make crossings``) on the blocks of commit 2acff7d with the benches of that commit. The
-corners are ss at -40 C and 1.14 V with passives wcs (ss_cold), ff at 125 C and 1.14 V with bcs (ff_hot), ff at -40 C
-and 1.26 V with wcs (ff_wcs) and ss at 125 C and 1.14 V with bcs (ss_bcs). The loop, model, bank and spur benches did
-not run there.
+``signoff/crossings.toml`` (``make crossings``), on the blocks of this commit's working tree with the final
+``vco_buf``. The corners are ss at -40 C and 1.14 V with passives wcs (ss_cold), ff at 125 C and 1.14 V with bcs
+(ff_hot), ff at -40 C and 1.26 V with wcs (ff_wcs) and ss at 125 C and 1.14 V with bcs (ss_bcs). Every figure is from
+``signoff sim`` on the schematic. The loop, model and drift benches, the bank's sweeps and the spur's mismatch
+samples did not run there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, figure
+   * - Bench, figure (limit of its row)
      - ss_cold
      - ff_hot
      - ff_wcs
      - ss_bcs
-   * - ``amploop`` crossover (MHz), margin (deg)
-     - 17.88, 94.6
-     - 34.55, 77.4
-     - 23.09, 94.5
-     - 30.11, 78.9
-   * - ``hold`` drift (mV)
-     - 0.24
+   * - ``amploop`` crossover, MHz (at least 13)
+     - 17.77
+     - 34.69
+     - 23.40
+     - 30.58
+   * - ``amploop`` margin, degrees (at least 45)
+     - 94.7
+     - 77.1
+     - 94.3
+     - 81.1
+   * - ``hold`` drift, mV (at most 17)
+     - 0.240
      - 0.351
      - 0.032
      - 0.313
-   * - ``lockflag`` flags wrong
+   * - ``lockflag`` flags wrong (0)
      - 0
      - 0
      - 0
      - 0
-   * - ``mmd`` ratio errors
-     - no operating point
+   * - ``mmd`` ratio errors (0)
      - 0
      - 0
      - 0
+     - 0
+   * - ``divdrive`` divider errors of 210 periods (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``divdrive`` ck, lowest top and highest bottom, V
+     - 1.018, 0.037
+     - 1.158, -0.013
+     - 1.302, -0.025
+     - 1.095, 0.048
+   * - ``spur`` at nominal, dBc (at most -42)
+     - -92.24
+     - -90.66
+     - -98.54
+     - -84.44
+   * - ``bank_ends`` band 15 at 0.3 V, GHz (at most 2.925)
+     - 2.6882
+     - 2.8242
+     - 2.6737
+     - 2.8441
+   * - ``bank_ends`` band 0 at 0.9 V, GHz (at least 3.075)
+     - 3.2440
+     - 3.3455
+     - 3.2277
+     - 3.3732
+   * - ``bank_ends`` settled differential swing at those two points, V
+     - 0.858, 0.936
+     - 1.226, 1.489
+     - 1.085, 1.190
+     - 1.078, 1.222
 
-At ss_cold the ``mmd`` bench found no operating point. The TSPC cells have no DC solution of their own, and at
--40 C on slow devices gmin and source stepping fail. The bench's clock buffer alone converges there, and the same
-deck runs with the transient started from ``uic``.
+Every block works at the four crossings and every figure meets its row's limit. ss_bcs has the least room at the
+bank's low end (band 15 at 0.3 V is 81 MHz under 2.925 GHz) and the highest spur. ss_cold has the smallest swing,
+which sets the drive of ``divdrive``. ``mmd`` starts its transient from ``uic``, since the TSPC cells have no DC
+solution of their own and at ss_cold no operating point was found. hold and lockflag ran before the last change of
+``vco_buf``, which is in neither bench.
 
 Closing the loop one block at a time
 ------------------------------------

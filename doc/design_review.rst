@@ -186,8 +186,8 @@ that run's figures (schematic, ngspice).
      - A two-bit pump code (45 uA times 3 to 6) set by a gain count at a second held level, 0.7 vdd, after the band
        search. The rule is in the control-logic page, and the model performs it.
      - The ``model`` bench's bandwidth and peaking rows at every corner, over the lock point and the reach
-       that calibration, spread and drift allow, and the ``drift`` bench. Both rows are still unmet over the reach, because the band's slope falls toward the ends
-       of the window, and stand in ``signoff/pending``.
+       that calibration, spread and drift allow, and the ``drift`` bench. Both rows are still unmet over the
+       reach, because the band's slope falls toward the ends of the window, and stand in ``signoff/pending``.
    * - R-4
      - ``vco_amp`` needs about 100 ns to follow, near the loop's 1.3 MHz crossover, and the frequency moves with the
        amplitude. At ff the settled run lands 9.2 MHz above the short runs' prediction and the loop ends 115.6 ps
@@ -257,9 +257,11 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
        row saw the real driver. Driven through the former ``vco_buf`` at 0.8 of the smallest settled swing, ck swung
        0.35 to 0.71 V at ss and all 210 periods were wrong.
      - serious
-     - FIX_R10
+     - ``vco_buf`` keeps its input network and input inverters, and three AC-coupled NMOS gain stages with rppd loads,
+       biased from a mirror, an inverter at its own threshold and the driver follow. An inverter biased at its own
+       threshold gains less than 1 at 3.1 GHz at ss_cold, where the two thresholds add up to about the supply.
      - The own row divider_drive (``divdrive``) at tt, ss and ff, which drives ``vco_buf`` at 3.1 GHz from 0.8 of
-       the smallest settled swing (0.96 V differential, band 15 at 0.3 V at ss) into the MMD with p switched every
+       the smallest settled swing (0.86 V differential, band 15 at 0.3 V at ss_cold) into the MMD with p switched every
        cycle and into div2 with ``cml_buf``. The crossings table of the design notes has the same bench at the four
        crossings.
    * - R-11
@@ -268,7 +270,7 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - moderate
      - ``mmd`` starts its transient from ``uic``. ``make crossings`` runs amploop, hold, lockflag, mmd, divdrive,
        spur at nominal and the bank's two end readings (``bank.py ends``) at ss_cold, ff_hot, ff_wcs and ss_bcs.
-     - The crossings table of the design notes. FIX_R11
+     - The crossings table of the design notes. Every block works there and meets its row's limit.
    * - R-12
      - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
        not count it.

@@ -13,8 +13,10 @@ sees the oscillator's settled gain. The pair is held off until enable and releas
 switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands, and
 the swing there still exceeds the rating. Both are listed in `signoff/pending`.
 
-The loop's bandwidth moves with Icp times Kvco, which changes between corners and along each band. After the band
-search, a gain count at a second held level (0.7 vdd) sets a two-bit pump code, 135 to 270 µA. The rules that the
+The band search aims at the centre of the spread range, so spread can be switched on without a new search, and each
+count waits 32 reference cycles after its band changes. The loop's bandwidth moves with Icp times Kvco, which changes
+between corners and along each band. After the band search, a gain count at a second held level (0.7 vdd) sets a
+two-bit pump code, 135 to 270 µA. The rules that the
 control logic must follow are in `doc/control_logic.rst`.
 
 ```
@@ -108,7 +110,7 @@ the `bank` bench's folder at tt.
 | vco_core | circuits/vco_core.spice | PMOS Colpitts pair, feedback capacitors, varactors, 4-bit switched cap_cmim bank with slow gates, centre tap |
 | coil_pi | circuits/coil_pi.spice | pi model of a coil, Q about 11 at 3 GHz |
 | vco_amp | circuits/vco_amp.spice | amplitude loop: peak detector, replica and degenerated transconductance amplifier into vbias |
-| vco_buf | circuits/vco_buf.spice | AC-coupled self-biased inverters behind a 0.6 capacitive divider, tank to 3 GHz CMOS |
+| vco_buf | circuits/vco_buf.spice | 0.6 capacitive divider, self-biased inverters, three AC-coupled NMOS gain stages and a driver, tank to rail-to-rail 3 GHz |
 | tspc23 | circuits/tspc23.spice | TSPC 2/3 cell of the multi-modulus divider |
 | div2 | circuits/div2.spice | TSPC divide-by-2 with both phases |
 | cml_buf | circuits/cml_buf.spice | CML output buffer into 150 fF each side |
