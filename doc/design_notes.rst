@@ -410,6 +410,14 @@ Closed loop
        tt gives a lock time of 47.54 us against 46.51 us in the whole run of 0050851, with the same band 7, code 1,
        bandwidth 0.993 MHz, peaking 1.408 dB, jitter 0.644 ps and peak reduction 16.18 dB. reach_margin_mhz reads
        -3.34 at tt, unmet.
+   * - In the whole run of c09d0f2 the drift bench read -26 mV at tt, against 190 mV in that of 0050851.
+     - With the search aimed at the spread's centre, 2.56 counts lower, the search at -40 C keeps band 8 where it
+       kept band 7. At 125 C that band reaches 3.0 GHz with spread off only at 0.926 V, above the pump's window.
+       The other way the lock point is 0.488 V, 188 mV inside.
+     - Open, listed in ``signoff/pending`` with the bandwidth and reach rows, whose cause it shares. The next attempt
+       is the search aimed at a ratio of 24 with the whole spread below it, the other form that makes the search and
+       the reach agree. It keeps the bands of 0050851, where this row was met, and moves the reach's low side by
+       the other half of the spread.
    * - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
        not count it. With the pump currents halved the model gave 0.53 MHz, 2.25 dB and 1.02 ps at tt against
        0.99 MHz, 1.41 dB and 0.64 ps.
@@ -704,6 +712,39 @@ bench.
      - 6
    * - ``lockflag``
      - 4
+
+The whole ``.ci/run`` of c09d0f2 took 81 minutes in a clean clone on this machine, three amploop runs of the
+crossings sharing it for the first 6 minutes. Its tests took 2 minutes, its specification phase 4,059 s and its
+faults 716 s, both caught. The new pump fault reruns the model bench at three corners, and the new ``divdrive``
+bench adds 18 CPU minutes. The loop benches started about 32 minutes in, after the bank, model and spur benches, and
+ended at 63 minutes; ``mmd``, ``divdrive`` and ``lockflag`` followed them. The run is over the 60-minute aim and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes, all corners and samples
+   * - ``loop``
+     - 111
+   * - ``model``
+     - 55
+   * - ``spur``, three corners and ten samples
+     - 44
+   * - ``hold``
+     - 39
+   * - ``mmd``
+     - 26
+   * - ``divdrive``
+     - 18
+   * - ``amploop``
+     - 15
+   * - ``vconoise``
+     - 7
+   * - ``lockflag``
+     - 5
+
+The bank and drift benches write their CPU tables in their run folders, which this table did not read.
 
 Crossings of the ranges
 -----------------------

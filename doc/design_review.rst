@@ -309,14 +309,15 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - The search's target is the spread's centre, 1,021.44 counts, and a trial is kept at 1,017 counts or more, in
        the model and the bench alike. The reach is then half a step, one count, half the spread and the drift either
        side of the band's frequency at vdd/2. The ``model`` bench prints reach_margin_mhz.
-     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. It is unmet and listed with R-14, whose repair
-       must meet it.
+     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. It reads -3.27, -6.32 and 0.12 MHz in the whole
+       run of c09d0f2 and is listed with R-14, whose repair must meet it. The centred target also moved the drift
+       bench's lock point 26 mV above the window at tt (drift_window, listed too).
    * - R-17
      - Every count of the search started on the edge that set its trial bit, while the bank's gates turn over in
        about 50 ns and the envelope settles for up to 96 ns at ff. An MSB trial then counted a 176 MHz step for about
        50 ns, about 0.4 of the 5-count margin.
      - moderate
      - Each count waits 32 reference cycles (256 ns) after its band changes, in the control-logic page and the
-       model. The model's lock time at tt rises from 46.51 to 47.54 us.
+       model. The model's lock time rises to 47.54, 47.08 and 47.41 us at tt, ss and ff (whole run of c09d0f2).
      - lock_time at every corner, and the logic's cold-start cases that compare the RTL with the model when the
        logic is built.

@@ -30,42 +30,50 @@ control logic must follow are in `doc/control_logic.rst`.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 0050851 in a clean clone on an 8-core machine, on the
+The figures below come from one whole `.ci/run` of commit c09d0f2 in a clean clone on an 8-core machine, on the
 schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs). The run took 55 minutes and ended in SIGNOFF OPEN. The source column says whether a
-figure comes from the transistors or from the loop model on parameters that the same bench measured at that corner.
+wcs) and ff (1.26 V, -40 °C, bcs). Its specification phase took 68 minutes. The drift row failed there and is now
+listed in `signoff/pending` with the other unmet rows (see below). The source column says whether a figure comes from
+the transistors or from the loop model on parameters that the same bench measured at that corner.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.848 | bank | transistors | met |
-| Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.219 | 3.381 | bank | transistors | met |
-| Least overlap of adjacent bands (%) | at least 20 | 123.2 | 78.8 | 159.3 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.553 | 1.434 | 1.789 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 81.9 | 93.5 | 96.0 | bank | transistors | met |
-| Holds whose envelope never settles | 0 | 0 | 0 | 9 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 7.3 | 15.0 | -1.2 | bank | transistors | |
-| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.04 | 0.96 | 0.14 | bank | transistors | |
-| Amplitude loop crossover (MHz) | at least 13 | 29.99 | 13.31 | 48.33 | amploop | transistors | met |
-| Amplitude loop phase margin (degrees) | at least 45 | 85.0 | 103.3 | 56.3 | amploop | transistors | met (band 8 only) |
-| Cold-start lock time, band search and gain count included (µs) | at most 50 | 46.51 | 46.06 | 46.39 | model | model | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 0.99 | 0.92 | 0.81 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 1.26 | 1.94 | model | model | unmet at ff, pending |
-| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.97 | 0.50 | model | model, an estimate | met |
+| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.847 | bank | transistors | met |
+| Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.220 | 3.380 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.8 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.550 | 1.433 | 1.789 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 82.0 | 93.4 | 97.9 | bank | transistors | met |
+| Holds whose envelope never settles | 0 | 0 | 0 | 10 | bank | transistors | unmet at ff, pending |
+| Supply pushing at the lock point (MHz/V) | printed | 4.4 | 14.3 | -8.8 | bank | transistors | |
+| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.01 | 0.92 | 0.19 | bank | transistors | |
+| Amplitude loop crossover (MHz) | at least 13 | 29.53 | 13.15 | 47.13 | amploop | transistors | met |
+| Amplitude loop phase margin (degrees) | at least 45 | 85.4 | 103.4 | 55.0 | amploop | transistors | met (band 8 only) |
+| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.54 | 47.08 | 47.41 | model | model | met |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 0.92 | 0.83 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.40 | 1.27 | 1.91 | model | model | unmet at ff, pending |
+| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -3.27 | -6.32 | 0.12 | model | model | unmet at tt and ss, pending |
+| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.51 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
-| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.6 | -91.3 | -91.0 | spur | transistors with the measured gain | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.5 | -91.6 | -89.8 | spur | transistors with the measured gain | met |
 | Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.4 | | | spur | transistors | met |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 163.0 | 151.8 | loop, transistor run | transistors | met |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 162.7 | 151.7 | loop, transistor run | transistors | met |
 | Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.1 | 15.7 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
-| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 25.1 | 69.5 | 18.0 | loop, transistor run | transistors | met |
-| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.7 | 13.5 | 14.5 | loop, transistor run | both | met |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 12.64 | 10.85 | 14.03 | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.190 | | | drift | transistors | met |
-| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
-| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.81 to 0.87 | | | drift | model on transistor curves | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 25.1 | 79.0 | 21.8 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.6 | 8.4 | 14.8 | loop, transistor run | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 14.58 | 12.37 | 16.37 | loop, transistor run | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | -0.026 | | | drift | transistors | unmet, pending |
+| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.40 | | | drift | model on transistor curves | met (one way only) |
+| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.82 | | | drift | model on transistor curves | met (one way only) |
 | Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.2 | | | vconoise | transistors, an estimate | stretch, not met |
 | Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
+| Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
+
+The search now aims at the centre of the spread range. Calibrated at -40 °C it keeps band 8 where it kept band 7
+before, and at 125 °C that band's lock point with spread off lies 26 mV above the pump's window, so the drift row
+failed. The window is too narrow for the reach that one calibration must hold, which is the finding behind the
+bandwidth and reach rows, and all three stay open together.
 
 The closed loop on transistors costs about 38 CPU minutes a corner for 64 reference cycles, so the loop bench uses
 the two runs that the specification allows in its place. Both start at the band's lock point with the feedback edge
@@ -94,7 +102,7 @@ the drift bench give 2.07 to 2.40 MHz.
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole run of 0050851 (`make plots RUNS=...`): `benches/plot_model.py` on
+The plots come from the run folders of the whole run of 0050851, before the buffer and search changes (`make plots RUNS=...`): `benches/plot_model.py` on
 the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
 on the `loop` bench's folder at tt (both runs, each with the model started as it was), and `benches/plot_tuning.py` on
 the `bank` bench's folder at tt.
