@@ -725,6 +725,8 @@ listed in ``signoff/pending``.
 
    * - Bench
      - CPU minutes, all corners and samples
+   * - ``bank``
+     - 157
    * - ``loop``
      - 111
    * - ``model``
@@ -741,10 +743,12 @@ listed in ``signoff/pending``.
      - 15
    * - ``vconoise``
      - 7
+   * - ``drift``
+     - 35
    * - ``lockflag``
      - 5
 
-The bank and drift benches write their CPU tables in their run folders, which this table did not read.
+The benches' ngspice runs took 512 CPU minutes, against 395 in the whole run of 0050851.
 
 Crossings of the ranges
 -----------------------
