@@ -34,7 +34,7 @@ BEFORE_WINDOW = 32e-9
 AFTER_WINDOW = 32e-9
 SETTLED = 0.1
 # a count of 1,024 reference cycles
-COUNT_HZ = F_REF * RATIO / 1024
+COUNT_HZ = F_REF * RATIO / calibration.COUNT_CYCLES
 CYCLES = 8
 SEARCH_CYCLES = 3
 # net charge of the ripple run, as a lag of the feedback edge

@@ -8,12 +8,12 @@ import numpy as np
 
 from benches.blocks.context import ROOT, BenchError
 from measure import edges, ngspice, spice
-from model.calibration import COUNT_CYCLES as SEARCH_CYCLES, GAIN_TARGET as TARGET_PRODUCT, THRESHOLD
+from model import calibration as model_calibration
+from model.calibration import COUNT_CYCLES as SEARCH_CYCLES, THRESHOLD
 
 F_REF = 125e6
 RATIO = 24
 BANDS = 16
-CODES = 4
 MIDDLE = 0.5
 SHIFT = 0.7
 TUNING_GRID = (0.3, 0.45, 0.6, 0.75, 0.9)
@@ -78,9 +78,8 @@ def search(band_counts):
 
 
 def pump_code(count_mid, count_shift):
-    """Code whose (3 + code) * delta is closest to the target product, the lower code on a tie."""
-    delta = count_shift - count_mid
-    return min(range(CODES), key=lambda code: (abs((3 + code) * delta - TARGET_PRODUCT), code))
+    """The model's pump code for the difference of the two counts."""
+    return model_calibration.pump_code(count_shift - count_mid)
 
 
 def settled_frequency(rising, end):
