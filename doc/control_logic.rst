@@ -44,14 +44,15 @@ Band search
 -----------
 
 The search decides the four bits MSB first with ``hold`` high and spread off, so the divider counts by 24. The target
-is the centre of the spread range, so spread can be switched without searching again. With the 0.5 % down-spread that
-centre is 1,024 times (1 - 0.0025), 1021.44 counts of the 1,024-cycle window.
+is the ratio of 24 itself, 1,024 counts of the 1,024-cycle window. With spread on the lock point then runs down to
+0.5 % below it, and spread can be switched without searching again. A target at the spread's centre, 1021.44 counts,
+picks a band one step slower where the bands fall near the threshold, and calibrated at -40 C that band's lock point
+at 125 C lies 26 mV above the pump's window (``drift`` bench, whole run of c09d0f2).
 
 Because a set bit lowers the frequency, a bit is kept while the count is still at or above the threshold, and the
 search ends on the slowest band whose count is at or above it. The threshold is therefore the target less half a
-nominal step (5 counts), 1016.44, so the logic keeps a trial bit when its count is 1,017 or more. This leaves the
-chosen band within half a step and one count of the centre. Adding the half step instead would leave it 0.5 to 1.5
-steps high.
+nominal step (5 counts), so the logic keeps a trial bit when its count is 1,019 or more. This leaves the chosen band
+within half a step and one count of the target. Adding the half step instead would leave it 0.5 to 1.5 steps high.
 
 Each count starts 32 reference cycles (256 ns) after the band changes. The bank's switch gates take about 50 ns to turn
 over, and the envelope settles within 3 % up to 96 ns after the change at ff (``bank`` bench, whole run of 0050851).

@@ -414,10 +414,12 @@ Closed loop
      - With the search aimed at the spread's centre, 2.56 counts lower, the search at -40 C keeps band 8 where it
        kept band 7. At 125 C that band reaches 3.0 GHz with spread off only at 0.926 V, above the pump's window.
        The other way the lock point is 0.488 V, 188 mV inside.
-     - Open, listed in ``signoff/pending`` with the bandwidth and reach rows, whose cause it shares. The next attempt
-       is the search aimed at a ratio of 24 with the whole spread below it, the other form that makes the search and
-       the reach agree. It keeps the bands of 0050851, where this row was met, and moves the reach's low side by
-       the other half of the spread.
+     - The search aims at a ratio of 24 with spread off, 1,024 counts, and keeps a trial bit at 1,019 counts or more,
+       the other form that makes the search and the reach agree. The reach is then half a step, one count and the
+       drift above the band's frequency at vdd/2, and the whole spread more below it. ``signoff sim`` drift at tt
+       reads 0.188 V, with bandwidth 2.398 MHz and peaking 0.87 dB at the other end, and the search keeps band 7 at
+       -40 C again. The model at tt keeps band 7 and code 1 with the same five rows, and its reach margin falls to
+       -10.77 MHz from -3.27 MHz, since the low side now takes the whole spread.
    * - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
        not count it. With the pump currents halved the model gave 0.53 MHz, 2.25 dB and 1.02 ps at tt against
        0.99 MHz, 1.41 dB and 0.64 ps.
@@ -432,7 +434,8 @@ Closed loop
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock
 point and nine across the reach over which the chosen band may have to lock (half a band step, one count, half the
-spread and 14 MHz of drift either side of its frequency at vdd/2).
+spread and 14 MHz of drift either side of its frequency at vdd/2, before the search aimed at a ratio of 24 again
+with the whole spread below).
 
 .. list-table::
    :header-rows: 1
@@ -749,6 +752,65 @@ listed in ``signoff/pending``.
      - 5
 
 The benches' ngspice runs took 512 CPU minutes, against 395 in the whole run of 0050851.
+
+The same benches, run by ``signoff sim`` at tt on this session's machine, four to seven at once, took far less CPU
+time than the whole run of c09d0f2 gave them. The ratio is about 2.2 for every bench, and eight copies of one band run
+at once took 22.4 CPU seconds each against 21.2 s alone, so the whole run of c09d0f2 ran on a slower machine. These are
+the figures that the 60-minute aim is judged against here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU minutes, ``signoff sim``
+     - Whole run of c09d0f2, all corners and samples
+   * - ``bank``
+     - 24.3 (22.8 at ss, 26.3 at ff)
+     - 157
+   * - ``loop``
+     - 16.1 (15.8 at ss, 17.4 at ff)
+     - 111
+   * - ``model``
+     - 8.3 (7.3 at ss, 9.4 at ff)
+     - 55
+   * - ``spur``, with its ten samples
+     - 18.2
+     - 44
+   * - ``drift``
+     - 11.0
+     - 35
+   * - ``hold``
+     - 5.8
+     - 39
+   * - ``mmd``
+     - 4.0
+     - 26
+   * - ``vconoise``
+     - 3.4
+     - 7
+   * - ``divdrive``
+     - 2.8
+     - 18
+   * - ``amploop``
+     - 2.5
+     - 15
+   * - ``lockflag``
+     - 0.8
+     - 5
+
+The model and loop benches make the same band, tuning, frozen and pump runs at each corner, the duplicate that DR-9
+found, and the pump fault reruns the model bench, most of whose runs hold no pump. ``measure/reuse.py`` now keeps each
+ngspice run's outputs and log under a key made of its deck, every file that the deck includes outside the kit, and of
+the netlists only the subcircuits that the deck reaches. Kit files and ngspice count by path, size and time. A run
+whose key is kept is read back, and ``cpu.txt`` lists it as reused. A run that failed is not kept, and an entry that
+lacks one of its files is run again.
+
+At tt the keys of the loop bench's runs agree with the model bench's for the four search bands, the tuning run, the
+frozen run, the three pump runs and the filter's AC run, 6.6 of its 16.1 CPU minutes. ``signoff sim`` of the loop bench
+at ss after the model bench read all ten of those runs back. With ``cp`` drawn as ``tests/faults/pump_min_length.patch``
+draws it, in a copy of the tree with the kept runs, only the model bench's four pump runs changed their keys. That
+bench at ss then took 54 s of wall time and 0.8 CPU minutes, and read jitter 1.855 ps against 1.85 ps from a full
+rerun, so the fault is caught as before.
 
 Crossings of the ranges
 -----------------------

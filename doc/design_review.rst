@@ -306,12 +306,13 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
        a ratio of 24, so the down-spread moved the lock point by the whole 15 MHz below it. The reach margin was
        -3.3, -6.3 and 0.0 MHz at tt, ss and ff, and no bench printed it.
      - serious
-     - The search's target is the spread's centre, 1,021.44 counts, and a trial is kept at 1,017 counts or more, in
-       the model and the bench alike. The reach is then half a step, one count, half the spread and the drift either
-       side of the band's frequency at vdd/2. The ``model`` bench prints reach_margin_mhz.
-     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. It reads -3.27, -6.32 and 0.12 MHz in the whole
-       run of c09d0f2 and is listed with R-14, whose repair must meet it. The centred target also moved the drift
-       bench's lock point 26 mV above the window at tt (drift_window, listed too).
+     - The search's target is the ratio of 24 with spread off, 1,024 counts, and a trial is kept at 1,019 counts or
+       more, in the model and the bench alike. The reach is then half a step, one count and the drift above the
+       band's frequency at vdd/2, and the whole spread more below it. The ``model`` bench prints reach_margin_mhz.
+       A target at the spread's centre was tried first (whole run of c09d0f2). It moved the drift bench's lock point
+       26 mV above the window at tt, so it was dropped.
+     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. ``signoff sim`` of the model bench reads -10.77,
+       -13.82 and -7.38 MHz, listed with R-14, whose repair must meet it. ``drift`` reads 0.188 V at tt.
    * - R-17
      - Every count of the search started on the edge that set its trial bit, while the bank's gates turn over in
        about 50 ns and the envelope settles for up to 96 ns at ff. An MSB trial then counted a 176 MHz step for about

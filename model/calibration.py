@@ -10,8 +10,10 @@ from model import oscillator
 COUNT_CYCLES = 1024  # reference cycles of one count
 HALF_STEP_COUNTS = 5  # half a nominal band step
 SPREAD_FRACTION = 0.005  # down-spread depth
-# The search aims at the centre of the spread range, so spread can be switched without searching again.
-TARGET_COUNTS = COUNT_CYCLES * (1 - 0.5 * SPREAD_FRACTION)
+# The search aims at the ratio of 24 with spread off, and down-spread then runs the lock point the whole spread below.
+# A target at the spread's centre picks a slower band, which leaves too little of the window for the drift from
+# -40 to 125 C after calibration (drift bench).
+TARGET_COUNTS = COUNT_CYCLES
 THRESHOLD = math.ceil(TARGET_COUNTS - HALF_STEP_COUNTS)
 # The envelope settles up to 96 ns after a band change, about 50 ns of it the bank's switch gates turning over, and the
 # frequency follows the amplitude, so a count after a band change waits more than twice that.
@@ -44,7 +46,7 @@ def band_search(band_hz, ratio, f_ref):
     """Four decisions MSB first, each keeping a bit while the count stays at or above the threshold.
 
     Band bit 1 lowers the frequency, so the search ends on the highest band that still reaches the
-    target less half a step, which is the band nearest the centre of the spread range.
+    target less half a step, which is the band nearest the target.
     """
     if len(band_hz) != 16:
         raise ValueError(f"{len(band_hz)} band frequencies, need 16")

@@ -10,11 +10,11 @@ RBW_HZ = 100e3
 
 
 def reach_hz(corner, calibrated):
-    """How far from its frequency at vdd/2 the chosen band may have to lock.
+    """(below, above): how far from its frequency at vdd/2 the chosen band may have to lock.
 
-    The search leaves the band within half a step and one count of the spread's centre at vdd/2. The
-    lock point moves half the spread either side of that centre, and the temperature drift after
-    calibration adds to that.
+    The search leaves the band within half a step and one count of the target at vdd/2, with spread
+    off. Down-spread moves the lock point the whole spread below the target, and the temperature
+    drift after calibration adds to either side.
     """
     bands = corner.oscillator.band_hz
     neighbours = [bands[b] for b in (calibrated.band - 1, calibrated.band + 1) if 0 <= b < 16 and bands[b] is not None]
@@ -22,16 +22,17 @@ def reach_hz(corner, calibrated):
         raise ValueError(f"no neighbour of band {calibrated.band} was run, so its step is not known")
     half_step = 0.5 * max(abs(bands[calibrated.band] - f) for f in neighbours)
     one_count = corner.ratio * corner.f_ref / calibration.COUNT_CYCLES
-    half_spread = 0.5 * calibration.SPREAD_FRACTION * corner.ratio * corner.f_ref
-    return half_step + one_count + half_spread + corner.oscillator.drift_hz
+    spread_hz = calibration.SPREAD_FRACTION * corner.ratio * corner.f_ref
+    above = half_step + one_count + corner.oscillator.drift_hz
+    return above + spread_hz, above
 
 
 def reach_margin_hz(corner, calibrated):
     """Least room left between that reach and the ends of the band's measured curve (negative: short)."""
     tuning = oscillator.Tuning(corner.oscillator, calibrated.band)
     centre = tuning.frequency(0.5 * corner.vdd)
-    reach = reach_hz(corner, calibrated)
-    return min(centre - reach - tuning.frequency(tuning.low), tuning.frequency(tuning.high) - centre - reach)
+    below, above = reach_hz(corner, calibrated)
+    return min(centre - below - tuning.frequency(tuning.low), tuning.frequency(tuning.high) - centre - above)
 
 
 def operating_points(corner, calibrated):
@@ -39,9 +40,9 @@ def operating_points(corner, calibrated):
     tuning = oscillator.Tuning(corner.oscillator, calibrated.band)
     target = corner.ratio * corner.f_ref
     centre = tuning.frequency(0.5 * corner.vdd)
-    reach = reach_hz(corner, calibrated)
+    below, above = reach_hz(corner, calibrated)
     low, high = tuning.frequency(tuning.low), tuning.frequency(tuning.high)
-    frequencies = np.clip(centre + np.linspace(-reach, reach, 9), low, high)
+    frequencies = np.clip(centre + np.linspace(-below, above, 9), low, high)
     return [tuning.vctrl(target)] + [tuning.vctrl(f) for f in frequencies]
 
 

@@ -52,25 +52,25 @@ def test_search_visits_msb_first():
 @pytest.mark.parametrize("shift", range(10))
 def test_search_ends_on_the_nearest_band(shift):
     counts = falling_counts(1100 + shift)
-    # nearest count to the spread's centre, 1021.44
-    nearest = min(range(16), key=lambda band: abs(counts[band] - 1021.44))
-    assert oscillator.search(counts) == nearest
-    assert abs(counts[oscillator.search(counts)] - 1021.44) <= 5
+    # nearest count to the target, 1,024
+    nearest = min(abs(counts[band] - 1024) for band in range(16))
+    assert abs(counts[oscillator.search(counts)] - 1024) == nearest
+    assert abs(counts[oscillator.search(counts)] - 1024) <= 5
 
 
-def test_search_threshold_is_the_spread_centre_less_half_a_step():
-    assert oscillator.THRESHOLD == 1017
-    counts = falling_counts(1097)
-    assert counts[8] == 1017
+def test_search_threshold_is_the_target_less_half_a_step():
+    assert oscillator.THRESHOLD == 1019
+    counts = falling_counts(1099)
+    assert counts[8] == 1019
     assert oscillator.search(counts) == 8
-    counts = falling_counts(1096)
-    assert counts[7] == 1026
+    counts = falling_counts(1098)
+    assert counts[7] == 1028
     assert oscillator.search(counts) == 7
 
 
 def test_search_steps_once_across_a_step():
     picks = [oscillator.search(falling_counts(top)) for top in range(1090, 1101)]
-    assert picks == [7] * 7 + [8] * 4
+    assert picks == [7] * 9 + [8] * 2
 
 
 @pytest.mark.parametrize("shift", np.linspace(0, 31e6, 16))

@@ -7,9 +7,6 @@ from model.parameters import Corner, Filter, Oscillator, Pump
 
 TARGET = 3.0e9
 COUNT_HZ = TARGET / 1024
-# centre of the 0.5 % down-spread
-CENTRE = TARGET * (1 - 0.0025)
-
 
 def example_corner(gain=160e6, current=180e-6, band=8, offset=2e6, step=31e6, curvature=0.0,
                    amplitude_bandwidth=20e6, frozen_ratio=1.0, mismatch=0.02):
@@ -222,24 +219,24 @@ def test_sampled_loop_tracks_nonlinear_curve():
 
 @pytest.mark.parametrize("shift", np.linspace(0, 31e6, 32))
 def test_band_search_picks_nearest(shift):
-    bands = [CENTRE - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
+    bands = [TARGET - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
     band, count, trials = calibration.band_search(bands, 24, 125e6)
     counts = [calibration.count(f, 24, 125e6) for f in bands]
-    assert band == max(b for b in range(16) if counts[b] >= 1017)
+    assert band == max(b for b in range(16) if counts[b] >= 1019)
     assert count == counts[band]
-    assert -15.5e6 - COUNT_HZ <= bands[band] - CENTRE <= 15.5e6 + COUNT_HZ
-    nearest = int(np.argmin([abs(f - CENTRE) for f in bands]))
-    if abs(abs(bands[nearest] - CENTRE) - 15.5e6) > 2 * COUNT_HZ:
+    assert -15.5e6 - COUNT_HZ <= bands[band] - TARGET <= 15.5e6 + COUNT_HZ
+    nearest = int(np.argmin([abs(f - TARGET) for f in bands]))
+    if abs(abs(bands[nearest] - TARGET) - 15.5e6) > 2 * COUNT_HZ:
         assert band == nearest
     assert [trial for trial, _, _ in trials][0] == 8
 
 
-def test_band_search_threshold_is_the_spread_centre_less_half_a_step():
-    assert calibration.TARGET_COUNTS == pytest.approx(1021.44)
-    assert calibration.THRESHOLD == 1017
+def test_band_search_threshold_is_the_target_less_half_a_step():
+    assert calibration.TARGET_COUNTS == 1024
+    assert calibration.THRESHOLD == 1019
 
 
-@pytest.mark.parametrize("count, band", [(1017, 8), (1016, 7)])
+@pytest.mark.parametrize("count, band", [(1019, 8), (1018, 7)])
 def test_band_search_count_at_and_below_the_threshold(count, band):
     bands = [(count + 0.5 + 10 * (8 - b)) * COUNT_HZ for b in range(16)]
     assert calibration.band_search(bands, 24, 125e6)[0] == band
@@ -248,12 +245,12 @@ def test_band_search_count_at_and_below_the_threshold(count, band):
 def test_band_search_steps_once_across_a_step():
     picks, counts = [], []
     for shift in np.linspace(0, 31e6, 64):
-        bands = [CENTRE - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
+        bands = [TARGET - 15.5e6 + shift + 31e6 * (8 - b) for b in range(16)]
         picks.append(calibration.band_search(bands, 24, 125e6)[0])
         counts.append(calibration.count(bands[8], 24, 125e6))
     assert picks[0] == 7 and picks[-1] == 8
     assert np.count_nonzero(np.diff(picks)) == 1
-    assert all((pick == 8) == (count >= 1017) for pick, count in zip(picks, counts))
+    assert all((pick == 8) == (count >= 1019) for pick, count in zip(picks, counts))
 
 
 def test_band_search_none_kept_costs_one_count():
@@ -410,25 +407,27 @@ def test_operating_points_span_the_reach():
     result = calibration.calibrate(corner)
     points = run.operating_points(corner, result)
     tuning = oscillator.Tuning(corner.oscillator, 8)
-    reach = 15.5e6 + COUNT_HZ + 7.5e6 + 14e6
+    above = 15.5e6 + COUNT_HZ + 14e6
+    below = above + 15e6
     assert tuning.frequency(points[0]) == pytest.approx(TARGET, abs=1.0)
-    assert tuning.frequency(points[1]) == pytest.approx(corner.oscillator.band_hz[8] - reach, abs=1.0)
-    assert tuning.frequency(points[-1]) == pytest.approx(corner.oscillator.band_hz[8] + reach, abs=1.0)
+    assert tuning.frequency(points[1]) == pytest.approx(corner.oscillator.band_hz[8] - below, abs=1.0)
+    assert tuning.frequency(points[-1]) == pytest.approx(corner.oscillator.band_hz[8] + above, abs=1.0)
 
 
-@pytest.mark.parametrize("curvature", [-60e6, 60e6])
-def test_reach_margin_on_the_short_end(curvature):
-    # 160 MHz/V over 0.3 V either side, less 5.4 MHz at one end, against 39.93 MHz of reach
+@pytest.mark.parametrize("curvature, margin", [(-60e6, 48e6 + 5.4e6 - 47.4296875e6), (60e6, 48e6 - 5.4e6 - 47.4296875e6)])
+def test_reach_margin_on_the_short_end(curvature, margin):
+    # 160 MHz/V over 0.3 V either side, 5.4 MHz more on one side and less on the other, against a reach of
+    # 47.43 MHz below and 32.43 MHz above
     corner = example_corner(curvature=curvature)
     result = calibration.calibrate(corner)
     assert result.band == 8
-    assert run.reach_margin_hz(corner, result) == pytest.approx(48e6 - 5.4e6 - 39.9296875e6, abs=1e3)
+    assert run.reach_margin_hz(corner, result) == pytest.approx(margin, abs=1e3)
 
 
 def test_reach_margin_short_curve_is_negative():
     corner = example_corner(gain=120e6)
     report = run.report(corner)
-    assert report["reach_margin_mhz"] == pytest.approx(36.0 - 39.9296875, abs=1e-3)
+    assert report["reach_margin_mhz"] == pytest.approx(36.0 - 47.4296875, abs=1e-3)
 
 
 def test_reach_margin_without_a_neighbour_raises():

@@ -13,8 +13,8 @@ sees the oscillator's settled gain. The pair is held off until enable and releas
 switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands, and
 the swing there still exceeds the rating. Both are listed in `signoff/pending`.
 
-The band search aims at the centre of the spread range, so spread can be switched on without a new search, and each
-count waits 32 reference cycles after its band changes. The loop's bandwidth moves with Icp times Kvco, which changes
+The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
+below it without a new search. Each count waits 32 reference cycles after its band changes. The loop's bandwidth moves with Icp times Kvco, which changes
 between corners and along each band. After the band search, a gain count at a second held level (0.7 vdd) sets a
 two-bit pump code, 135 to 270 µA. The rules that the
 control logic must follow are in `doc/control_logic.rst`.
@@ -93,8 +93,8 @@ varactor load, and the oscillator, reference and divider noise. Jitter and phase
 noise, since ngspice has no periodic noise analysis.
 
 The bandwidth and peaking rows are read at the worst point of the range over which the chosen band may have to lock:
-half a band step, one count, half the spread and 14 MHz of temperature drift on either side of its frequency at
-vdd/2. The band's slope falls toward the ends of the window, so both rows are unmet there, while the lock points of
+half a band step, one count and 14 MHz of temperature drift on either side of its frequency at vdd/2, and the whole
+spread more below it. The band's slope falls toward the ends of the window, so both rows are unmet there, while the lock points of
 the drift bench give 2.07 to 2.40 MHz.
 
 ![Tuning curves at tt](doc/plots/tuning.png)
