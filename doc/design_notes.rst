@@ -798,19 +798,9 @@ the figures that the 60-minute aim is judged against here.
      - 0.8
      - 5
 
-The model and loop benches make the same band, tuning, frozen and pump runs at each corner, the duplicate that DR-9
-found, and the pump fault reruns the model bench, most of whose runs hold no pump. ``measure/reuse.py`` now keeps each
-ngspice run's outputs and log under a key made of its deck, every file that the deck includes outside the kit, and of
-the netlists only the subcircuits that the deck reaches. Kit files and ngspice count by path, size and time. A run
-whose key is kept is read back, and ``cpu.txt`` lists it as reused. A run that failed is not kept, and an entry that
-lacks one of its files is run again.
-
-At tt the keys of the loop bench's runs agree with the model bench's for the four search bands, the tuning run, the
-frozen run, the three pump runs and the filter's AC run, 6.6 of its 16.1 CPU minutes. ``signoff sim`` of the loop bench
-at ss after the model bench read all ten of those runs back. With ``cp`` drawn as ``tests/faults/pump_min_length.patch``
-draws it, in a copy of the tree with the kept runs, only the model bench's four pump runs changed their keys. That
-bench at ss then took 54 s of wall time and 0.8 CPU minutes, and read jitter 1.855 ps against 1.85 ps from a full
-rerun, so the fault is caught as before.
+A store of ngspice runs keyed by what each simulates was tried, so that the loop bench and the pump fault would read
+back the model bench's band, tuning and frozen runs. It cut the model bench under the fault at ss to 54 s, with the
+same jitter, but a bench's figures must come from its own runs at its corner, so it was dropped.
 
 Crossings of the ranges
 -----------------------

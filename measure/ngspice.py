@@ -13,10 +13,8 @@ import shutil
 import subprocess
 import threading
 import time
-from contextlib import contextmanager, nullcontext
+from contextlib import contextmanager
 from pathlib import Path
-
-from measure import reuse
 
 PROBLEM = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|aborted|timestep too small|singular matrix|"
                      r"no such vector|unable to open|undefined parameter|measure.*failed|"
@@ -88,24 +86,10 @@ def kit_paths():
             "spiceinit": root / "libs.tech/ngspice/.spiceinit"}
 
 
-def check(name, log, returncode):
-    """The log's text, once the run is known to have ended well."""
-    text = log.read_text(errors="replace")
-    if returncode != 0:
-        raise SimulationError(f"ngspice exited with {returncode} on {name}.sp, see {log}")
-    problem = PROBLEM.search(text)
-    if problem:
-        raise SimulationError(f"'{problem[0].strip()}' in {log}")
-    if not re.search(rf"(?m)^{DONE}\s*$", text):
-        raise SimulationError(f"{name}.sp did not finish, see {log}")
-    return text
-
-
 def run(folder, name, deck):
     """Writes NAME.sp, runs it, returns the log text and the CPU minutes, which cpu.txt in the folder lists.
 
-    The deck's control block must end by echoing DONE, so that a run cut short is never read as a result. A run
-    whose key measure/reuse.py has kept is read from there, at no CPU time.
+    The deck's control block must end by echoing DONE, so that a run cut short is never read as a result.
     """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -119,25 +103,23 @@ def run(folder, name, deck):
         shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    digest = reuse.key(deck, folder)
-    with reuse.held(digest) if digest else nullcontext() as entry:
-        if entry and reuse.fetch(entry, folder, log):
-            text = check(name, log, 0)
-            with open(folder / "cpu.txt", "a") as table:
-                table.write(f"{name} 0.00 reused\n")
-            return text, 0.0
-        # CPU time of this ngspice alone, since a bench may run several at once
-        with slot(), open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        minutes = usage.ru_utime / 60
-        with open(folder / "cpu.txt", "a") as table:
-            table.write(f"{name} {minutes:.2f}\n")
-        text = check(name, log, process.returncode)
-        if entry:
-            reuse.keep(entry, folder, log, deck)
+    # CPU time of this ngspice alone, since a bench may run several at once
+    with slot(), open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    minutes = usage.ru_utime / 60
+    with open(folder / "cpu.txt", "a") as table:
+        table.write(f"{name} {minutes:.2f}\n")
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {name}.sp, see {log}")
+    problem = PROBLEM.search(text)
+    if problem:
+        raise SimulationError(f"'{problem[0].strip()}' in {log}")
+    if not re.search(rf"(?m)^{DONE}\s*$", text):
+        raise SimulationError(f"{name}.sp did not finish, see {log}")
     return text, minutes
 
 
