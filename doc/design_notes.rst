@@ -419,7 +419,8 @@ Closed loop
        drift above the band's frequency at vdd/2, and the whole spread more below it. ``signoff sim`` drift at tt
        reads 0.188 V, with bandwidth 2.398 MHz and peaking 0.87 dB at the other end, and the search keeps band 7 at
        -40 C again. The model at tt keeps band 7 and code 1 with the same five rows, and its reach margin falls to
-       -10.77 MHz from -3.27 MHz, since the low side now takes the whole spread.
+       -10.77 MHz from -3.27 MHz, since the low side now takes the whole spread. The whole run of 292949b read the
+       same figures, and -13.82 and -7.38 MHz at ss and ff.
    * - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
        not count it. With the pump currents halved the model gave 0.53 MHz, 2.25 dB and 1.02 ps at tt against
        0.99 MHz, 1.41 dB and 0.64 ps.
@@ -753,49 +754,53 @@ listed in ``signoff/pending``.
 
 The benches' ngspice runs took 512 CPU minutes, against 395 in the whole run of 0050851.
 
-The same benches, run by ``signoff sim`` at tt on this session's machine, four to seven at once, took far less CPU
-time than the whole run of c09d0f2 gave them. The ratio is about 2.2 for every bench, and eight copies of one band run
-at once took 22.4 CPU seconds each against 21.2 s alone, so the whole run of c09d0f2 ran on a slower machine. These are
-the figures that the 60-minute aim is judged against here.
+The whole ``.ci/run`` of 292949b, with the search aimed at a ratio of 24 again, took 45 minutes in a clean clone with an
+empty HOME, on another machine with 8 cores: 1 minute for the tests, 2,108 s for the specification and 509 s for the
+two faults, both caught. It ended in SIGNOFF OPEN. Every bench's figures matched those of c09d0f2 but the model's
+reach, bandwidth and peaking and the drift bench's, and its ngspice runs took 266 CPU minutes against 512. The ratio is
+close to 2 for every bench, so the machine of c09d0f2 was the slower one, and eight copies of one band run at once took
+22.4 CPU seconds each against 21.2 s alone on that of 292949b. The bank benches ended 16 minutes in, and the loop
+benches, which started then, before the specification phase ended at 35 minutes. Under the pump fault the model bench
+read jitter of 1.326, 1.855 and 1.034 ps at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench at tt
-     - CPU minutes, ``signoff sim``
-     - Whole run of c09d0f2, all corners and samples
+   * - Bench
+     - CPU minutes, whole run of 292949b
+     - Whole run of c09d0f2
    * - ``bank``
-     - 24.3 (22.8 at ss, 26.3 at ff)
+     - 83
      - 157
    * - ``loop``
-     - 16.1 (15.8 at ss, 17.4 at ff)
+     - 60
      - 111
    * - ``model``
-     - 8.3 (7.3 at ss, 9.4 at ff)
+     - 29
      - 55
-   * - ``spur``, with its ten samples
-     - 18.2
+   * - ``spur``, three corners and ten samples
+     - 23
      - 44
-   * - ``drift``
-     - 11.0
-     - 35
    * - ``hold``
-     - 5.8
+     - 20
      - 39
    * - ``mmd``
-     - 4.0
+     - 14
      - 26
-   * - ``vconoise``
-     - 3.4
-     - 7
+   * - ``drift``
+     - 13
+     - 35
    * - ``divdrive``
-     - 2.8
+     - 9
      - 18
    * - ``amploop``
-     - 2.5
+     - 8
      - 15
+   * - ``vconoise``
+     - 4
+     - 7
    * - ``lockflag``
-     - 0.8
+     - 2
      - 5
 
 A store of ngspice runs keyed by what each simulates was tried, so that the loop bench and the pump fault would read

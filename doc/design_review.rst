@@ -311,8 +311,8 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
        band's frequency at vdd/2, and the whole spread more below it. The ``model`` bench prints reach_margin_mhz.
        A target at the spread's centre was tried first (whole run of c09d0f2). It moved the drift bench's lock point
        26 mV above the window at tt, so it was dropped.
-     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. ``signoff sim`` of the model bench reads -10.77,
-       -13.82 and -7.38 MHz, listed with R-14, whose repair must meet it. ``drift`` reads 0.188 V at tt.
+     - The own row reach_margin (at least 0 MHz) at tt, ss and ff. It reads -10.77, -13.82 and -7.38 MHz in the whole
+       run of 292949b and is listed with R-14, whose repair must meet it. ``drift`` reads 0.188 V at tt there.
    * - R-17
      - Every count of the search started on the edge that set its trial bit, while the bank's gates turn over in
        about 50 ns and the envelope settles for up to 96 ns at ff. An MSB trial then counted a 176 MHz step for about

@@ -30,11 +30,11 @@ control logic must follow are in `doc/control_logic.rst`.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit c09d0f2 in a clean clone on an 8-core machine, on the
+The figures below come from one whole `.ci/run` of commit 292949b in a clean clone on an 8-core machine, on the
 schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs). Its specification phase took 68 minutes. The drift row failed there and is now
-listed in `signoff/pending` with the other unmet rows (see below). The source column says whether a figure comes from
-the transistors or from the loop model on parameters that the same bench measured at that corner.
+wcs) and ff (1.26 V, -40 °C, bcs). It took 45 minutes: 1 for the tests, 35 for the specification and 8.5 for the two
+faults, and ended in SIGNOFF OPEN. The source column says whether a figure comes from the transistors or from the
+loop model on parameters that the same bench measured at that corner.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,9 +49,9 @@ the transistors or from the loop model on parameters that the same bench measure
 | Amplitude loop crossover (MHz) | at least 13 | 29.53 | 13.15 | 47.13 | amploop | transistors | met |
 | Amplitude loop phase margin (degrees) | at least 45 | 85.4 | 103.4 | 55.0 | amploop | transistors | met (band 8 only) |
 | Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.54 | 47.08 | 47.41 | model | model | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 0.92 | 0.83 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.40 | 1.27 | 1.91 | model | model | unmet at ff, pending |
-| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -3.27 | -6.32 | 0.12 | model | model | unmet at tt and ss, pending |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 2.70 | 0.82 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.40 | 0.96 | 1.92 | model | model | unmet at ff, pending |
+| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -10.77 | -13.82 | -7.38 | model | model | unmet, pending |
 | Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.51 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
 | Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.5 | -91.6 | -89.8 | spur | transistors with the measured gain | met |
@@ -61,19 +61,19 @@ the transistors or from the loop model on parameters that the same bench measure
 | Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 25.1 | 79.0 | 21.8 | loop, transistor run | transistors | met |
 | Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.6 | 8.4 | 14.8 | loop, transistor run | both | met |
 | Power of the analog blocks in lock (mW) | at most 40 at tt | 14.58 | 12.37 | 16.37 | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | -0.026 | | | drift | transistors | unmet, pending |
-| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.40 | | | drift | model on transistor curves | met (one way only) |
-| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.82 | | | drift | model on transistor curves | met (one way only) |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.188 | | | drift | transistors | met |
+| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
+| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.82 to 0.87 | | | drift | model on transistor curves | met |
 | Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.2 | | | vconoise | transistors, an estimate | stretch, not met |
 | Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
 
-The search now aims at the centre of the spread range. Calibrated at -40 °C it keeps band 8 where it kept band 7
-before, and at 125 °C that band's lock point with spread off lies 26 mV above the pump's window, so the drift row
-failed. The window is too narrow for the reach that one calibration must hold, which is the finding behind the
-bandwidth and reach rows, and all three stay open together.
+The search aims at the ratio of 24 with spread off. Aimed at the spread's centre it kept a band one step slower
+calibrated at -40 °C, whose lock point at 125 °C lay 26 mV above the pump's window (whole run of c09d0f2). The reach
+then takes the whole spread below the band's frequency at vdd/2, so the reach row reads further short, and it stays
+open with the bandwidth and peaking rows, whose repair it shares.
 
 The closed loop on transistors costs about 38 CPU minutes a corner for 64 reference cycles, so the loop bench uses
 the two runs that the specification allows in its place. Both start at the band's lock point with the feedback edge
