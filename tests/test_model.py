@@ -8,6 +8,7 @@ from model.parameters import Corner, Filter, Oscillator, Pump
 TARGET = 3.0e9
 COUNT_HZ = TARGET / 1024
 
+
 def example_corner(gain=160e6, current=180e-6, band=8, offset=2e6, step=31e6, curvature=0.0,
                    amplitude_bandwidth=20e6, frozen_ratio=1.0, mismatch=0.02):
     """A plausible tt corner: Kvco 160 MHz/V at lock, -118 dBc/Hz at 1 MHz with a 300 kHz flicker corner."""
@@ -414,7 +415,8 @@ def test_operating_points_span_the_reach():
     assert tuning.frequency(points[-1]) == pytest.approx(corner.oscillator.band_hz[8] + above, abs=1.0)
 
 
-@pytest.mark.parametrize("curvature, margin", [(-60e6, 48e6 + 5.4e6 - 47.4296875e6), (60e6, 48e6 - 5.4e6 - 47.4296875e6)])
+@pytest.mark.parametrize("curvature, margin", [(-60e6, 48e6 + 5.4e6 - 47.4296875e6),
+                                               (60e6, 48e6 - 5.4e6 - 47.4296875e6)])
 def test_reach_margin_on_the_short_end(curvature, margin):
     # 160 MHz/V over 0.3 V either side, 5.4 MHz more on one side and less on the other, against a reach of
     # 47.43 MHz below and 32.43 MHz above
