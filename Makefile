@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test signoff bank loop model spur weights crossings plots clean
+.PHONY: setup test signoff bank loop model spur weights crossings plots corners logic clean
 
 setup:
 	bash .ci/setup
@@ -30,6 +30,14 @@ crossings:
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
 	done; done; exit $$status
+
+logic:
+	signoff sim $(CONFIG) logic --out build/sim/logic
+
+# the logic bench's corners, from the model bench's folders of a whole sign-off run
+RUN_NAME ?= $(RUNS)
+corners:
+	$(PYTHON) benches/save_corners.py "$(RUN_NAME)" $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss $(RUNS)/spec/model/ff
 
 # plots from the run folders of a whole sign-off run
 plots:

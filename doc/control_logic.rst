@@ -1,8 +1,47 @@
 Control logic
 =============
 
-``pll_ctrl`` is not built yet apart from ``mash111``. This page holds the rules that it must follow, so that the
-analog blocks already built and the logic still to come agree.
+``pll_ctrl`` runs on two clocks, the 125 MHz reference ``clk_ref`` and the divider's output ``clk_div``. At reset it
+enables the oscillator with vctrl held, waits for the amplitude limit, searches the band and measures the gain with
+vctrl held, releases the loop and declares lock on phase. The modulator and the triangle run on ``clk_div``. Everything
+else runs on ``clk_ref``. ``pll_ctrl.sv`` only wires the modules below, one to a file in ``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - ``startup_seq``
+     - clk_ref
+     - enable, amplitude wait, calibration, wait for lock, relock, and the failed state
+   * - ``band_search``
+     - clk_ref
+     - four band decisions MSB first, or one count of the override band, then the gain count
+   * - ``gain_cal``
+     - none
+     - pump code from the difference of the two counts
+   * - ``lock_detect``
+     - clk_ref
+     - lock on 256 clean cycles of the PFD's flags, loss on flags, frequency and watchdogs
+   * - ``pll_regs``
+     - clk_ref
+     - APB3 registers (see the README)
+   * - ``spread_tri``
+     - clk_div
+     - triangle profile of the down-spread
+   * - ``mash111``
+     - clk_div
+     - MASH 1-1-1, p from flip-flops
+   * - ``edge_count``
+     - both
+     - Gray count of clk_div edges read on clk_ref, and the clk_div watchdog
+   * - ``ref_watch``
+     - both
+     - the clk_ref watchdog, run on clk_div
+   * - ``sync_bit``, ``reset_sync``
+     - either
+     - two-flop synchroniser, reset released on the second edge
 
 Signals to the analog part
 --------------------------
@@ -15,17 +54,17 @@ Signals to the analog part
      - Rule
    * - ``en``
      - to bias, pump and oscillator
-     - High from the start of calibration. The oscillator's amplitude limit needs about 1 µs after it rises.
+     - Rises on the first reference edge after reset and stays high. The amplitude limit needs about 1 µs after it.
    * - ``hold``
      - to ``pfd`` and ``lf``
-     - High during every count of the band search. It parks vctrl at vdd/2 and also holds both PFD flip-flops in
+     - High from ``en`` until the gain count ends. It parks vctrl at vdd/2 and also holds both PFD flip-flops in
        reset, so the pump is off and cannot drag the held voltage.
    * - ``shift``
      - to ``lf``
      - High only while ``hold`` is high, for the gain count. It moves the held vctrl from vdd/2 to 0.7 vdd.
    * - ``icp[1:0]``
      - to ``cp``
-     - Pump code from the gain calibration. Icp is 45 µA times (3 + code), so code 1 gives the nominal 180 µA.
+     - Pump code from the gain calibration, 1 from reset. Icp is 45 µA times (3 + code).
    * - ``band[3:0]``
      - to the oscillator
      - Bit 1 closes its switch, adds capacitance and lowers the frequency.
@@ -39,6 +78,85 @@ Signals to the analog part
      - from ``pfd``
      - ``late`` is up sampled a delay after the reference edge, ``early`` is dn sampled the same delay after the
        feedback edge. The delay exceeds the largest lag of the modulator plus the reset pulse at every corner.
+
+Crossings
+---------
+
+Every signal that passes between the clocks goes through one of these. The flow declares them in the same terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - From, to
+     - Scheme
+   * - ``ref_reset``, ``div_reset``
+     - rst_n to each clock
+     - asynchronous assertion, release on the second edge
+   * - ``divider_edges``
+     - clk_div to clk_ref
+     - 12-bit Gray counter of clk_div edges through two flip-flops and a decoding register, read as a difference of
+       two samples
+   * - ``reference_watch``
+     - clk_ref to clk_div
+     - a flip-flop toggled every fourth reference edge, through two flip-flops, watched for changes
+   * - ``ref_lost_crossing``
+     - clk_div to clk_ref
+     - two flip-flops
+   * - ``late_crossing``, ``early_crossing``
+     - PFD to clk_ref
+     - two flip-flops each, since ``early`` is launched by the feedback edge
+   * - ``spread_request_crossing``
+     - clk_ref to clk_div
+     - two flip-flops
+   * - ``spread_busy_crossing``
+     - clk_div to clk_ref
+     - two flip-flops
+   * - ``depth_applied``
+     - clk_ref to clk_div
+     - 13-bit word held still while spread is off and the triangle stopped, read by clk_div as spread switches on
+   * - ``hold``, ``shift``, ``locked``, ``cal_done``, ``cal_fail``
+     - clk_div to the outputs
+     - gated by ``ref_lost``, a clk_div flip-flop, because a stopped reference freezes every clk_ref flip-flop
+
+``depth_applied`` follows DEPTH only after spread has been off and the triangle stopped for eight reference cycles.
+A spread request still in its synchroniser has then made ``spread_busy`` high, so the word cannot move while clk_div
+reads it. A DEPTH written while spread is on takes effect at the next switch-on.
+
+Cold start
+----------
+
+Counted in reference edges from the one that raises ``en``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Rule
+   * - Amplitude wait
+     - 125
+     - 1 µs with vctrl held at vdd/2, then band 8 is set
+   * - Each of four trials
+     - 32 + 1,024 + 3
+     - wait after the band change, count, and the three edges that the count takes to reach the logic
+   * - Band 0, when no trial was kept
+     - 32 + 1,024 + 3
+     - also decides whether calibration can succeed
+   * - Gain count
+     - 256 + 1,024 + 3 + 1
+     - ``shift`` high, then an edge for the pump code, then ``hold`` and ``shift`` fall together and the loop closes
+   * - Lock
+     - 256 clean cycles + 3
+     - the flags reach the lock detector three edges after their reference edge
+
+The search and calibration take 5,520 cycles, 44.2 µs, and ``hold`` falls 5,645 cycles (45.2 µs) after ``en``. That
+leaves 4.8 µs of the 50 µs lock time for the closed loop and the 256 clean cycles. When no trial is kept the count of
+band 0 and its wait add 8.5 µs.
+
+The model's lock time (``model/startup.py``) follows this timeline edge for edge on the same counts, and the loop
+closes from 0.7 vdd with its first edges together. The cocotb bench finds the RTL's lock at the model's cycle at each
+corner.
 
 Band search
 -----------
@@ -60,6 +178,13 @@ The frequency follows the amplitude, so the wait is more than twice the longest 
 trial bit is set, and a trial that is not kept is cleared on the same edge that sets the next one. It also waits after
 the band falls back to band 0 for its count when no trial was kept.
 
+The count is the difference of two reads of ``divider_edges``, each of which shows the clk_div count sampled three
+reference edges earlier. ``band_search`` reads the first 35 edges after the band change and the second 1,024 edges
+later, so the window seen by the oscillator opens 32 cycles after the change, as above.
+
+With the band override set in CTRL, the search is skipped. The override band is counted once at vdd/2 after its
+32-cycle wait, and the gain count follows.
+
 Gain calibration
 ----------------
 
@@ -69,29 +194,129 @@ corners. The logic therefore measures the gain in the chosen band and sets the p
 After the search, the count of the final band at vdd/2 is already known, because the final band is the last trial
 that was kept. The logic raises ``shift``, waits 256 reference cycles while the held level moves through C1 (a time
 constant near 0.5 µs), and makes one more count of 1,024 reference cycles with vctrl held at 0.7 vdd. Then ``hold``
-and ``shift`` fall together, and the loop closes from 0.7 vdd. The difference of the two counts is the gain over 0.2 vdd in counts (about 14 at 170 MHz/V and 1.2 V). The
-pump code is the one that makes (3 + code) times the difference closest to 56, and a tie goes to the lower code.
-When no trial was kept (band 0), the logic counts band 0 at vdd/2 first. When the last trial was not kept, the band
-returns to the last kept trial as ``shift`` rises, and the wait of 256 cycles covers that band change too.
+and ``shift`` fall together, and the loop closes from 0.7 vdd. The difference of the two counts is the gain over
+0.2 vdd in counts (about 14 at 170 MHz/V and 1.2 V). The pump code is the one that makes (3 + code) times the
+difference closest to 56, and a tie goes to the lower code. When no trial was kept (band 0), the logic counts band 0
+at vdd/2 first. When the last trial was not kept, the band returns to the last kept trial as ``shift`` rises, and the
+wait of 256 cycles covers that band change too.
 
 Icp follows vdd/R through the pump's V/R reference and the held step is a fixed fraction of vdd, so the product of
 Icp and the measured gain does not depend on the supply. The loop model performs the same steps on the counts that
-its corner's tuning curve gives.
-
-The search and the calibration take five counts of 1,024 reference cycles, four waits of 32 cycles and the wait of
-256 cycles, 5,504 cycles or 44 µs. That leaves about 6 µs of the 50 µs lock time for the amplitude loop's first
-microsecond, the loop's settling and the 256 cycles of the lock detector. When no trial is kept, the count of band 0
-and its wait add 8.4 µs.
+its corner's tuning curve gives (``model/calibration.py``).
 
 Lock detection
 --------------
 
 ``locked`` is set after 256 reference cycles in which neither ``late`` nor ``early`` was seen, and is cleared by four
-flags of either kind in 64 cycles, by a 1,024-cycle count more than one edge off, or by a missing edge in either clock
-domain. Using both flags makes a feedback edge that leads as visible as one that lags.
+flagged cycles within the last 64, by a 1,024-cycle count of clk_div edges more than one edge from 1,024, or by either
+watchdog. Using both flags makes a feedback edge that leads as visible as one that lags. The four flags clear only
+``locked``, and the clean run restarts at the last flag, as in the model. A frequency error below 0.14 % can pass the
+phase test, since the phase then takes more than 256 cycles to cross the 2.8 ns between the flags' thresholds. An
+error of 0.2 % or more also fails the count.
+
+``edge_count`` raises ``div_stopped`` after 16 reference cycles without a clk_div edge. ``ref_watch`` raises
+``ref_lost`` after 16 clk_div edges without a change of the reference's toggle, and clears it after two changes, so
+the clk_ref side sees it for at least eight reference edges when the reference returns.
+
+Failures
+--------
+
+Nothing in the logic waits without a bound. Each failure below ends in the state named, with ``cal_fail`` high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Seen
+     - State
+   * - Band 0 counts below 1,019
+     - ``cal_fail`` 5,421 cycles after ``en``
+     - FAILED, band 0, vctrl released
+   * - Band 15 counts above 1,029
+     - ``cal_fail`` 4,362 cycles after ``en``
+     - FAILED, band 15, vctrl released
+   * - No lock 2,048 cycles after ``hold`` falls
+     - lock wait
+     - FAILED, loop closed on its band
+   * - clk_div stops
+     - 16 reference cycles later
+     - FAILED from calibration, lock wait or lock, vctrl released
+   * - clk_ref stops
+     - 16 clk_div edges later
+     - ``hold`` and ``locked`` low and ``cal_fail`` high at once, through ``ref_lost``
+   * - clk_ref returns
+     - 2 edges later
+     - FAILED if calibration was running, otherwise a loss of lock
+
+FAILED holds until a start is written to CTRL. After a loss of lock in RUN, the sequencer calibrates again when auto
+relock is set, once the triangle has returned to its top and ``ref_lost`` has cleared. Without auto relock the lock
+detector keeps watching, and ``locked`` returns when the loop does.
+
+Spread
+------
+
+``spread_tri`` runs one triangle in 4,000 divider cycles, which in lock are reference cycles, so the profile repeats at
+31.25 kHz. The fraction falls from 2^24 - 1 (ratio 24) by DEPTH × 2^8 / 2,000 each cycle for 2,000 cycles and rises
+again. It keeps the quotient and remainder of DEPTH × 2^8 × distance / 2,000 and steps them by those of
+DEPTH × 2^8 / 2,000, which a serial division works out in 21 cycles at switch-on. Its sequence equals
+``model/divider.py`` bit for bit. The spread request is CTRL bit 0 while the sequencer is in lock. Spread starts and
+stops only at the top, where the ratio is 24, so the loop sees no step, and a new calibration waits for the top.
 
 Timing of p
 -----------
 
 The last 2/3 cell samples p3 once in every eight oscillator cycles. The flow constrains p as an output with minimum
 and maximum delays taken from the divider's own sampling window at each corner, not only by the ``clk_div`` period.
+
+Benches
+-------
+
+``tb/test_pll_ctrl.py`` closes the logic's loops around the model (``tb/plant.py``). The plant runs the model's
+oscillator on the corner's parameters, drives ``clk_div`` and the two flags through a tristate PFD, and takes ``en``,
+``hold``, ``shift``, ``band``, ``icp`` and ``p`` from the RTL. With ``hold`` high it runs the band at its settled
+frequency at the held level. When ``hold`` falls it starts the model's loop from 0.7 vdd and steps it each reference
+cycle with the ratio 16 + p. The corners are those of the model bench saved in ``tests/cases/corners`` by
+``benches/save_corners.py``. The model bench runs only the bands of the search's path, so the plant fills the others
+from a straight line through them.
+
+A count of one clock over the other's window is one of two values, depending on the divider's phase when the window
+opens. The model takes the lower, the whole periods of the window. The plant therefore puts a divider edge 10 ps before
+each count opens, at the time the rule above gives, so the RTL's counts and the model's agree exactly and any change
+of the window's timing shows as a wrong count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it requires
+   * - ``cold_start_tt``, ``_ss``, ``_ff``
+     - the model's bands tried, counts, band and pump code, lock at the model's cycle, and lock held
+   * - ``bands_shifted_across_a_step``
+     - the bands moved over a whole step in seven places and to both sides of the threshold, each time the model's
+       band and code and the nearest band (second review, case 2)
+   * - ``spread_in_lock``
+     - two triangles in lock with the flags from the loop's phase, ``locked`` high throughout, p equal to the model's
+       modulator, and p = 8 after spread off (second review, case 4)
+   * - ``small_frequency_errors``
+     - the loop open with the oscillator 0.15, 0.5 and 1.2 % off either way, ``locked`` never high and ``cal_fail``
+       after the lock wait (second review, case 6, and DR-4)
+   * - ``loss_of_lock_and_relock``
+     - the bands jump by two steps in lock, ``locked`` falls, and auto relock searches again and locks on the
+       model's new band
+   * - ``band_override``
+     - the override band counted once, the model's pump code for it, and lock at the model's cycle
+   * - ``reference_stopped``
+     - the reference stops for 20 µs in lock, ``locked`` low and ``cal_fail`` high within 1 µs, and lock returns
+       (DR-4)
+   * - ``divider_stopped``
+     - clk_div stops in the search and in lock, ``cal_fail`` within 64 cycles with vctrl released, and a start
+       calibrates and locks after clk_div returns (DR-4)
+   * - ``search_too_slow``, ``search_too_fast``
+     - every band 15 % slow or fast, ``cal_fail`` at the model's cycle, vctrl released, never locked
+
+``tb/test_gain_cal.py`` checks ``gain_cal`` against the model's pump code for every difference from -40 to 119.
+``tb/test_reset.py`` releases reset with every input but ``rst_n`` at X, and again at random values, with clk_div
+running and with it stopped until after ``en``, and once in mid-calibration. It fails on any unknown output after
+reset, and it also checks the registers. Icarus takes an ``if`` on X as false, so X on ``psel`` or ``penable`` leaves
+the registers unchanged here, where gates could spread it. ``tests/test_rtl_synthesis.py`` reads the RTL with
+``read_slang`` and synthesises it in Yosys with no latch, and rejects ``initial`` blocks and delays.

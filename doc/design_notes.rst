@@ -481,6 +481,44 @@ one before.
 
 The next attempt keeps 20 uA and shrinks the centre-tap capacitor to about 9.5 pF with the zero kept near 28 MHz.
 
+Control logic
+-------------
+
+``pll_ctrl`` was written against the rules of the control-logic page and checked in the cocotb bench that closes its
+loops around the model, on the corners that the model bench measured (``tests/cases/corners``). These failures came up
+on the way, each in that bench.
+
+The count windows of the logic take three more cycles each than the plan, because a count read on clk_ref is the one
+sampled three edges before. The pump code takes one more edge, and the flags reach the lock detector three edges after
+their reference edge. The model now follows the logic edge for edge, so its lock time rises by 19 cycles to 47.69,
+47.23 and 47.56 us at tt, ss and ff (model on the saved corners). The cold-start cases find the RTL's lock at exactly
+the model's cycle.
+
+A timing estimate of the first RTL failed by far. It was mapped by Yosys and ABC onto the kit's slow Liberty
+(1.08 V, 125 C) and timed in OpenSTA with ideal clocks at 8 and 6.3 ns, a 5 % derate and no sizing or buffering. The
+gain count's path ran from the Gray decoder through the count's difference and four products of the pump-code rule
+to ``icp`` in 15.1 ns against 7.8, and the triangle's quotient, an 11-bit remainder add chained into a 21-bit add,
+missed 6.3 ns by 1.9 ns. The Gray decoder now ends in a register, the pump code is chosen by three thresholds on the
+difference, taken from the same rule, in an edge of its own, and the triangle keeps its remainder a position ahead and
+adds the quotient's upper ten bits a cycle after the lower eleven. The same estimate then gives 0.85 ns of slack on
+clk_div, in ``mash111``, and more on clk_ref, apart from the reset nets, which the flow buffers. It is an estimate
+before placement, and the flow's slack rows decide.
+
+The lock detector first let its rule of four flags in 64 cycles restart the clean run as well as clear ``locked``. After
+the loop's first flags it then waited until the 64-cycle window had emptied, and at tt and ff it locked 60 cycles
+after the model, whose clean run starts at the last flag. The rule now clears only ``locked``.
+
+After a stopped reference came back with auto relock set, the sequencer started the search while ``ref_lost`` was
+still crossing, and the search took it for a reference lost during calibration and ended in FAILED. The sequencer now
+starts the search only once ``ref_lost`` has cleared.
+
+The plant's counts first read one above the model's in two of the four trials at ff. The edge that it puts just before
+each count's opening was planned after the previous falling edge, and when the opening fell in the high half of a
+cycle the edge came after it. It is now planned on the rising edge, with a window a flag's time longer.
+
+The logic fault (``tests/faults/logic_threshold_sign.patch``) sets the threshold at the target plus half a step. It
+fails seven of the bench's twelve closed-loop cases, the three cold starts among them.
+
 Bench times
 -----------
 

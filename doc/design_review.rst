@@ -40,21 +40,24 @@ First review
      - Compare each count with a half-step offset so the search ends on the nearest band. The sign of that offset is
        corrected by case 2 below.
      - The model performs the search, and ``tests/test_model.py`` shifts the bands across a whole step. The
-       ``drift`` bench checks the lock point after a temperature swing. The RTL search and its cocotb case are
-       *pending*.
+       ``drift`` bench checks the lock point after a temperature swing. The logic bench's
+       ``bands_shifted_across_a_step`` requires the model's band and the nearest band in nine places.
    * - DR-4
      - A one-edge-in-64 frequency check passes any error under 1.56 %, and a stopped reference leaves ``locked`` high.
      - serious
      - Lock on phase from the PFD's flags, a 1,024-cycle count as backstop, watchdogs in both clock domains, and
        ``cal_fail`` instead of a hang.
-     - The PFD's flags are tested by ``lockflag`` at every corner. The lock detector and its cases are *pending*.
+     - The PFD's flags are tested by ``lockflag`` at every corner. The logic bench's ``small_frequency_errors``
+       (loop open, 0.15 to 1.2 % off either way, ``locked`` stays low), ``reference_stopped`` (20 us, lock drops
+       and returns) and ``divider_stopped`` (``cal_fail``, no hang). The model's lock time uses this detector, and
+       the cold-start cases find the RTL's lock at the model's cycle.
    * - DR-5
      - A MASH 1-1-1 with zero input and non-zero state keeps p moving between 5 and 11, adding about 0.8 ps rms of
        jitter with spread off.
      - serious
      - Accumulators and difference registers are held at zero while spread is off.
-     - cocotb case in ``tests/test_rtl.py``: spread on for 20,000 cycles, then p = 8 on every later cycle, and p
-       resolved from reset with ``clk_div`` stopped.
+     - cocotb case of ``mash111``: spread on for 20,000 cycles, then p = 8 on every later cycle, and p resolved
+       from reset with ``clk_div`` stopped. The reset test of ``pll_ctrl`` with clk_div stopped until ``en``.
    * - DR-6
      - Off bank switches biased at vdd see 1.68 to 1.80 V between gate and drain at ff.
      - serious
@@ -114,7 +117,8 @@ Every case below held for the plan as written.
      - serious
      - Band polarity is defined (1 adds capacitance, lowers f), and each count is compared with the target minus
        half a step.
-     - The search and its case with the bands shifted across a full step are *pending*.
+     - The logic bench's ``bands_shifted_across_a_step``, and the logic fault, which sets the threshold at the
+       target plus half a step and fails seven of its cases.
    * - 3
      - With spread on, p changes every ``clk_div`` cycle. A late p3 taken old with the other bits new turns a 7 to 8
        step into a ratio of 16, and the flow constrains only the period.
@@ -128,8 +132,8 @@ Every case below held for the plan as written.
      - serious
      - The flags are sampled about 1.5 ns after the edge at tt, at least 0.9 ns at ff, beyond the largest MASH lag
        plus the reset pulse.
-     - ``lockflag`` checks a 0.82 ns lag unflagged and a 2.5 ns lag flagged at every corner. The logic case with
-       spread on is *pending*.
+     - ``lockflag`` checks a 0.82 ns lag unflagged and a 2.5 ns lag flagged at every corner. The logic bench's
+       ``spread_in_lock`` keeps ``locked`` high over two triangles with the flags from the loop's phase.
    * - 5
      - Calibrated at -40 C, the varactor's threshold moves the lock point up by 0.12 to 0.16 V at 125 C, more than
        the margin left in the tuning window.
@@ -142,8 +146,8 @@ Every case below held for the plan as written.
      - A leading feedback edge is never flagged, so ``locked`` is high most of the time on a clock that slips cycles.
      - serious
      - A second flag, ``early``, samples dn the same delay after the feedback edge. The lock detector combines both.
-     - ``lockflag`` checks a 2.5 ns lead flagged and a 0.82 ns lead unflagged. The logic cases of both signs are
-       *pending*.
+     - ``lockflag`` checks a 2.5 ns lead flagged and a 0.82 ns lead unflagged. The logic bench's
+       ``small_frequency_errors`` runs errors of both signs.
 
 Review of the first loop
 ------------------------
@@ -320,5 +324,5 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - moderate
      - Each count waits 32 reference cycles (256 ns) after its band changes, in the control-logic page and the
        model. The model's lock time rises to 47.54, 47.08 and 47.41 us at tt, ss and ff (whole run of c09d0f2).
-     - lock_time at every corner, and the logic's cold-start cases that compare the RTL with the model when the
-       logic is built.
+     - lock_time at every corner, and the logic bench's cold-start cases, in which the plant opens each count 32
+       cycles after the band change and the RTL's counts equal the model's.

@@ -23,6 +23,10 @@ SHIFT_LEVEL = 0.7  # second held level, fraction of vdd
 # The held level reaches 0.7 vdd through C1 with a time constant near 0.5 us, so the gain count waits. The wait also
 # covers the band's return to the last kept trial.
 SHIFT_SETTLE_CYCLES = 256
+# The logic reads each count three reference edges after the clk_div count is sampled, through the Gray
+# synchroniser and its decoder, so every count ends three cycles before its decision.
+SYNC_CYCLES = 3
+CODE_CYCLES = 1  # the pump code is set an edge after the gain count's decision
 
 
 def count(frequency_hz, ratio, f_ref):
@@ -39,7 +43,8 @@ class Calibration:
     count_mid: int
     count_shift: int
     trials: list = field(default_factory=list)  # (band, count, kept) of each decision
-    cycles: int = 0  # reference cycles spent waiting and counting
+    cycles: int = 0  # reference cycles from the first band change to hold falling, or to the failure
+    failed: bool = False  # no band reaches the threshold, or the slowest is still above the target
 
 
 def band_search(band_hz, ratio, f_ref):
@@ -67,17 +72,32 @@ def pump_code(delta):
     return errors.index(min(errors))
 
 
-def calibrate(corner):
-    band, count_mid, trials = band_search(corner.oscillator.band_hz, corner.ratio, corner.f_ref)
-    cycles = len(trials) * (BAND_SETTLE_CYCLES + COUNT_CYCLES)
+def calibrate(corner, override=None):
+    """The logic's calibration: the search, or the override band alone, then the gain count.
 
-    # Band 0 was never counted during the search.
+    A failed calibration stops at the count that shows it, with the pump code left at 1.
+    """
+    band_cycles = BAND_SETTLE_CYCLES + COUNT_CYCLES + SYNC_CYCLES
+    bands = corner.oscillator.band_hz
+    if override is None:
+        band, count_mid, trials = band_search(bands, corner.ratio, corner.f_ref)
+        cycles = len(trials) * band_cycles
+        if band == 15 and count_mid > TARGET_COUNTS + HALF_STEP_COUNTS:
+            return Calibration(band, 1, count_mid, None, trials, cycles, failed=True)
+    else:
+        if not 0 <= override < 16:
+            raise ValueError(f"override band {override} is not 0..15")
+        band, count_mid, trials, cycles = override, None, [], 0
+
+    # Band 0, or the override band, was never counted during the search.
     if count_mid is None:
-        count_mid = count(corner.oscillator.band_hz[0], corner.ratio, corner.f_ref)
-        cycles += BAND_SETTLE_CYCLES + COUNT_CYCLES
+        count_mid = count(bands[band], corner.ratio, corner.f_ref)
+        cycles += band_cycles
+        if override is None and count_mid < THRESHOLD:
+            return Calibration(band, 1, count_mid, None, trials, cycles, failed=True)
 
     tuning = oscillator.Tuning(corner.oscillator, band)
     count_shift = count(tuning.shift_hz, corner.ratio, corner.f_ref)
-    cycles += SHIFT_SETTLE_CYCLES + COUNT_CYCLES
+    cycles += SHIFT_SETTLE_CYCLES + COUNT_CYCLES + SYNC_CYCLES + CODE_CYCLES
     code = pump_code(count_shift - count_mid)
     return Calibration(band, code, count_mid, count_shift, trials, cycles)

@@ -51,10 +51,14 @@ class Loop:
         self.state = state
         self.divided = 0.0
 
+    def error(self):
+        """Feedback edge less reference edge, in seconds, at the reference edge the state has reached."""
+        return (self.divided - self.state[4]) / self.frequency(self.state)
+
     def step(self, ratio):
         """Phase error at this reference edge, then the cycle that follows it."""
         state = self.state
-        error = (self.divided - state[4]) / self.frequency(state)
+        error = self.error()
         a, b = self.equations(state[3])
         elapsed = 0.0
         for duration, current in pump.pulses(

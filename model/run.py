@@ -84,6 +84,8 @@ def step_response(corner, phase_step_s=150e-12, cycles=64, vctrl=None, band=None
 
 def report(corner):
     calibrated = calibration.calibrate(corner)
+    if calibrated.failed:
+        raise RuntimeError(f"calibration failed at {corner.name}, trials {calibrated.trials}")
     rows = loop_figures(corner, calibrated)
     bandwidth = max((row[1] for row in rows), key=lambda value: abs(value - TARGET_BANDWIDTH_HZ))
     peaking = max(row[2] for row in rows)

@@ -255,12 +255,44 @@ def test_band_search_steps_once_across_a_step():
 
 
 def test_band_search_none_kept_costs_one_count():
-    corner = example_corner(offset=-0.5e9)
+    corner = example_corner(offset=-0.245e9)
     result = calibration.calibrate(corner)
     assert result.band == 0
     assert all(not kept for _, _, kept in result.trials)
-    # four trials, band 0, then the gain count, each after its wait
-    assert result.cycles == 4 * (32 + 1024) + (32 + 1024) + (256 + 1024)
+    # four trials, band 0, then the gain count and the pump code, each count after its wait and with its latency
+    assert result.cycles == 4 * (32 + 1024 + 3) + (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
+    assert not result.failed
+
+
+def test_calibration_fails_when_band_0_is_too_slow():
+    corner = example_corner(offset=-1.0e9)
+    result = calibration.calibrate(corner)
+    assert result.failed and result.band == 0 and result.count_mid < calibration.THRESHOLD
+    assert result.count_shift is None
+    assert result.cycles == 5 * (32 + 1024 + 3)
+    with pytest.raises(RuntimeError, match="calibration failed"):
+        startup.lock_time_s(corner, result)
+
+
+def test_calibration_fails_when_band_15_is_too_fast():
+    corner = example_corner(offset=1.0e9)
+    result = calibration.calibrate(corner)
+    assert result.failed and result.band == 15
+    assert result.count_mid > calibration.TARGET_COUNTS + calibration.HALF_STEP_COUNTS
+    assert result.cycles == 4 * (32 + 1024 + 3)
+
+
+def test_calibration_override_counts_its_band_alone():
+    corner = example_corner()
+    result = calibration.calibrate(corner, override=3)
+    assert result.band == 3 and not result.failed and result.trials == []
+    assert result.count_mid == calibration.count(corner.oscillator.band_hz[3], 24, 125e6)
+    assert result.cycles == (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
+
+
+def test_calibration_override_out_of_range_raises():
+    with pytest.raises(ValueError):
+        calibration.calibrate(example_corner(), override=16)
 
 
 def test_band_search_wrong_length_raises():
@@ -281,7 +313,7 @@ def test_calibration_picks_each_code(delta, code):
     assert result.band == 8
     assert result.count_shift - result.count_mid == delta
     assert result.code == code
-    assert result.cycles == 4 * (32 + 1024) + (256 + 1024)
+    assert result.cycles == 4 * (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
 
 
 # lock detector
@@ -309,7 +341,7 @@ def test_lock_time_counts_timeline():
     corner = example_corner()
     result = calibration.calibrate(corner)
     time = startup.lock_time_s(corner, result)
-    assert time >= 1e-6 + 5504 * 8e-9 - 1e-12
+    assert time >= 1e-6 + (5520 + 256 + 3) * 8e-9 - 1e-12
     assert time < 50e-6
 
 

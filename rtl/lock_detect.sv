@@ -1,0 +1,90 @@
+// Lock detector on clk_ref.
+// Lock is declared on phase, after 256 reference cycles in a row in which neither PFD flag was seen. Four flagged
+// cycles within the last 64 clear it. A 1,024-cycle count of clk_div edges more than one edge from 1,024, a
+// stopped clk_div or a lost reference clear it too, and also restart the clean run. The flag of a reference edge is read here
+// three edges later (the PFD's own flip-flop and two synchroniser stages), so arming is delayed by three edges
+// and the first cycle counted is the first after hold falls.
+module lock_detect (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        arm,          // loop closed
+    input  logic        late,         // synchronised
+    input  logic        early,        // synchronised
+    input  logic [11:0] count,        // clk_div edges, sampled two edges earlier
+    input  logic        div_stopped,
+    input  logic        ref_lost,     // synchronised from clk_div
+    output logic        locked,
+    output logic        lost          // pulse as locked falls
+);
+
+    localparam int CLEAN      = 256;
+    localparam int HISTORY    = 64;
+    localparam int MAX_FLAGS  = 4;
+    localparam int WINDOW     = 1024;
+    localparam int SLACK      = 1;
+
+    logic [2:0]         armed_delay;
+    logic               armed;
+    logic               flagged;
+    logic [8:0]         clean;
+    logic [HISTORY-1:0] history;
+    logic [6:0]         flags, flags_next;
+    logic [9:0]         window_timer;
+    logic [11:0]        opening, measured;
+    logic               window_end, off_frequency, restart, reach;
+
+    assign armed         = armed_delay[2];
+    assign flagged       = late || early;
+    assign flags_next    = flags + 7'(flagged) - 7'(history[HISTORY-1]);
+    assign measured      = count - opening;
+    assign window_end    = window_timer == 10'(WINDOW - 1);
+    assign off_frequency = window_end && (measured > 12'(WINDOW + SLACK) || measured < 12'(WINDOW - SLACK));
+    assign restart       = !armed || div_stopped || ref_lost || off_frequency;
+    assign reach         = !flagged && clean == 9'(CLEAN - 1);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            armed_delay  <= '0;
+            clean        <= '0;
+            history      <= '0;
+            flags        <= '0;
+            window_timer <= '0;
+            opening      <= '0;
+            locked       <= 1'b0;
+            lost         <= 1'b0;
+        end else begin
+            armed_delay <= {armed_delay[1:0], arm};
+            lost        <= 1'b0;
+
+            if (!armed) begin
+                history <= '0;
+                flags   <= '0;
+            end else begin
+                history <= {history[HISTORY-2:0], flagged};
+                flags   <= flags_next;
+            end
+
+            if (!armed || window_end) begin
+                window_timer <= '0;
+                opening      <= count;
+            end else begin
+                window_timer <= window_timer + 10'd1;
+            end
+
+            if (restart || flags_next >= 7'(MAX_FLAGS)) begin
+                locked <= 1'b0;
+                lost   <= locked;
+            end
+
+            if (restart || flagged) begin
+                clean <= '0;
+            end else if (reach) begin
+                clean  <= 9'(CLEAN);
+                locked <= 1'b1;
+            end else if (clean != 9'(CLEAN)) begin
+                clean <= clean + 9'd1;
+            end
+        end
+    end
+
+endmodule

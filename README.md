@@ -14,19 +14,44 @@ switch gates turn over some 50 ns to soften a band change. At ff the loop still 
 the swing there still exceeds the rating. Both are listed in `signoff/pending`.
 
 The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
-below it without a new search. Each count waits 32 reference cycles after its band changes. The loop's bandwidth moves with Icp times Kvco, which changes
-between corners and along each band. After the band search, a gain count at a second held level (0.7 vdd) sets a
-two-bit pump code, 135 to 270 µA. The rules that the
-control logic must follow are in `doc/control_logic.rst`.
+below it without a new search. Each count waits 32 reference cycles after its band changes. The loop's bandwidth moves
+with Icp times Kvco, which changes between corners and along each band. After the band search, a gain count at a second
+held level (0.7 vdd) sets a two-bit pump code, 135 to 270 µA.
+
+The control logic `pll_ctrl` runs on the reference and on the divider's output. It enables the oscillator, searches
+the band and counts the gain with vctrl held, releases the loop, and declares lock after 256 reference cycles with
+neither PFD flag. A search that cannot succeed, a lock that never comes and a stopped clock each end with `cal_fail`
+set and vctrl released. Its rules, crossings and timeline are in `doc/control_logic.rst`.
 
 ```
- ref ─► buffer ─► pfd ─up/dn─► cp ─► lf ──vctrl──► vco on vdd_osc (Colpitts, 4-bit bank, amplitude loop, buffer)
-                   ▲            ▲     ▲ hold, shift        ▲ band[3:0]              │ ck          │ ckb
-                   │ fb         │ icp[1:0]                 │                        ▼             ▼
-                   └────────────┼─────┼──── fdiv ◄── mmd 4 × tspc23 (16 + p)      div2 ─► cml_buf ─► out_p, out_n
-                                │     │                   ▲ p[3:0]
-                          bias_cgm    pll_ctrl: sequencer, band search, gain count, lock detect, registers, mash111
+ ref ─► buffer ─┬─► pfd ─up/dn─► cp ─► lf ─vctrl─► vco on vdd_osc ─ck, ckb─► div2 ─► cml_buf ─► out_p, out_n
+                │   ▲ │          ▲     ▲           ▲         │ ck
+                │   │ │ late,    │ icp │ hold,     │ band    ▼
+                │   │ │ early    │     │ shift     │   mmd 4 × tspc23 (16 + p) ─┐
+                │ fb│ │          │     │           │         ▲ p                 │ fdiv
+                │   └─┼──────────┼─────┼───────────┼─────────┼───────────────────┤
+        clk_ref │     ▼          │     │           │         │                   │ clk_div
+                └─► pll_ctrl ────┴─────┴───────────┴─────────┴───────────────────┘
+                    startup_seq, band_search, gain_cal, lock_detect, pll_regs, spread_tri, mash111
+                    en ─► bias_cgm, cp, vco   APB3, rst_n ◄─►   ─► locked, cal_done, cal_fail
 ```
+
+| Register | Address | Bits | Field | Reset |
+|---|---|---|---|---|
+| CTRL | 0 | 0 | spread enable, taken in lock, switched at the top of the triangle | 0 |
+| | | 1 | band override enable, taken at the next calibration | 0 |
+| | | 7:4 | override band | 0 |
+| | | 8 | start calibration, reads 0 | 0 |
+| | | 9 | auto relock | 0 |
+| DEPTH | 1 | 12:0 | down-spread depth in units of 2^-16 of the ratio, taken at the next switch-on | 7864 (0.12, 0.5 % of 24) |
+| STATUS | 2 | 0, 1, 2 | locked, cal_done, cal_fail (read only) | 0 |
+| | | 3 | triangle running (read only) | 0 |
+| | | 7:4 | band in use (read only) | 0 |
+| COUNT | 3 | 11:0 | last count of the calibration (read only) | 0 |
+
+The register port is APB3 on `clk_ref` with no wait states (psel, penable, pwrite, paddr[3:0], pwdata[15:0],
+prdata[15:0], pready, pslverr). A write to STATUS or COUNT, or any access to addresses 4 to 15, answers with pslverr and
+changes nothing.
 
 ## Results
 
@@ -77,7 +102,7 @@ open with the bandwidth and peaking rows, whose repair it shares.
 
 The closed loop on transistors costs about 38 CPU minutes a corner for 64 reference cycles, so the loop bench uses
 the two runs that the specification allows in its place. Both start at the band's lock point with the feedback edge
-150 ps late, after the bench has searched the band at vdd/2 as the logic will and set the pump code from the gain
+150 ps late, after the bench has searched the band at vdd/2 as the logic does and set the pump code from the gain
 count.
 
 | Run | Transistors | Behavioural | Cycles | Figures |
@@ -123,7 +148,10 @@ the `bank` bench's folder at tt.
 | div2 | circuits/div2.spice | TSPC divide-by-2 with both phases |
 | cml_buf | circuits/cml_buf.spice | CML output buffer into 150 fF each side |
 | vco, mmd, pll | circuits/ | parents that only wire the leaves |
-| mash111 | rtl/mash111.sv | MASH 1-1-1 modulator, idles at p = 8 with spread off |
+| pll_ctrl | rtl/pll_ctrl.sv | control logic, wiring only |
+| startup_seq, band_search, gain_cal, lock_detect, pll_regs | rtl/ | sequencer, band search and gain count, pump code, lock detector, registers, on clk_ref |
+| spread_tri, mash111 | rtl/ | triangle profile and MASH 1-1-1 modulator on clk_div, p = 8 with spread off |
+| edge_count, ref_watch, sync_bit, reset_sync | rtl/ | crossings between clk_ref and clk_div, and the watchdogs |
 
 Band bit 1 closes its switch, adds capacitance and lowers the frequency. With spread off, p is 8 and the feedback
 ratio is 24.
@@ -134,7 +162,7 @@ ratio is 24.
 filter's state equations, which are integrated exactly over the pulse and the rest of the cycle, and the oscillator
 integrates vctrl through the local slope of its measured tuning curve. Its transfer follows the amplitude loop, with
 the settled gain at low frequency and the frozen gain above the amplitude loop's bandwidth. The divider follows the
-modulator of `model/mash.py`. The band search and the gain calibration work on counts, as the logic will. Transfer
+modulator of `model/mash.py`. The band search and the gain calibration work on counts with the logic's timeline, edge for edge. Transfer
 functions use python-control for the bandwidth, the peaking and the noise of each source at the output.
 
 ## Sign-off and tests
@@ -147,13 +175,14 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 
 | Command | What it runs |
 |---|---|
-| `make test` | pytest: known answers of the measurement code, the benches' readers and the model, and the cocotb bench of `mash111` on Icarus |
+| `make test` | pytest: known answers of the measurement code, the benches' readers and the model, the cocotb benches of the logic on Icarus, and its synthesis in Yosys |
 | `make signoff` | `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
 `make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
 unless each bit adds 1.6 to 2.4 times the bit below. `make test` runs it, and it catches the planted bank fault.
 `make bank`, `make loop`, `make model` and `make spur` run one bench at tt while designing, and `make plots` redraws
-the plots from the folders of a whole run. `make crossings` runs each block's shortest bench at the four crossings of
+the plots from the folders of a whole run. `make logic` runs the logic bench alone, and
+`make corners RUNS=... RUN_NAME=...` saves the model bench's corners of a whole run for it in `tests/cases/corners`. `make crossings` runs each block's shortest bench at the four crossings of
 the specification's ranges, outside CI, and the design notes record its figures.
 
 ## Layout of the repository
@@ -162,9 +191,9 @@ the specification's ranges, outside CI, and the design notes record its figures.
 |---|---|
 | circuits/ | one block a file, leaves and parents |
 | benches/ | command benches, block runs shared by them (`benches/blocks`), plot scripts |
-| rtl/, tb/ | SystemVerilog and its cocotb bench |
+| rtl/, tb/ | SystemVerilog, its cocotb benches and the plant that closes the logic's loops around the model |
 | model/ | the sampled loop model and the bit-exact model of the modulator |
 | measure/ | waveform measurements and the ngspice runner |
 | signoff/ | configuration, locked limits, open items |
-| tests/ | pytest, planted faults |
+| tests/ | pytest, planted faults, the model's corners for the logic bench (`tests/cases/corners`) |
 | doc/ | design review, design notes, control-logic rules, plots |
