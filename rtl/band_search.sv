@@ -1,9 +1,8 @@
 // Band search and gain count on clk_ref, with vctrl held.
-// The four band bits are decided MSB first. A set bit lowers the frequency, so a trial bit is kept while its count
-// of clk_div edges over 1,024 reference cycles is still at or above the target less half a step (1,019), and the
-// search ends on the slowest band that reaches it. The kept band is then counted again with the held level moved
-// to 0.7 vdd, and the difference of the two counts sets the pump code. A count that no band can reach, or a
-// count still above the target plus half a step in the slowest band, ends the search with fail.
+// The four band bits are decided MSB first, and since a set bit lowers the frequency, a trial bit is kept while its
+// count of clk_div edges over 1,024 reference cycles is at least the target less half a step (1,019). The kept band
+// is then counted with the held level at 0.7 vdd, and the difference of the two counts sets the pump code. The search
+// fails when no band reaches the threshold, or when the slowest band still counts above the target plus half a step.
 module band_search (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -11,7 +10,7 @@ module band_search (
     input  logic        abort,           // pulse, ends a search at once with vctrl released
     input  logic        override_en,     // count this band instead of searching
     input  logic [3:0]  override_band,
-    input  logic [11:0] count,           // clk_div edges, sampled two edges earlier
+    input  logic [11:0] count,           // clk_div edges, sampled three edges earlier
     output logic [3:0]  band,
     output logic        hold,
     output logic        shift,

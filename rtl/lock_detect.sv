@@ -1,20 +1,18 @@
 // Lock detector on clk_ref.
-// Lock is declared on phase, after 256 reference cycles in a row in which neither PFD flag was seen. Four flagged
-// cycles within the last 64 clear it. A 1,024-cycle count of clk_div edges more than one edge from 1,024, a
-// stopped clk_div or a lost reference clear it too, and also restart the clean run. The flag of a reference edge is read here
-// three edges later (the PFD's own flip-flop and two synchroniser stages), so arming is delayed by three edges
-// and the first cycle counted is the first after hold falls.
+// Lock is declared after 256 reference cycles in a row with neither PFD flag. Four flagged cycles within the last 64
+// clear it, and a 1,024-cycle count of clk_div edges more than one edge off, a stopped clk_div or a lost reference
+// also restart the clean run. A flag is read three edges after its reference edge, so arming waits as long and the
+// first cycle counted is the first after hold falls.
 module lock_detect (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        arm,          // loop closed
     input  logic        late,         // synchronised
     input  logic        early,        // synchronised
-    input  logic [11:0] count,        // clk_div edges, sampled two edges earlier
+    input  logic [11:0] count,        // clk_div edges, sampled three edges earlier
     input  logic        div_stopped,
     input  logic        ref_lost,     // synchronised from clk_div
-    output logic        locked,
-    output logic        lost          // pulse as locked falls
+    output logic        locked
 );
 
     localparam int CLEAN      = 256;
@@ -51,10 +49,8 @@ module lock_detect (
             window_timer <= '0;
             opening      <= '0;
             locked       <= 1'b0;
-            lost         <= 1'b0;
         end else begin
             armed_delay <= {armed_delay[1:0], arm};
-            lost        <= 1'b0;
 
             if (!armed) begin
                 history <= '0;
@@ -71,10 +67,7 @@ module lock_detect (
                 window_timer <= window_timer + 10'd1;
             end
 
-            if (restart || flags_next >= 7'(MAX_FLAGS)) begin
-                locked <= 1'b0;
-                lost   <= locked;
-            end
+            if (restart || flags_next >= 7'(MAX_FLAGS)) locked <= 1'b0;
 
             if (restart || flagged) begin
                 clean <= '0;

@@ -39,7 +39,7 @@ module pll_ctrl (
     logic        cal_done_ref, cal_fail_ref;
     logic        search_hold, search_shift, search_busy, search_done, search_fail;
     logic [11:0] last_count;
-    logic        locked_ref, lost;
+    logic        locked_ref;
 
     reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rst_ref_n));
     reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_n_sync(rst_div_n));
@@ -81,7 +81,7 @@ module pll_ctrl (
     lock_detect lock (
         .clk_ref(clk_ref), .rst_n(rst_ref_n), .arm(closed && !search_hold && !sequence_hold),
         .late(late_sync), .early(early_sync), .count(count), .div_stopped(div_stopped), .ref_lost(ref_lost_sync),
-        .locked(locked_ref), .lost(lost));
+        .locked(locked_ref));
 
     assign spread_request = spread && spread_allow;
 

@@ -1,10 +1,6 @@
 // APB3 register block on clk_ref, with no wait states. Read data and the error response are registered in the
 // setup phase, so both are stable through the access phase. A write to STATUS or COUNT, or any access to an
 // address beyond COUNT, ends with pslverr and changes nothing.
-// DEPTH reaches clk_div as depth_applied, which follows DEPTH only after spread has been off and the triangle
-// stopped for eight reference cycles. clk_div reads it as spread switches on, so a request that is still crossing
-// has made spread_busy high before the word can move, and a DEPTH written while spread is on is kept for the
-// next switch-on.
 module pll_regs (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -56,6 +52,9 @@ module pll_regs (
         end else begin
             start <= 1'b0;
 
+            // DEPTH crosses to clk_div only after spread has been off and the triangle stopped for eight cycles.
+            // A request still in its synchroniser has then raised spread_busy, so the word never moves while
+            // clk_div reads it at switch-on, and a DEPTH written with spread on waits for the next switch-on.
             if (spread || spread_busy) begin
                 quiet <= '0;
             end else if (quiet != 3'd7) begin

@@ -1,12 +1,8 @@
 // Triangle profile of the down-spread, on clk_div.
-// One period is 4,000 divider cycles, which in lock are reference cycles, so the profile repeats at 31.25 kHz. The
-// fraction falls from the top (ratio 24) by depth * 2^8 / 2,000 each cycle for 2,000 cycles and rises again. We
-// keep the quotient and remainder of depth * 2^8 * distance / 2,000 and step them by those of depth * 2^8 / 2,000,
-// which a serial division works out in 21 cycles at switch-on, so no cycle needs a multiplier or a divider.
-// To keep one short adder in each cycle at 6.3 ns, the remainder runs a position ahead of the quotient, and the
-// quotient's upper ten bits take the carry of its lower eleven a cycle later. frac and spread_en therefore leave a
-// cycle after the position they belong to.
-// Spread starts and stops only at the top, where the ratio is 24 and the loop sees no step.
+// One period is 4,000 divider cycles (31.25 kHz in lock), in which the fraction falls from the top (ratio 24) by
+// depth * 2^8 / 2,000 a cycle for 2,000 cycles and rises again. We step the quotient and remainder of
+// depth * 2^8 * distance / 2,000 by those of depth * 2^8 / 2,000, which a serial division works out in 21 cycles at
+// switch-on, so no cycle needs a multiplier. Spread starts and stops only at the top, where the loop sees no step.
 module spread_tri (
     input  logic        clk_div,
     input  logic        rst_n,
@@ -40,7 +36,8 @@ module spread_tri (
     logic [11:0] up_sum, down_sum;
     logic        carry, borrow;
 
-    // quotient, lower bits at the position and upper bits a position behind
+    // To keep one short adder in each cycle at 6.3 ns, the quotient's upper ten bits take the carry of its lower
+    // eleven a cycle later, so frac and spread_en leave a cycle after the position they belong to.
     logic [10:0] low;
     logic [11:0] low_sum;
     logic [9:0]  high, high_operand, high_next;

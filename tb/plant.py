@@ -20,7 +20,7 @@ WATCHED = ("en", "hold", "shift", "band", "icp", "locked", "cal_done", "cal_fail
 
 
 def load_corner(name):
-    """A corner of the model bench, with the bands it did not run filled in from a straight line through those it did."""
+    """A corner of the model bench, the bands it did not run filled in on a straight line through those it did."""
     corner = parameters.from_dict(json.loads((CORNERS / f"{name}.json").read_text())["corner"])
     bands = corner.oscillator.band_hz
     known = [b for b in range(16) if bands[b] is not None]
