@@ -845,6 +845,12 @@ A store of ngspice runs keyed by what each simulates was tried, so that the loop
 back the model bench's band, tuning and frozen runs. It cut the model bench under the fault at ss to 54 s, with the
 same jitter, but a bench's figures must come from its own runs at its corner, so it was dropped.
 
+The whole ``.ci/run`` of 5ab41f7, with the logic and its fault, took 46 minutes in a clean clone on this machine and
+ended in SIGNOFF OPEN: the tests 146 s, the specification 1,785 s and the three faults 813 s. The logic bench ran its
+23 cases in about 90 s on one core, and its fault in 86 s. With three faults signoff ran each on two jobs, so the pump
+fault's three model corners took 13.5 minutes against 8.5 in the whole run of 292949b. The saved corners of the logic
+bench equal the model bench's parameters of this run.
+
 Crossings of the ranges
 -----------------------
 

@@ -55,11 +55,12 @@ changes nothing.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 292949b in a clean clone on an 8-core machine, on the
+The figures below come from one whole `.ci/run` of commit 5ab41f7 in a clean clone on an 8-core machine, on the
 schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs). It took 45 minutes: 1 for the tests, 35 for the specification and 8.5 for the two
-faults, and ended in SIGNOFF OPEN. The source column says whether a figure comes from the transistors or from the
-loop model on parameters that the same bench measured at that corner.
+wcs) and ff (1.26 V, -40 °C, bcs). It took 46 minutes: 2.4 for the tests, 30 for the specification and 13.5 for the
+three faults, and ended in SIGNOFF OPEN. The source column says whether a figure comes from the transistors, from the
+loop model on parameters that the same bench measured at that corner, or from the RTL. Apart from the lock time, which
+now follows the logic's timeline, every figure of the analog benches equals that of the whole run of 292949b.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +74,7 @@ loop model on parameters that the same bench measured at that corner.
 | Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.01 | 0.92 | 0.19 | bank | transistors | |
 | Amplitude loop crossover (MHz) | at least 13 | 29.53 | 13.15 | 47.13 | amploop | transistors | met |
 | Amplitude loop phase margin (degrees) | at least 45 | 85.4 | 103.4 | 55.0 | amploop | transistors | met (band 8 only) |
-| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.54 | 47.08 | 47.41 | model | model | met |
+| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.69 | 47.23 | 47.56 | model | model, on the logic's timeline | met |
 | Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 2.70 | 0.82 | model | model | unmet, pending |
 | Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.40 | 0.96 | 1.92 | model | model | unmet at ff, pending |
 | Room between the reach and the ends of the band's curve (MHz) | at least 0 | -10.77 | -13.82 | -7.38 | model | model | unmet, pending |
@@ -94,6 +95,9 @@ loop model on parameters that the same bench measured at that corner.
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
+| Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
+| Cases run by the logic's benches | at least 6 | 23 | | | logic | RTL on Icarus | met |
+| Setup and hold slack after routing, routing violations | at least 0, 0 | | | | flow | | not built, pending |
 
 The search aims at the ratio of 24 with spread off. Aimed at the spread's centre it kept a band one step slower
 calibrated at -40 °C, whose lock point at 125 °C lay 26 mV above the pump's window (whole run of c09d0f2). The reach
@@ -162,8 +166,9 @@ ratio is 24.
 filter's state equations, which are integrated exactly over the pulse and the rest of the cycle, and the oscillator
 integrates vctrl through the local slope of its measured tuning curve. Its transfer follows the amplitude loop, with
 the settled gain at low frequency and the frozen gain above the amplitude loop's bandwidth. The divider follows the
-modulator of `model/mash.py`. The band search and the gain calibration work on counts with the logic's timeline, edge for edge. Transfer
-functions use python-control for the bandwidth, the peaking and the noise of each source at the output.
+modulator of `model/mash.py`. The band search and the gain calibration work on counts with the logic's timeline,
+edge for edge. Transfer functions use python-control for the bandwidth, the peaking and the noise of each source at the
+output.
 
 ## Sign-off and tests
 
