@@ -850,6 +850,8 @@ ended in SIGNOFF OPEN: the tests 146 s, the specification 1,785 s and the three 
 23 cases in about 90 s on one core, and its fault in 86 s. With three faults signoff ran each on two jobs, so the pump
 fault's three model corners took 13.5 minutes against 8.5 in the whole run of 292949b. The saved corners of the logic
 bench equal the model bench's parameters of this run.
+The whole run of e18dc73, after a change of RTL comments, an unused output of ``lock_detect`` and the logic fault's
+patch made against the band search as it stands, took 45 minutes with the same figures and the same verdict.
 
 Crossings of the ranges
 -----------------------

@@ -63,23 +63,23 @@ module band_search (
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            timer      <= '0;
-            bit_index  <= '0;
-            band       <= '0;
-            kept_band  <= '0;
-            any_kept   <= 1'b0;
-            forced     <= 1'b0;
-            kept_count <= '0;
+            state       <= IDLE;
+            timer       <= '0;
+            bit_index   <= '0;
+            band        <= '0;
+            kept_band   <= '0;
+            any_kept    <= 1'b0;
+            forced      <= 1'b0;
+            kept_count  <= '0;
             count_mid   <= '0;
             count_shift <= '0;
             opening     <= '0;
-            hold       <= 1'b0;
-            shift      <= 1'b0;
-            icp        <= 2'd1;
-            done       <= 1'b0;
-            fail       <= 1'b0;
-            last_count <= '0;
+            hold        <= 1'b0;
+            shift       <= 1'b0;
+            icp         <= 2'd1;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+            last_count  <= '0;
         end else begin
             done  <= 1'b0;
             fail  <= 1'b0;
