@@ -107,6 +107,15 @@ async def cold_start_at(dut, name):
     assert dut.cal_done.value
 
 
+async def locked_at_tt(dut, control=None):
+    """A cold start at tt that has reached lock."""
+    corner = load_corner("tt")
+    expected = calibration.calibrate(corner)
+    plant = await start(dut, corner, control)
+    await run_until(dut, plant, lambda: dut.locked.value, model_lock_cycles(corner, expected) + 200, "lock")
+    return corner, expected, plant
+
+
 @cocotb.test()
 async def cold_start_tt(dut):
     await cold_start_at(dut, "tt")
@@ -164,10 +173,7 @@ async def bands_shifted_across_a_step(dut):
 @cocotb.test()
 async def spread_in_lock(dut):
     # second review, case 4: late and early from the modulator's phase, and lock must hold
-    corner = load_corner("tt")
-    expected = calibration.calibrate(corner)
-    plant = await start(dut, corner)
-    await run_until(dut, plant, lambda: dut.locked.value, model_lock_cycles(corner, expected) + 200, "lock")
+    _, _, plant = await locked_at_tt(dut)
     plant.record_p = True
     await write(dut, CTRL, SPREAD)
     periods = 2
@@ -223,10 +229,7 @@ async def small_frequency_errors(dut):
 
 @cocotb.test()
 async def loss_of_lock_and_relock(dut):
-    corner = load_corner("tt")
-    expected = calibration.calibrate(corner)
-    plant = await start(dut, corner, AUTO_RELOCK)
-    await run_until(dut, plant, lambda: dut.locked.value, model_lock_cycles(corner, expected) + 200, "lock")
+    corner, expected, plant = await locked_at_tt(dut, AUTO_RELOCK)
     await run_cycles(dut, 100)
 
     # the oscillator jumps by a whole band step, faster than the loop can follow
@@ -266,10 +269,7 @@ async def band_override(dut):
 @cocotb.test()
 async def reference_stopped(dut):
     # DR-4: the reference stops for 20 us in lock, and lock returns after it
-    corner = load_corner("tt")
-    expected = calibration.calibrate(corner)
-    plant = await start(dut, corner, AUTO_RELOCK)
-    await run_until(dut, plant, lambda: dut.locked.value, model_lock_cycles(corner, expected) + 200, "lock")
+    corner, expected, plant = await locked_at_tt(dut, AUTO_RELOCK)
     await run_cycles(dut, 100)
 
     plant.stop_reference()

@@ -212,15 +212,21 @@ async def reset_with_divider_stopped(dut):
                   "release, X until %d cycles after en rose, then running", check.edges, DIV_START_CYCLES)
 
 
-@cocotb.test()
-async def reset_during_calibration(dut):
+async def running_after_reset(dut, label):
+    """Both clocks running with idle inputs, then one reset."""
     set_inputs(dut, IDLE_INPUTS)
     dut.rst_n.value = 1
     clocks = Clocks(dut)
     clocks.start(clocks.ref)
     clocks.start(clocks.div)
     await ClockCycles(dut.clk_ref, RESET_CYCLES)
-    await reset(dut, clocks, "first reset")
+    await reset(dut, clocks, label)
+    return clocks
+
+
+@cocotb.test()
+async def reset_during_calibration(dut):
+    clocks = await running_after_reset(dut, "first reset")
     for _ in range(SEARCH_WAIT_CYCLES):
         await RisingEdge(dut.clk_ref)
         if dut.search_busy.value == 1:
@@ -281,13 +287,7 @@ class Apb:
 
 @cocotb.test()
 async def register_access(dut):
-    set_inputs(dut, IDLE_INPUTS)
-    dut.rst_n.value = 1
-    clocks = Clocks(dut)
-    clocks.start(clocks.ref)
-    clocks.start(clocks.div)
-    await ClockCycles(dut.clk_ref, RESET_CYCLES)
-    await reset(dut, clocks, "register reset")
+    clocks = await running_after_reset(dut, "register reset")
     await ClockCycles(dut.clk_ref, 2)
     apb = Apb(dut)
 
