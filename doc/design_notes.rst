@@ -517,7 +517,93 @@ each count's opening was planned after the previous falling edge, and when the o
 cycle the edge came after it. It is now planned on the rising edge, with a window a flag's time longer.
 
 The logic fault (``tests/faults/logic_threshold_sign.patch``) sets the threshold at the target plus half a step. It
-fails seven of the bench's twelve closed-loop cases, the three cold starts among them.
+failed seven of the bench's twelve closed-loop cases, the three cold starts among them. On the repaired logic below it
+fails eleven of eighteen (the pll_ctrl cases on a copy of ``rtl/`` with the patch applied, 104 s): the three cold
+starts, ``bands_shifted_across_a_step``, ``loss_of_lock_and_relock``, ``reference_stopped``, ``divider_stopped``,
+``spread_and_start_in_one_write``, ``start_after_spread``, ``depth_after_recalibration`` and
+``locked_falls_with_a_start``.
+
+Repairs from the review of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review of the logic found seven faults, R-18 to R-24, and four of them as cocotb cases on a copy of 94c765e. Each
+is now a case of the logic bench or a check of the netlist, and each failed on the logic of 94c765e as quoted below
+(the new cases run on the old RTL through ``tb/runner.py``'s RTL folder).
+
+A spread and a start written together ran the triangle through the band search (R-18). The request was high for one
+reference cycle, RELOCK read the synchronised busy flag two edges later, before the request had crossed, and the
+search started. The down-spread raised the counts, and with the bands moved so that band 6 counts 1,016 the search
+kept band 6 where the model keeps band 5. The sequencer now counts the cycles since it last saw its registered request
+or the synchronised busy flag high, and spread is quiet once both have been low for 16 cycles. A request's round trip
+takes at most six reference cycles at the slowest clk_div the divider can give, 85 MHz (band 15 at ss, 2.65 GHz, over
+a ratio of 31): two clk_div edges to reach the busy flip-flop and three reference edges back. RELOCK starts the search
+only while spread is quiet and ``ref_lost`` has cleared. On the old RTL ``spread_and_start_in_one_write`` failed with
+"hold and spread_en both high on 4,027 reference cycles, the first 28 after the write; RTL band 6, pump code 3, model
+band 5, pump code 1", and ``start_after_spread`` failed for a start taken two cycles after spread with the same
+message, while starts three to six cycles after passed there. In lock the bench's clk_div edges fall within
+picoseconds of the reference's, so this run saw the window two cycles wide, narrower than the review's five. On the
+new RTL the request crossed each time, the triangle ran its period and the search began 4,049 cycles after the write.
+
+``spread_request`` and the triangle's ``busy`` were decodes of binary state that fed synchronisers, so a passing
+state code could send a pulse across (R-19). Each is now a flip-flop of its own clock, ``sequencer.spread_request`` on
+clk_ref and ``triangle.busy`` on clk_div, high from the edge that sees the request until ``spread_en`` has fallen at
+the top. The new ``tests/test_rtl_crossings.py`` reads the netlist that Yosys makes (``read_slang``, ``proc``,
+``flatten``, ``opt_clean``) and fails when the first stage of a synchroniser, every ``sync_bit`` and ``gray_meta``,
+is fed by anything but a flip-flop of the sending clock (only ``late`` and ``early`` may come from inputs), or when any
+other flip-flop reads a flip-flop of the other clock, apart from ``depth_applied`` into the triangle. On the old RTL
+it reports three crossings: ``spread_busy_crossing.meta`` through logic from ``triangle.spread_en`` and
+``triangle.state``, ``spread_request_crossing.meta`` through logic from ``registers.spread`` and ``sequencer.state``,
+and ``registers.prdata`` reading ``reference_watch.ref_lost`` on clk_div. On the new RTL it reports none, with seven
+first stages found.
+
+A DEPTH written with spread on was not taken at the switch-on after a recalibration (R-20): the register block waited
+for eight quiet cycles of the CTRL bit, which stays 1 through RELOCK, CALIBRATE and LOCKING. ``depth_applied`` now
+follows DEPTH while spread is quiet, as the sequencer counts it. It moves at the latest on the edge that raises a
+request, and clk_div reads it two of its own edges after the request's synchroniser has caught it. On the old RTL
+``depth_after_recalibration`` failed with "triangle step 1006 after the recalibration, DEPTH 3932 gives 503". On the
+new RTL the step is 503 and p equals the model's divider at that depth (``divider.triangle_frac`` with its depth)
+over 4,173 cycles.
+
+A divider dead at the first calibration edge left FAILED with vctrl held (R-21): the sequencer dropped its own hold
+only once the search was busy, and a clock fault on the first CALIBRATE edge came before that. The search's abort was
+also a registered pulse, so the search's hold fell an edge after ``cal_fail`` rose. The clock-fault branches of
+CALIBRATE and RELOCK now clear the sequencer's hold, and the abort is the clock fault itself, taken by the search
+before a start on the same edge, so ``hold`` is low from the edge that raises ``cal_fail``. On the old RTL
+``divider_never_starts`` failed with "vctrl held as cal_fail rises". On the new RTL ``cal_fail`` rises 125 cycles
+after ``en`` with ``hold`` low from that edge on.
+
+``locked`` stayed high for two cycles with ``hold`` high after a start in lock (R-22): the lock detector cleared it
+only through its armed signal, three edges behind ``arm``. Disarming now clears ``locked`` on the edge that sees it,
+the edge after the sequencer leaves RUN and before the search raises ``hold``, while arming still waits the three edges
+of the flags, so no lock time moves. On the old RTL ``locked_falls_with_a_start`` failed with "locked and hold both
+high on 2 reference cycles, the first 5 after the write". On the new RTL ``locked`` falls 4 cycles after the write
+begins and ``hold`` rises at 5.
+
+STATUS read ``locked``, ``cal_done`` and ``cal_fail`` gated by ``ref_lost``, a clk_div flip-flop, with no
+synchroniser (R-23). The register block now reads them gated by ``ref_lost_sync``. The outputs to the analog part keep
+the fast gating by the clk_div flip-flop, since a stopped reference freezes every clk_ref flip-flop. The crossing test
+above covers it, and the control-logic page's crossings table now names each crossing's source flip-flop.
+
+A search that kept no trial bit counted band 0 as well, and ``hold`` fell 6,704 reference cycles (53.6 us) after
+``en``, over the 50 us lock time (R-24). Band 0 now gets no count of its own. Band 1, the last trial, stays for the
+gain count, since its count at vdd/2 is already known, and band 0 is set on the edge that ``hold`` and ``shift`` fall,
+so every path of the search releases vctrl 5,645 cycles after ``en``. The model's bands share one slope, so band 1's
+gain is band 0's there. On silicon the gain at a fixed varactor goes as the cube of the frequency, about 3 % more in
+band 0 for the 1.06 % step of the model's tt bands, well inside the 20 to 33 % between pump codes. A band 0 too slow
+for the target is caught by the 2,048-cycle lock wait, ``cal_fail`` 7,694 cycles after ``en`` with vctrl released.
+``model/calibration.py`` does the same (``gain_band`` names the band of the gain counts), and ``model/startup.py``
+now says whether the chosen band reaches the target, gives the lock wait (``closed_cycles``, ``fail_cycles``) and
+raises when no lock comes. The normal path is unchanged: the model gives 47.688, 47.232 and 47.560 us at tt, ss and
+ff on the saved corners, and the cold-start cases lock at its cycles (5,961, 5,904 and 5,945). On the old RTL
+``target_in_band_0`` failed with "lock not seen within 6104 reference cycles" (the model's 5,904 plus 200), and
+``search_too_slow`` with "cal_fail after 5421 cycles, model 7694". On the new RTL the band-0 case locks at 5,904
+cycles, 47.23 us, as the model, and both impossible cases end in ``cal_fail`` at the model's cycle (7,694 and
+4,362).
+
+The plant stepped its loop once too often when a held divider edge fell within a flag's time after ``hold`` fell,
+because the loop was created during that edge's wait. The case with the target in band 0 then missed the loop's first
+edge, its PFD ran a cycle ahead and ``late`` stayed high. The plant now steps the loop only for edges that it tracked
+from their start.
 
 Bench times
 -----------

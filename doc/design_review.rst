@@ -326,3 +326,78 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
        model. The model's lock time rises to 47.54, 47.08 and 47.41 us at tt, ss and ff (whole run of c09d0f2).
      - lock_time at every corner, and the logic bench's cold-start cases, in which the plant opens each count 32
        cycles after the band change and the RTL's counts equal the model's.
+
+Review of the logic
+-------------------
+
+This review read every file of ``rtl/`` against the model and the control-logic page, with the cocotb benches, the
+plant, ``vco_buf``, the divider's drive bench, the fault patches, ``signoff/pll.toml``, ``signoff/pending`` and a
+whole ``.ci/run`` of 94c765e in a clean clone. It reproduced R-18, R-20, R-21 and R-22 as cocotb cases on a copy of
+94c765e. Each new case of the logic bench and the crossing check below failed on the logic of 94c765e and passes on
+the repaired logic (design notes, Control logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-18
+     - Spread and start in one write, in lock with spread off at tt with the bands moved so that band 6 counts
+       1,016: RELOCK read the synchronised busy flag before the one-cycle request had crossed, the search ran with
+       the triangle, and it kept band 6 where the model keeps band 5. A start two cycles after spread did the same.
+     - serious
+     - The sequencer counts the cycles since its registered request or the synchronised busy flag was high, spread
+       is quiet after 16, more than a request's round trip of at most six at 85 MHz of clk_div (band 15 at ss over
+       a ratio of 31), and RELOCK starts the search only while spread is quiet and ``ref_lost`` has cleared.
+     - the logic bench's ``spread_and_start_in_one_write`` and ``start_after_spread`` (start two to six cycles
+       after spread), each requiring no cycle with ``hold`` and ``spread_en`` both high and the model's band and code
+   * - R-19
+     - ``spread_request`` (``spread && state == RUN``) and the triangle's ``busy`` (``state != IDLE || spread_en``)
+       were decodes of binary state that fed synchronisers, so a passing state code could cross as a pulse.
+     - moderate
+     - Each is a flip-flop of its own clock, ``sequencer.spread_request`` on clk_ref and ``triangle.busy`` on
+       clk_div.
+     - ``tests/test_rtl_crossings.py``, which fails when a synchroniser's first stage is fed by anything but a
+       flip-flop of the sending clock (``late`` and ``early`` excepted) and reported both on 94c765e, and the
+       crossings table with each source flip-flop
+   * - R-20
+     - Lock with spread and auto relock, DEPTH 3,932 written while the triangle runs, then start: the register block
+       waited for eight quiet cycles of the CTRL bit, which stays 1 through the recalibration, and the triangle came
+       back with step 1,006 instead of 503.
+     - moderate
+     - ``depth_applied`` follows DEPTH while spread is quiet as the sequencer counts it, and moves at the latest on
+       the edge that raises a request.
+     - the logic bench's ``depth_after_recalibration``: step 503 and p equal to the model's divider at that depth
+   * - R-21
+     - clk_div never starts: ``cal_fail`` 125 cycles after ``en`` and FAILED with ``hold`` held high.
+     - minor
+     - Every branch of the sequencer into FAILED on a clock fault clears its hold, and the search's abort is the
+       clock fault itself, taken before a start, so ``hold`` is low from the edge that raises ``cal_fail``.
+     - the logic bench's ``divider_never_starts``
+   * - R-22
+     - A start written in lock left ``locked`` high for two cycles with ``hold`` high.
+     - minor
+     - Disarming clears ``locked`` on the edge that sees it, before the search raises ``hold``; arming still waits
+       for the flags.
+     - the logic bench's ``locked_falls_with_a_start``
+   * - R-23
+     - STATUS read ``locked``, ``cal_done`` and ``cal_fail`` gated by the clk_div flip-flop ``ref_lost`` with no
+       synchroniser, and the crossing was missing from the page's table.
+     - minor
+     - The register block reads them gated by ``ref_lost_sync``. The outputs to the analog part keep the clk_div
+       flip-flop.
+     - ``tests/test_rtl_crossings.py``, which fails when a flip-flop reads one of the other clock and reported
+       ``registers.prdata`` on 94c765e, and the crossings table
+   * - R-24
+     - A search that keeps no trial bit counted band 0 too, and ``hold`` fell 6,704 reference cycles (53.6 us) after
+       ``en``, over the 50 us lock time.
+     - moderate
+     - Band 0 gets no count: the gain is counted in band 1, the last trial, and band 0 is set as ``hold`` and
+       ``shift`` fall, on the normal timeline. A band 0 too slow for the target fails at the 2,048-cycle lock wait.
+       The model does the same.
+     - the logic bench's ``target_in_band_0`` (lock at the model's cycle, 47.23 us) and ``search_too_slow``
+       (``cal_fail`` at the lock wait at the model's cycle), and ``tests/test_model.py``

@@ -40,11 +40,12 @@ def count(frequency_hz, ratio, f_ref):
 class Calibration:
     band: int
     code: int
-    count_mid: int
+    count_mid: int  # counts of the gain band at vdd/2 and at 0.7 vdd
     count_shift: int
     trials: list = field(default_factory=list)  # (band, count, kept) of each decision
     cycles: int = 0  # reference cycles from the first band change to hold falling, or to the failure
-    failed: bool = False  # no band reaches the threshold, or the slowest is still above the target
+    failed: bool = False  # the slowest band is still above the target
+    gain_band: int = None  # the band, or band 1 when no trial was kept
 
 
 def band_search(band_hz, ratio, f_ref):
@@ -75,6 +76,10 @@ def pump_code(delta):
 def calibrate(corner, override=None):
     """The logic's calibration: the search, or the override band alone, then the gain count.
 
+    When no trial is kept, band 0 is taken without a count of its own. The gain is counted in band 1, the
+    last trial, whose count at vdd/2 is known, and band 0 is set as hold falls. The bands share one slope,
+    so band 1's gain is band 0's. Whether band 0 reaches the target shows only in the lock wait.
+
     A failed calibration stops at the count that shows it, with the pump code left at 1.
     """
     band_cycles = BAND_SETTLE_CYCLES + COUNT_CYCLES + SYNC_CYCLES
@@ -82,22 +87,20 @@ def calibrate(corner, override=None):
     if override is None:
         band, count_mid, trials = band_search(bands, corner.ratio, corner.f_ref)
         cycles = len(trials) * band_cycles
-        if band == 15 and count_mid > TARGET_COUNTS + HALF_STEP_COUNTS:
-            return Calibration(band, 1, count_mid, None, trials, cycles, failed=True)
+        gain_band = band
+        if count_mid is None:
+            gain_band, count_mid, _ = trials[-1]
+        elif band == 15 and count_mid > TARGET_COUNTS + HALF_STEP_COUNTS:
+            return Calibration(band, 1, count_mid, None, trials, cycles, failed=True, gain_band=band)
     else:
         if not 0 <= override < 16:
             raise ValueError(f"override band {override} is not 0..15")
-        band, count_mid, trials, cycles = override, None, [], 0
-
-    # Band 0, or the override band, was never counted during the search.
-    if count_mid is None:
+        band, gain_band, trials = override, override, []
         count_mid = count(bands[band], corner.ratio, corner.f_ref)
-        cycles += band_cycles
-        if override is None and count_mid < THRESHOLD:
-            return Calibration(band, 1, count_mid, None, trials, cycles, failed=True)
+        cycles = band_cycles
 
-    tuning = oscillator.Tuning(corner.oscillator, band)
+    tuning = oscillator.Tuning(corner.oscillator, gain_band)
     count_shift = count(tuning.shift_hz, corner.ratio, corner.f_ref)
     cycles += SHIFT_SETTLE_CYCLES + COUNT_CYCLES + SYNC_CYCLES + CODE_CYCLES
     code = pump_code(count_shift - count_mid)
-    return Calibration(band, code, count_mid, count_shift, trials, cycles)
+    return Calibration(band, code, count_mid, count_shift, trials, cycles, gain_band=gain_band)

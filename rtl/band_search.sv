@@ -1,13 +1,13 @@
 // Band search and gain count on clk_ref, with vctrl held.
 // The four band bits are decided MSB first, and since a set bit lowers the frequency, a trial bit is kept while its
-// count of clk_div edges over 1,024 reference cycles is at least the target less half a step (1,019). The kept band
-// is then counted with the held level at 0.7 vdd, and the difference of the two counts sets the pump code. The search
-// fails when no band reaches the threshold, or when the slowest band still counts above the target plus half a step.
+// count of clk_div edges over 1,024 reference cycles is at least the target less half a step (1,019). The last kept
+// trial, or band 1 when none is kept, is counted again at 0.7 vdd, the difference sets the pump code, and band 0 is
+// set as hold falls. The search fails when the slowest band still counts above the target plus half a step.
 module band_search (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        start,           // pulse, also restarts a search under way
-    input  logic        abort,           // pulse, ends a search at once with vctrl released
+    input  logic        abort,           // ends a search at once with vctrl released, before a start
     input  logic        override_en,     // count this band instead of searching
     input  logic [3:0]  override_band,
     input  logic [11:0] count,           // clk_div edges, sampled three edges earlier
@@ -85,7 +85,11 @@ module band_search (
             fail  <= 1'b0;
             timer <= timer + 11'd1;
 
-            if (start) begin
+            if (abort) begin
+                hold  <= 1'b0;
+                shift <= 1'b0;
+                state <= IDLE;
+            end else if (start) begin
                 hold      <= 1'b1;
                 shift     <= 1'b0;
                 kept_band <= '0;
@@ -100,10 +104,6 @@ module band_search (
                     bit_index <= 2'd3;
                     state     <= TRIAL;
                 end
-            end else if (abort && state != IDLE) begin
-                hold  <= 1'b0;
-                shift <= 1'b0;
-                state <= IDLE;
             end else begin
                 if ((state == TRIAL || state == SINGLE) && timer == 11'(OPEN_BAND)) opening <= count;
                 if (state == GAIN && timer == 11'(OPEN_GAIN)) opening <= count;
@@ -119,9 +119,10 @@ module band_search (
                             band      <= next_band | (4'b0001 << (bit_index - 2'd1));
                             bit_index <= bit_index - 2'd1;
                         end else if (!next_any) begin
-                            // no trial kept, so band 0 is counted as well
-                            band  <= 4'd0;
-                            state <= SINGLE;
+                            // none kept: band 1's gain stands for band 0's, which is set as hold falls
+                            count_mid <= measured;
+                            shift     <= 1'b1;
+                            state     <= GAIN;
                         end else if (next_band == 4'd15 && next_count > 12'(TARGET + HALF_STEP)) begin
                             hold  <= 1'b0;
                             fail  <= 1'b1;
@@ -135,16 +136,10 @@ module band_search (
                     end
                     SINGLE: if (timer == 11'(CLOSE_BAND)) begin
                         last_count <= measured;
+                        count_mid  <= measured;
                         timer      <= 11'd1;
-                        if (!forced && !keep) begin
-                            hold  <= 1'b0;
-                            fail  <= 1'b1;
-                            state <= IDLE;
-                        end else begin
-                            count_mid <= measured;
-                            shift     <= 1'b1;
-                            state     <= GAIN;
-                        end
+                        shift      <= 1'b1;
+                        state      <= GAIN;
                     end
                     GAIN: if (timer == 11'(CLOSE_GAIN)) begin
                         last_count  <= measured;
@@ -153,6 +148,7 @@ module band_search (
                     end
                     // a cycle for the pump code, so that the loop closes with it
                     CODE: begin
+                        if (!forced && !any_kept) band <= 4'd0;
                         icp   <= code;
                         hold  <= 1'b0;
                         shift <= 1'b0;

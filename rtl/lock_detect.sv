@@ -2,7 +2,7 @@
 // Lock is declared after 256 reference cycles in a row with neither PFD flag. Four flagged cycles within the last 64
 // clear it, and a 1,024-cycle count of clk_div edges more than one edge off, a stopped clk_div or a lost reference
 // also restart the clean run. A flag is read three edges after its reference edge, so arming waits as long and the
-// first cycle counted is the first after hold falls.
+// first cycle counted is the first after hold falls, while disarming clears lock on the edge that sees it.
 module lock_detect (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -37,7 +37,7 @@ module lock_detect (
     assign measured      = count - opening;
     assign window_end    = window_timer == 10'(WINDOW - 1);
     assign off_frequency = window_end && (measured > 12'(WINDOW + SLACK) || measured < 12'(WINDOW - SLACK));
-    assign restart       = !armed || div_stopped || ref_lost || off_frequency;
+    assign restart       = !arm || !armed || div_stopped || ref_lost || off_frequency;
     assign reach         = !flagged && clean == 9'(CLEAN - 1);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -32,10 +32,10 @@ module pll_ctrl (
     logic        spread, override_en, start, auto_relock;
     logic [3:0]  override_band;
     logic [12:0] depth_applied;
-    logic        spread_request, spread_request_sync, spread_busy, spread_busy_sync;
+    logic        spread_request, spread_request_sync, spread_busy, spread_busy_sync, spread_quiet;
     logic        spread_en;
     logic [23:0] frac;
-    logic        sequence_hold, search_start, search_abort, closed, spread_allow;
+    logic        sequence_hold, search_start, search_abort, closed;
     logic        cal_done_ref, cal_fail_ref;
     logic        search_hold, search_shift, search_busy, search_done, search_fail;
     logic [11:0] last_count;
@@ -62,15 +62,17 @@ module pll_ctrl (
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .spread(spread), .override_en(override_en), .override_band(override_band), .start(start),
         .auto_relock(auto_relock), .depth_applied(depth_applied),
-        .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .spread_busy(spread_busy_sync),
+        .locked(locked_ref && !ref_lost_sync), .cal_done(cal_done_ref && !ref_lost_sync),
+        .cal_fail(cal_fail_ref || ref_lost_sync), .spread_busy(spread_busy_sync), .spread_quiet(spread_quiet),
         .band(band), .last_count(last_count));
 
     startup_seq sequencer (
-        .clk_ref(clk_ref), .rst_n(rst_ref_n), .start(start), .auto_relock(auto_relock),
+        .clk_ref(clk_ref), .rst_n(rst_ref_n), .start(start), .auto_relock(auto_relock), .spread(spread),
         .search_busy(search_busy), .search_done(search_done), .search_fail(search_fail), .locked(locked_ref),
         .div_stopped(div_stopped), .ref_lost(ref_lost_sync), .spread_busy(spread_busy_sync),
         .en(en), .hold(sequence_hold), .search_start(search_start), .search_abort(search_abort),
-        .closed(closed), .spread_allow(spread_allow), .cal_done(cal_done_ref), .cal_fail(cal_fail_ref));
+        .closed(closed), .spread_request(spread_request), .spread_quiet(spread_quiet),
+        .cal_done(cal_done_ref), .cal_fail(cal_fail_ref));
 
     band_search search (
         .clk_ref(clk_ref), .rst_n(rst_ref_n), .start(search_start), .abort(search_abort),
@@ -83,16 +85,14 @@ module pll_ctrl (
         .late(late_sync), .early(early_sync), .count(count), .div_stopped(div_stopped), .ref_lost(ref_lost_sync),
         .locked(locked_ref));
 
-    assign spread_request = spread && spread_allow;
-
     spread_tri triangle (
         .clk_div(clk_div), .rst_n(rst_div_n), .request(spread_request_sync), .depth(depth_applied),
         .spread_en(spread_en), .frac(frac), .busy(spread_busy));
 
     mash111 modulator (.clk_div(clk_div), .rst_n(rst_div_n), .spread_en(spread_en), .frac(frac), .p(p));
 
-    // A reference that stops freezes every clk_ref flip-flop, so the watchdog on clk_div releases vctrl and
-    // flags the status at once.
+    // A reference that stops freezes every clk_ref flip-flop, so the watchdog on clk_div releases vctrl and flags
+    // the outputs at once. The register block reads the synchronised copy.
     assign hold     = (sequence_hold || search_hold) && !ref_lost;
     assign shift    = search_shift && !ref_lost;
     assign locked   = locked_ref && !ref_lost;

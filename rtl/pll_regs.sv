@@ -22,6 +22,7 @@ module pll_regs (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        spread_busy,    // synchronised from clk_div
+    input  logic        spread_quiet,   // no request and the triangle stopped, on both clocks
     input  logic [3:0]  band,
     input  logic [11:0] last_count
 );
@@ -31,7 +32,6 @@ module pll_regs (
 
     logic        setup, write_access;
     logic [12:0] depth;
-    logic [2:0]  quiet;
 
     assign pready       = 1'b1;
     assign setup        = psel && !penable;
@@ -46,22 +46,14 @@ module pll_regs (
             auto_relock   <= 1'b0;
             depth         <= DEPTH_RESET;
             depth_applied <= DEPTH_RESET;
-            quiet         <= '0;
             prdata        <= '0;
             pslverr       <= 1'b0;
         end else begin
             start <= 1'b0;
 
-            // DEPTH crosses to clk_div only after spread has been off and the triangle stopped for eight cycles.
-            // A request still in its synchroniser has then raised spread_busy, so the word never moves while
-            // clk_div reads it at switch-on, and a DEPTH written with spread on waits for the next switch-on.
-            if (spread || spread_busy) begin
-                quiet <= '0;
-            end else if (quiet != 3'd7) begin
-                quiet <= quiet + 3'd1;
-            end else begin
-                depth_applied <= depth;
-            end
+            // The word moves at the latest on the edge that raises a request, so it is still while clk_div reads it
+            // at switch-on.
+            if (spread_quiet) depth_applied <= depth;
 
             if (setup) begin
                 pslverr <= paddr > COUNT || (pwrite && (paddr == STATUS || paddr == COUNT));

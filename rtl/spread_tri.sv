@@ -10,7 +10,7 @@ module spread_tri (
     input  logic [12:0] depth,       // stable while request is low and busy is low, read at switch-on
     output logic        spread_en,
     output logic [23:0] frac,
-    output logic        busy
+    output logic        busy         // registered, a request seen or the triangle running
 );
 
     localparam int HALF   = 2000;
@@ -43,7 +43,6 @@ module spread_tri (
     logic [9:0]  high, high_operand, high_next;
     logic        low_carry;
 
-    assign busy            = state != IDLE || spread_en;
     assign partial_shifted = {partial[10:0], dividend[20]};
     assign subtract        = partial_shifted >= 12'(HALF);
     assign partial_next    = subtract ? partial_shifted - 12'(HALF) : partial_shifted;
@@ -76,9 +75,11 @@ module spread_tri (
             high_operand   <= '0;
             spread_en      <= 1'b0;
             frac           <= '1;
+            busy           <= 1'b0;
         end else begin
             spread_en <= state == RUN;
             frac      <= '1;
+            busy      <= request || state != IDLE || spread_en;
 
             case (state)
                 IDLE: if (request && !spread_en) begin

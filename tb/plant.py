@@ -267,6 +267,8 @@ class Plant:
             self.last_feedback_ps = edge
             self.planned_ps = None
             closed = not self.hold() and (self.loop is not None or self.free_hz is not None)
+            # an edge of the held divider just before the loop closes is not one of the loop's
+            tracked = self.tracking()
             if closed:
                 self.pfd.feedback()
             await Timer(FLAG_PS, "ps")
@@ -275,7 +277,7 @@ class Plant:
             ratio = self.ratio()
             if self.record_p:
                 self.p_history.append(ratio - 16)
-            if self.tracking():
+            if tracked and self.tracking():
                 self.loop.step(ratio)
                 self.loop_cycle += 1
 

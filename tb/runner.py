@@ -22,8 +22,9 @@ def case_results(results_xml):
     return {case.get("name"): [child.tag for child in case if child.tag in NOT_PASSED] for case in cases}
 
 
-def run(test_module, toplevel, sources, build_dir, testcase=None, seed=1):
-    """Each cocotb case of test_module on toplevel, as {case: tags}; raises RunError when nothing could run."""
+def run(test_module, toplevel, sources, build_dir, testcase=None, seed=1, rtl=RTL):
+    """Each cocotb case of test_module on toplevel, from the sources in rtl, as {case: tags}; raises RunError when
+    nothing could run."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RunError("Icarus (iverilog, vvp) is not on PATH")
     from cocotb_tools.runner import get_runner
@@ -38,7 +39,7 @@ def run(test_module, toplevel, sources, build_dir, testcase=None, seed=1):
     results_xml.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(
-        sources=[RTL / f"{name}.sv" for name in sources],
+        sources=[Path(rtl) / f"{name}.sv" for name in sources],
         hdl_toplevel=toplevel,
         build_dir=build_dir,
         timescale=("1ns", "1ps"),

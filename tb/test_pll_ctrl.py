@@ -4,14 +4,15 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model import calibration, divider, startup
-from plant import Plant, band_step_hz, load_corner, shifted
+from model import calibration, divider, mash, startup
+from plant import Plant, band_step_hz, high, load_corner, shifted
 
 PERIOD_NS = 8
-CTRL = 0
+CTRL, DEPTH = 0, 1
 SPREAD, OVERRIDE, START, AUTO_RELOCK = 1 << 0, 1 << 1, 1 << 8, 1 << 9
-LOCK_WAIT = 2048  # the sequencer's wait for lock after calibration
+LOCK_WAIT = startup.LOCK_WAIT_CYCLES  # the sequencer's wait for lock after calibration
 HELD_LOCK = 400  # cycles that lock must hold after it is declared
+LOCK_TIME_S = 50e-6
 
 
 def override_bits(band):
@@ -43,6 +44,25 @@ async def write(dut, address, value):
     dut.penable.value = 1
     await FallingEdge(dut.clk_ref)
     assert not dut.pslverr.value, f"write of {value:#x} to {address} answered with pslverr"
+    dut.psel.value = dut.penable.value = dut.pwrite.value = 0
+
+
+async def write_twice(dut, first, second, cycles):
+    """Two writes to CTRL, the second taken cycles reference edges after the first (two at the least in APB3)."""
+    assert cycles >= 2
+    await FallingEdge(dut.clk_ref)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+    dut.paddr.value, dut.pwdata.value = CTRL, first
+    await FallingEdge(dut.clk_ref)
+    dut.penable.value = 1
+    for _ in range(cycles - 2):
+        await FallingEdge(dut.clk_ref)
+        dut.psel.value = dut.penable.value = 0
+    await FallingEdge(dut.clk_ref)
+    dut.psel.value, dut.penable.value, dut.pwdata.value = 1, 0, second
+    await FallingEdge(dut.clk_ref)
+    dut.penable.value = 1
+    await FallingEdge(dut.clk_ref)
     dut.psel.value = dut.penable.value = dut.pwrite.value = 0
 
 
@@ -79,6 +99,30 @@ def model_lock_cycles(corner, expected):
     return round(startup.lock_time_s(corner, expected) * corner.f_ref)
 
 
+class Watch:
+    """Reference edges on which a condition that must never hold held, from now until stopped."""
+
+    def __init__(self, dut, plant, condition):
+        self.dut, self.plant, self.condition = dut, plant, condition
+        self.edges = []
+        self.task = cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.dut.clk_ref)
+            await Timer(2, unit="ns")
+            if self.condition():
+                self.edges.append(self.plant.edges)
+
+    def stop(self):
+        self.task.cancel()
+        return self.edges
+
+
+def held_with_spread(dut):
+    return high(dut.hold) and high(dut.spread_en)
+
+
 def check_calibration(dut, plant, expected, label):
     band, code = int(dut.band.value), int(dut.icp.value)
     assert (band, code) == (expected.band, expected.code), \
@@ -92,8 +136,7 @@ def check_calibration(dut, plant, expected, label):
     assert plant.visited[:len(trials)] == trials, f"{label}: bands tried {plant.visited}, model {trials}"
 
 
-async def cold_start_at(dut, name):
-    corner = load_corner(name)
+async def cold_start(dut, corner, name):
     expected = calibration.calibrate(corner)
     plant = await start(dut, corner)
     model_cycles = model_lock_cycles(corner, expected)
@@ -105,15 +148,23 @@ async def cold_start_at(dut, name):
     assert abs(lock - model_cycles) <= 1, f"{name}: RTL locks after {lock} cycles, model after {model_cycles}"
     await run_cycles(dut, HELD_LOCK, lambda: dut.locked.value and not dut.cal_fail.value, "lock")
     assert dut.cal_done.value
+    return expected, lock
 
 
-async def locked_at_tt(dut, control=None):
-    """A cold start at tt that has reached lock."""
-    corner = load_corner("tt")
+async def cold_start_at(dut, name):
+    await cold_start(dut, load_corner(name), name)
+
+
+async def locked_at(dut, corner, control=None):
+    """A cold start that has reached lock."""
     expected = calibration.calibrate(corner)
     plant = await start(dut, corner, control)
     await run_until(dut, plant, lambda: dut.locked.value, model_lock_cycles(corner, expected) + 200, "lock")
     return corner, expected, plant
+
+
+async def locked_at_tt(dut, control=None):
+    return await locked_at(dut, load_corner("tt"), control)
 
 
 @cocotb.test()
@@ -186,8 +237,7 @@ async def spread_in_lock(dut):
 
     await run_cycles(dut, periods * divider.SPREAD_CYCLES + 200, holding, "lock with spread on")
     sequence = plant.p_history
-    lead = next(k for k, p in enumerate(sequence) if p != 8) - next(
-        k for k, p in enumerate(divider_p(40)) if p != 8)
+    lead = alignment(sequence)
     assert 0 <= lead <= 40, f"spread started {lead} divider cycles after the write"
     wanted = divider_p(len(sequence) - lead)
     mismatched = [k for k, (seen, want) in enumerate(zip(sequence[lead:], wanted)) if seen != want]
@@ -203,9 +253,16 @@ async def spread_in_lock(dut):
                   "error %.0f ps, lock held, p = 8 after spread off", periods, len(wanted), worst[0] * 1e12)
 
 
-def divider_p(cycles):
-    ratios = divider.Divider(spread=True)
-    return [ratios.next_ratio() - 16 for _ in range(cycles)]
+def divider_p(cycles, depth=divider.DEPTH):
+    """The model's divider, p of each cycle from switch-on."""
+    modulator = mash.Mash111()
+    return [modulator.step(True, divider.triangle_frac(cycle, depth)) for cycle in range(cycles)]
+
+
+def alignment(sequence, depth=divider.DEPTH):
+    """Divider cycles between the model's first p other than 8 and the RTL's."""
+    return next(k for k, p in enumerate(sequence) if p != 8) - next(
+        k for k, p in enumerate(divider_p(40, depth)) if p != 8)
 
 
 @cocotb.test()
@@ -322,25 +379,170 @@ async def divider_stopped(dut):
 async def impossible(dut, offset_hz, label):
     corner = shifted(load_corner("tt"), offset_hz)
     expected = calibration.calibrate(corner)
-    assert expected.failed, f"{label}: the model's calibration succeeds"
+    wanted = startup.fail_cycles(corner, expected)
+    assert wanted is not None, f"{label}: the model locks"
     plant = await start(dut, corner)
-    await run_until(dut, plant, lambda: dut.cal_fail.value, 6000, "cal_fail")
+    await run_until(dut, plant, lambda: dut.cal_fail.value, wanted + 200, "cal_fail")
     failed = plant.edge_of("cal_fail", 1) - plant.edge_of("en", 1)
-    # the sequencer sets cal_fail an edge after the search's last decision
-    wanted = round(startup.AMPLITUDE_SETTLE_S * corner.f_ref) + expected.cycles + 1
     assert abs(failed - wanted) <= 1, f"{label}: cal_fail after {failed} cycles, model {wanted}"
     assert int(dut.band.value) == expected.band, f"{label}: band {int(dut.band.value)}, model {expected.band}"
+    assert plant.edge_of("locked", 1) is None, f"{label}: locked"
     await run_cycles(dut, 500, lambda: dut.cal_fail.value and not dut.hold.value and not dut.locked.value
                      and not dut.cal_done.value, "the failed state")
-    dut._log.info("%s: cal_fail after %d reference cycles on band %d, vctrl released, never locked",
+    dut._log.info("%s: cal_fail after %d reference cycles on band %d, as the model, vctrl released, never locked",
                   label, failed, expected.band)
 
 
 @cocotb.test()
 async def search_too_slow(dut):
+    # no trial kept: band 0 is taken without a count, and the lock wait ends in cal_fail (R-24)
     await impossible(dut, -0.15 * 3e9, "every band 15 % slow")
 
 
 @cocotb.test()
 async def search_too_fast(dut):
     await impossible(dut, 0.15 * 3e9, "every band 15 % fast")
+
+
+def band_6_at_1016(corner):
+    """The bands moved so that band 6 counts 1,016, three under the threshold, and the search keeps band 5."""
+    count_hz = corner.ratio * corner.f_ref / calibration.COUNT_CYCLES
+    return shifted(corner, 1016.5 * count_hz - corner.oscillator.band_hz[6])
+
+
+async def calibrate_with_spread(dut, plant, expected, label, writing):
+    """The writes in lock with spread off, then a calibration that must not see the triangle."""
+    plant.visited = []
+    after = plant.edges
+    watch = Watch(dut, plant, lambda: held_with_spread(dut))
+    await writing
+    await run_until(dut, plant, lambda: plant.edge_of("cal_done", 1, after) or plant.edge_of("cal_fail", 1, after),
+                    divider.SPREAD_CYCLES + 8000, f"{label}: the end of calibration")
+    overlap = watch.stop()
+    misses = []
+    if overlap:
+        misses.append(f"{label}: hold and spread_en both high on {len(overlap)} reference cycles, the first "
+                      f"{overlap[0] - after} after the write")
+    try:
+        check_calibration(dut, plant, expected, label)
+    except AssertionError as error:
+        misses.append(str(error))
+    assert not misses, "; ".join(misses)
+    return plant.edge_of("hold", 1, after) - after
+
+
+@cocotb.test()
+async def spread_and_start_in_one_write(dut):
+    # R-18: the request is high for a reference cycle, and the search must wait until it is seen to be quiet
+    corner = band_6_at_1016(load_corner("tt"))
+    expected = calibration.calibrate(corner)
+    _, _, plant = await locked_at(dut, corner)
+    await run_cycles(dut, 100)
+    held = await calibrate_with_spread(dut, plant, expected, "spread and start", write(dut, CTRL, SPREAD | START))
+    dut._log.info("spread and start in one write in lock, bands at band 6 = 1,016 counts: the search began %d "
+                  "cycles after the write, hold and spread_en never high together, band %d and pump code %d as the "
+                  "model", held, expected.band, expected.code)
+
+
+@cocotb.test()
+async def start_after_spread(dut):
+    # R-18: start written two to six cycles after spread, each from lock with spread off
+    corner = band_6_at_1016(load_corner("tt"))
+    expected = calibration.calibrate(corner)
+    _, _, plant = await locked_at(dut, corner)
+    misses = []
+    for cycles in range(2, 7):
+        label = f"start {cycles} cycles after spread"
+        try:
+            held = await calibrate_with_spread(dut, plant, expected, label,
+                                               write_twice(dut, SPREAD, SPREAD | START, cycles))
+        except AssertionError as error:
+            misses.append(str(error))
+            held = None
+        await write(dut, CTRL, 0)
+        await run_until(dut, plant, lambda: dut.locked.value and not dut.spread_busy_sync.value,
+                        divider.SPREAD_CYCLES + LOCK_WAIT, f"{label}: lock with spread off")
+        dut._log.info("%s: %s", label, "missed" if held is None else f"the search began {held} cycles after the "
+                      "write, hold and spread_en never high together, band and code as the model")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def depth_after_recalibration(dut):
+    # R-20: a DEPTH written while the triangle runs is taken at the switch-on after a recalibration
+    depth = divider.DEPTH // 2
+    corner, expected, plant = await locked_at_tt(dut, AUTO_RELOCK)
+    await write(dut, CTRL, SPREAD | AUTO_RELOCK)
+    await run_until(dut, plant, lambda: dut.spread_busy_sync.value, 100, "the triangle")
+    await run_cycles(dut, 500)
+    await write(dut, DEPTH, depth)
+    after = plant.edges
+    plant.visited = []
+    await write(dut, CTRL, SPREAD | AUTO_RELOCK | START)
+    await run_until(dut, plant, lambda: plant.edge_of("locked", 1, after),
+                    divider.SPREAD_CYCLES + model_lock_cycles(corner, expected) + 400, "lock after the start")
+    check_calibration(dut, plant, expected, "after the start")
+    plant.record_p = True
+    plant.p_history = []
+    await run_cycles(dut, divider.SPREAD_CYCLES + 200, lambda: dut.locked.value, "lock with spread on")
+    step = int(dut.triangle.step_quotient.value)
+    assert step == (depth << 8) // (divider.SPREAD_CYCLES // 2), \
+        f"triangle step {step} after the recalibration, DEPTH {depth} gives {(depth << 8) // 2000}"
+    sequence = plant.p_history
+    lead = alignment(sequence, depth)
+    assert 0 <= lead <= 40, f"spread started {lead} divider cycles after lock"
+    wanted = divider_p(len(sequence) - lead, depth)
+    mismatched = [k for k, (seen, want) in enumerate(zip(sequence[lead:], wanted)) if seen != want]
+    assert not mismatched, f"p differs from the model's divider at DEPTH {depth} at {len(mismatched)} cycles"
+    dut._log.info("DEPTH %d written with the triangle running, then start: step %d after the recalibration, p as "
+                  "the model's divider at that depth over %d cycles", depth, step, len(wanted))
+
+
+@cocotb.test()
+async def divider_never_starts(dut):
+    # R-21: cal_fail at the first calibration edge, and the failed state releases vctrl
+    plant = await start(dut, load_corner("tt"))
+    plant.divider_stopped = True
+    plant.replan()
+    await run_until(dut, plant, lambda: dut.cal_fail.value, 400, "cal_fail with clk_div never started")
+    failed = plant.edge_of("cal_fail", 1) - plant.edge_of("en", 1)
+    assert plant.last_feedback_ps is None, "clk_div started"
+    assert not dut.hold.value, "vctrl held as cal_fail rises"
+    await run_cycles(dut, 500, lambda: dut.cal_fail.value and not dut.hold.value and not dut.locked.value,
+                     "the failed state with vctrl released")
+    dut._log.info("clk_div never started: cal_fail %d cycles after en, hold low from that edge on", failed)
+
+
+@cocotb.test()
+async def locked_falls_with_a_start(dut):
+    # R-22: a start in lock, and locked low on every cycle with hold high
+    corner, expected, plant = await locked_at_tt(dut)
+    await run_cycles(dut, 100)
+    watch = Watch(dut, plant, lambda: high(dut.hold) and high(dut.locked))
+    after = plant.edges
+    plant.visited = []
+    await write(dut, CTRL, START)
+    await run_until(dut, plant, lambda: plant.edge_of("locked", 1, after),
+                    model_lock_cycles(corner, expected) + 400, "lock after the start")
+    overlap = watch.stop()
+    assert not overlap, f"locked and hold both high on {len(overlap)} reference cycles, the first " \
+                        f"{overlap[0] - after} after the write"
+    check_calibration(dut, plant, expected, "after the start")
+    fell = plant.edge_of("locked", 0, after) - after
+    held = plant.edge_of("hold", 1, after) - after
+    dut._log.info("start in lock: locked fell %d cycles after the write and hold rose %d after it", fell, held)
+
+
+@cocotb.test()
+async def target_in_band_0(dut):
+    # R-24: no trial kept, band 0 taken without a count, and lock within the lock time at the model's cycle
+    base = load_corner("tt")
+    corner = shifted(base, base.ratio * base.f_ref - base.oscillator.band_hz[0])
+    expected = calibration.calibrate(corner)
+    assert expected.band == 0 and not any(kept for _, _, kept in expected.trials), "the model keeps a trial"
+    model_s = startup.lock_time_s(corner, expected)
+    assert model_s < LOCK_TIME_S, f"the model locks after {model_s * 1e6:.2f} us"
+    _, lock = await cold_start(dut, corner, "band 0 at the target")
+    assert lock / corner.f_ref < LOCK_TIME_S, f"locked {lock / corner.f_ref * 1e6:.2f} us after en"
+    dut._log.info("band 0 at the target: gain counted in band %d, locked %.2f us after en, model %.2f us",
+                  expected.gain_band, lock / corner.f_ref * 1e6, model_s * 1e6)

@@ -335,6 +335,11 @@ def test_calibration_code_from_the_chosen_band():
     assert (result.band, result.count_mid, result.count_shift, result.code) == (8, 1025, 1036, 2)
 
 
+def test_calibration_without_a_kept_trial_raises():
+    with pytest.raises(BenchError, match="band 1"):
+        oscillator.calibration(falling_counts(1000), 1000 * COUNT_HZ)
+
+
 # garbled input
 
 RISING = 1e-9 + 0.5e-9 * np.arange(21)

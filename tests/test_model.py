@@ -254,23 +254,32 @@ def test_band_search_steps_once_across_a_step():
     assert all((pick == 8) == (count >= 1019) for pick, count in zip(picks, counts))
 
 
-def test_band_search_none_kept_costs_one_count():
+def test_band_search_none_kept_takes_band_0_without_a_count():
     corner = example_corner(offset=-0.245e9)
     result = calibration.calibrate(corner)
-    assert result.band == 0
+    assert result.band == 0 and not result.failed
     assert all(not kept for _, _, kept in result.trials)
-    # four trials, band 0, then the gain count and the pump code, each count after its wait and with its latency
-    assert result.cycles == 4 * (32 + 1024 + 3) + (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
-    assert not result.failed
+    # the gain is counted in band 1, the last trial, from its count at vdd/2
+    trial, trial_count, _ = result.trials[-1]
+    assert trial == result.gain_band == 1 and result.count_mid == trial_count
+    assert result.count_shift == calibration.count(oscillator.Tuning(corner.oscillator, 1).shift_hz, 24, 125e6)
+    assert result.code == calibration.pump_code(result.count_shift - result.count_mid)
+    # the same cycles as a search that keeps a trial: four trials, then the gain count and the pump code
+    assert result.cycles == 4 * (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
+    assert startup.reaches(corner, 0)
+    assert startup.fail_cycles(corner, result) is None
+    assert startup.lock_time_s(corner, result) < 50e-6
 
 
-def test_calibration_fails_when_band_0_is_too_slow():
+def test_band_0_too_slow_fails_at_the_lock_wait():
     corner = example_corner(offset=-1.0e9)
     result = calibration.calibrate(corner)
-    assert result.failed and result.band == 0 and result.count_mid < calibration.THRESHOLD
-    assert result.count_shift is None
-    assert result.cycles == 5 * (32 + 1024 + 3)
-    with pytest.raises(RuntimeError, match="calibration failed"):
+    assert result.band == 0 and not result.failed
+    assert result.count_mid == result.trials[-1][1] < calibration.THRESHOLD
+    assert result.cycles == 4 * (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
+    assert not startup.reaches(corner, 0)
+    assert startup.fail_cycles(corner, result) == 125 + result.cycles + 2048 + 1
+    with pytest.raises(RuntimeError, match="no lock"):
         startup.lock_time_s(corner, result)
 
 
@@ -280,12 +289,15 @@ def test_calibration_fails_when_band_15_is_too_fast():
     assert result.failed and result.band == 15
     assert result.count_mid > calibration.TARGET_COUNTS + calibration.HALF_STEP_COUNTS
     assert result.cycles == 4 * (32 + 1024 + 3)
+    assert startup.fail_cycles(corner, result) == 125 + result.cycles + 1
+    with pytest.raises(RuntimeError, match="calibration failed"):
+        startup.lock_time_s(corner, result)
 
 
 def test_calibration_override_counts_its_band_alone():
     corner = example_corner()
     result = calibration.calibrate(corner, override=3)
-    assert result.band == 3 and not result.failed and result.trials == []
+    assert result.band == result.gain_band == 3 and not result.failed and result.trials == []
     assert result.count_mid == calibration.count(corner.oscillator.band_hz[3], 24, 125e6)
     assert result.cycles == (32 + 1024 + 3) + (256 + 1024 + 3 + 1)
 
@@ -343,6 +355,18 @@ def test_lock_time_counts_timeline():
     time = startup.lock_time_s(corner, result)
     assert time >= 1e-6 + (5520 + 256 + 3) * 8e-9 - 1e-12
     assert time < 50e-6
+    assert startup.fail_cycles(corner, result) is None
+
+
+def test_lock_after_the_wait_fails():
+    corner = example_corner()
+    result = calibration.calibrate(corner)
+    closed = startup.closed_cycles(corner, result)
+    assert closed is not None and closed < startup.LOCK_WAIT_CYCLES
+    corner.filter.c1_f *= 100  # a loop too slow to lock within the wait
+    slow = startup.closed_cycles(corner, result)
+    assert slow is None
+    assert startup.fail_cycles(corner, result) == 125 + result.cycles + 2048 + 1
 
 
 # divider

@@ -469,7 +469,13 @@ class Calibration:
 
 
 def calibration(band_counts, shift_hz):
-    """Band search on the counts at vdd/2, then the pump code from the final band's count at 0.7 * vdd."""
+    """Band search on the counts at vdd/2, then the pump code from the final band's count at 0.7 * vdd.
+
+    When no trial is kept the logic counts the gain in band 1 and sets band 0 as hold falls, and the
+    benches run no band 1 at 0.7 * vdd, so they stop there.
+    """
     band = search(band_counts)
+    if band == 0:
+        raise BenchError("no trial band kept: the logic then counts the gain in band 1, which this bench does not run")
     count_shift = count(shift_hz)
     return Calibration(band, band_counts[band], count_shift, pump_code(band_counts[band], count_shift))

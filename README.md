@@ -14,7 +14,9 @@ switch gates turn over some 50 ns to soften a band change. At ff the loop still 
 the swing there still exceeds the rating. Both are listed in `signoff/pending`.
 
 The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
-below it without a new search. Each count waits 32 reference cycles after its band changes. The loop's bandwidth moves
+below it without a new search. Each count waits 32 reference cycles after its band changes. When no trial bit is kept,
+band 0 is taken without a count of its own and the gain is counted in band 1, so every search releases vctrl 5,645
+reference cycles after enable, and a band 0 too slow for the target fails at the lock wait. The loop's bandwidth moves
 with Icp times Kvco, which changes between corners and along each band. After the band search, a gain count at a second
 held level (0.7 vdd) sets a two-bit pump code, 135 to 270 µA.
 
@@ -43,9 +45,9 @@ set and vctrl released. Its rules, crossings and timeline are in `doc/control_lo
 | | | 7:4 | override band | 0 |
 | | | 8 | start calibration, reads 0 | 0 |
 | | | 9 | auto relock | 0 |
-| DEPTH | 1 | 12:0 | down-spread depth in units of 2^-16 of the ratio, taken at the next switch-on | 7864 (0.12, 0.5 % of 24) |
-| STATUS | 2 | 0, 1, 2 | locked, cal_done, cal_fail (read only) | 0 |
-| | | 3 | triangle running (read only) | 0 |
+| DEPTH | 1 | 12:0 | down-spread depth in units of 2^-16 of the ratio, taken at the next switch-on, after a recalibration too | 7864 (0.12, 0.5 % of 24) |
+| STATUS | 2 | 0, 1, 2 | locked, cal_done, cal_fail, through the synchronised reference watchdog (read only) | 0 |
+| | | 3 | spread busy, a request seen on clk_div or the triangle running (read only) | 0 |
 | | | 7:4 | band in use (read only) | 0 |
 | COUNT | 3 | 11:0 | last count of the calibration (read only) | 0 |
 
