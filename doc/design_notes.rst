@@ -146,10 +146,247 @@ Amplitude limit and oscillator buffer
      - The replica tap is held and the stimulus is applied at the detector's gates.
    * - At ff the envelope of bands 0 to 3 rings by about 10 % with a 15 ns period after each vctrl step from 0.6 V
        up, and does not settle within 40 or 45 ns holds (9 holds in the whole run).
-     - Not analysed yet. The amplitude loop's margin is 56 degrees in band 8 at ff, and these bands have less
-       capacitance and a larger envelope gain, so their margin is likely smaller.
+     - The closed run of band 0 at ff rings at 65 MHz and keeps 0.82 of each peak a period, a margin of 3.5 degrees
+       by the ringing, while the loop broken at vbias reads 43.3. Band 0 at tt reads 31.1 by its ringing against
+       64.4 broken. The .ac of the detector and amplifier at rest misses lag that they have with a carrier.
      - Open. The bank bench counts such holds (row amplitude_steady) instead of stopping, so every other figure at ff
-       is still printed.
+       is still printed. The amploop bench now reads the margin from the ringing too (below).
+   * - The amploop bench's first ringing fit failed band 0 at ff. It refused any reading when the envelope still
+       moved a tenth of its level in the closed run's last 50 ns.
+     - Band 0 at ff rings 157 mV at 100 ns, and four peaks below a tenth follow before 150 ns.
+     - The bench fails such a run only when fewer than three small peaks follow, so a sustained ringing still fails it
+       and a slow one is read from its late peaks.
+
+Amplitude loop in bands 0, 8 and 15
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``amploop`` bench breaks the amplitude loop at vbias in bands 0, 8 and 15 at vctrl = vdd/2 and prints the least
+crossover and the least phase margin of the three under ``crossover_mhz`` and ``margin_deg``, the figures of the rows
+``amplitude_crossover`` and ``amplitude_margin``. Each band runs the same three decks as band 8 did before, in a folder
+of its own (``band0``, ``band8``, ``band15``), the three bands side by side. A closed-loop transient from a preset
+gives the settled vbias, a transient with vbias frozen and stepped by 10 mV gives the envelope gain and its time
+constant, and an .ac of ``vco_amp`` into the core at rest gives the detector and amplifier's response. Band 8 alone
+also steps vctrl either side of the middle in both transients, for the settled and frozen tuning gains and the
+closed-loop bandwidth that the bench prints as before. Bands 0 and 15 stop each transient where crossover and margin
+need it, the closed run at 150 ns in place of 390 ns and the frozen run at 110 ns in place of 190 ns. Each band's
+figures are printed as ``crossover_bandN_mhz`` and ``margin_bandN_deg``, names that no row holds, so signoff prints
+them and judges only the worst. A dotted name such as ``band0.crossover_mhz`` would not do, since signoff's figure
+reader drops a leading word with digits and a dot and would judge it as ``crossover_mhz``. The margin is now
+printed to 0.01 degree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Crossover, MHz, tt
+     - ss
+     - ff
+     - Margin, degrees, tt
+     - ss
+     - ff
+   * - 0
+     - 43.56
+     - 24.37
+     - 55.56
+     - 65.41
+     - 93.55
+     - 45.40
+   * - 8
+     - 28.56
+     - 13.19
+     - 46.94
+     - 83.47
+     - 103.37
+     - 55.19
+   * - 15
+     - 22.05
+     - 10.10
+     - 41.33
+     - 90.47
+     - 105.15
+     - 62.03
+   * - Worst (row)
+     - 22.05, band 15
+     - 10.10, band 15
+     - 41.33, band 15
+     - 65.41, band 0
+     - 93.55, band 0
+     - 45.40, band 0
+
+Runs: ``build/sim/amploop-amploop-tt``, ``build/sim/amploop-amploop-ss`` and ``build/sim/amploop-amploop-ff``
+(each with ``spec/amploop/CORNER/bandN/amploop.txt``). The envelope gain is -3.03, -1.89 and -1.50 V/V in bands 0, 8
+and 15 at tt, -1.89, -1.19 and -0.97 at ss, and -5.06, -3.29 and -2.64 at ff, so band 0 always has the least margin
+and band 15 the least crossover. Band 15 misses the 13 MHz row at ss with 10.10 MHz and is listed in
+``signoff/pending``. Band 0 meets the 45-degree row at ff by 0.4 degree. The first ff run, on the ``vco_buf`` of
+94c765e, read 56.02 MHz and 45.03 degrees in band 0, 47.13 MHz and 55.02 degrees in band 8 (the README's figures) and
+41.59 MHz and 61.78 degrees in band 15. The wire loads of ``vco_buf`` moved band 8 from 29.53 to 28.56 MHz and from
+85.4 to 83.5 degrees at tt, and by less than 0.2 MHz and 0.2 degree at ss and ff.
+
+The bench's ngspice runs took these CPU minutes, each ``signoff sim`` alone with other work on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+     - Three corners
+   * - 0
+     - 1.22
+     - 1.13
+     - 1.42
+     - 3.77
+   * - 8
+     - 2.73
+     - 2.53
+     - 2.99
+     - 8.25
+   * - 15
+     - 1.23
+     - 1.22
+     - 1.45
+     - 3.90
+   * - Bench
+     - 5.17
+     - 4.87
+     - 5.85
+     - 15.89
+
+Each extra band costs 1.1 to 1.5 CPU minutes a corner, about 3.8 over the three, and the bench about 7.7 more in
+all. The wall time of a corner stays that of band 8's chain, 155 to 182 s, since bands 0 and 15 end after 70 to 90 s.
+The bench's time-out is 30 minutes in place of 20, since its three runs at once now wait for three slots.
+
+The margin at ff does not describe the loop there. The closed run of band 0 at ff in the same folder
+(``band0/closed.dat``) rings at 65 MHz, 15.3 ns a period, after its preset, and each peak of the envelope is 0.72 to
+0.78 of the one before, its excess over the final level falling from 0.36 V at 38 ns to 0.05 V at 145 ns. A two-pole
+loop with 45 degrees of margin would keep under a tenth of each peak, and 0.77 is what it would keep with about 5
+degrees. Band 8 at ff keeps about 0.2 of its first peak and band 0 at tt about 0.1. The envelope's own response, the
+spectrum of the frozen run's step against that of vbias, lies within about 1 degree of the bench's single pole at band
+0's crossover at ff and within 6 degrees in band 8, so the missing lag is in the detector, amplifier and centre tap as
+they work with a carrier, which the .ac sees at rest. vbias sits at 0.71 V in band 0 at ff, where the .ac gives the
+detector and amplifier 4.4 V/V at 100 kHz against 7.3 in band 8, the amplifier's output near triode. A hand run of the
+bench's three decks in band 0 at vctrl 0.9 V at ff (``build/sim/amploop-hand-ff-band0-0v90``, 1.29 CPU minutes) read an
+envelope gain of -6.16 V/V, 56.18 MHz and 48.52 degrees, so the window's end reads no lower than its middle by this
+method. Not analysed further. The repair of R-15 needs a measure of the margin with the carrier running, such as a small
+vbias step into the closed loop, and until then ``amplitude_steady`` is the row that sees the ringing.
+
+Amplitude loop margin from the closed run's ringing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop broken at vbias sees the detector and amplifier in an .ac at rest, with no carrier, and reads more margin
+than the closed loop shows. The ``amploop`` bench therefore reads a second margin from the closed-loop transient that
+each band already runs, with no ngspice run added. It takes the envelope of the tank's differential swing over the
+first 150 ns, half the peak-to-peak of each carrier cycle with the highest and lowest samples moved to the vertex of
+a parabola, which takes out up to 3 mV of beat between the 6.7 ps step and the carrier. The level is the envelope's
+mean over the last 50 ns. The peaks are the extremes of the excess over the level between its crossings of it. The
+fit reads from the crossing after the last peak of a tenth of the level or more, so the preset's large-signal start
+is never in it, and takes the first unbroken row of peaks of 2 mV or more, less the stretch that the run's end cuts.
+A line through the logarithms of the peaks against time, with one offset for the peaks above the level and one for
+those below, gives the decay, and their spacing gives the ringing's frequency. The damping of the equivalent pole
+pair is then the standard second-order relation's, and its phase margin is
+atan(2 ζ / sqrt(sqrt(1 + 4 ζ⁴) - 2 ζ²)). A tenth of the level bounds the small signal, since in band 0 at ff the
+ratio of peaks a period apart is 0.821 to 0.826 below an eighth of the level and 0.71 to 0.77 above a quarter. The
+floor of 2 mV is four times the largest wander of a settled envelope in the closed runs, 0.5 mV in band 0 at tt
+(0.3 mV on this tree's ``vco_buf``).
+Three peaks are the least that hold two peaks a period apart. A band with fewer peaks above the floor prints a line
+in words and keeps its broken-loop margin. A closed run that is missing, unreadable or shorter than 150 ns fails the
+bench, and so does one whose envelope still moves a tenth of its level in its last 50 ns without three small peaks.
+The bench prints each band's ringing margin as ``margin_ring_bandN_deg``, and ``margin_deg``, the row's figure, is
+the least over the three bands of the lesser of the two margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Broken loop, degrees, tt
+     - ss
+     - ff
+     - Ringing, degrees, tt
+     - ss
+     - ff
+   * - 0
+     - 64.37
+     - 94.32
+     - 43.29
+     - 31.07
+     - no ringing
+     - 3.52
+   * - 8
+     - 83.21
+     - 103.23
+     - 53.84
+     - no ringing
+     - no ringing
+     - 28.83
+   * - 15
+     - 89.53
+     - 103.81
+     - 61.43
+     - no ringing
+     - no ringing
+     - 40.64
+   * - Row, lesser of the two, worst band
+     - 31.07, band 0
+     - 94.32, band 0
+     - 3.52, band 0
+     -
+     -
+     -
+
+Runs: ``build/sim/amploop2-amploop-tt``, ``build/sim/amploop2-amploop-ss`` and ``build/sim/amploop2-amploop-ff``
+(each band's fit in ``spec/amploop/CORNER/bandN/amploop.txt``). The fits that read a margin are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Fit from
+     - Peaks
+     - Kept a period
+     - Ringing
+     - Damping
+   * - tt, 0
+     - 15.1 ns
+     - 5
+     - 0.161
+     - 65.5 MHz
+     - 0.279
+   * - ff, 0
+     - 119.0 ns
+     - 4
+     - 0.824
+     - 65.3 MHz
+     - 0.031
+   * - ff, 8
+     - 24.6 ns
+     - 5
+     - 0.187
+     - 61.7 MHz
+     - 0.258
+   * - ff, 15
+     - 17.7 ns
+     - 3
+     - 0.079
+     - 57.6 MHz
+     - 0.374
+
+Bands 8 and 15 at tt and all three bands at ss settle after their dip from the preset without crossing their level
+by 2 mV, so their broken-loop margin stands. Their envelopes are not plain first-order settling, though. Band 8 at tt
+pauses near 20 to 25 ns on its way up. A hand fit of a damped sinusoid and a real pole to the same envelopes from
+15 ns, which the bench does not run, reads a pair of damping 0.49, 0.65 and 0.50 in band 8 at tt, band 15 at tt and
+band 0 at ss, 50.6, 62.4 and 51.5 degrees, and no complex pair in bands 8 and 15 at ss. All lie above 45 degrees and
+above the row's figure at their corner. The same hand fit agrees with the bench within 2 degrees where both read
+(32.6 against 31.07 in band 0 at tt, 3.3 against 3.52, 28.5 against 28.83 and 41.1 against 40.64 at ff). On the
+closed runs of ``build/sim/amploop-amploop-{tt,ss,ff}``, made on the earlier ``vco_buf``, the same fit reads 33.01
+degrees in band 0 at tt, 4.90, 29.44 and 41.35 in bands 0, 8 and 15 at ff, and no ringing in the other five.
+
+The lesser margin misses the 45-degree row at tt (31.07) and ff (3.52), band 0 at both, and band 8 at ff misses it
+too (28.83). The loop's pole pair at 57 to 66 MHz is far less damped than the broken loop gives, so the
+detector and amplifier have more lag with a carrier than the .ac sees at rest. This is the ringing that
+``amplitude_steady`` counts in the bank's holds at ff, and the repair of R-15 must meet this row.
+
+The fit adds no ngspice run. The three ``signoff sim`` runs took 5.03, 5.27 and 5.81 CPU minutes at tt, ss and ff.
 
 Bias, PFD, pump and filter
 --------------------------
