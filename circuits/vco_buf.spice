@@ -4,14 +4,14 @@
 * Each input divides the tank swing by about 0.6, so the inverters stay inside the rating during overshoot.
 XCP g_p xp cap_cmim w=4.47u l=4.47u ; 30 fF
 XCN g_n xn cap_cmim w=4.47u l=4.47u ; as XCP
-XCSP xp vss cap_cmim w=3.16u l=3.16u ; 15 fF, with the inverter's 6 fF
-XCSN xn vss cap_cmim w=3.16u l=3.16u ; as XCSP
+XCSP xp vss cap_cmim w=2u l=2u ; 6 fF, with the inverter's 12 fF and CwXP's 3 fF
+XCSN xn vss cap_cmim w=2u l=2u ; as XCSP
 XRP xp yp vss rppd w=0.5u l=38u b=0 ; 20 kOhm, corner near 150 MHz
 XRN xn yn vss rppd w=0.5u l=38u b=0 ; as XRP
-XN1P yp xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; small, 6 fF of input
-XP1P yp xp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice XN1P, threshold near mid-rail
-XN1N yn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as XN1P
-XP1N yn xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as XP1P
+XN1P yp xp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gain at 3.1 GHz into yp's wire and XC2P
+XP1P yp xp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice XN1P, threshold near mid-rail
+XN1N yn xn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as XN1P
+XP1N yn xn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as XP1P
 * At ss and -40 C the two thresholds add up to about the supply, so an inverter biased at its own threshold
 * loses gain at 3.1 GHz. Three NMOS stages with resistor loads, biased by a mirror, give the gain instead.
 XRB vdd vb vss rppd w=0.5u l=35u b=0 ; 18 kOhm, about 30 uA at tt
@@ -53,8 +53,49 @@ XN5N y5n a5n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; as XN5P
 XP5N y5n a5n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; as XP5P
 XN6N ckb y5n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; as XN6P, div2's input
 XP6N ckb y5n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; as XP6P
+* Wires at 0.17 fF/um, the kit's Metal2 routing estimate, 2 fF for a local net of about 12 um. The two chains lie
+* in mirrored rows beside the tank, each inverter at the middle of its straight feedback resistor, and the bias
+* resistors run across to vb between the rows. The route of ck and ckb to the dividers belongs to the parent.
 * wire
-CwP yp vss 2f
+CwXP xp vss 3f ; half of XRP's 38 um, XCP and XCSP
 * wire
-CwN yn vss 2f
+CwP yp vss 3f ; other half of XRP, XC2P
+* wire
+CwA2P a2p vss 2f ; local
+* wire
+CwY2P y2p vss 2f ; local
+* wire
+CwA3P a3p vss 2f ; local
+* wire
+CwY3P y3p vss 2f ; local
+* wire
+CwA4P a4p vss 2f ; local
+* wire
+CwY4P y4p vss 3f ; to XC5P's larger plate
+* wire
+CwA5P a5p vss 3f ; half of XR5P's 38 um, XC5P
+* wire
+CwY5P y5p vss 4f ; other half of XR5P, the driver's four gates
+* wire
+CwXN xn vss 3f ; as CwXP
+* wire
+CwN yn vss 3f ; as CwP
+* wire
+CwA2N a2n vss 2f ; as CwA2P
+* wire
+CwY2N y2n vss 2f ; as CwY2P
+* wire
+CwA3N a3n vss 2f ; as CwA3P
+* wire
+CwY3N y3n vss 2f ; as CwY3P
+* wire
+CwA4N a4n vss 2f ; as CwA4P
+* wire
+CwY4N y4n vss 3f ; as CwY4P
+* wire
+CwA5N a5n vss 3f ; as CwA5P
+* wire
+CwY5N y5n vss 4f ; as CwY5P
+* wire
+CwB vb vss 10f ; 60 um spine to the eight bias resistors
 .ends vco_buf

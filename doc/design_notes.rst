@@ -489,12 +489,317 @@ Dividers and output buffer
      - Three NMOS gain stages with rppd loads, each AC-coupled and biased from a mirror, then an AC-coupled inverter
        at its own threshold and the 3u/6u driver. Hand decks of inverters AC-coupled at their own thresholds (20 and
        40 kOhm feedback, two or three stages) stuck or gave a 31 % duty, and four NMOS stages took 3.7 mW at tt.
-       The buffer now takes 2.20 mW at tt (hand deck, 4 ns of its supply current).
+       The buffer then took 2.20 mW at tt (hand deck, 4 ns of its supply current).
    * - ``divdrive`` drove ss_cold with 0.8 of 0.96 V, the smallest settled swing at tt, ss and ff, while the swing
        settles at 0.86 V there.
      - The swing was read at the three corners only.
      - The bench drives 0.8 of 0.86 V at every corner, the least settled swing at any corner or crossing (band 15 at
        0.3 V at ss_cold, settled band runs at 0.3 and 0.9 V of bands 0 and 15).
+
+Wire loads of the buffer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nets between ``vco_buf``'s stages carry estimated wire loads at 0.17 fF/um, the kit's Metal2 figure for
+routing (``libs.tech/librelane/config.tcl``). The estimate assumes a layout of two mirrored rows beside the tank,
+each inverter at the middle of its straight 38 um feedback resistor, and the 76 um bias resistors running across
+to a vb line between the rows. A local net of about 12 um gets 2 fF (a2 to a4, y2 and y3 of each side). xp, yp and
+a5 carry half a feedback resistor each and get 3 fF. y4 reaches XC5's larger plate and gets 3 fF. y5 carries the
+other half of XR5 and the driver's four gates and gets 4 fF. vb, a 60 um line to the eight bias resistors, gets
+10 fF. ck and ckb run to the dividers, so their wire belongs to the parent. ``divdrive`` loads each with 10 fF
+beside the cells. The oscillator runs of ``bank``, ``amploop`` and ``benches/blocks`` load them with the cells'
+charge alone, and ``pll`` puts no wire on them.
+
+The wires alone cost the drive at ss, and the input inverters of twice the width restored it. The buffer then
+takes 2.40 mW at tt against 2.23 mW before (hand deck, its supply current over the last 2 ns of 12 ns at 0.8 of the
+least settled swing), and 3.00 mW at ff against 2.82 mW.
+
+.. list-table:: ``divdrive`` at tt, ss and ff, 210 periods checked
+   :header-rows: 1
+
+   * - Corner
+     - Buffer
+     - Wrong periods
+     - ck lowest top (V)
+     - ck highest bottom (V)
+     - ckb lowest top (V)
+     - ckb highest bottom (V)
+     - Run
+   * - ss
+     - former, no wire loads
+     - 0
+     - 1.135
+     - 0.010
+     - 1.162
+     - -0.012
+     - ``build/sim/buffer-divdrive-ss-before``
+   * - ss
+     - wire loads alone
+     - 12
+     - 0.943
+     - 0.156
+     - 1.069
+     - 0.055
+     - ``build/sim/buffer-divdrive-ss``
+   * - ss
+     - final
+     - 0
+     - 1.125
+     - 0.013
+     - 1.158
+     - -0.009
+     - ``build/sim/buffer-divdrive-ss-3``
+   * - tt
+     - former, no wire loads
+     - 0
+     - 1.238
+     - -0.022
+     - 1.250
+     - -0.032
+     - hand run of the bench
+   * - tt
+     - final
+     - 0
+     - 1.235
+     - -0.018
+     - 1.245
+     - -0.028
+     - ``build/sim/buffer-divdrive-tt-3``
+   * - ff
+     - former, no wire loads
+     - 0
+     - 1.302
+     - -0.026
+     - 1.310
+     - -0.030
+     - hand run of the bench
+   * - ff
+     - final
+     - 0
+     - 1.298
+     - -0.023
+     - 1.304
+     - -0.026
+     - ``build/sim/buffer-divdrive-ff-3``
+
+The former buffer ran at ss by ``signoff sim`` before the change. At tt and ff it ran by hand, as
+``benches/divdrive.py`` on the former ``vco_buf`` with the header and the other cells of the same corner's signoff
+run (``/work/scratch/buffer-hand/before_run.sh``). The same hand run at ss_cold gave 0 wrong periods and ck at
+1.018 and 0.037 V, the figures of the design notes' crossings table, which checks the method. The wire loads alone
+did not run at tt and ff. The final runs are on the final text of the file.
+
+The margin below the bench's drive is read from a hand deck of the buffer alone, driven as ``divdrive`` drives it
+through 550 Ohm, ck loaded with 21 fF of MMD cell and 10 fF of wire and ckb with 9 fF and 10 fF, started from its
+operating point and read over the last 18 cycles of 12 ns.
+
+.. list-table:: ck's lowest top (V), hand deck, by the drive as a fraction of the 0.86 V least settled swing
+   :header-rows: 1
+
+   * - Corner, drive
+     - Former buffer
+     - Wire loads alone
+     - Final
+   * - ss, 0.8
+     - 1.143
+     - 1.012
+     - 1.133
+   * - ss, 0.6
+     - 1.097
+     - 0.944
+     - 1.098
+   * - ss, 0.5
+     - 1.050
+     -
+     - 1.059
+   * - ss, 0.4
+     - 0.991
+     -
+     - 1.002
+   * - ss_cold, 0.8
+     - 1.088
+     -
+     - 1.132
+   * - ss_cold, 0.6
+     - 0.841
+     -
+     - 0.945
+   * - ss_cold, 0.5
+     - 0.761
+     -
+     - 0.858
+
+The input stage changed, so the tank's load changed, and ``bank`` ran at tt on the final buffer
+(``build/sim/buffer-bank-tt-3``, signoff sim on the working tree). Against the README's figures (whole run of
+5ab41f7) the rows moved by at most 3 MHz, all within their limits. ``bank`` at ss and ff did not run.
+
+.. list-table:: ``bank`` at tt
+   :header-rows: 1
+
+   * - Figure
+     - README, former buffer
+     - XCSP 9 fF (``build/sim/buffer-bank-tt``)
+     - Final, XCSP 6 fF (``build/sim/buffer-bank-tt-3``)
+   * - Lowest band, lowest frequency (GHz)
+     - 2.756
+     - 2.7545
+     - 2.7554
+   * - Highest band, highest frequency (GHz)
+     - 3.302
+     - 3.2979
+     - 3.2992
+   * - Least overlap (%)
+     - 123.3
+     - 123.8
+     - 123.7
+   * - Largest voltage across a device (V)
+     - 1.550
+     - 1.5441
+     - 1.5432
+   * - Envelope settling (ns)
+     - 82.0
+     - 82.2
+     - 82.1
+   * - Holds never settled
+     - 0
+     - 0
+     - 0
+   * - Supply pushing (MHz/V)
+     - 4.4
+     - 6.8
+     - 4.8
+   * - Lock run at the sweeps' lock point, from 3.0 GHz (MHz)
+     - 0.01
+     - 0.03
+     - -0.01
+
+The stress falls by 7 mV. The larger inverter loads the tank with some 13.5 kOhm in parallel at tt against
+21 kOhm before (hand deck above), so the swing is a little smaller, and the amplitude loop makes up the rest.
+
+Attempts on the buffer's drive with its wire loads, each checked by ``divdrive``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Run
+   * - 1. Wire loads alone, XCSP 12 fF for the 3 fF on xp
+     - ``divdrive`` ss 12 wrong periods, ck 0.943 and 0.156 V
+     - ``build/sim/buffer-divdrive-ss``
+   * - 2. Input inverters 2u and 4u, XCSP 9 fF
+     - ``divdrive`` gave 0 at ss, tt and ff, with ck at 1.119 and 0.017, 1.235 and -0.017, 1.298 and -0.023 V.
+       ``bank`` at tt read the highest frequency at 3.2979 GHz and the pushing at 6.8 MHz/V.
+     - ``build/sim/buffer-divdrive-ss-2``, ``-tt``, ``-ff``, ``build/sim/buffer-bank-tt``
+   * - 3. As 2 with XCSP 6 fF (final)
+     - ``divdrive`` gave 0 at ss, tt and ff. ``bank`` at tt came within 3 MHz of the README.
+     - ``build/sim/buffer-divdrive-ss-3``, ``-tt-3``, ``-ff-3``, ``build/sim/buffer-bank-tt-3``
+
+Other repairs were tried in hand AC decks at ss, each on the wired buffer, against its gain of 0.68 from g_p to
+y4p at 3.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repair
+     - Gain from g_p to y4p at ss
+     - Supply current at ss (uA)
+   * - none (wire loads alone)
+     - 0.68
+     - 1063
+   * - mirror current 1.5 times (XRB 12 kOhm)
+     - 0.90
+     - 1291
+   * - mirror current twice (XRB 9 kOhm)
+     - 1.04
+     - 1475
+   * - mirror current 1.5 times, loads at two thirds
+     - 0.64
+     - 1351
+   * - XN2P twice as wide, y2p down at 0.45 V
+     - 0.94
+     - 1178
+   * - XC2P at 30 fF
+     - 0.75
+     - 1063
+   * - input inverters 2u and 4u, XCSP 6 fF (final)
+     - 1.41
+     - 1096
+
+The larger input inverter gave the most gain for the least current.
+
+``divdrive`` also ran at the four crossings of ``signoff/crossings.toml`` on the final buffer (signoff sim, outside
+CI). At ss_cold two of the 210 periods were wrong, against none with the former buffer.
+
+.. list-table:: ``divdrive`` at the crossings, final buffer
+   :header-rows: 1
+
+   * - Crossing
+     - Wrong periods of 210
+     - ck lowest top (V)
+     - ck highest bottom (V)
+     - Former buffer, wrong periods, ck top and bottom (design notes' crossings table)
+     - Run
+   * - ss_cold
+     - 2
+     - 1.096
+     - 0.004
+     - 0, 1.018 V, 0.037 V
+     - ``build/sim/buffer-divdrive-ss_cold``
+   * - ff_hot
+     - 0
+     - 1.160
+     - -0.009
+     - 0, 1.158 V, -0.013 V
+     - ``build/sim/buffer-divdrive-ff_hot``
+   * - ff_wcs
+     - 0
+     - 1.297
+     - -0.022
+     - 0, 1.302 V, -0.025 V
+     - ``build/sim/buffer-divdrive-ff_wcs``
+   * - ss_bcs
+     - 0
+     - 1.101
+     - 0.042
+     - 0, 1.095 V, 0.048 V
+     - ``build/sim/buffer-divdrive-ss_bcs``
+
+The two wrong periods at ss_cold are the first two that the bench checks, 7.97 and 27.95 input cycles where p
+asked for 27 and 20, and every later period of fdiv and q is right. They come from the start of the run, not from
+the drive. The run starts from ``uic``, and ck comes within 0.25 V of both rails in every cycle only from 8.1 ns,
+5 ns after the MMD's reset. Out of that start the MMD gave periods of 7.06, 1.98 and 7.97 cycles and then one of
+27.95 cycles, and the programmed ones from 23.1 ns. The bench skips two periods after reset, so its checked span
+began at 11.55 ns, inside that start. With the former buffer ck came within 0.25 V of both rails from 9.0 ns, later
+than now, but the MMD came out of the start with longer periods (12.07 and 9.97 cycles), and the checked span
+began at 16.05 ns. At tt, ss and ff the checked span begins 6 to 16 ns after ck reaches the rails, with the former
+buffer and the final one alike. ck's lowest top at ss_cold rose from 1.018 to 1.096 V, so the drive itself has
+more room than before. The miss stays listed in ``signoff/pending``. The bench could begin its checked span a fixed
+number of periods after ck first reaches both rails, with the span's length unchanged.
+
+Failures met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With estimated wire loads on the nets between its stages, ``vco_buf`` drove the MMD with 12 wrong periods
+       of 210 at ss, ck's lowest top 0.943 V and highest bottom 0.156 V (``divdrive`` at ss, wires alone, with
+       XCSP cut to 12 fF so that the input divider kept 21 fF).
+     - Each stage lost 5 to 15 % of its gain at 3.1 GHz, the input inverter most. From g_p to y4p the gain fell
+       from 1.05 to 0.68 at ss and from 0.71 to 0.46 at ss_cold (hand AC deck of the buffer about its operating
+       point).
+     - Input inverters of twice the width, 2u and 4u, with XCSP cut to 6 fF, so that the divider's lower side
+       keeps 21 fF with the inverter's 12 fF and 3 fF of wire. The gain from g_p to y4p is then 1.41 at ss, 1.14
+       at ss_cold, 3.08 at tt and 5.38 at ff, and ``divdrive`` gives no wrong period at tt, ss and ff.
+   * - With XCSP at 9 fF, chosen so that the small-signal divider stayed at 0.62 at ss, ``bank`` at tt read the
+       highest band's top at 3.2979 GHz against 3.302 GHz, and the pushing at 6.8 against 4.4 MHz/V.
+     - At the tank's swing the larger inverter loads xp more than about its operating point, so the tank saw
+       13.50 fF from each side against 12.02 fF at tt (hand deck, the fundamental of the current that a 0.55 V
+       sine at 3.0 GHz draws from g_p).
+     - XCSP at 6 fF, 12.57 fF from each side at tt, 12.39 fF at ss and 12.89 fF at ff against 12.02, 13.00 and
+       11.44 fF before. The larger inverter's input moves more with corner, so no single size matches all three.
 
 Modulator
 ---------
