@@ -3,15 +3,17 @@
 python3 benches/loop.py model    measures every block and runs the model
 python3 benches/loop.py loop     measures what the comparison needs and runs the closed loop
 
-The closed loop runs twice from the lock point with the feedback 150 ps late, in the two-run form that the
-specification allows where the whole loop on transistors would take over 30 minutes a corner.
+The closed loop runs twice from the lock point of the band's curve as the model reads it, with the feedback 150 ps
+late, in the two-run form that the specification allows where the whole loop on transistors would take over 30
+minutes a corner.
 
 | Run | Blocks | Cycles | Figures |
 |---|---|---|---|
 | settle | PFD, pump, filter and bias on transistors; oscillator and divider as the model has them | 128 | lock_error_ps, settle_step_error_pct |
-| loop | every block on transistors | 10 | start_error_ps, correction_ps, power_mw, step_error_pct |
+| loop | every block on transistors | 10 | start_offset_mhz, start_error_ps, correction_ps, power_mw, step_error_pct |
 
-The transistor run also fails the bench when the divider counts a period other than 24 oscillator cycles.
+The transistor run holds C1 and C2 at the lock point until the reference takes over, and fails the bench when
+the oscillator has not settled by then or the divider counts a period other than 24 oscillator cycles.
 """
 
 import sys
@@ -39,9 +41,13 @@ LOCK_CYCLES = 8
 # The settling run has settled when its last cycles spread less than this.
 SETTLED_SPREAD = 2e-12
 START_LAG = 150e-12
-PRERUN = 60e-9
-# The pre-run must show this many whole divider cycles before the reference takes over.
+# The amplitude loop rings for some 50 ns after the kick at ff. The reference takes over after the pre-run's last
+# feedback edge but one, near 70 ns.
+PRERUN = 80e-9
+# The pre-run must show this many whole divider cycles before the reference takes over, and the oscillator's
+# frequency over each of them within START_SPREAD of the others.
 WHOLE_CYCLES = 3
+START_SPREAD = 0.2e6
 # The reference takes over this long after a feedback edge, when the PFD has reset and fdiv is low again.
 SWITCH_AFTER = 1e-9
 # Before the switch the loop run is the pre-run's deck, so its feedback edges must match to within this.
@@ -135,7 +141,25 @@ def bits(value, count):
     return " ".join("hi" if value >> bit & 1 else "lo" for bit in range(count))
 
 
-def loop_deck(context, name, band, code, vctrl, state, reference, stop):
+def hold(vdd, vctrl, release):
+    """Ideal switches that hold C1 and C2 at vctrl from just after the operating point until the release, or to
+    the end with none."""
+    # The operating point needs gmin and source stepping, and with the switches closed in it ngspice met a
+    # singular matrix at ss.
+    control = f"pwl(0 0 {EDGE:.6g} {vdd:.6g}" + ("" if release is None else
+                                                f" {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0") + ")"
+    return f"""* filter held at the lock point while the oscillator starts, released as the reference takes over
+* The varactors take charge as the swing builds from the kick, and the pump takes some each cycle while the
+* reference follows fdiv through the mux. The hold gives both in place of C1 and C2. vctrl follows through R3
+* and keeps the ripple that the varactors put on it, which moves the frequency by 0.1 to 0.2 MHz.
+Vhold held 0 {vctrl:.6g}
+Vrelease release 0 {control}
+Shold_zero xpll.xlf.zero held release 0 hold
+Shold_cp xpll.vctrl_cp held release 0 hold
+.model hold sw vt={0.5 * vdd:.6g} vh=0 ron=1 roff=1e15"""
+
+
+def loop_deck(context, name, band, code, vctrl, state, reference, stop, release=None):
     settled = "\n".join(f".ic v(xpll.xvco.{node})={value:.6g}" for node, value in state.items())
     vbias = state["vbias"]
     return f"""* closed loop, band {band}, pump code {code}, p = 8
@@ -160,6 +184,8 @@ Cout_n out_n 0 150f
 Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
 Xlate_load late_load late vbench 0 sg13g2_inv_1
 Xearly_load early_load early vbench 0 sg13g2_inv_1
+
+{hold(context.vdd, vctrl, release)}
 
 * filter at the lock point, amplitude loop at its settled point, and a kick
 .ic v(xpll.vctrl_cp)={vctrl:.6g} v(xpll.vctrl)={vctrl:.6g} v(xpll.xlf.zero)={vctrl:.6g}
@@ -283,7 +309,7 @@ def reference(vdd, rises, switch):
     pwl = "\n".join("+ " + " ".join(f"{time:.6g} {level:.4g}" for time, level in points[start:start + 8])
                     for start in range(0, len(points), 8))
     select_pwl = " ".join(f"{time:.6g} {level:.4g}" for time, level in select)
-    return f"""* fdiv through the mux, so the pump stays nearly idle, then the 125 MHz source after the switch
+    return f"""* fdiv through the mux while the filter is held, then the 125 MHz source after the switch
 Vref refsource 0 pwl(
 {pwl} )
 Vselect selectsource 0 pwl({select_pwl})
@@ -291,9 +317,28 @@ Xselect select selectsource vbench 0 sg13g2_buf_1
 Xref ref fdiv refsource select vbench 0 sg13g2_mux2_1"""
 
 
+def offsets(fdiv):
+    """Oscillator frequency over each divider period less the target, from the feedback edges."""
+    fdiv = edge_times(fdiv)
+    if len(fdiv) < 2:
+        raise ValueError(f"{len(fdiv)} feedback edges")
+    return RATIO / np.diff(fdiv) - TARGET
+
+
+def start_offset(fdiv, until):
+    """Oscillator frequency less the target over the last whole divider cycles before a time."""
+    fdiv = edge_times(fdiv)
+    fdiv = fdiv[fdiv < until][-1 - WHOLE_CYCLES:]
+    if len(fdiv) < WHOLE_CYCLES + 1:
+        raise ValueError(f"{len(fdiv)} feedback edges before {until * 1e9:.2f} ns")
+    if np.any(np.abs(np.diff(fdiv) - REFERENCE_PERIOD) >= 0.5 / TARGET):
+        raise ValueError(f"a divider period before {until * 1e9:.2f} ns is not {RATIO} oscillator cycles")
+    return float(RATIO * WHOLE_CYCLES / (fdiv[-1] - fdiv[0]) - TARGET)
+
+
 def reference_edges(context, band, code, vctrl, state):
     """Switch time, reference edges 150 ps ahead of the feedback and the feedback edges up to the switch, from a
-    pre-run in which the reference follows fdiv throughout."""
+    pre-run in which the filter is held and the reference follows fdiv throughout."""
     # The divider's first cycles after start-up are irregular, and at ss they hang on 20 mV of clock swing.
     # The loop run repeats the pre-run exactly up to the switch, so it meets the same edges.
     context.run("prerun", loop_deck(context, "prerun", band, code, vctrl, state,
@@ -309,12 +354,16 @@ def reference_edges(context, band, code, vctrl, state):
     delay = float(np.median(ref[after[paired]] - fdiv[paired]))
     if not 0 < delay < 0.5e-9:
         raise BenchError(f"reference mux delay of {delay * 1e12:.0f} ps in the pre-run")
+    # the last feedback edge but one, so that the pre-run shows where the next one falls
+    start = len(fdiv) - 2
     whole = np.abs(np.diff(fdiv) - REFERENCE_PERIOD) < 0.5 / TARGET
-    settled = [index for index in range(len(whole)) if whole[index:].all()]
-    if not settled or len(whole) - settled[0] < WHOLE_CYCLES:
-        raise BenchError(f"fdiv runs fewer than {WHOLE_CYCLES} whole cycles at the end of the pre-run: "
+    if start < WHOLE_CYCLES or not whole[start - WHOLE_CYCLES:].all():
+        raise BenchError(f"fdiv runs fewer than {WHOLE_CYCLES + 1} whole cycles at the end of the pre-run: "
                          f"periods {np.round(np.diff(fdiv) * 1e9, 3)} ns")
-    start = settled[0]
+    last = offsets(fdiv[start - WHOLE_CYCLES:start + 1])
+    if np.ptp(last) > START_SPREAD:
+        raise BenchError(f"the oscillator has not settled by the end of the pre-run: "
+                         f"{np.round(last / 1e6, 2)} MHz off {TARGET / 1e9:.1f} GHz over its last whole cycles")
     switch = fdiv[start] + SWITCH_AFTER
     # The source's 50 ps ramp crosses mid-rail 25 ps after it starts.
     first = fdiv[start + 1] - START_LAG - delay - 0.5 * EDGE
@@ -382,7 +431,7 @@ def closed_loop(context, band, code, vctrl, state, start):
     rises, switch, before = start
     stop = rises[-1] + 0.5e-9
     context.run("loop", loop_deck(context, "loop", band, code, vctrl, state,
-                                  reference(context.vdd, rises, switch), stop))
+                                  reference(context.vdd, rises, switch), stop, release=switch))
     data = spice.read_wrdata(context.folder / "loop.dat",
                              names=["v(ref)", "v(fdiv)", "v(xpll.vctrl)", "i(vdd)", "i(vosc)"])
     fdiv = edges.crossings(data["time"], data["v(fdiv)"], 0.5 * context.vdd)
@@ -390,6 +439,7 @@ def closed_loop(context, band, code, vctrl, state, start):
     if moved > SAME_EDGES:
         raise BenchError(f"before the switch at {switch * 1e9:.2f} ns the loop run's feedback edges differ from "
                          f"the pre-run's by {moved * 1e12:.1f} ps")
+    offset = start_offset(fdiv, switch)
     wrong = miscounts(fdiv, switch)
     if wrong:
         listed = ", ".join(f"{period * 1e9:.2f} ns at {time * 1e9:.1f} ns" for time, period in wrong[:6])
@@ -403,8 +453,10 @@ def closed_loop(context, band, code, vctrl, state, start):
     at_start = float(np.interp(rises[0], data["time"], data["v(xpll.vctrl)"]))
     (context.folder / "loop.txt").write_text(
         f"switch at {switch * 1e9:.3f} ns after {len(before)} feedback edges of the pre-run\n"
+        f"oscillator {offset / 1e6:+.3f} MHz off {TARGET / 1e9:.1f} GHz over the {WHOLE_CYCLES} divider cycles "
+        f"before it\n"
         f"vctrl {at_start:.4f} V at the first reference edge, preset {vctrl:.4f} V\n")
-    return compared, start, correction(compared), supply
+    return compared, start, correction(compared), supply, offset
 
 
 # model
@@ -467,16 +519,30 @@ def run_model(context):
         ("kvco_mhz_v", f"{osc.gain_hz_v / 1e6:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]
 
 
+def curve_lock_point(osc):
+    """vctrl where the band's curve, read as the model reads it, reaches the target."""
+    from model.oscillator import Tuning
+    from model.parameters import Oscillator as OscillatorParameters
+    curve = OscillatorParameters(
+        band_hz=list(osc.band_hz), band=osc.calibration.band, tuning_v=list(osc.tuning.volts),
+        tuning_hz=list(osc.tuning.hz), shift_hz=osc.shift_hz, gain_frozen_hz_v=None, amplitude_bandwidth_hz=None,
+        noise_offset_hz=[], noise_dbc_hz=[], vctrl_load_f=osc.load_f)
+    return Tuning(curve, osc.calibration.band).vctrl(TARGET)
+
+
 def run_loop(context):
     from model import parameters as model_parameters
     from model import run as model_run
     # the step response runs in the chosen band alone, so the band's neighbours are left out
     osc = Oscillator(context, neighbours=False)
     band, code = osc.calibration.band, osc.calibration.code
+    # Both runs start where the model's curve reaches the target, which straight lines between the tuning points
+    # miss by up to 1 MHz.
+    preset = curve_lock_point(osc)
     with ThreadPoolExecutor(3) as pool:
         frozen = pool.submit(osc.freeze)
         pumped = pool.submit(pump_figures, context, osc, False)
-        prerun = pool.submit(reference_edges, context, band, code, osc.lock_v, osc.state)
+        prerun = pool.submit(reference_edges, context, band, code, preset, osc.tuning.state(preset))
     frozen.result()
     osc.log(context.folder)
     pump, filter_values = pumped.result()
@@ -485,11 +551,12 @@ def run_loop(context):
     model_parameters.save(corner, context.folder / "parameters.json")
     with ThreadPoolExecutor(2) as pool:
         settled = pool.submit(settling, context, corner, band, code)
-        transistors = pool.submit(closed_loop, context, band, code, osc.lock_v, osc.state, prerun.result())
+        transistors = pool.submit(closed_loop, context, band, code, preset, osc.tuning.state(preset),
+                                  prerun.result())
     settle_error, _, lock = settled.result()
-    error, start, moved, supply = transistors.result()
-    # the model starts as each run does, the transistors at the preset and the settling run at the curve's lock point
-    model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=osc.lock_v,
+    error, start, moved, supply, offset = transistors.result()
+    # the model starts as each run does, at the curve's lock point with the amplitude loop settled
+    model = model_run.step_response(corner, phase_step_s=float(error[0]), cycles=len(error), vctrl=preset,
                                     band=band, code=code)
     model_settle = model_run.step_response(corner, phase_step_s=float(settle_error[0]), cycles=len(settle_error),
                                            band=band, code=code)
@@ -499,7 +566,8 @@ def run_loop(context):
             columns = [f"{error[cycle] * 1e12:.3f}", f"{model[cycle] * 1e12:.3f}"] if cycle < len(error) else ["", ""]
             columns += [f"{settle_error[cycle] * 1e12:.3f}", f"{model_settle[cycle] * 1e12:.3f}"]
             table.write(f"{cycle},{','.join(columns)}\n")
-    return [("start_error_ps", f"{start:.1f}"), ("lock_error_ps", f"{lock:.1f}"),
+    return [("start_offset_mhz", f"{offset / 1e6:.2f}"), ("start_error_ps", f"{start:.1f}"),
+            ("lock_error_ps", f"{lock:.1f}"),
             ("power_mw", f"{supply * 1e3:.2f}"), ("step_error_pct", f"{step_error(error, model):.1f}"),
             ("settle_step_error_pct", f"{step_error(settle_error, model_settle):.1f}"),
             ("correction_ps", f"{moved * 1e12:.1f}"), ("sim_minutes", f"{context.minutes:.1f}")]

@@ -973,6 +973,88 @@ Closed loop
        tt, ss and ff against 0.64, 0.97 and 0.50 ps, so the jitter row catches it at ss. The three runs took 11.8,
        9.8 and 9.4 CPU minutes, 8 to 11 minutes of wall time each. The fault is caught at ss alone, by 0.35 ps, so a
        later repair that lowers the jitter at ss must rerun it.
+   * - The transistor run's phase error grew from 151.6 to 160.7 ps over the first cycle at ff and from 156.6 to
+       164.2 ps over three at tt, while the model fell from the first. The agreement read 14.2 % at ff, 11.4 % at
+       tt and 7.8 % at ss (hand runs of the loop bench of 9bae4ec on the netlists of the final runs below, in
+       /tmp/loopstart/old2-ff, -tt and -ss).
+     - The run did not start where the model does. As the swing builds from the kick the varactors draw charge
+       from the filter, and vctrl fell 15 mV at ff and 11 mV at tt within 3 ns. While the reference followed fdiv
+       through the mux, fdiv led by the mux's delay and the pump took 20 to 38 fC a cycle (held hand runs), so
+       vctrl kept falling at tt and ss, 22 and 33 mV below the preset by 57 ns. The reference took over 6 ns after the kick, and the
+       pre-run's divider periods read 1.9 to 4.2 MHz slow at ff and 2.8 to 4.2 MHz slow at tt. The preset itself
+       was the straight-line lock point between tuning points, where the oscillator with the filter held read
+       0.90 MHz slow at ff (the model's curve gives 0.84 MHz there) and 0.70 MHz slow at tt (hand runs of the
+       pre-run's deck with the filter held).
+     - The transistor run holds C1 and C2 through ideal switches at the lock point of the model's curve, where the
+       settling run starts too, from 50 ps after the operating point until the reference takes over. vctrl
+       follows through R3. The pre-run is 80 ns, the reference takes over after its last feedback edge but one,
+       near 70 ns, and the bench fails when the three divider cycles before then read more than 0.2 MHz apart.
+       The model starts at the same lock point with its amplitude loop settled. The bench prints
+       start_offset_mhz, the oscillator's frequency over those three cycles against 3.0 GHz. The phase error now
+       falls from the first cycle at every corner (table below).
+   * - A first fix held all three filter nodes and switched after a 72 ns pre-run. At ff the bench stopped on its
+       own check, its last three cycles reading 0.15, -0.11 and -0.07 MHz off (``build/sim/loopstart-loop72-ff``).
+     - The amplitude loop still rang there, some 50 ns after the kick.
+     - An 80 ns pre-run. tt then read -0.17 MHz, ss -0.05 and ff -0.08, with agreement 5.3, 6.1 and 0.7 % on an
+       earlier ``vco_buf`` (``build/sim/loopstart-hold3-tt``, ``-ss``, ``-ff``).
+   * - Held through 1 ohm, vctrl lost the ripple of about 9 mV peak to peak at twice the oscillator's frequency that
+       the varactors put on it, and with vctrl free the held oscillator ran 0.1 to 0.2 MHz faster at ff and 0.11 MHz
+       at tt (hand runs of the pre-run's deck). The start figure did not describe the loop after the release.
+     - The hold reached vctrl itself.
+     - Only C1 and C2 are held, and vctrl follows through R3 (3.2 kOhm, about 8 ns with C3 and the varactors).
+   * - With the switches closed in the operating point, ngspice met a singular matrix in a node of the filter's
+       hold divider during gmin stepping at ss, which voids the run (``build/sim/loopstart-hold2-ss``).
+     - Every deck of this bench needs gmin and source stepping for its operating point, before the change too.
+       The switches changed the path that the stepping took.
+     - The switches close 50 ps after the operating point, which is then the one of the deck without the hold.
+
+Runs of the final bench, each ``signoff sim signoff/pll.toml loop --corner C --out build/sim/loopstart-loop-C``
+on the working tree (about 16 minutes of wall time each, the three at once), against the loop bench of 9bae4ec run
+by hand on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - start_offset_mhz
+     - Start error (ps)
+     - Correction (ps)
+     - Lock error (ps)
+     - Agreement (%)
+     - Power (mW)
+     - Before: agreement (%), correction (ps)
+   * - tt
+     - -0.08
+     - 156.7
+     - 81.3
+     - 8.8
+     - 7.6
+     - 14.75
+     - 11.4, 46.2
+   * - ss
+     - 0.30
+     - 162.6
+     - 85.8
+     - 15.8
+     - 10.5
+     - 12.54
+     - 7.8, 78.8
+   * - ff
+     - 0.11
+     - 151.6
+     - 63.3
+     - 7.5
+     - 1.6
+     - 16.48
+     - 14.2, 33.8
+
+The settling run is unchanged, and its lock error equals that of the hand runs at each corner. The loop run now
+costs 6.2 to 6.6 CPU minutes against 3.9 to 5.4 in the hand runs, and the bench
+23.6 to 23.9 CPU minutes. At ff the transistors and the model now agree within 2.4 ps over the ten cycles. At tt
+and ss the transistors fall faster than the model, at tt from the fourth cycle on, by 11.9 ps at tt and 17.0 ps at ss
+after ten cycles. At ss about 8 ps of that is the 0.30 MHz start (0.8 ps a cycle), which the transistors read at
+the model's lock point between tuning points 0.57 and 0.75 V. The rest is not analysed. Before the change the
+wrong-way start hid that difference at ss, where the agreement now reads 10.5 % against 7.8 %, still within 20 %.
 
 Attempts on the bandwidth and peaking rows (limits 1.4 to 2.6 MHz and 1.5 dB), from the model on the parameters that
 the ``model`` bench measured at tt and ff before the whole run. Each row is read at the worst of ten points: the lock

@@ -199,31 +199,108 @@ def reference_edges(tmp_path, fdiv, delay=60e-12):
     return loop.reference_edges(Context(tmp_path, prerun(fdiv, delay)), 8, 1, 0.6, {"vbias": 0.55})
 
 
-def test_reference_edges_start_after_the_first_whole_cycle(tmp_path):
-    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
-    rises, switch, before = reference_edges(tmp_path, fdiv)
-    np.testing.assert_allclose(before, fdiv[:3], rtol=0, atol=0.1e-12)
-    assert switch == pytest.approx(8.0e-9, abs=0.1e-12)
-    # 150 ps ahead of the edge that ends the first whole cycle, less the mux's 60 ps and the source's 25 ps
-    assert rises[0] == pytest.approx(15.0e-9 - 235e-12, abs=0.1e-12)
+FDIV = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0, 39.0]) * 1e-9
+
+
+def test_reference_edges_switch_after_the_last_edge_but_one(tmp_path):
+    rises, switch, before = reference_edges(tmp_path, FDIV)
+    np.testing.assert_allclose(before, FDIV[:6], rtol=0, atol=0.1e-12)
+    assert switch == pytest.approx(32.0e-9, abs=0.1e-12)
+    # 150 ps ahead of the pre-run's last edge, less the mux's 60 ps and the source's 25 ps
+    assert rises[0] == pytest.approx(39.0e-9 - 235e-12, abs=0.1e-12)
     np.testing.assert_allclose(np.diff(rises), PERIOD, rtol=1e-9)
     assert len(rises) == loop.TRANSISTOR_CYCLES + 1
 
 
 def test_reference_edges_later_mux_moves_them_earlier(tmp_path):
-    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0, 31.0]) * 1e-9
-    early, _, _ = reference_edges(tmp_path, fdiv, 60e-12)
-    late, _, _ = reference_edges(tmp_path, fdiv, 100e-12)
+    early, _, _ = reference_edges(tmp_path, FDIV, 60e-12)
+    late, _, _ = reference_edges(tmp_path, FDIV, 100e-12)
     assert early[0] - late[0] == pytest.approx(40e-12, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("fdiv, delay", [([1.0, 3.5, 7.0, 15.0, 23.0, 31.0], 0.6e-9),
-                                          ([1.0, 3.5, 7.0, 10.0, 13.0, 16.0], 60e-12),
-                                          ([1.0, 3.5, 7.0, 15.0, 23.0], 60e-12),
+def test_reference_edges_settled_within_the_spread(tmp_path):
+    # 0.075 MHz apart over the three cycles before the switch, against 0.2 MHz allowed
+    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.0002, 31.0002, 39.0002]) * 1e-9
+    _, switch, _ = reference_edges(tmp_path, fdiv)
+    assert switch == pytest.approx(32.0002e-9, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("fdiv, delay", [([1.0, 3.5, 7.0, 15.0, 23.0, 31.0, 39.0], 0.6e-9),
+                                          ([1.0, 3.5, 7.0, 10.0, 13.0, 16.0, 19.0], 60e-12),
+                                          ([1.0, 3.5, 7.0, 15.0, 23.0, 31.0], 60e-12),
+                                          ([1.0, 3.5, 7.0, 15.0, 23.0, 31.0, 41.0], 60e-12),
                                           ([1.0, 9.0], 60e-12)])
 def test_reference_edges_bad_prerun_raises(tmp_path, fdiv, delay):
     with pytest.raises(loop.BenchError):
         reference_edges(tmp_path, np.array(fdiv) * 1e-9, delay)
+
+
+def test_reference_edges_unsettled_oscillator_raises(tmp_path):
+    # 0.75 MHz apart: 8.000, 8.001 and 7.999 ns
+    fdiv = np.array([1.0, 3.5, 7.0, 15.0, 23.001, 31.0, 39.0]) * 1e-9
+    with pytest.raises(loop.BenchError, match="not settled"):
+        reference_edges(tmp_path, fdiv)
+
+
+# start offset
+
+def test_start_offset_known_answer():
+    fdiv = 1e-9 + 8.0024e-9 * np.arange(8)
+    assert loop.start_offset(fdiv, 40e-9) == pytest.approx((24 / 8.0024e-9 - 3e9), rel=1e-9)
+    assert loop.start_offset(fdiv, 40e-9) == pytest.approx(-0.8997e6, abs=100)
+
+
+def test_start_offset_reads_the_cycles_before_the_time():
+    # a fast first cycle and a slow one after the time are left out
+    fdiv = np.cumsum([1e-9, 7.999e-9, PERIOD, PERIOD, PERIOD, 8.001e-9])
+    assert loop.start_offset(fdiv, fdiv[4] + 1e-9) == pytest.approx(0, abs=1)
+    assert loop.offsets(fdiv)[0] == pytest.approx(24 / 7.999e-9 - 3e9)
+
+
+@pytest.mark.parametrize("fdiv, until", [([1e-9, 9e-9, 17e-9, 25e-9], 24e-9), ([1e-9, 9e-9, 17e-9, 29e-9], 30e-9),
+                                         ([1e-9, 9e-9, np.nan, 25e-9], 30e-9)])
+def test_start_offset_bad_input_raises(fdiv, until):
+    with pytest.raises(ValueError):
+        loop.start_offset(fdiv, until)
+
+
+# filter hold
+
+def hold_sources(text):
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip() and line[0] in "VS"}
+    return lines
+
+
+def test_hold_to_the_end_without_a_release():
+    lines = hold_sources(loop.hold(VDD, 0.6084, None))
+    assert lines["Vhold"] == "Vhold held 0 0.6084"
+    assert lines["Vrelease"] == "Vrelease release 0 pwl(0 0 5e-11 1.2)"
+    held = sorted(line.split()[1] for name, line in lines.items() if name.startswith("S"))
+    # vctrl follows through R3
+    assert held == ["xpll.vctrl_cp", "xpll.xlf.zero"]
+
+
+def test_hold_released_at_the_switch():
+    text = hold_sources(loop.hold(VDD, 0.6084, 40e-9))["Vrelease"]
+    values = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    # open in the operating point, closed from 50 ps
+    assert levels[0] == 0
+    assert np.interp(0.05e-9, times, levels) == pytest.approx(VDD)
+    assert np.interp(39.99e-9, times, levels) == pytest.approx(VDD)
+    assert np.interp(40.05e-9, times, levels) == 0
+    assert "vt=0.6 " in loop.hold(VDD, 0.6084, 40e-9)
+
+
+def test_prerun_and_loop_decks_differ_in_the_reference_and_the_release():
+    context = Context(None, None)
+    state = {"vbias": 0.55, "xamp.peak": 0.3}
+    prerun = loop.loop_deck(context, "run", 10, 1, 0.6084, state, loop.reference(VDD, [], None), 72e-9)
+    closed = loop.loop_deck(context, "run", 10, 1, 0.6084, state, loop.reference(VDD, [39e-9], 32e-9), 72e-9,
+                            release=32e-9)
+    differ = [(a, b) for a, b in zip(prerun.splitlines(), closed.splitlines()) if a != b]
+    assert len(prerun.splitlines()) == len(closed.splitlines())
+    assert {a.split()[0] for a, _ in differ} == {"+", "Vselect", "Vrelease"}
 
 
 # reference source
@@ -344,3 +421,32 @@ def test_correction_is_positive_toward_zero(error, expected):
 def test_correction_bad_input_raises(error):
     with pytest.raises(ValueError):
         loop.correction(error)
+
+
+# lock point of the runs
+
+def tuned(volts, hz):
+    """What curve_lock_point reads of the oscillator's runs: band 8 searched, its tuning curve."""
+    from types import SimpleNamespace
+    bands = [None] * 16
+    bands[8] = float(np.interp(0.6, volts, hz))
+    return SimpleNamespace(band_hz=bands, calibration=SimpleNamespace(band=8),
+                           shift_hz=float(np.interp(0.84, volts, hz)),
+                           tuning=SimpleNamespace(volts=list(volts), hz=list(hz)), load_f=1e-12)
+
+
+def test_curve_lock_point_of_a_straight_curve():
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    osc = tuned(volts, [2.95e9 + 1e8 * (v - 0.3) for v in volts])
+    assert loop.curve_lock_point(osc) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_curve_lock_point_follows_the_bend_between_points():
+    # rising faster toward the top, so the curve lies below the chord and reaches 3 GHz above the chord's crossing
+    volts = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+    hz = 2.95e9 + 1e8 * (volts - 0.3) + 1e8 * (volts - 0.3) ** 2
+    osc = tuned(volts, hz)
+    chord = float(np.interp(3e9, hz, volts))
+    exact = 0.3 + (-1 + np.sqrt(1 + 4 * 0.5)) / 2
+    assert loop.curve_lock_point(osc) == pytest.approx(exact, abs=1e-4)
+    assert loop.curve_lock_point(osc) > chord + 1e-3
