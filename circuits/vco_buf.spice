@@ -4,17 +4,17 @@
 * Each input divides the tank swing by about 0.6, so the inverters stay inside the rating during overshoot.
 XCP g_p xp cap_cmim w=4.47u l=4.47u ; 30 fF
 XCN g_n xn cap_cmim w=4.47u l=4.47u ; as XCP
-XCSP xp vss cap_cmim w=2u l=2u ; 6 fF, with the inverter's 12 fF and CwXP's 3 fF
-XCSN xn vss cap_cmim w=2u l=2u ; as XCSP
+XCSP xp vss cap_cmim w=2.83u l=2.83u ; 12 fF, with the inverter's 6 fF and CwXP's 3 fF
+XCSN xn vss cap_cmim w=2.83u l=2.83u ; as XCSP
 XRP xp yp vss rppd w=0.5u l=38u b=0 ; 20 kOhm, corner near 150 MHz
 XRN xn yn vss rppd w=0.5u l=38u b=0 ; as XRP
-XN1P yp xp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gain at 3.1 GHz into yp's wire and XC2P
-XP1P yp xp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice XN1P, threshold near mid-rail
-XN1N yn xn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as XN1P
-XP1N yn xn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as XP1P
+XN1P yp xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; small, 6 fF of input, light on the tank
+XP1P yp xp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice XN1P, threshold near mid-rail
+XN1N yn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as XN1P
+XP1N yn xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as XP1P
 * At ss and -40 C the two thresholds add up to about the supply, so an inverter biased at its own threshold
 * loses gain at 3.1 GHz. Three NMOS stages with resistor loads, biased by a mirror, give the gain instead.
-XRB vdd vb vss rppd w=0.5u l=35u b=0 ; 18 kOhm, about 30 uA at tt
+XRB vdd vb vss rppd w=0.5u l=17.5u b=0 ; 9 kOhm, twice the stages' current for the gain that their wires take
 XNB vb vb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; the stages' mirror
 * Six inversions a side, so ck is taken from the g_p side.
 XC2P yp a2p cap_cmim w=3.16u l=3.16u ; 15 fF, three times XN2P's gate
