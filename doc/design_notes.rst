@@ -509,9 +509,12 @@ other half of XR5 and the driver's four gates and gets 4 fF. vb, a 60 um line to
 beside the cells. The oscillator runs of ``bank``, ``amploop`` and ``benches/blocks`` load them with the cells'
 charge alone, and ``pll`` puts no wire on them.
 
-The wires alone cost the drive at ss, and the input inverters of twice the width restored it. The buffer then
-takes 2.40 mW at tt against 2.23 mW before (hand deck, its supply current over the last 2 ns of 12 ns at 0.8 of the
-least settled swing), and 3.00 mW at ff against 2.82 mW.
+The wires alone cost the drive at ss. Input inverters of twice the width restored it (attempt 3 below), taking
+2.40 mW at tt against 2.23 mW before (hand deck, its supply current over the last 2 ns of 12 ns at 0.8 of the least
+settled swing), but they loaded the tank more, and the whole run of e943973 read the envelope's settling at ff at
+112.3 ns against the limit of 100 and 97.9 ns before, with 13 unsettled holds against 10. The final buffer keeps the
+input stage of before, inverters of 1u and 2u with XCSP at 12 fF beside the 3 fF of xp's wire, so the tank sees the
+same network as before, and takes the gain that the wires cost from twice the stages' mirror current (XRB 9 kOhm).
 
 .. list-table:: ``divdrive`` at tt, ss and ff, 210 periods checked
    :header-rows: 1
@@ -541,13 +544,21 @@ least settled swing), and 3.00 mW at ff against 2.82 mW.
      - 0.055
      - ``build/sim/buffer-divdrive-ss``
    * - ss
-     - final
+     - attempt 3
      - 0
      - 1.125
      - 0.013
      - 1.158
      - -0.009
      - ``build/sim/buffer-divdrive-ss-3``
+   * - ss
+     - final
+     - 0
+     - 1.076
+     - 0.043
+     - 1.139
+     - 0.002
+     - ``build/sim/coord-divdrive-ss``
    * - tt
      - former, no wire loads
      - 0
@@ -557,13 +568,21 @@ least settled swing), and 3.00 mW at ff against 2.82 mW.
      - -0.032
      - hand run of the bench
    * - tt
-     - final
+     - attempt 3
      - 0
      - 1.235
      - -0.018
      - 1.245
      - -0.028
      - ``build/sim/buffer-divdrive-tt-3``
+   * - tt
+     - final
+     - 0
+     - 1.234
+     - -0.017
+     - 1.243
+     - -0.028
+     - ``build/sim/coord-divdrive-tt``
    * - ff
      - former, no wire loads
      - 0
@@ -573,19 +592,27 @@ least settled swing), and 3.00 mW at ff against 2.82 mW.
      - -0.030
      - hand run of the bench
    * - ff
-     - final
+     - attempt 3
      - 0
      - 1.298
      - -0.023
      - 1.304
      - -0.026
      - ``build/sim/buffer-divdrive-ff-3``
+   * - ff
+     - final
+     - 0
+     - 1.298
+     - -0.023
+     - 1.304
+     - -0.027
+     - ``build/sim/coord-divdrive-ff``
 
 The former buffer ran at ss by ``signoff sim`` before the change. At tt and ff it ran by hand, as
-``benches/divdrive.py`` on the former ``vco_buf`` with the header and the other cells of the same corner's signoff
-run (``/work/scratch/buffer-hand/before_run.sh``). The same hand run at ss_cold gave 0 wrong periods and ck at
-1.018 and 0.037 V, the figures of the design notes' crossings table, which checks the method. The wire loads alone
-did not run at tt and ff. The final runs are on the final text of the file.
+``benches/divdrive.py`` on the former ``vco_buf`` with the header and the other cells of the same corner's signoff run.
+The same hand run at ss_cold gave 0 wrong periods and ck at 1.018 and 0.037 V, the figures of the design notes'
+crossings table, which checks the method. The wire loads alone did not run at tt and ff. The final runs are on the final
+text of the file.
 
 The margin below the bench's drive is read from a hand deck of the buffer alone, driven as ``divdrive`` drives it
 through 550 Ohm, ck loaded with 21 fF of MMD cell and 10 fF of wire and ckb with 9 fF and 10 fF, started from its
@@ -627,7 +654,7 @@ operating point and read over the last 18 cycles of 12 ns.
      -
      - 0.858
 
-The input stage changed, so the tank's load changed, and ``bank`` ran at tt on the final buffer
+Attempt 3 changed the input stage, so the tank's load changed, and ``bank`` ran at tt on that buffer
 (``build/sim/buffer-bank-tt-3``, signoff sim on the working tree). Against the README's figures (whole run of
 5ab41f7) the rows moved by at most 3 MHz, all within their limits. ``bank`` at ss and ff did not run.
 
@@ -637,7 +664,7 @@ The input stage changed, so the tank's load changed, and ``bank`` ran at tt on t
    * - Figure
      - README, former buffer
      - XCSP 9 fF (``build/sim/buffer-bank-tt``)
-     - Final, XCSP 6 fF (``build/sim/buffer-bank-tt-3``)
+     - Attempt 3, XCSP 6 fF (``build/sim/buffer-bank-tt-3``)
    * - Lowest band, lowest frequency (GHz)
      - 2.756
      - 2.7545
@@ -689,9 +716,14 @@ Attempts on the buffer's drive with its wire loads, each checked by ``divdrive``
      - ``divdrive`` gave 0 at ss, tt and ff, with ck at 1.119 and 0.017, 1.235 and -0.017, 1.298 and -0.023 V.
        ``bank`` at tt read the highest frequency at 3.2979 GHz and the pushing at 6.8 MHz/V.
      - ``build/sim/buffer-divdrive-ss-2``, ``-tt``, ``-ff``, ``build/sim/buffer-bank-tt``
-   * - 3. As 2 with XCSP 6 fF (final)
-     - ``divdrive`` gave 0 at ss, tt and ff. ``bank`` at tt came within 3 MHz of the README.
-     - ``build/sim/buffer-divdrive-ss-3``, ``-tt-3``, ``-ff-3``, ``build/sim/buffer-bank-tt-3``
+   * - 3. As 2 with XCSP 6 fF
+     - ``divdrive`` gave 0 at ss, tt and ff. ``bank`` at tt came within 3 MHz of the README, but in the whole run of
+       e943973 ``bank`` at ff read a settling of 112.3 ns, over the limit of 100.
+     - ``build/sim/buffer-divdrive-ss-3``, ``-tt-3``, ``-ff-3``, ``build/sim/buffer-bank-tt-3``, whole run of e943973
+   * - 4. Input stage as before with XCSP 12 fF, mirror current twice (XRB 9 kOhm), final
+     - ``divdrive`` gave 0 at ss, tt and ff, ck's lowest top 1.076, 1.234 and 1.298 V and highest bottom 0.043,
+       -0.017 and -0.023 V.
+     - ``build/sim/coord-divdrive-ss``, ``-tt``, ``-ff``
 
 Other repairs were tried in hand AC decks at ss, each on the wired buffer, against its gain of 0.68 from g_p to
 y4p at 3.1 GHz.
@@ -720,16 +752,17 @@ y4p at 3.1 GHz.
    * - XC2P at 30 fF
      - 0.75
      - 1063
-   * - input inverters 2u and 4u, XCSP 6 fF (final)
+   * - input inverters 2u and 4u, XCSP 6 fF (attempt 3)
      - 1.41
      - 1096
 
-The larger input inverter gave the most gain for the least current.
+The larger input inverter gave the most gain for the least current, but it loads the tank (attempt 3), so the final
+buffer takes the mirror current twice, which leaves the tank's load as it was.
 
-``divdrive`` also ran at the four crossings of ``signoff/crossings.toml`` on the final buffer (signoff sim, outside
-CI). At ss_cold two of the 210 periods were wrong, against none with the former buffer.
+``divdrive`` also ran at the four crossings of ``signoff/crossings.toml`` on attempt 3's buffer (signoff sim, outside
+CI), and not on the final one. At ss_cold two of the 210 periods were wrong, against none with the former buffer.
 
-.. list-table:: ``divdrive`` at the crossings, final buffer
+.. list-table:: ``divdrive`` at the crossings, attempt 3's buffer
    :header-rows: 1
 
    * - Crossing
@@ -975,15 +1008,14 @@ Closed loop
        later repair that lowers the jitter at ss must rerun it.
    * - The transistor run's phase error grew from 151.6 to 160.7 ps over the first cycle at ff and from 156.6 to
        164.2 ps over three at tt, while the model fell from the first. The agreement read 14.2 % at ff, 11.4 % at
-       tt and 7.8 % at ss (hand runs of the loop bench of 9bae4ec on the netlists of the final runs below, in
-       /tmp/loopstart/old2-ff, -tt and -ss).
+       tt and 7.8 % at ss (hand runs of the loop bench of 9bae4ec on the netlists of the final runs below).
      - The run did not start where the model does. As the swing builds from the kick the varactors draw charge
        from the filter, and vctrl fell 15 mV at ff and 11 mV at tt within 3 ns. While the reference followed fdiv
        through the mux, fdiv led by the mux's delay and the pump took 20 to 38 fC a cycle (held hand runs), so
-       vctrl kept falling at tt and ss, 22 and 33 mV below the preset by 57 ns. The reference took over 6 ns after the kick, and the
-       pre-run's divider periods read 1.9 to 4.2 MHz slow at ff and 2.8 to 4.2 MHz slow at tt. The preset itself
-       was the straight-line lock point between tuning points, where the oscillator with the filter held read
-       0.90 MHz slow at ff (the model's curve gives 0.84 MHz there) and 0.70 MHz slow at tt (hand runs of the
+       vctrl kept falling at tt and ss, 22 and 33 mV below the preset by 57 ns. The reference took over 6 ns after
+       the kick, and the pre-run's divider periods read 1.9 to 4.2 MHz slow at ff and 2.8 to 4.2 MHz slow at tt. The
+       preset itself was the straight-line lock point between tuning points, where the oscillator with the filter
+       held read 0.90 MHz slow at ff (the model's curve gives 0.84 MHz there) and 0.70 MHz slow at tt (hand runs of the
        pre-run's deck with the filter held).
      - The transistor run holds C1 and C2 through ideal switches at the lock point of the model's curve, where the
        settling run starts too, from 50 ps after the operating point until the reference takes over. vctrl
