@@ -314,8 +314,9 @@ oscillator on the corner's parameters, drives ``clk_div`` and the two flags thro
 ``hold``, ``shift``, ``band``, ``icp`` and ``p`` from the RTL. With ``hold`` high it runs the band at its settled
 frequency at the held level. When ``hold`` falls it starts the model's loop from 0.7 vdd and steps it each reference
 cycle with the ratio 16 + p. The corners are those of the model bench saved in ``tests/cases/corners`` by
-``benches/save_corners.py`` from ``signoff sim`` of the model bench at each corner on the circuits of 5a03de6. The model
-bench runs only the bands of the search's path, so the plant fills the others from a straight line through them.
+``benches/save_corners.py`` from ``signoff sim`` of the model bench at each corner on the circuits of 5a03de6, and they
+equal the model bench's parameters in the whole run of 2ea0789. The model bench runs only the bands of the search's
+path, so the plant fills the others from a straight line through them.
 
 A count of one clock over the other's window is one of two values, depending on the divider's phase when the window
 opens. The model takes the lower, the whole periods of the window. The plant therefore puts a divider edge 10 ps before

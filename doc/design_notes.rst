@@ -1595,6 +1595,19 @@ bench equal the model bench's parameters of this run.
 The whole run of e18dc73, after a change of RTL comments, an unused output of ``lock_detect`` and the logic fault's
 patch made against the band search as it stands, took 45 minutes with the same figures and the same verdict.
 
+The whole ``.ci/run`` of e943973, with the buffer of the third attempt (Wire loads of the buffer), was stopped in its
+fault phase. Its specification phase took 2,360 s and failed on the envelope's settling at ff, 112.3 ns, and with the
+tests' 274 s before it and the faults' 13.5 minutes after it the run would have taken about 59 minutes. The tests now
+run beside the sign-off in ``.ci/run``, since the first benches hold every ngspice slot for some 18 minutes and the
+tests take one core.
+
+The whole ``.ci/run`` of 2ea0789 took 48 minutes (2,859 s) in a clean clone with an empty HOME on this machine and
+ended in SIGNOFF OPEN. Its specification phase took 2,049 s, the tests 725 s beside it, and the faults 808 s, all
+three caught: the bank fault by the weight check, the logic fault by 11 failed cases and the pump fault by jitter of
+1.857 ps at ss. The loop benches started 18 minutes in, after the bank and spur samples, and took 16 to 18 minutes, 19
+to 21 CPU minutes each with the longer pre-run of the transistor run. The amplitude loop bench took 4.4 to 4.7 CPU
+minutes a corner for its three bands. The model bench's parameters equal those that ``tests/cases/corners`` holds.
+
 Crossings of the ranges
 -----------------------
 

@@ -401,3 +401,59 @@ the repaired logic (design notes, Control logic).
        The model does the same.
      - the logic bench's ``target_in_band_0`` (lock at the model's cycle, 47.23 us) and ``search_too_slow``
        (``cal_fail`` at the lock wait at the model's cycle), and ``tests/test_model.py``
+   * - R-25
+     - The nets between ``vco_buf``'s gain stages carried no estimated wire capacitance while yp and yn carried
+       2 fF each. With estimated loads on every such net, the buffer alone gave 12 wrong periods of 210 at ss
+       (``divdrive``, ck's lowest top 0.943 V).
+     - minor
+     - Wire loads at 0.17 fF/um from a layout of two mirrored rows, 2 to 4 fF on each stage's nets and 10 fF on
+       vb, each with its reason. Input inverters of twice the width restored the drive but loaded the tank, and the
+       envelope's settling at ff rose to 112.3 ns (whole run of e943973). The input stage is therefore as before,
+       with XCSP at 12 fF beside 3 fF of wire, and the gain stages take twice the mirror current. No wrong period at
+       tt, ss and ff.
+     - ``divider_drive`` and the bank rows at tt, ss and ff.
+   * - R-26
+     - The ``reach_margin`` row's description in ``signoff/pll.toml`` said half the spread either side, while the
+       model takes the whole spread below.
+     - minor
+     - The description says half a band step, one count and 14 MHz of drift either side of the band's frequency at
+       vdd/2, and the whole spread more below it, as ``model/run.py`` does.
+     - reading
+   * - R-27
+     - The README's four plots came from the whole run of 0050851, before the buffer and search changes.
+     - minor
+     - The plots are drawn again by ``make plots`` from the run folders of the whole run of 2ea0789, which the README
+       names.
+     - reading
+   * - R-28
+     - In the loop bench's transistor run at tt and ff the phase error grew from about 152 to 165 ps over the first
+       three reference cycles while the model fell from the first (ff: 130 against 107 ps after 10 cycles,
+       agreement 14.8 %). The run started 2 to 4 MHz slow: the varactors drew their charge from the filter as the
+       swing built from the kick, the pump took 20 to 38 fC a cycle while the reference followed fdiv through the
+       mux, and the reference took over 6 ns after the kick. The preset was also the straight-line lock point,
+       0.7 to 0.9 MHz below 3.0 GHz.
+     - minor
+     - The transistor run holds C1 and C2 at the lock point of the model's curve from just after the operating point
+       until the reference takes over, after the last feedback edge but one of an 80 ns pre-run, and the bench
+       fails when the three divider cycles before then read more than 0.2 MHz apart. The model starts at the same
+       lock point. The whole run of 2ea0789 reads start_offset_mhz -0.10, 0.32 and 0.11 and agreement 4.6, 10.8
+       and 1.8 % at tt, ss and ff.
+     - the agreement row at tt, ss and ff, with start_offset_mhz printed, and ``tests/test_bench_loop.py``
+       (switch, settling check, start offset, hold)
+   * - R-29
+     - ``amploop`` broke the loop at vbias in band 8 only and read 55 degrees at ff, while the bank bench's holds of
+       bands 0 to 3 at ff ring at about 67 MHz. The fastest bands give the tank its highest impedance and the loop
+       its highest gain, and no row read them.
+     - moderate
+     - The bench reads crossover and margin in bands 0, 8 and 15 at every corner, each band in a folder of its own
+       and bands 0 and 15 without the vctrl steps, and prints the least of each and each band's figures. Bands 0 and
+       15 add about 3.8 CPU minutes each over three corners.
+       The bench also reads each band's margin from the ringing of its closed run after the preset, from the crossing
+       after the last peak of a tenth of the level, by the decay of peaks of 2 mV or more, as the margin of the
+       equivalent two-pole loop. The row takes the lesser of the two margins in the worst band. The whole run of
+       2ea0789 reads 10.10 MHz in band 15 at ss and 32.45 and 4.96 degrees in band 0 at tt and ff, listed in
+       ``signoff/pending`` with R-15, whose repair must meet them.
+     - amplitude_crossover and amplitude_margin at the worst band at tt, ss and ff, the margin as the lesser of the
+       broken loop and the closed run's ringing, and the bench's tests of the worst-of-bands selection and of the
+       ringing fit on responses of known damping, an overdamped response, too few peaks, ripple under the floor, a
+       growing ringing and runs too short.

@@ -386,28 +386,17 @@ def test_slow_ringing_reads_from_its_late_peaks():
     assert ring.margin == pytest.approx(amploop.second_order_margin(0.035), abs=0.2)
 
 
-def test_slow_ringing_with_too_few_late_peaks_raises():
-    centres, swing = second_order_step(0.03)
+# slow ringing with too few late peaks, ringing that never settles, a short run, no large-signal start
+@pytest.mark.parametrize("damping, shape, with_preset", [
+    (0.03, {}, True),
+    (0.0, {"amplitude": 0.3}, False),
+    (0.1, {"stop": 90e-9}, True),
+    (0.1, {"amplitude": 0.1}, False),
+])
+def test_unreadable_ringing_raises(damping, shape, with_preset):
+    centres, swing = second_order_step(damping, **shape)
     with pytest.raises(BenchError):
-        amploop.ringing(centres, swing + preset(centres))
-
-
-def test_ringing_that_never_settles_raises():
-    centres, swing = second_order_step(0.0, amplitude=0.3)
-    with pytest.raises(BenchError):
-        amploop.ringing(centres, swing)
-
-
-def test_ringing_of_a_short_run_raises():
-    centres, swing = second_order_step(0.1, stop=90e-9)
-    with pytest.raises(BenchError):
-        amploop.ringing(centres, swing + preset(centres))
-
-
-def test_ringing_with_no_large_signal_start_raises():
-    centres, swing = second_order_step(0.1, amplitude=0.1)
-    with pytest.raises(BenchError):
-        amploop.ringing(centres, swing)
+        amploop.ringing(centres, swing + preset(centres) if with_preset else swing)
 
 
 def test_ringing_unequal_lengths_raise():

@@ -8,10 +8,12 @@ clock, with an optional 0.5 % triangular down-spread from a MASH 1-1-1 modulator
 The oscillator uses coils as the current sources of its PMOS pair and a MOS varactor as one of the two feedback
 capacitors of each half, so the swing at the gates exceeds the supply. Its amplitude loop is a linear loop: a peak
 detector against a replica drives a transconductance amplifier into the centre tap of the tank coil, whose 14 pF is
-the dominant pole. The loop crosses over at 13 MHz or more at every corner, ten times the PLL's crossover, so the PLL
-sees the oscillator's settled gain. The pair is held off until enable and released by a slow ramp, and the bank's
-switch gates turn over some 50 ns to soften a band change. At ff the loop still rings in the four highest bands, and
-the swing there still exceeds the rating. Both are listed in `signoff/pending`.
+the dominant pole. Read in bands 0, 8 and 15, the loop crosses over at 13 MHz or more at every corner but in band 15
+at ss, near ten times the PLL's crossover, so the PLL sees the oscillator's settled gain. The pair is held off until
+enable and released by a slow ramp, and the bank's switch gates turn over some 50 ns to soften a band change. The
+loop's margin, read from the ringing of its closed run as well as with the loop broken, is short of 45 degrees in the
+fastest band at tt and ff. At ff the loop still rings in the four highest bands, and the swing there still exceeds the
+rating. All of these are listed in `signoff/pending`.
 
 The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
 below it without a new search. Each count waits 32 reference cycles after its band changes. When no trial bit is kept,
@@ -57,48 +59,51 @@ changes nothing.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 5ab41f7 in a clean clone on an 8-core machine, on the
-schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors
-wcs) and ff (1.26 V, -40 °C, bcs). It took 46 minutes: 2.4 for the tests, 30 for the specification and 13.5 for the
-three faults, and ended in SIGNOFF OPEN. The source column says whether a figure comes from the transistors, from the
-loop model on parameters that the same bench measured at that corner, or from the RTL. Apart from the lock time, which
-now follows the logic's timeline, every figure of the analog benches equals that of the whole run of 292949b.
+The figures below come from one whole `.ci/run` of commit 2ea0789 in a clean clone with an empty HOME on an 8-core
+machine, on the schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and
+capacitors wcs) and ff (1.26 V, -40 °C, bcs). It took 48 minutes: 34 for the specification, with the tests beside it for
+12, and 13.5 for the three faults, all caught. It ended in SIGNOFF OPEN. The source column says whether a figure comes
+from the transistors, from the loop model on parameters that the same bench measured at that corner, or from the RTL.
+The amplitude loop is now read in bands 0, 8 and 15 and its margin from the closed run's ringing too, and the loop
+bench's transistor run starts held at the model's lock point, so those rows moved. The other analog figures moved little
+from the whole run of 5ab41f7 with the buffer's wire loads, and none changed its status.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.756 | 2.669 | 2.847 | bank | transistors | met |
+| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.757 | 2.670 | 2.847 | bank | transistors | met |
 | Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.220 | 3.380 | bank | transistors | met |
-| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.8 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.550 | 1.433 | 1.789 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 82.0 | 93.4 | 97.9 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.7 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.549 | 1.433 | 1.789 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 81.8 | 93.7 | 97.4 | bank | transistors | met |
 | Holds whose envelope never settles | 0 | 0 | 0 | 10 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 4.4 | 14.3 | -8.8 | bank | transistors | |
-| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.01 | 0.92 | 0.19 | bank | transistors | |
-| Amplitude loop crossover (MHz) | at least 13 | 29.53 | 13.15 | 47.13 | amploop | transistors | met |
-| Amplitude loop phase margin (degrees) | at least 45 | 85.4 | 103.4 | 55.0 | amploop | transistors | met (band 8 only) |
+| Supply pushing at the lock point (MHz/V) | printed | 4.1 | 14.6 | -8.7 | bank | transistors | |
+| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.03 | 0.93 | 0.19 | bank | transistors | |
+| Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz) | at least 13 | 21.93 | 10.10 | 41.24 | amploop | transistors | unmet at ss (band 15), pending |
+| Amplitude loop phase margin, lesser of the broken loop and the closed run's ringing, worst of bands 0, 8 and 15 (degrees) | at least 45 | 32.45 | 93.55 | 4.96 | amploop | transistors | unmet at tt and ff (band 0), pending |
 | Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.69 | 47.23 | 47.56 | model | model, on the logic's timeline | met |
 | Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 2.70 | 0.82 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.40 | 0.96 | 1.92 | model | model | unmet at ff, pending |
-| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -10.77 | -13.82 | -7.38 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 0.96 | 1.92 | model | model | unmet at ff, pending |
+| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -10.79 | -13.82 | -7.41 | model | model | unmet, pending |
 | Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.51 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
-| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.5 | -91.6 | -89.8 | spur | transistors with the measured gain | met |
-| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.4 | | | spur | transistors | met |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.6 | 162.7 | 151.7 | loop, transistor run | transistors | met |
-| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.1 | 15.7 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
-| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 25.1 | 79.0 | 21.8 | loop, transistor run | transistors | met |
-| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 10.6 | 8.4 | 14.8 | loop, transistor run | both | met |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 14.58 | 12.37 | 16.37 | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.188 | | | drift | transistors | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.7 | -91.5 | -89.8 | spur | transistors with the measured gain | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.2 | | | spur | transistors | met |
+| Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | -0.10 | 0.32 | 0.11 | loop, transistor run | transistors | |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.7 | 151.7 | loop, transistor run | transistors | met |
+| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.0 | 15.7 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 61.7 | 87.1 | 60.8 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 4.6 | 10.8 | 1.8 | loop, transistor run | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 14.82 | 12.63 | 16.64 | loop, transistor run | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.187 | | | drift | transistors | met |
 | Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
 | Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.82 to 0.87 | | | drift | model on transistor curves | met |
-| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.2 | | | vconoise | transistors, an estimate | stretch, not met |
+| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.4 | | | vconoise | transistors, an estimate | stretch, not met |
 | Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
 | Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
-| Cases run by the logic's benches | at least 6 | 23 | | | logic | RTL on Icarus | met |
+| Cases run by the logic's benches | at least 6 | 29 | | | logic | RTL on Icarus | met |
 | Setup and hold slack after routing, routing violations | at least 0, 0 | | | | flow | | not built, pending |
 
 The search aims at the ratio of 24 with spread off. Aimed at the spread's centre it kept a band one step slower
@@ -114,10 +119,12 @@ count.
 | Run | Transistors | Behavioural | Cycles | Figures |
 |---|---|---|---|---|
 | settling | PFD, pump, filter, bias | oscillator on the band's measured curve through the amplitude loop's pole, divider by 24 | 128 | lock error |
-| transistor | every block | none | 10 | start error, divider count, correction, power, agreement with the model |
+| transistor | every block | none | 10 | start frequency, start error, divider count, correction, power, agreement with the model |
 
-The transistor run's reference follows fdiv through a kit mux until the first whole divider cycle, then switches to
-the 125 MHz source (see the design notes). The model takes every parameter from block runs at the same corner in the
+The transistor run holds C1 and C2 at the lock point of the model's curve while the oscillator starts from its kick
+and its reference follows fdiv through a kit mux. After an 80 ns pre-run it releases the filter and switches the mux
+to the 125 MHz source, and it prints the oscillator's frequency over the three divider cycles before the switch
+against 3.0 GHz, where the model starts (see the design notes). The model takes every parameter from block runs at the same corner in the
 `model` bench: the search bands and the chosen band's tuning curve (settled and with vbias frozen), the pump currents
 of each code, the reset pulse, the static offset and the pump noise, the filter's values fitted to an AC run, the
 varactor load, and the oscillator, reference and divider noise. Jitter and phase noise are estimates from device
@@ -125,15 +132,15 @@ noise, since ngspice has no periodic noise analysis.
 
 The bandwidth and peaking rows are read at the worst point of the range over which the chosen band may have to lock:
 half a band step, one count and 14 MHz of temperature drift on either side of its frequency at vdd/2, and the whole
-spread more below it. The band's slope falls toward the ends of the window, so both rows are unmet there, while the lock points of
-the drift bench give 2.07 to 2.40 MHz.
+spread more below it. The band's slope falls toward the ends of the window, so both rows are unmet there, while the
+lock points of the drift bench give 2.07 to 2.40 MHz.
 
 ![Tuning curves at tt](doc/plots/tuning.png)
 ![Closed-loop response at tt, ss and ff](doc/plots/response.png)
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole run of 0050851, before the buffer and search changes (`make plots RUNS=...`): `benches/plot_model.py` on
+The plots come from the run folders of the whole run of 2ea0789 (`make plots RUNS=...`): `benches/plot_model.py` on
 the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
 on the `loop` bench's folder at tt (both runs, each with the model started as it was), and `benches/plot_tuning.py` on
 the `bank` bench's folder at tt.
@@ -182,7 +189,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 
 | Command | What it runs |
 |---|---|
-| `make test` | pytest: known answers of the measurement code, the benches' readers and the model, the cocotb benches of the logic on Icarus, and its synthesis in Yosys |
+| `make test` | pytest: known answers of the measurement code, the benches' readers and the model, the cocotb benches of the logic on Icarus, its synthesis in Yosys, and the check of its crossings on the flattened netlist |
 | `make signoff` | `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
 `make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
