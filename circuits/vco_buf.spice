@@ -14,13 +14,13 @@ XN1N yn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as XN1P
 XP1N yn xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as XP1P
 * At ss and -40 C the two thresholds add up to about the supply, so an inverter biased at its own threshold
 * loses gain at 3.1 GHz. Three NMOS stages with resistor loads, biased by a mirror, give the gain instead.
-XRB vdd vb vss rppd w=0.5u l=17.5u b=0 ; 9 kOhm, twice the stages' current for the gain that their wires take
+XRB vdd vb vss rppd w=0.5u l=17.5u b=0 ; 9 kOhm, about 53 uA at tt, twice the current for the gain the wires take
 XNB vb vb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; the stages' mirror
 * Six inversions a side, so ck is taken from the g_p side.
 XC2P yp a2p cap_cmim w=3.16u l=3.16u ; 15 fF, three times XN2P's gate
 XRB2P vb a2p vss rppd w=0.5u l=76u b=0 ; 40 kOhm, corner near 200 MHz
 XN2P y2p a2p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; small, light on the input inverter
-XRL2P vdd y2p vss rppd w=0.5u l=10u b=0 ; 5.2 kOhm, 0.4 V drop at tt
+XRL2P vdd y2p vss rppd w=0.5u l=10u b=0 ; 5.2 kOhm, 0.6 V drop at tt, XN2P still saturated
 XC3P y2p a3p cap_cmim w=4.47u l=4.47u ; 30 fF
 XRB3P vb a3p vss rppd w=0.5u l=76u b=0 ; as XRB2P
 XN3P y3p a3p vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; twice XN2P
@@ -56,46 +56,25 @@ XP6N ckb y5n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; as XP6P
 * Wires at 0.17 fF/um, the kit's Metal2 routing estimate, 2 fF for a local net of about 12 um. The two chains lie
 * in mirrored rows beside the tank, each inverter at the middle of its straight feedback resistor, and the bias
 * resistors run across to vb between the rows. The route of ck and ckb to the dividers belongs to the parent.
-* wire
 CwXP xp vss 3f ; half of XRP's 38 um, XCP and XCSP
-* wire
 CwP yp vss 3f ; other half of XRP, XC2P
-* wire
 CwA2P a2p vss 2f ; local
-* wire
 CwY2P y2p vss 2f ; local
-* wire
 CwA3P a3p vss 2f ; local
-* wire
 CwY3P y3p vss 2f ; local
-* wire
 CwA4P a4p vss 2f ; local
-* wire
 CwY4P y4p vss 3f ; to XC5P's larger plate
-* wire
 CwA5P a5p vss 3f ; half of XR5P's 38 um, XC5P
-* wire
 CwY5P y5p vss 4f ; other half of XR5P, the driver's four gates
-* wire
 CwXN xn vss 3f ; as CwXP
-* wire
 CwN yn vss 3f ; as CwP
-* wire
 CwA2N a2n vss 2f ; as CwA2P
-* wire
 CwY2N y2n vss 2f ; as CwY2P
-* wire
 CwA3N a3n vss 2f ; as CwA3P
-* wire
 CwY3N y3n vss 2f ; as CwY3P
-* wire
 CwA4N a4n vss 2f ; as CwA4P
-* wire
 CwY4N y4n vss 3f ; as CwY4P
-* wire
 CwA5N a5n vss 3f ; as CwA5P
-* wire
 CwY5N y5n vss 4f ; as CwY5P
-* wire
 CwB vb vss 10f ; 60 um spine to the eight bias resistors
 .ends vco_buf
