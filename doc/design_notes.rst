@@ -515,6 +515,10 @@ settled swing), but they loaded the tank more, and the whole run of e943973 read
 112.3 ns against the limit of 100 and 97.9 ns before, with 13 unsettled holds against 10. The final buffer keeps the
 input stage of before, inverters of 1u and 2u with XCSP at 12 fF beside the 3 fF of xp's wire, so the tank sees the
 same network as before, and takes the gain that the wires cost from twice the stages' mirror current (XRB 9 kOhm).
+The stages' loads then drop 0.60 V, 0.67 V and 0.72 V at tt, y2p, y3p and y4p sitting at 0.60, 0.53 and 0.48 V
+with the gates at 0.72 V, so every stage stays saturated, and the buffer draws 1.90 mA at tt and 1.48 mA at ss
+(hand .op of the buffer alone with the tank's nodes at 0.6 V, on the header of each corner of the whole run of
+2ea0789).
 
 .. list-table:: ``divdrive`` at tt, ss and ff, 210 periods checked
    :header-rows: 1
