@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test signoff bank loop model spur weights crossings plots corners logic clean
+.PHONY: setup test gds layout signoff bank loop model spur weights crossings plots corners logic clean
 
 setup:
 	bash .ci/setup
@@ -10,7 +10,18 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# the oscillator core drawn with the kit's PCells
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+
+# Magic's extraction of the drawn core, and that netlist with its fingers merged, which both configurations
+# simulate; signoff extract fails unless the layout matches the schematic
+layout: gds
+	signoff extract signoff/vco_core.toml vco_core -D extracted= --to build/layout/magic
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/vco_core.spice build/layout/vco_core.spice
+
+signoff: setup layout
+	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
 
@@ -44,6 +55,7 @@ plots:
 	$(PYTHON) benches/plot_tuning.py $(RUNS)/spec/bank/tt
 	$(PYTHON) benches/plot_lock.py $(RUNS)/spec/loop/tt
 	$(PYTHON) benches/plot_model.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss $(RUNS)/spec/model/ff
+	$(PYTHON) benches/plot_layout.py build/layout/vco_core.gds
 
 clean:
 	rm -rf build

@@ -14,7 +14,9 @@ from 3.0 GHz, covers the curve's fit and the loads' difference together.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run.
 With the argument ends it reads only band 15 at 0.3 V and band 0 at 0.9 V, each at the end of an enable hold
-in a run of its own.
+in a run of its own. With the argument core it runs the sweep at the two ends of the window alone, on the extracted
+core that signoff gives with the coils, amplitude limit, buffer and bias from their schematics, and prints the
+least overlap of adjacent bands.
 """
 
 import csv
@@ -309,12 +311,12 @@ def hold(kind, start, length, band, vctrl, supply, ramp=0.0):
     return dict(kind=kind, start=start, end=start + length, band=band, vctrl=vctrl, supply=supply, ramp=ramp)
 
 
-def sweep_schedule(bands, first_index, vdd, jump):
+def sweep_schedule(bands, first_index, vdd, jump, window=VCTRL):
     """Holds of one sweep run, bands ORDER[first_index:first_index + len(bands)], ending in the jump if asked."""
     holds = []
 
     def points(index):
-        return VCTRL if index % 2 == 0 else VCTRL[::-1]
+        return window if index % 2 == 0 else window[::-1]
 
     t = T_EN
     band = bands[0]
@@ -340,11 +342,12 @@ def sweep_schedule(bands, first_index, vdd, jump):
     return holds
 
 
-def sweep_schedules(vdd):
+def sweep_schedules(vdd, levels=VCTRL, jump=True):
     """Name, holds and repeated first band of each sweep run."""
     schedules, first = [], 0
     for number, bands in enumerate(SWEEP_RUNS):
-        schedules.append((f"sweep{number + 1}", sweep_schedule(bands, first, vdd, jump=number == len(SWEEP_RUNS) - 1),
+        last = jump and number == len(SWEEP_RUNS) - 1
+        schedules.append((f"sweep{number + 1}", sweep_schedule(bands, first, vdd, last, levels),
                           bands[0] if number else None))
         first += len(bands) - 1
     return schedules
@@ -380,7 +383,7 @@ def load_lines(subckts, cells):
                       "xdiv2 vdd 0 ckb dq dqb div2", "cdq dq 0 25f", "cdqb dqb 0 25f"])
 
 
-def deck(header, netlist, parent, subckts, vdd, pairs, holds, cells):
+def deck(header, netlists, parent, subckts, vdd, pairs, holds, cells):
     first = holds[0]
     band_steps = [(0.0, first["band"], 0.05)] + [(h["start"], h["band"], 0.05) for h in holds]
     vctrl_steps = [(0.0, first["vctrl"], 0.0)] + [(h["start"], h["vctrl"], h["ramp"]) for h in holds]
@@ -403,7 +406,7 @@ def deck(header, netlist, parent, subckts, vdd, pairs, holds, cells):
     return f"""* bank
 .include {header}
 .include {kit_paths()['stdcells']}
-.include {netlist}
+{chr(10).join(f".include {path}" for path in netlists)}
 .include {parent}
 {load_lines(subckts, cells)}
 xbias vdd 0 en ib_cp ib ib_cml bias_cgm
@@ -521,31 +524,55 @@ READING_HEADER = ["band", "vctrl_v", "vdd_osc_v", "f_ghz", "f_change_mhz", "swin
                   "vbias_drift_v_us", "supply_mw", "hold", "run", "start_ns"]
 
 
-def curve(readings, band, supply):
+def curve(readings, band, supply, levels=VCTRL):
     points = {r["vctrl"]: r["f"] for r in readings
               if r["band"] == band and abs(r["supply"] - supply) < 1e-6
               and r["kind"] in ("enable", "band", "vctrl", "supply")}
-    if sorted(points) != VCTRL:
-        fail(f"band {band} at vdd_osc {supply:.3f} V read at {sorted(points)}, not at {VCTRL}")
-    return [points[level] for level in VCTRL]
+    if sorted(points) != levels:
+        fail(f"band {band} at vdd_osc {supply:.3f} V read at {sorted(points)}, not at {levels}")
+    return [points[level] for level in levels]
 
 
-def setting():
-    """Netlists, folder, supply and the oscillator's subcircuits with their device pairs, from signoff's variables."""
+def least_overlap(curves):
+    """Least overlap of adjacent bands in percent of their mean step."""
+    overlaps = []
+    for band in range(BANDS - 1):
+        upper, lower = np.array(curves[band]), np.array(curves[band + 1])
+        step = float(np.mean(upper - lower))
+        # a band that is not below its neighbour breaks the search, and counts as no overlap at all
+        overlaps.append(100.0 * (lower.max() - upper.min()) / step if step > 0 else -100.0)
+    return min(overlaps)
+
+
+def run_readings(name, data, holds, repeated_band):
+    """The readings of one sweep run, named by it."""
+    results = read_holds(name, data, holds)
+    if repeated_band is not None:
+        # the first band of a later sweep run was read in the run before; its holds end at the first change
+        first_change = next(i for i, h in enumerate(holds) if h["kind"] != "enable" and h["band"] != repeated_band)
+        results = results[first_change:]
+    for r in results:
+        r["run"] = name
+    return results
+
+
+def setting(schematics=()):
+    """Netlists, folder, supply and the oscillator's subcircuits with their device pairs, from signoff's variables.
+    Cells named in schematics come from their schematics beside signoff's netlist."""
     header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
+    netlists = [Path(env("SIGNOFF_NETLIST"))] + [ROOT / "circuits" / f"{cell}.spice" for cell in schematics]
     directory = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     parent = ROOT / "circuits" / "vco.spice"
-    for path in (Path(header), Path(netlist), parent, *kit_paths().values()):
+    for path in (Path(header), *netlists, parent, *kit_paths().values()):
         if not path.exists():
             fail(f"missing {path}")
-    subckts = read_subckts(Path(netlist).read_text(), parent.read_text())
-    return header, netlist, directory, vdd, parent, subckts, stress_pairs(subckts)
+    subckts = read_subckts(*(path.read_text() for path in netlists), parent.read_text())
+    return header, netlists, directory, vdd, parent, subckts, stress_pairs(subckts)
 
 
 def main():
-    header, netlist, directory, vdd, parent, subckts, pairs = setting()
+    header, netlists, directory, vdd, parent, subckts, pairs = setting()
     pair_list = sorted(pairs)
     stress = np.zeros(len(pair_list))
     stress_run = [""] * len(pair_list)
@@ -554,7 +581,7 @@ def main():
 
     def simulated(name, holds, cells=False):
         return simulate(directory / name, name,
-                        deck(header, netlist, parent, subckts, vdd, pair_list, holds, cells), pair_list)
+                        deck(header, netlists, parent, subckts, vdd, pair_list, holds, cells), pair_list)
 
     def one_run(name, holds, result, repeated_band=None):
         data, run_stress, cpu = result
@@ -563,13 +590,7 @@ def main():
             if value > stress[index]:
                 stress[index] = value
                 stress_run[index] = name
-        results = read_holds(name, data, holds)
-        if repeated_band is not None:
-            # the first band of a later sweep run was read in the run before; its holds end at the first change
-            first_change = next(i for i, h in enumerate(holds) if h["kind"] != "enable" and h["band"] != repeated_band)
-            results = results[first_change:]
-        for r in results:
-            r["run"] = name
+        results = run_readings(name, data, holds, repeated_band)
         readings.extend(results)
         return results
 
@@ -622,12 +643,6 @@ def main():
 
     f_low = min(curves[BANDS - 1])
     f_high = max(curves[0])
-    overlaps = []
-    for band in range(BANDS - 1):
-        upper, lower = np.array(curves[band]), np.array(curves[band + 1])
-        step = float(np.mean(upper - lower))
-        # a band that is not below its neighbour breaks the search, and counts as no overlap at all
-        overlaps.append(100.0 * (lower.max() - upper.min()) / step if step > 0 else -100.0)
     changes = [r for r in readings if r["kind"] in ("band", "jump")]
     settle = max(changes, key=lambda r: r["settle"])
     jump = next(r for r in readings if r["kind"] == "jump")
@@ -659,7 +674,7 @@ def main():
 
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
-    print(f"overlap_pct = {min(overlaps):.1f}")
+    print(f"overlap_pct = {least_overlap(curves):.1f}")
     print(f"stress_v = {stress[worst]:.4f}")
     print(f"settle_ns = {settle['settle'] * 1e9:.1f}")
     print(f"unsettled_holds = {len(problems) - len(stopped)}")
@@ -682,11 +697,11 @@ END_READINGS = {"low": (BANDS - 1, VCTRL[0]), "high": (0, VCTRL[-1])}
 def end_reading(name, band, vctrl):
     """One band at one vctrl, read at the end of the sweep's enable hold from its own deck; the reading and the CPU
     minutes."""
-    header, netlist, directory, vdd, parent, subckts, pairs = setting()
+    header, netlists, directory, vdd, parent, subckts, pairs = setting()
     pairs = sorted(pairs)
     holds = [hold("enable", T_EN, T_START, band, vctrl, vdd)]
     data, _, minutes = simulate(directory / name, name,
-                                deck(header, netlist, parent, subckts, vdd, pairs, holds, False), pairs)
+                                deck(header, netlists, parent, subckts, vdd, pairs, holds, False), pairs)
     return read_holds(name, data, holds)[0], minutes
 
 
@@ -709,10 +724,46 @@ def ends():
     print(f"unsettled_holds = {len(problems)}")
 
 
+# core mode
+
+CORE_VCTRL = [VCTRL[0], VCTRL[-1]]
+CORE_SCHEMATICS = ("coil_pi", "vco_amp", "vco_buf", "bias_cgm")
+
+
+def core():
+    """The sweep's two runs at the ends of the window, on the drawn core; the least overlap of adjacent bands."""
+    header, netlists, directory, vdd, parent, subckts, pairs = setting(CORE_SCHEMATICS)
+    if "vco_core" not in read_subckts(netlists[0].read_text()):
+        fail(f"no vco_core in {netlists[0]}")
+    pair_list = sorted(pairs)
+    schedules = sweep_schedules(vdd, CORE_VCTRL, jump=False)
+    with ThreadPoolExecutor(len(schedules)) as pool:
+        results = list(pool.map(lambda schedule: simulate(
+            directory / schedule[0], schedule[0],
+            deck(header, netlists, parent, subckts, vdd, pair_list, schedule[1], False), pair_list), schedules))
+    readings, lines = [], []
+    for (name, holds, repeated_band), (data, _, minutes) in zip(schedules, results):
+        readings.extend(run_readings(name, data, holds, repeated_band))
+        lines.append(f"run {name} {minutes:.2f} CPU minutes")
+    write_csv(directory / "tuning.csv", READING_HEADER,
+              reading_rows(sorted(readings, key=lambda r: (r["band"], r["vctrl"]))))
+    problems = [r["problem"] for r in readings if r["problem"]]
+    (directory / "summary.txt").write_text("\n".join(lines + problems) + "\n")
+    stopped = [problem for problem in problems if problem.startswith(STOPPED)]
+    if stopped:
+        fail(f"{len(stopped)} holds with the tank stopped, the first: {stopped[0]}")
+    curves = {band: curve(readings, band, vdd, CORE_VCTRL) for band in range(BANDS)}
+    print(f"core: band 15 at {CORE_VCTRL[0]} V {curves[BANDS - 1][0] / 1e9:.4f} GHz, band 0 at {CORE_VCTRL[-1]} V "
+          f"{curves[0][-1] / 1e9:.4f} GHz, {len(problems)} holds unsettled", file=sys.stderr)
+    print(f"overlap_pct = {least_overlap(curves):.1f}")
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["ends"]:
         ends()
+    elif sys.argv[1:] == ["core"]:
+        core()
     elif sys.argv[1:]:
-        fail(f"unknown mode {' '.join(sys.argv[1:])}, the modes are the default and 'ends'")
+        fail(f"unknown mode {' '.join(sys.argv[1:])}, the modes are the default, 'ends' and 'core'")
     else:
         main()

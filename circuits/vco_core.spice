@@ -37,7 +37,11 @@ XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 * The coils meet at vbias, and the series resistor damps the common mode, in which both halves swing in phase
 * near 3.3 GHz. The capacitor is the amplitude loop's dominant pole and the resistor its zero near 28 MHz.
 XRCT vbias ct vss rppd w=10u l=15.4u b=0 ; 400 ohm, over ten times the common-mode coil reactance
-XCT ct vss cap_cmim w=96.6u l=96.6u ; 14 pF, crossover above 13 MHz at ss
+* 14 pF, crossover above 13 MHz at ss, as four MIM of 3.5 pF since the kit draws 8 pF at most
+XCT1 ct vss cap_cmim w=48.3u l=48.3u
+XCT2 ct vss cap_cmim w=48.3u l=48.3u
+XCT3 ct vss cap_cmim w=48.3u l=48.3u
+XCT4 ct vss cap_cmim w=48.3u l=48.3u
 
 * bank, bit k is two MIM of 30 fF times 2^k about its switches, steps of about 30 MHz
 XB0P g_p a0 cap_cmim w=4.47u l=4.47u
@@ -104,12 +108,4 @@ XRA3 a3 m3 vss rppd w=0.5u l=38.5u b=0
 XRB3 b3 m3 vss rppd w=0.5u l=38.5u b=0
 XRC3 c3 m3 vss rppd w=0.5u l=38.5u b=0
 
-* wire
-CwGP g_p vss 10f
-* wire
-CwGN g_n vss 10f
-* wire
-CwXP x_p vss 10f
-* wire
-CwXN x_n vss 10f
 .ends vco_core

@@ -1735,3 +1735,128 @@ longer matched the loop.
      - 14.3 min
 
 The last step, with the oscillator on transistors too, is the ``loop`` bench itself (18.3 ps at tt in the whole run).
+
+Drawn core
+----------
+
+``layout/vco_core.py`` draws ``vco_core`` with the kit's PCells, one half drawn and mirrored about the differential
+axis. The coil ports (vdd, s_p, g_p, g_n, s_n, vbias) sit on TopMetal2 along the top edge. Each side's pair is five
+100 um PMOS pieces in one NWell tied to its source, inside a substrate ring, just under its gate port. C1, CB, C2,
+RD and the varactors sit beside the pair, and the bank's switches sit next to the axis with their capacitors outside.
+The slow networks, the CG capacitors and the centre tap's four 3.5 pF MIM (the kit's cmim stops at 8 pF and MIM.g at
+5625 um2, so XCT is four devices in the schematic too) fill the lower part. The cell is 202.7 x 208.6 um,
+``vco_core.area_um2`` 42273, with 1114.6 fF of wiring (``signoff run signoff/vco_core.toml --only drc,lvs,pex`` on
+the working tree, DRC 0, LVS 71 devices and 12 ports matched).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DRC TM1.b at (±65, -38).
+     - A TopMetal1 pad 1.48 um from CB's top plate.
+     - The pad moved 0.6 um down.
+   * - The core bench on Magic's netlist did not finish in 40 minutes at tt.
+     - Magic lists each gate finger as a device, 526 MOS against 22.
+     - ``layout/merge_fingers.py`` merges parallel fingers into ng with their junctions summed and keeps every
+       capacitor; both configurations simulate that netlist through their ``extracted`` key. The two netlists differ
+       by 3 to 5 % in frequency (below), which stays open as a ``tool:`` row.
+
+Capacitance on the tank nets, summed from Magic's netlist: g 94 fF (56 fF of it to x), x 203 fF (128 fF to vss),
+s 42 fF. The schematic's estimate was 10 fF on g and on x.
+
+Band ends at tt from ``bank.py ends`` run by hand on each netlist, with the header of the bank run below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the core
+     - Band 15 at 0.3 V (GHz)
+     - Band 0 at 0.9 V (GHz)
+     - CPU minutes
+   * - schematic, no wire loads (core bench)
+     - 2.768
+     - 3.323
+     -
+   * - fingers merged
+     - 2.825
+     - 3.376
+     - 1.5
+   * - Magic's, every finger a device
+     - 2.740
+     - 3.208
+     - 14.5
+   * - plain MOS fingers, varactors merged
+     - 2.750
+     - 3.213
+     - 6.6
+   * - varactor fingers, plain MOS merged
+     - 2.815
+     - 3.372
+     - 8.2
+
+Shift of each figure from the schematic (whole run of 2ea0789) to the extracted core with merged fingers (signoff
+sim of bank, loop, model and core on the working tree, one corner a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bank f_low (GHz)
+     - 2.757 to 2.825
+     - 2.670 to 2.731
+     - 2.847 to 2.923
+   * - bank f_high (GHz)
+     - 3.302 to 3.376
+     - 3.220 to 3.287
+     - 3.380 to 3.462
+   * - bank overlap (%)
+     - 123.3 to 79.1
+     - 78.8 to 42.2
+     - 159.7 to 109.2
+   * - core overlap (%)
+     - 79.1
+     - 42.9
+     - 108.1
+   * - stress (V)
+     - 1.549 to 1.620
+     - 1.433 to 1.412
+     - 1.789 to 1.907
+   * - settling (ns)
+     - 81.8 to 78.5
+     - 93.7 to 86.9
+     - 97.4 to 147.3, unmet
+   * - unsettled holds
+     - 0 to 0
+     - 0 to 0
+     - 10 to 17
+   * - lock_corners (ps)
+     - 6.0 to 11.4
+     - 15.7 to 17.7
+     - 7.4 to 11.7
+   * - lock time (us, model)
+     - 47.69 to 47.50
+     - 47.23 to 47.66
+     - 47.56 to 47.23
+   * - bandwidth (MHz, model)
+     - 0.997 to 1.102
+     - 2.697 to 0.578
+     - 0.823 to 0.789
+   * - peaking (dB, model)
+     - 1.41 to 1.31
+     - 0.96 to 1.79
+     - 1.92 to 1.97
+   * - reach margin (MHz, model)
+     - -10.79 to -16.64
+     - -13.82 to -21.64
+     - -7.41 to -14.38
+
+The layout's capacitance on x and between g and x dilutes the varactors, so Kvco at the lock point fell by about a
+fifth, and the bands rose some 60 MHz, so at ff band 15 at 0.3 V is 1.8 MHz inside its limit. The rise has
+not been traced to its parts. Settling at ff is new and
+unmet, with the ringing of the amplitude loop that was already open there.

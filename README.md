@@ -179,6 +179,16 @@ modulator of `model/mash.py`. The band search and the gain calibration work on c
 edge for edge. Transfer functions use python-control for the bandwidth, the peaking and the noise of each source at the
 output.
 
+## Drawn core
+
+`vco_core` is drawn by `layout/vco_core.py` with the kit's PCells (`doc/plots/layout.png`), 202.7 x 208.6 um,
+`vco_core.area_um2` 42273, with DRC clean and LVS matched (`signoff run signoff/vco_core.toml --only drc,lvs,pex`).
+`make layout` draws it, extracts it with `signoff extract` and merges Magic's gate fingers into ng
+(`layout/merge_fingers.py`), and both configurations simulate that netlist. The results table above is still the
+schematic's. The extracted core's figures, from `signoff sim` one bench and corner at a time, are in the design notes.
+It meets every bank row and `lock_corners` at tt and ss. At ff, settling (147.3 ns) misses its row, with the stress and
+ringing rows that were already open. The whole `.ci/run` has not run on the drawn core yet.
+
 ## Sign-off and tests
 
 The project's sign-off is the `signoff` command, which must be installed on the machine (`signoff help`). Its last line
@@ -190,7 +200,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 | Command | What it runs |
 |---|---|
 | `make test` | pytest: known answers of the measurement code, the benches' readers and the model, the cocotb benches of the logic on Icarus, its synthesis in Yosys, and the check of its crossings on the flattened netlist |
-| `make signoff` | `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
+| `make signoff` | draws and extracts the core (`make layout`), runs `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
 `make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
 unless each bit adds 1.6 to 2.4 times the bit below. `make test` runs it, and it catches the planted bank fault.
@@ -204,6 +214,7 @@ the specification's ranges, outside CI, and the design notes record its figures.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, leaves and parents |
+| layout/ | the drawing script of `vco_core` and the finger merging of its extracted netlist |
 | benches/ | command benches, block runs shared by them (`benches/blocks`), plot scripts |
 | rtl/, tb/ | SystemVerilog, its cocotb benches and the plant that closes the logic's loops around the model |
 | model/ | the sampled loop model and the bit-exact model of the modulator |
