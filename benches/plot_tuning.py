@@ -49,7 +49,7 @@ def main():
     ax.axhline(3.0, color="0.5", linewidth=0.8)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("settled frequency (GHz)")
-    ax.set_title(f"Oscillator bands, bank bench, {corner}, schematic")
+    ax.set_title(f"Oscillator bands, bank bench, {corner}, drawn core extracted")
     ax.legend(title="band", fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
     fig.tight_layout()
