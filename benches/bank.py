@@ -33,6 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks.oscillator import divider_loads  # noqa: E402
+from measure import ngspice  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.ngspice import SimulationError, kit_paths, run  # noqa: E402
 
@@ -732,6 +733,8 @@ CORE_SCHEMATICS = ("coil_pi", "vco_amp", "vco_buf", "bias_cgm")
 
 def core():
     """The sweep's two runs at the ends of the window, on the drawn core; the least overlap of adjacent bands."""
+    # The whole clock generator's sign-off runs beside this one, and its runs go first.
+    ngspice.QUEUE_CLASS = 2
     header, netlists, directory, vdd, parent, subckts, pairs = setting(CORE_SCHEMATICS)
     if "vco_core" not in read_subckts(netlists[0].read_text()):
         fail(f"no vco_core in {netlists[0]}")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches.blocks import pump  # noqa: E402
 from benches.blocks.oscillator import LOADS  # noqa: E402
 from benches.blocks.context import BenchError, Context  # noqa: E402
-from measure import edges, spur  # noqa: E402
+from measure import edges, ngspice, spur  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 from model import calibration  # noqa: E402
 
@@ -39,6 +39,7 @@ CYCLES = 8
 SEARCH_CYCLES = 3
 # net charge of the ripple run, as a lag of the feedback edge
 LAG_TOLERANCE = 1.5e-12
+REFINEMENTS = 3
 PERIODIC = 0.05
 # cmim density at the typical corner, farad per square micrometre
 CMIM_DENSITY = 1.5e-15
@@ -214,6 +215,8 @@ def on_time(wave, vdd, start):
 
 
 def main():
+    # The loop bench starts only once every sample of this bench has started.
+    ngspice.QUEUE_CLASS = 0
     context = Context()
     vdd = context.vdd
     vctrl = vdd / 2
@@ -221,13 +224,21 @@ def main():
     gain = max(settled_gain, early_gain)
     code = code_for(settled_gain, vdd)
     lag, slope = zero_charge_lag(context, vctrl, code, load)
-    wave = ripple_run(context, "spur_ripple", vctrl, code, lag, load, CYCLES)
-    t = wave["time"]
-    if t[-1] < 2e-9 + CYCLES * PERIOD:
-        raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
-    residual = net_charge(wave, vdd)
-    if abs(residual) > slope * LAG_TOLERANCE:
-        raise BenchError(f"{residual * 1e15:.3f} fC a cycle left at the lag of zero charge")
+    # The short runs' slope carries the lag into the long run, where later cycles may still move it a little.
+    for attempt in range(REFINEMENTS + 1):
+        name = "spur_ripple" if attempt == 0 else f"spur_ripple_{attempt}"
+        wave = ripple_run(context, name, vctrl, code, lag, load, CYCLES)
+        t = wave["time"]
+        if t[-1] < 2e-9 + CYCLES * PERIOD:
+            raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
+        residual = net_charge(wave, vdd)
+        if abs(residual) <= slope * LAG_TOLERANCE:
+            break
+        print(f"{residual * 1e15:.3f} fC a cycle left at {lag * 1e12:.2f} ps", file=sys.stderr)
+        lag -= residual / slope
+    else:
+        raise BenchError(f"{residual * 1e15:.3f} fC a cycle left at the lag of zero charge "
+                         f"after {REFINEMENTS} refinements")
     ripple = wave["v(vctrl)"]
     error = spur.periodic_error(t, ripple, PERIOD)
     amplitude = spur.amplitude(t, ripple, F_REF)

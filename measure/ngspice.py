@@ -4,6 +4,7 @@ Every run of the project's tree takes one of as many slots as the machine has co
 signoff starts side by side never run more ngspice processes than there are cores. On this machine 16 runs at once
 took 33 % more CPU time each than 8. Runs queue first by class, then in order of arrival. A bench whose runs form a
 long chain sets QUEUE_CLASS to 0 at its start, so that the runs of wide benches fill the cores around its chain.
+A bench that only fills the cores that others leave idle sets it to 2.
 """
 
 import fcntl
