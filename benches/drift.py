@@ -40,21 +40,26 @@ class End:
     def __init__(self, temp):
         self.context = AtTemperature(temp)
         self.runs = oscillator.Oscillator(self.context)
-        self.band_hz, self.readings, band = self.runs.search_bands(neighbours=False)
+        self.band_hz, self.readings, self.band = self.runs.search_bands(neighbours=False)
         self.curves = {}
+        self.calibration = None
+
+    def calibrate(self):
         counts = {number: oscillator.count(f) for number, f in enumerate(self.band_hz) if f is not None}
-        self.calibration = oscillator.calibration(counts, self.curve(band).at(oscillator.SHIFT))
+        self.calibration = oscillator.calibration(counts, self.curve(self.band).at(oscillator.SHIFT))
 
     def curve(self, band):
         if band not in self.curves:
+            # an instance of its own, since a run leaves its edges on the instance and curves run side by side
+            runs = oscillator.Oscillator(self.context)
             if band not in self.readings:
                 name = f"oscillator_band{band}"
                 middle = oscillator.MIDDLE * self.context.vdd
-                _, reading = self.runs.run_settled(
+                _, reading = runs.run_settled(
                     name, lambda scale: [oscillator.Segment(band, middle, 0.0, oscillator.START_HOLD * scale)],
                     states=[0])
                 self.readings[band] = reading[0]
-            self.curves[band] = self.runs.tuning(band, self.readings[band].state)
+            self.curves[band] = runs.tuning(band, self.readings[band].state, f"oscillator_tuning_band{band}")
         return self.curves[band]
 
 
@@ -96,9 +101,15 @@ def bandwidth(end, band, code, lock):
 def main():
     # a chain of runs at each end, which starts late in a whole run
     ngspice.QUEUE_CLASS = 0
-    # both ends at once, one ngspice run each
+    # both ends' searches at once, one ngspice run each
     with ThreadPoolExecutor(len(ENDS)) as pool:
         ends = dict(zip(ENDS, pool.map(End, ENDS)))
+    # then the curves of both kept bands at both ends, all at once
+    curves = sorted({(temp, end.band) for temp in ENDS for end in ends.values()})
+    with ThreadPoolExecutor(len(curves)) as pool:
+        list(pool.map(lambda curve: ends[curve[0]].curve(curve[1]), curves))
+    for end in ends.values():
+        end.calibrate()
     lines, figures = [], []
     for calibrated, running in (ENDS, ENDS[::-1]):
         chosen = ends[calibrated].calibration

@@ -224,7 +224,10 @@ def main():
     gain = max(settled_gain, early_gain)
     code = code_for(settled_gain, vdd)
     lag, slope = zero_charge_lag(context, vctrl, code, load)
-    # The short runs' slope carries the lag into the long run, where later cycles may still move it a little.
+    # The short runs' lag is refined on the long run, whose later cycles may still move it, by the short runs'
+    # slope and then by the secant through the long runs.
+    tolerance = slope * LAG_TOLERANCE
+    step_slope, previous = slope, None
     for attempt in range(REFINEMENTS + 1):
         name = "spur_ripple" if attempt == 0 else f"spur_ripple_{attempt}"
         wave = ripple_run(context, name, vctrl, code, lag, load, CYCLES)
@@ -232,10 +235,15 @@ def main():
         if t[-1] < 2e-9 + CYCLES * PERIOD:
             raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
         residual = net_charge(wave, vdd)
-        if abs(residual) <= slope * LAG_TOLERANCE:
+        if abs(residual) <= tolerance:
             break
         print(f"{residual * 1e15:.3f} fC a cycle left at {lag * 1e12:.2f} ps", file=sys.stderr)
-        lag -= residual / slope
+        if previous is not None and abs(lag - previous[0]) > 0.01e-12:
+            step_slope = (residual - previous[1]) / (lag - previous[0])
+        if not 0.25 * slope < step_slope < 4 * slope:
+            step_slope = slope
+        previous = lag, residual
+        lag -= residual / step_slope
     else:
         raise BenchError(f"{residual * 1e15:.3f} fC a cycle left at the lag of zero charge "
                          f"after {REFINEMENTS} refinements")

@@ -1860,3 +1860,116 @@ The layout's capacitance on x and between g and x dilutes the varactors, so Kvco
 fifth, and the bands rose some 60 MHz, so at ff band 15 at 0.3 V is 1.8 MHz inside its limit. The rise has
 not been traced to its parts. Settling at ff is new and
 unmet, with the ringing of the amplitude loop that was already open there.
+
+Drawn core in the whole run
+---------------------------
+
+The project's CI ran the whole ``.ci/run`` on a34599c, the first on the drawn core, and it failed after 70 minutes on
+its machine. Its printed output, read in part, gives the failures below. The drawn core's own sign-off is not in that
+part. ``signoff run signoff/vco_core.toml`` whole on the working tree then passed (DRC, LVS, PEX, the core bench at
+tt, ss and ff, and the layout fault caught by LVS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``ref_spur_mismatch``: sample 7 at tt gave no figure, with -0.279 fC a cycle left at the lag of zero charge.
+     - The lag comes from two runs of three cycles, and the long run of eight moved it beyond the 1.5 ps tolerance.
+       The net charge of sample 7 changes 0.32 fC a ps over the long run against 0.14 over the short ones.
+     - The bench refines the lag on the long run, first by the short runs' slope and then by the secant through the
+       long runs, three times at most.
+   * - ``drift_window`` -0.039 V at tt (0.187 V on the schematic).
+     - Below.
+     - None yet. Listed in ``signoff/pending`` with R-14.
+   * - ``amplitude_crossover`` and ``amplitude_margin`` gave no figure at ff.
+     - The closed run of band 0 holds a limit cycle. Its envelope swings between 0.7 and 2.0 V, about 17 ns a
+       period, with vbias between about 0.69 and 0.80 V (``signoff sim`` of amploop at ff on the working tree). On the
+       schematic the same run rang down at 0.82 of each peak a period.
+     - None yet. Both rows stay open with R-15, and a bench error under a pending row is open too.
+   * - The whole run took 70 minutes, where 60 is the budget.
+     - The bank sweeps run about 30 % slower on the extracted core, and the core bench adds two runs of about 7 CPU
+       minutes at each corner. The loop bench starts only when the earlier commands have ended, the spur bench's ten
+       samples among them.
+     - See the schedule below.
+
+**Drift window.** Calibrated at -40 °C, the search keeps band 10 and the band locks at 0.939 V at 125 °C, 39 mV
+above the window. Calibrated at 125 °C it keeps band 9, which locks at 0.407 V at -40 °C. Each band's frequency at
+vdd/2 falls by 53 ppm/°C, as on the schematic, so 26 MHz over the range at 3.0 GHz. The search keeps a band whose
+frequency at vdd/2 lies within about half a step, 14.6 MHz, of the target, so each half of the window must tune
+41 MHz. Band 9 of the extracted core tunes 30.7 MHz from 0.3 to 0.6 V and 32.0 MHz from 0.6 to 0.9 V at tt. The
+curve also flattens at both ends, 87 MHz/V from 0.3 to 0.45 V and 72 MHz/V from 0.84 to 0.9 V against 127 MHz/V from
+0.6 to 0.75 V.
+
+Three attempts ran on copies of the extracted netlist, each with the band search and the tuning run of the
+oscillator block at tt (``benches/blocks/oscillator.py`` by hand, outside signoff). None was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Band
+     - 0.3 to 0.6 V (MHz)
+     - 0.6 to 0.9 V (MHz)
+     - Kvco at 3.0 GHz (MHz/V)
+   * - extracted, as drawn
+     - 9
+     - 30.7
+     - 32.0
+     - 117.4
+   * - 1, C2 less the 128 fF that the layout adds from x to vss
+     - 10
+     - 32.3
+     - 34.4
+     - 125.5
+   * - 2, varactors 1.4 times as wide
+     - 9
+     - 35.8
+     - 38.2
+     - 148.0
+   * - 3, varactors 2.0 times as wide
+     - 8
+     - 42.2
+     - 46.0
+     - 147.9
+
+Varactors 1.25 and 1.7 times as wide gave 34.1 and 36.1 MHz, and 39.8 and 43.1 MHz. Only twice the varactor reaches
+41 MHz in both halves, and then barely. The schematic notes that a larger varactor makes the amplitude follow vctrl
+faster than the amplitude limit corrects, which is the open loop of R-15, and the flat ends are the slope of R-14. So
+the row stays open with R-14, whose repair (a flatter and wider varactor curve with finer bank steps) must meet it.
+
+**Schedule.** The whole ``.ci/run`` of 4d22174 in a clean clone, with the spur runs queued with the long chains (class
+0) and the core bench's runs at class 2, which take a core only when no other run waits, took 69 minutes on this
+machine. It ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for ``vco_core``, with every fault caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Minutes
+     - Note
+   * - set-up and ``make layout``
+     - 0.2
+     -
+   * - ``pll`` specification
+     - 48.7
+     - 368 CPU minutes of ngspice in all, 95 % of the cores. The loop bench started after 21 minutes and ran 18 to 22.
+   * - ``pll`` faults
+     - 19.7
+     - the jitter fault reran the model bench at three corners on two jobs, the third after the first two
+   * - ``vco_core``
+     - beside them
+     - its core bench at tt and ss ran in the first 26 minutes, since its runs found the slots free at the start
+
+The run then changed in three ways. The drawn core's sign-off starts after the tests, so that its runs find the slots
+taken and wait for idle cores, mostly while the faults run. After both ends' searches, the drift bench runs the
+curves of both kept bands at both ends at once, where it ran the other end's band after each end's own. The jitter
+fault is replaced by ``tests/faults/pump_reference_width.patch``, the pump's reference resistor
+drawn 1 um wide instead of 2 um, which halves every pump current. It fails ``drift_bandwidth``, the model's bandwidth on
+the drift bench's curves, which reruns only the drift bench at tt. Halving the pump currents was once rejected as a
+fault because it moved only rows that already failed (R-12), and ``drift_bandwidth`` met its row then as now. With
+the patch in a copy of the tree, ``signoff sim`` of the drift bench at tt read 0.948 MHz and 1.48 dB against 1.898 MHz
+and 0.95 dB, in 17 minutes on the drift bench as it was before the change above.
+

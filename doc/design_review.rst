@@ -141,7 +141,9 @@ Every case below held for the plan as written.
      - The gain calibration sets the pump code in the band that the search picks, and the drift bench shows
        the lock point well inside the window both ways.
      - The ``drift`` bench at tt, calibrated at -40 C and run at 125 C and the reverse, with its rows
-       drift_window, drift_bandwidth and drift_peaking.
+       drift_window, drift_bandwidth and drift_peaking. On the drawn core, extracted, drift_window reads -0.039 V
+       (whole run of 4d22174). Each half of the window must tune 41 MHz and tunes 31 to 32, so the row is listed in
+       ``signoff/pending`` with R-14, whose repair must meet it. The design notes give three attempts.
    * - 6
      - A leading feedback edge is never flagged, so ``locked`` is high most of the time on a clock that slips cycles.
      - serious
@@ -279,10 +281,12 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - The half-current pump fault moved only the bandwidth and peaking rows, which already fail, so sign-off could
        not count it.
      - moderate
-     - ``tests/faults/pump_min_length.patch`` draws the pump's current sources and replica units at 0.13 um. The
-       model's jitter rises from 0.64 to 1.33 ps at tt and from 0.97 to 1.85 ps at ss, over the 1.5 ps limit. The
-       half-current patch is removed.
-     - ``[[fault]]`` on the jitter row, which reruns the ``model`` bench at every corner.
+     - ``tests/faults/pump_min_length.patch`` drew the pump's current sources and replica units at 0.13 um, and the
+       jitter row caught it. That row reruns the model bench at three corners, 1182 s of the whole run of 4d22174,
+       so it is replaced by ``tests/faults/pump_reference_width.patch``, the pump's reference resistor 1 um wide
+       instead of 2 um, which halves every pump current. The drift bench's bandwidth row, the model on the curves of
+       both ends of the temperature range at tt, is met without it.
+     - ``[[fault]]`` on drift_bandwidth, which reruns the ``drift`` bench at tt.
    * - R-13
      - ``benches/steps`` closed the first loop from first-cut presets, and ``make steps`` ran them.
      - minor
@@ -303,8 +307,10 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - ``device_stress`` is 1.789 V at ff, and nine holds of bands 0 to 3 ring without settling there.
      - serious
      - None yet. Nine and three attempts are recorded, so both rows stay open under the same rule. The directions
-       are slower band-switch gates with longer holds and a retuned detector pole and centre tap.
-     - device_stress and amplitude_steady, listed in ``signoff/pending``.
+       are slower band-switch gates with longer holds and a retuned detector pole and centre tap. On the drawn core,
+       extracted, band 0's closed run in ``amploop`` holds a limit cycle at ff, and settling after a band change
+       reads 147.3 ns there (whole run of 4d22174).
+     - device_stress, amplitude_steady and amplitude_settle, listed in ``signoff/pending``.
    * - R-16
      - The model counted half the spread either side of the band's frequency at vdd/2, but the search calibrated at
        a ratio of 24, so the down-spread moved the lock point by the whole 15 MHz below it. The reach margin was

@@ -378,16 +378,17 @@ echo RUN DONE
         grid = [volts for volts in TUNING_GRID if min(abs(volts - level) for level in held) > 0.04]
         return sorted(grid + held)
 
-    def tuning(self, band, preset):
+    def tuning(self, band, preset, name="oscillator_tuning"):
         """Settled curve of one band over the window, with both held levels among its points, the amplitude
-        loop's state at each point, and the varactor load from the charge of each step."""
+        loop's state at each point, and the varactor load from the charge of each step. Runs side by side in one
+        folder need names of their own."""
         points = self.tuning_points()
 
         def segments_for(scale):
             return ([Segment(band, points[0], 0.0, 2 * VCTRL_HOLD * scale)] +
                     [Segment(band, volts, VCTRL_RAMP, VCTRL_HOLD * scale) for volts in points[1:]])
 
-        segments, readings = self.run_settled("oscillator_tuning", segments_for, preset=preset,
+        segments, readings = self.run_settled(name, segments_for, preset=preset,
                                               states=range(len(points)))
         return Tuning(points, readings, self.vdd, segments, self.rising)
 

@@ -8,12 +8,13 @@ clock, with an optional 0.5 % triangular down-spread from a MASH 1-1-1 modulator
 The oscillator uses coils as the current sources of its PMOS pair and a MOS varactor as one of the two feedback
 capacitors of each half, so the swing at the gates exceeds the supply. Its amplitude loop is a linear loop: a peak
 detector against a replica drives a transconductance amplifier into the centre tap of the tank coil, whose 14 pF is
-the dominant pole. Read in bands 0, 8 and 15, the loop crosses over at 13 MHz or more at every corner but in band 15
-at ss, near ten times the PLL's crossover, so the PLL sees the oscillator's settled gain. The pair is held off until
-enable and released by a slow ramp, and the bank's switch gates turn over some 50 ns to soften a band change. The
-loop's margin, read from the ringing of its closed run as well as with the loop broken, is short of 45 degrees in the
-fastest band at tt and ff. At ff the loop still rings in the four highest bands, and the swing there still exceeds the
-rating. All of these are listed in `signoff/pending`.
+the dominant pole. Read in bands 0, 8 and 15 on the drawn core, the loop crosses over at 13 MHz or more at tt, near
+ten times the PLL's crossover, so the PLL sees the oscillator's settled gain, but band 15 at ss crosses over at
+9.8 MHz. The pair is held off until enable and released by a slow ramp, and the bank's switch gates turn over some
+50 ns to soften a band change. The loop's margin, read from the ringing of its closed run as well as with the loop
+broken, is short of 45 degrees in the fastest band at tt, and at ff the loop of band 0 holds a limit cycle. At ff
+the envelope also settles too slowly after a band change, and the swing exceeds the rating. All of these are listed
+in `signoff/pending`.
 
 The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
 below it without a new search. Each count waits 32 reference cycles after its band changes. When no trial bit is kept,
@@ -59,45 +60,46 @@ changes nothing.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 2ea0789 in a clean clone with an empty HOME on an 8-core
-machine, on the schematics in ngspice (no layout is drawn yet), at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and
-capacitors wcs) and ff (1.26 V, -40 °C, bcs). It took 48 minutes: 34 for the specification, with the tests beside it for
-12, and 13.5 for the three faults, all caught. It ended in SIGNOFF OPEN. The source column says whether a figure comes
-from the transistors, from the loop model on parameters that the same bench measured at that corner, or from the RTL.
-The amplitude loop is now read in bands 0, 8 and 15 and its margin from the closed run's ringing too, and the loop
-bench's transistor run starts held at the model's lock point, so those rows moved. The other analog figures moved little
-from the whole run of 5ab41f7 with the buffer's wire loads, and none changed its status.
+The figures below come from one whole `.ci/run` of commit 4d22174 in a clean clone with an empty HOME on an 8-core
+machine, in ngspice, on the drawn `vco_core` extracted by Magic with its fingers merged and every other block as its
+schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). It
+ended in SIGNOFF OPEN for `pll` and SIGNOFF PASS for `vco_core`, with every fault caught. It took 69 minutes, 49 for
+the specification and 20 for the faults, over the budget of 60, and the schedule has changed since (see the design
+notes). The source column says whether a figure comes from the transistors, from the loop model on parameters that the
+same bench measured at that corner, or from the RTL. Against the schematic (whole run of 2ea0789) the bands rose by
+about 60 MHz and Kvco at the lock point fell by a fifth at tt and a third at ss, so the drift window is now unmet, and
+at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no figure.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.757 | 2.670 | 2.847 | bank | transistors | met |
-| Highest band, highest frequency (GHz) | at least 3.075 | 3.302 | 3.220 | 3.380 | bank | transistors | met |
-| Least overlap of adjacent bands (%) | at least 20 | 123.3 | 78.8 | 159.7 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.549 | 1.433 | 1.789 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 81.8 | 93.7 | 97.4 | bank | transistors | met |
-| Holds whose envelope never settles | 0 | 0 | 0 | 10 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 4.1 | 14.6 | -8.7 | bank | transistors | |
-| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.03 | 0.93 | 0.19 | bank | transistors | |
-| Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz) | at least 13 | 21.93 | 10.10 | 41.24 | amploop | transistors | unmet at ss (band 15), pending |
-| Amplitude loop phase margin, lesser of the broken loop and the closed run's ringing, worst of bands 0, 8 and 15 (degrees) | at least 45 | 32.45 | 93.55 | 4.96 | amploop | transistors | unmet at tt and ff (band 0), pending |
-| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.69 | 47.23 | 47.56 | model | model, on the logic's timeline | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.00 | 2.70 | 0.82 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.41 | 0.96 | 1.92 | model | model | unmet at ff, pending |
-| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -10.79 | -13.82 | -7.41 | model | model | unmet, pending |
-| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.64 | 0.98 | 0.51 | model | model, an estimate | met |
-| Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.18 | 16.13 | 16.15 | model | model | met |
-| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.7 | -91.5 | -89.8 | spur | transistors with the measured gain | met |
-| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.2 | | | spur | transistors | met |
-| Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | -0.10 | 0.32 | 0.11 | loop, transistor run | transistors | |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.7 | 151.7 | loop, transistor run | transistors | met |
-| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 6.0 | 15.7 | 7.4 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
-| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 61.7 | 87.1 | 60.8 | loop, transistor run | transistors | met |
-| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 4.6 | 10.8 | 1.8 | loop, transistor run | both | met |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 14.82 | 12.63 | 16.64 | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.187 | | | drift | transistors | met |
-| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 2.07 to 2.40 | | | drift | model on transistor curves | met |
-| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.82 to 0.87 | | | drift | model on transistor curves | met |
-| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -112.4 | | | vconoise | transistors, an estimate | stretch, not met |
+| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.825 | 2.731 | 2.923 | bank | transistors | met |
+| Highest band, highest frequency (GHz) | at least 3.075 | 3.376 | 3.287 | 3.462 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 79.1 | 42.2 | 109.2 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.620 | 1.412 | 1.907 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 78.5 | 86.9 | 147.3 | bank | transistors | unmet at ff, pending |
+| Holds whose envelope never settles | 0 | 0 | 0 | 17 | bank | transistors | unmet at ff, pending |
+| Supply pushing at the lock point (MHz/V) | printed | 21.6 | 52.5 | -16.8 | bank | transistors | |
+| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.08 | 0.22 | 0.02 | bank | transistors | |
+| Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz) | at least 13 | 23.07 | 9.84 | no figure | amploop | transistors | unmet at ss (band 15) and ff, pending |
+| Amplitude loop phase margin, lesser of the broken loop and the closed run's ringing, worst of bands 0, 8 and 15 (degrees) | at least 45 | 27.41 | 91.71 | no figure | amploop | transistors | unmet at tt (band 0) and ff, pending |
+| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.50 | 47.66 | 47.23 | model | model, on the logic's timeline | met |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.10 | 0.58 | 0.79 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.31 | 1.79 | 1.97 | model | model | unmet at ss and ff, pending |
+| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -16.64 | -21.64 | -14.38 | model | model | unmet, pending |
+| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.67 | 0.86 | 0.51 | model | model, an estimate | met |
+| Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.17 | 16.19 | 16.14 | model | model | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.98 | -92.52 | -87.76 | spur | transistors with the measured gain | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.95 | | | spur | transistors | met |
+| Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | -0.05 | -0.01 | 0.10 | loop, transistor run | transistors | |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.7 | 151.9 | loop, transistor run | transistors | met |
+| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 11.4 | 17.7 | 11.7 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 66.8 | 59.0 | 64.5 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 4.8 | 5.2 | 2.2 | loop, transistor run | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 15.31 | | | loop, transistor run | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | -0.039 | | | drift | transistors | unmet, pending |
+| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 1.90 | | | drift | model on transistor curves | met, one way only |
+| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.95 | | | drift | model on transistor curves | met, one way only |
+| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -119.4 | | | vconoise | transistors, an estimate | stretch, met |
 | Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
@@ -105,6 +107,11 @@ from the whole run of 5ab41f7 with the buffer's wire loads, and none changed its
 | Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
 | Cases run by the logic's benches | at least 6 | 29 | | | logic | RTL on Icarus | met |
 | Setup and hold slack after routing, routing violations | at least 0, 0 | | | | flow | | not built, pending |
+
+The drift bench prints its bandwidth and peaking only where the lock point lies inside the window, so only for the
+calibration at 125 °C run at -40 °C. Calibrated at -40 °C the band locks 39 mV above the window at 125 °C. Each half of
+the window must tune about 41 MHz for one calibration to hold the whole temperature range, and the extracted band
+tunes 31 to 32 MHz. The row is open with R-14 (`signoff/pending`).
 
 The search aims at the ratio of 24 with spread off. Aimed at the spread's centre it kept a band one step slower
 calibrated at -40 °C, whose lock point at 125 °C lay 26 mV above the pump's window (whole run of c09d0f2). The reach
@@ -133,17 +140,17 @@ noise, since ngspice has no periodic noise analysis.
 The bandwidth and peaking rows are read at the worst point of the range over which the chosen band may have to lock:
 half a band step, one count and 14 MHz of temperature drift on either side of its frequency at vdd/2, and the whole
 spread more below it. The band's slope falls toward the ends of the window, so both rows are unmet there, while the
-lock points of the drift bench give 2.07 to 2.40 MHz.
+drift bench's one lock point inside the window gives 1.90 MHz.
 
 ![Tuning curves at tt](doc/plots/tuning.png)
 ![Closed-loop response at tt, ss and ff](doc/plots/response.png)
 ![Output phase noise by source at tt](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole run of 2ea0789 (`make plots RUNS=...`): `benches/plot_model.py` on
+The plots come from the run folders of the whole run of 4d22174 on the extracted core (`make plots RUNS=...`): `benches/plot_model.py` on
 the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
-on the `loop` bench's folder at tt (both runs, each with the model started as it was), and `benches/plot_tuning.py` on
-the `bank` bench's folder at tt.
+on the `loop` bench's folder at tt (both runs, each with the model started as it was), `benches/plot_tuning.py` on
+the `bank` bench's folder at tt, and `benches/plot_layout.py` on the GDS that `make layout` draws.
 
 ## Blocks
 
@@ -182,12 +189,11 @@ output.
 ## Drawn core
 
 `vco_core` is drawn by `layout/vco_core.py` with the kit's PCells (`doc/plots/layout.png`), 202.7 x 208.6 um,
-`vco_core.area_um2` 42273, with DRC clean and LVS matched (`signoff run signoff/vco_core.toml --only drc,lvs,pex`).
-`make layout` draws it, extracts it with `signoff extract` and merges Magic's gate fingers into ng
-(`layout/merge_fingers.py`), and both configurations simulate that netlist. The results table above is still the
-schematic's. The extracted core's figures, from `signoff sim` one bench and corner at a time, are in the design notes.
-It meets every bank row and `lock_corners` at tt and ss. At ff, settling (147.3 ns) misses its row, with the stress and
-ringing rows that were already open. The whole `.ci/run` has not run on the drawn core yet.
+`vco_core.area_um2` 42273. `make layout` draws it, extracts it with `signoff extract` and merges Magic's gate fingers
+into ng (`layout/merge_fingers.py`), and both configurations simulate that netlist. `signoff run
+signoff/vco_core.toml` checks DRC and LVS, extracts the capacitance, runs the `core` bench at tt, ss and ff (least
+overlap 79.1, 42.9 and 108.1 %) and plants one layout fault, which LVS catches. The results table above is on that
+netlist. The design notes give the shift of each figure from the schematic and the failures of the first whole run on it.
 
 ## Sign-off and tests
 
