@@ -1971,5 +1971,11 @@ drawn 1 um wide instead of 2 um, which halves every pump current. It fails ``dri
 the drift bench's curves, which reruns only the drift bench at tt. Halving the pump currents was once rejected as a
 fault because it moved only rows that already failed (R-12), and ``drift_bandwidth`` met its row then as now. With
 the patch in a copy of the tree, ``signoff sim`` of the drift bench at tt read 0.948 MHz and 1.48 dB against 1.898 MHz
-and 0.95 dB, in 17 minutes on the drift bench as it was before the change above.
+and 0.95 dB, in 17 minutes on the drift bench as it was before the change above, and 9 minutes after it.
+
+The whole ``.ci/run`` of 97b0eea in a clean clone took 55 minutes: 46.5 for the ``pll`` specification and 8 for its
+faults, with the tests beside it for 17.5 and the drawn core's sign-off after them for 37 (its core bench waited for
+idle cores). The loop bench started after 18 minutes. It ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for
+``vco_core``, every fault caught (``drift_bandwidth`` 0.948 MHz under the pump fault), and gave the figures of
+4d22174 but sample 7 of the spur, -91.04 dBc with the lag refined by the secant.
 

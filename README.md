@@ -63,9 +63,9 @@ changes nothing.
 The figures below come from one whole `.ci/run` of commit 4d22174 in a clean clone with an empty HOME on an 8-core
 machine, in ngspice, on the drawn `vco_core` extracted by Magic with its fingers merged and every other block as its
 schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). It
-ended in SIGNOFF OPEN for `pll` and SIGNOFF PASS for `vco_core`, with every fault caught. It took 69 minutes, 49 for
-the specification and 20 for the faults, over the budget of 60, and the schedule has changed since (see the design
-notes). The source column says whether a figure comes from the transistors, from the loop model on parameters that the
+ended in SIGNOFF OPEN for `pll` and SIGNOFF PASS for `vco_core`, with every fault caught, in 69 minutes. The whole run
+of 97b0eea, with the schedule and the pump fault of the design notes' last section, gave the same figures but the worst
+spur sample (-91.04 dBc), ended the same way and took 55 minutes, 46.5 for the specification and 8 for the faults. The source column says whether a figure comes from the transistors, from the loop model on parameters that the
 same bench measured at that corner, or from the RTL. Against the schematic (whole run of 2ea0789) the bands rose by
 about 60 MHz and Kvco at the lock point fell by a fifth at tt and a third at ss, so the drift window is now unmet, and
 at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no figure.
@@ -89,7 +89,7 @@ at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no
 | Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.67 | 0.86 | 0.51 | model | model, an estimate | met |
 | Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.17 | 16.19 | 16.14 | model | model | met |
 | Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.98 | -92.52 | -87.76 | spur | transistors with the measured gain | met |
-| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.95 | | | spur | transistors | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.95 (-91.04 in 97b0eea) | | | spur | transistors | met |
 | Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | -0.05 | -0.01 | 0.10 | loop, transistor run | transistors | |
 | Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.7 | 151.9 | loop, transistor run | transistors | met |
 | Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 11.4 | 17.7 | 11.7 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
