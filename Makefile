@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test gds layout signoff bank loop model spur weights crossings plots corners logic clean
+.PHONY: setup test gds layout signoff bank loop model spur weights crossings plots corners logic flow p_window clean
 
 setup:
 	bash .ci/setup
@@ -45,6 +45,18 @@ crossings:
 logic:
 	signoff sim $(CONFIG) logic --out build/sim/logic
 
+# pll_ctrl through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --out build/sim/flow
+
+# the divider's sampling window of p, which the flow's constraints read, outside CI
+P_WINDOW_RUNS := build/p_window/tt/spec/p_window/tt build/p_window/ss/spec/p_window/ss build/p_window/ff/spec/p_window/ff
+p_window:
+	for corner in tt ss ff; do \
+	  signoff sim signoff/characterise.toml p_window --corner $$corner --out build/p_window/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/p_window.py --collect $(P_WINDOW_RUNS)
+
 # the logic bench's corners, from the model bench's folders of a whole sign-off run
 RUN_NAME ?= $(RUNS)
 corners:
@@ -55,6 +67,7 @@ plots:
 	$(PYTHON) benches/plot_tuning.py $(RUNS)/spec/bank/tt
 	$(PYTHON) benches/plot_lock.py $(RUNS)/spec/loop/tt
 	$(PYTHON) benches/plot_model.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss $(RUNS)/spec/model/ff
+	$(PYTHON) benches/jitter_budget.py $(RUNS)/spec/model/tt $(RUNS)/spec/model/ss $(RUNS)/spec/model/ff
 	$(PYTHON) benches/plot_layout.py build/layout/vco_core.gds
 
 clean:

@@ -1,6 +1,8 @@
-"""Closed-loop response at each corner and output phase noise by source, from the model bench's run folders.
+"""Closed-loop response at each corner, from the model bench's run folders.
 
 Usage: python3 benches/plot_model.py MODEL_RUN_DIR... (each holds parameters.json, the first is the typical corner)
+
+benches/jitter_budget.py draws the output phase noise by source from the same folders.
 """
 
 import sys
@@ -15,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import calibration, loop, noise, parameters  # noqa: E402
+from model import calibration, loop, parameters  # noqa: E402
 from model import oscillator as model_oscillator  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
@@ -47,29 +49,11 @@ def response(corners):
     figure.savefig(PLOTS / "response.png")
 
 
-def phase_noise(corner):
-    frequency = np.logspace(4, 8, 400)
-    calibrated = calibration.calibrate(corner)
-    parts = noise.spectra(corner, calibrated.band, calibrated.code, lock_point(corner, calibrated), frequency)
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name, density in parts.items():
-        axis.semilogx(frequency, 10 * np.log10(density / 2), label=name, linewidth=1)
-    axis.semilogx(frequency, 10 * np.log10(sum(parts.values()) / 2), color="black", label="total")
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("L(f) at 1.5 GHz (dBc/Hz)")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8, ncol=2)
-    axis.set_title(f"Output phase noise by source at {corner.name} (model, an estimate from device noise)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "phase_noise.png")
-
-
 def main():
     if len(sys.argv) < 2:
         sys.exit("usage: plot_model.py MODEL_RUN_DIR...")
     corners = [parameters.load(Path(folder) / "parameters.json") for folder in sys.argv[1:]]
     response(corners)
-    phase_noise(corners[0])
 
 
 if __name__ == "__main__":

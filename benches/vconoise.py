@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from blocks import noise  # noqa: E402
 from blocks.context import BenchError, Context  # noqa: E402
+from measure import ngspice  # noqa: E402
 from model import calibration  # noqa: E402
 
 F_REF = 125e6
@@ -38,6 +39,8 @@ def search(context):
 
 
 def main():
+    # a chain of runs, which starts late in a whole run
+    ngspice.QUEUE_CLASS = 0
     try:
         context = Context()
         band, vctrl, rows = search(context)

@@ -1979,3 +1979,127 @@ idle cores). The loop bench started after 18 minutes. It ended in SIGNOFF OPEN f
 ``vco_core``, every fault caught (``drift_bandwidth`` 0.948 MHz under the pump fault), and gave the figures of
 4d22174 but sample 7 of the spur, -91.04 dBc with the lag refined by the secant.
 
+
+Control logic through the flow
+------------------------------
+
+``flow/run.py`` takes ``pll_ctrl`` through the kit's stock OpenROAD-flow-scripts (``flow/config.mk``), reading the
+RTL with ``read_slang``. The flow repairs the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one
+session. The script then loads the routed database with its extracted parasitics once for each corner, with that
+corner's Liberty alone, and prints the worse slack of the two. ``flow/constraint.sdc`` gives ``clk_ref`` 8 ns and
+``clk_div`` 6.3 ns, a 5 % derate on both edges and 50 ps of uncertainty. Every path between the two clocks is bounded
+by 6.3 ns without clock latency and has no hold check, so the Gray count reaches its synchroniser within one divider
+period. The APB port has 30 % of the period on each side, and the analog controls must settle within one reference
+cycle. The tracks follow the cells' pitch (0.48 µm across, 0.42 µm along the rows), as ``signoff help closing``
+advises for this kit, and the fill takes no decap cells.
+
+The divider takes p in a window after each rising edge of ``clk_div``. ``benches/p_window.py`` measures it on the
+transistors of ``tspc23`` with the kit's cells at a 3.175 GHz input, where 20 cycles last 6.3 ns. p comes from a kit
+flip-flop on fout through a chain of delay cells, every bit flips at each change (11 and 4, then 8 and 7), and each
+bound is bisected in six steps on delays read from the waveforms. ``make p_window`` runs it at tt, ss and ff
+(``signoff/characterise.toml``, outside CI) and writes ``flow/p_window.tcl``. The flow's session takes the narrower
+of the ss and ff windows, and each corner's timing takes its own (ss for slow, ff for fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p settled by (ns after the edge)
+     - p may change from (ns after the edge)
+     - Resolution (ps)
+     - CPU (min)
+   * - tt
+     - 1.987
+     - -0.174
+     - 19 and 17
+     - 31.3
+   * - ss
+     - 2.035
+     - -0.251
+     - 20 and 16
+     - 21.6
+   * - ff
+     - 1.968
+     - -0.118
+     - 19 and 25
+     - 26.4
+
+The case of 4 and 11 sets both bounds at every corner. All four bits move together. p3, which the last cell takes
+about 4.1 ns before fout's next edge, sets the settle bound, and p0, taken at the input edge that raises fout, sets the
+hold bound (one probed run of ``mmd`` at tt, outside the bench). The bits were not bisected one by one.
+
+``make flow`` on the tree that adds the flow gave the figures below, one core in one of the machine's slots, in
+10.7 minutes. p3 binds setup at the slow corner. Its clock tree puts the flip-flop's clock 0.78 ns after the pin, and
+synthesis adds an inverter after that flip-flop, whose reset value is 1, and an output buffer after every bit of p.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Worst setup path
+     - Hold slack (ns)
+   * - slow, p in the window of ss
+     - 0.713
+     - p3 to the divider
+     - 0.197
+   * - fast, p in the window of ff
+     - 1.362
+     -
+     - 0.053
+
+Routing ended with no violation, 65,460 µm² of cells in a die of 445 by 445 µm. The first trials used a stand-in
+window (settle 4.0 ns, hold -0.5 ns) to size the floorplan. At 40 % utilisation on four threads the flow took 217 s and
+its detailed routing 406 CPU seconds. At 55 % on two threads the routing took 535 CPU seconds, more iterations to
+clear the denser Metal2. At 35 % on one thread the whole flow took 9.1 CPU minutes, which the project keeps. In a
+whole run the flow holds one ngspice slot, so it adds its CPU minutes to the machine's load and never a process
+beyond its cores.
+
+``report_power`` on the routed netlist gives 9.15 mW at the slow corner and 14.1 mW at the fast one with OpenSTA's
+default activity and ``clk_div`` at 6.3 ns, 40 % of it in the clock tree. The architecture planned about 1 mW. The
+figure has no simulated activity and was not analysed further. With it the IP would still take some 25 mW at tt
+against the specification's 40 mW, whose row (``power``) holds the analog blocks.
+
+Failures while building the window's bench, with cause and fix:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first whole run at tt stopped on the bench's own check that a failing delay lies below the last passing
+       one (hold of 4 and 11, failed at -0.191 ns, passed at -0.192 ns).
+     - The change from 11 to 4 fails later than the change from 4 to 11, and the passing figure mixed the two.
+     - The first period after reset is judged too, and each direction's least lag counts apart. The rerun gave the
+       same sequence with a consistent bisection.
+   * - p moved with no edge of the flip-flop, at 1.2 and 8.1 ns of a hold run.
+     - The deck starts from uic, and the chain's kit cells settled from it.
+     - Every node of the chain is preset, reset is released after the chain has settled, and the bench fails when
+       p moves without the flip-flop.
+   * - 21 delay cells in a row delayed rising and falling edges 0.28 ns apart at tt.
+     - The cells' two edges differ.
+     - An inverter follows each delay cell, so each pair passes both directions alike.
+
+Jitter budget and power by block
+--------------------------------
+
+``benches/jitter_budget.py`` splits the model's integrated jitter by source on the model bench's folders of the
+whole run of e0baf9f (``doc/jitter_budget.rst``). The pump carries 83 to 86 % of the power at every corner and the
+oscillator 11 to 15 %. ss is worst, at 0.86 ps, because its reset pulse is the longest (543 ps). With spread on, the
+MASH 1-1-1's quantisation through the loop adds 0.70 to 1.27 ps. The first sampled check of that formula read 10 %
+high on the example corner of the model's tests, whose pumps differ by 2 % and fold the modulator's noise into the
+band. The check now runs with matched currents, and the script prints the sampled figure at each corner's own
+mismatch beside the formula.
+
+Two questions stay open in the noise split. The model scales the pump's whole density by the reset pulse's share of
+the cycle, where noise slower than the reference passes with the square of that share, so the pump's lines are upper
+bounds (0.81 ps at ss with the flicker scaled once more, by hand). The model bench's oscillator noise at its lock
+point reads -111.9 dBc/Hz at 1 MHz from 3 GHz at tt, 7.5 dB above the ``vconoise`` bench's -119.4 dBc/Hz at vdd/2 in
+the same run, and the cause was not found. The budget takes the model bench's figure.
+
+``benches/power.py`` repeated the loop bench's transistor run at tt of the same whole run with a 0 V source in each
+block's supply (7.3 CPU minutes, outside sign-off). The oscillator core with its source coils takes 5.24 mW, the CML
+buffer 4.95, ``vco_buf`` 2.51, ``vco_amp`` 1.13, the pump 0.55, ``div2`` 0.43, the MMD 0.32, the PFD 0.12 and the
+bias 0.06 mW, 15.312 mW in all against the loop bench's 15.31 mW. The datasheet gives the table and the area.

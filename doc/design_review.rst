@@ -74,8 +74,10 @@ First review
        ratio-20 cycles fail. p must settle before the last 2/3 cell samples it.
      - moderate
      - The flow constrains ``clk_div`` at 6.3 ns, and p comes straight from ``clk_div`` flip-flops.
-     - ``mmd`` switches p every cycle from kit flip-flops clocked by the divider at every corner. The flow is
-       *pending*.
+     - ``mmd`` switches p every cycle from kit flip-flops clocked by the divider at every corner. The ``flow``
+       bench (``flow/run.py``) constrains ``clk_div`` at 6.3 ns with a 5 % derate at the slow and fast corners. Its
+       netlist puts an output buffer after each bit of p, and an inverter after p3's flip-flop, whose reset value is
+       1, and it times them against the divider's window (case 3 below).
    * - DR-9
      - The plan's benches add up to 25 to 80 minutes on 8 cores, with a single-thread loop run of up to an hour.
      - serious
@@ -124,8 +126,10 @@ Every case below held for the plan as written.
        step into a ratio of 16, and the flow constrains only the period.
      - serious
      - p's arrival window is derived from the divider and set as output delays in the flow.
-     - ``mmd`` checks every ratio with p switching every cycle at every corner. The flow's output delays are
-       *pending*.
+     - ``mmd`` checks every ratio with p switching every cycle at every corner. ``benches/p_window.py``
+       (``make p_window``, outside CI) measures the divider's window at tt, ss and ff into ``flow/p_window.tcl``,
+       and the ``flow`` bench times p against the window of ss at the slow corner and of ff at the fast one
+       (``setup_slack``, ``hold_slack``).
    * - 4
      - A late-flag sample 0.5 ns after the reference edge flags ordinary MASH lag on about 7 % of cycles, so
        ``locked`` drops whenever spread is on.

@@ -8,6 +8,7 @@ from model import loop, loop_filter, oscillator, pump
 
 BOLTZMANN = 1.380649e-23
 LOW_HZ, HIGH_HZ = 10e3, 100e6
+MASH_ORDER = 3
 
 
 def _response(system, frequency_hz):
@@ -72,3 +73,27 @@ def jitter_s(corner, band, code, vctrl, points=801):
         for name, density in parts.items()}
     total = sum(parts.values())
     return jitter.integrated(frequency, 10 * np.log10(total / 2), carrier, LOW_HZ, HIGH_HZ), each
+
+
+def quantisation_rad2_hz(f_ref, ratio, frequency_hz, order=MASH_ORDER):
+    """One-sided phase noise density at the divider's output from the modulator's quantisation, in rad^2/Hz.
+
+    The ratio's error is (1 - z^-1)^order of a white error of 1/12 cycle^2, and the divider's edge moves by
+    its running sum. In oscillator radians that is (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^(2 (order - 1))
+    on both sidebands, twice that one-sided, and 1 / ratio^2 of it at the divider's output.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    if not (f_ref > 0 and ratio > 0 and order >= 1):
+        raise ValueError(f"reference {f_ref} Hz, ratio {ratio} and order {order} must be positive")
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0)):
+        raise ValueError("offsets must be positive and finite")
+    shaping = (2 * np.sin(np.pi * frequency / f_ref)) ** (2 * (order - 1))
+    return 2 * (2 * np.pi) ** 2 / (12 * f_ref) * shaping / ratio ** 2
+
+
+def quantisation(corner, band, code, vctrl, frequency_hz):
+    """One-sided phase noise density at the output from the modulator with spread on, in rad^2/Hz."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    tracking = loop.closed_loop(loop.open_loop(corner, band, code, vctrl), corner.ratio)
+    at_divider = quantisation_rad2_hz(corner.f_ref, corner.ratio, frequency)
+    return at_divider * np.abs(_response(tracking, frequency)) ** 2 / corner.output_divide ** 2

@@ -106,7 +106,9 @@ at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
 | Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
 | Cases run by the logic's benches | at least 6 | 29 | | | logic | RTL on Icarus | met |
-| Setup and hold slack after routing, routing violations | at least 0, 0 | | | | flow | | not built, pending |
+| Setup slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.713 | | | flow, `make flow` | routed netlist in OpenSTA, 5 % derate | met |
+| Hold slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.053 | | | flow, `make flow` | routed netlist in OpenSTA, 5 % derate | met |
+| Detailed-routing violations | 0 | 0 | | | flow, `make flow` | router | met |
 
 The drift bench prints its bandwidth and peaking only where the lock point lies inside the window, so only for the
 calibration at 125 °C run at -40 °C. Calibrated at -40 °C the band locks 39 mV above the window at 125 °C. Each half of
@@ -144,13 +146,15 @@ drift bench's one lock point inside the window gives 1.90 MHz.
 
 ![Tuning curves at tt](doc/plots/tuning.png)
 ![Closed-loop response at tt, ss and ff](doc/plots/response.png)
-![Output phase noise by source at tt](doc/plots/phase_noise.png)
+![Output phase noise by source at ss, the corner with the most jitter](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
 The plots come from the run folders of the whole run of 4d22174 on the extracted core (`make plots RUNS=...`): `benches/plot_model.py` on
 the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
 on the `loop` bench's folder at tt (both runs, each with the model started as it was), `benches/plot_tuning.py` on
-the `bank` bench's folder at tt, and `benches/plot_layout.py` on the GDS that `make layout` draws.
+the `bank` bench's folder at tt, and `benches/plot_layout.py` on the GDS that `make layout` draws. The phase noise by
+source comes from `benches/jitter_budget.py` on the `model` bench's folders of the whole run of e0baf9f, drawn at the
+corner with the most jitter. That script also prints the jitter budget of `doc/jitter_budget.rst`.
 
 ## Blocks
 
@@ -215,6 +219,13 @@ the plots from the folders of a whole run. `make logic` runs the logic bench alo
 `make corners RUNS=... RUN_NAME=...` saves the model bench's corners of a whole run for it in `tests/cases/corners`. `make crossings` runs each block's shortest bench at the four crossings of
 the specification's ranges, outside CI, and the design notes record its figures.
 
+`make flow` takes `pll_ctrl` through the kit's OpenROAD-flow-scripts (`flow/run.py`, needing `openroad` and
+`$FLOW_HOME`) and prints its routed slack at the slow and fast Liberty corners, its routing violations and its cell
+area. Its constraints read the divider's window of p from `flow/p_window.tcl`, which `make p_window` measures on
+transistors at tt, ss and ff and writes, outside CI. `benches/power.py` splits the loop's power by block from a loop
+bench's folder, and `benches/jitter_budget.py` splits the jitter by source from the model bench's folders. The
+datasheet is `doc/datasheet.rst`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -223,8 +234,9 @@ the specification's ranges, outside CI, and the design notes record its figures.
 | layout/ | the drawing script of `vco_core` and the finger merging of its extracted netlist |
 | benches/ | command benches, block runs shared by them (`benches/blocks`), plot scripts |
 | rtl/, tb/ | SystemVerilog, its cocotb benches and the plant that closes the logic's loops around the model |
+| flow/ | the logic's OpenROAD flow script, its configuration and constraints, and the divider's window of p (generated) |
 | model/ | the sampled loop model and the bit-exact model of the modulator |
 | measure/ | waveform measurements and the ngspice runner |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest, planted faults, the model's corners for the logic bench (`tests/cases/corners`) |
-| doc/ | design review, design notes, control-logic rules, plots |
+| doc/ | datasheet, jitter budget, design review, design notes, control-logic rules, plots |
