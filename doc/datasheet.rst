@@ -158,7 +158,8 @@ The logic ``pll_ctrl`` (``rtl/pll_ctrl.sv``) takes ``clk_ref`` from the referenc
    * - ``p[3:0]``
      - out
      - clk_div
-     - to ``p0`` to ``p3``, straight from flip-flops, 8 with spread off
+     - to ``p0`` to ``p3``, from flip-flops through an output buffer, 8 with spread off, settled within 1.97 ns of
+       the clock pin's edge (``flow/p_window.tcl``)
    * - ``locked``, ``cal_done``, ``cal_fail``
      - out
      - clk_ref, gated by the clk_div watchdog
@@ -561,7 +562,8 @@ SIGNOFF PASS for ``vco_core``, with every fault caught. Each row is the specific
      - model
      - unmet
 
-Rows still open, with the reason that ``signoff/pending`` gives in full:
+The release run of a4c7563 ended in SIGNOFF FAIL, since a release excuses no open row. Rows still open, with the
+reason that ``signoff/pending`` gives in full:
 
 .. list-table::
    :header-rows: 1
@@ -631,10 +633,11 @@ Figures printed by the same run with no row:
      - loop, transistor run
      - transistors, core extracted
 
-The logic is judged once. Its bench ran in the same sign-off run. The flow bench ran alone by ``make flow`` (``signoff
-sim`` of ``flow``) on the tree that adds it, since the sign-off of e0baf9f had no flow yet. It times the routed design
-at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, p against the
-divider's window at ss and at ff, and each slack row takes the worse of the two.
+The logic is judged once. Its bench ran in the same sign-off run. The flow bench ran in the release run of a4c7563
+(``signoff run signoff/pll.toml --release`` in a clean clone), since the sign-off of e0baf9f had no flow yet. That run
+reran every bench, and every analog figure above came out the same. It times the routed design at the kit's slow (1.08
+V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, p against the divider's window at ss and at
+ff, and each slack row takes the worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -660,19 +663,19 @@ divider's window at ss and at ff, and each slack row takes the worse of the two.
    * - Setup slack after routing (ns)
      - at least 0
      - 0.713 (slow), 1.362 (fast)
-     - ``make flow``
+     - release run of a4c7563
      - routed netlist in OpenSTA
      - met
    * - Hold slack after routing (ns)
      - at least 0
      - 0.197 (slow), 0.053 (fast)
-     - ``make flow``
+     - release run of a4c7563
      - routed netlist in OpenSTA
      - met
    * - Detailed-routing violations
      - 0
      - 0
-     - ``make flow``
+     - release run of a4c7563
      - router
      - met
 
@@ -745,10 +748,11 @@ The bias's three 10 µA outputs are PMOS sources, so the reference currents of t
 CML buffer count in the bias. The filter draws from vdd only through its hold divider and the switches' drivers,
 which are off or static in lock.
 
-The logic's power has no transistor figure. The flow's ``report_power`` on the routed netlist (``make flow``) gives
-9.15 mW at the slow Liberty corner and 14.1 mW at the fast one, with OpenSTA's default switching activity and clk_div
-at its constraint of 6.3 ns, where it runs at 8 ns in lock. The clock tree takes 40 % of it at the slow corner. It is
-an estimate from Liberty with no simulated activity and not at tt, and the power row holds the analog blocks alone.
+The logic's power has no transistor figure. The flow's ``report_power`` on the routed netlist (release run of a4c7563)
+gives 9.15 mW at the slow Liberty corner and 14.1 mW at the fast one, with OpenSTA's default switching activity and
+clk_div at its constraint of 6.3 ns, where it runs at 8 ns in lock. The clock tree takes 40 % of it at the slow
+corner. It is an estimate from Liberty with no simulated activity and not at tt, and the power row holds the analog
+blocks alone.
 
 Area
 ----
@@ -767,7 +771,7 @@ capacitors alone, at the kit's 1.5 fF/µm², from the width and length of each `
      - bounding box of the GDS of the whole run of e0baf9f, read with klayout
    * - ``pll_ctrl``, die
      - 198,016 (444.99 × 444.99 µm)
-     - ``make flow``, 35 % utilisation at floorplan
+     - release run of a4c7563, 35 % utilisation at floorplan
    * - ``pll_ctrl``, standard cells after routing
      - 65,460
      - the same run, 39 % of the core area
@@ -813,3 +817,4 @@ Plots
 .. figure:: plots/layout.png
 
    The drawn ``vco_core``. ``benches/plot_layout.py`` on the GDS that ``make layout`` draws.
+

@@ -2103,3 +2103,110 @@ the same run, and the cause was not found. The budget takes the model bench's fi
 block's supply (7.3 CPU minutes, outside sign-off). The oscillator core with its source coils takes 5.24 mW, the CML
 buffer 4.95, ``vco_buf`` 2.51, ``vco_amp`` 1.13, the pump 0.55, ``div2`` 0.43, the MMD 0.32, the PFD 0.12 and the
 bias 0.06 mW, 15.312 mW in all against the loop bench's 15.31 mW. The datasheet gives the table and the area.
+
+Amplitude loop on the extracted core
+------------------------------------
+
+Attempts on the amplitude loop (R-15, rows ``amplitude_margin`` and ``amplitude_crossover``) ran on the extracted
+core with its centre-tap devices resized in the extracted netlist, none drawn, each by ``signoff sim`` of amploop at
+ff and ss in a clone of a4c7563. The bank bench was not run, so ``amplitude_settle``, ``amplitude_steady`` and
+``device_stress`` were not rerun for any attempt. The committed design holds a limit cycle in band 0 at ff
+(no figure), reads 9.84 MHz in band 15 at ss and 27.41 degrees in band 0 at tt (whole run of 4d22174). The first
+attempt is the review's planned retune. The second restores the amplifier's input level that the first took away
+and lowers the high-frequency gain at ff. The third adds a smaller hold node to the second and keeps the first's
+centre tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Reason
+   * - 1
+     - detector discharge 20 uA (XMSD, XMSR eight units), replica divider XR1 101.4u and XR2 14u, centre tap
+       9.5 pF and 590 Ohm (zero kept at 28 MHz)
+     - a detector pole and slew twice as fast, the swing kept by the divider, the ss crossover raised by the
+       smaller capacitor
+   * - 2
+     - as 1, with the divider re-centred (XR1 85.2u, XR3 131.6u, vdet at 0.57 vdd) and the centre-tap resistor
+       300 Ohm (zero at 56 MHz)
+     - attempt 1 left peak and ref 0.1 V lower, the amplifier's output in triode at ff (1.0 V/V at 100 kHz in
+       band 0), and above the zero the resistor alone sets the gain at ff
+   * - 3
+     - as 2, with vdet at 0.6 vdd (XR1 78.3u, XR3 138.5u), XM1 and XM2 at 80u (ng=40), and the centre tap of 1
+       (9.5 pF, 590 Ohm)
+     - half the gate on the detector's hold node, the input level of the committed design, and the zero's lead
+       of attempt 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Crossover ff, bands 0, 8, 15 (MHz)
+     - Margin ff, broken loop (degrees)
+     - Margin ff, ringing (degrees)
+     - Crossover ss (MHz)
+     - Margin ss (degrees)
+     - CPU minutes ff, ss
+   * - committed
+     - no figure
+     - no figure
+     - limit cycle in band 0
+     - 9.84 in band 15
+     - 91.71
+     -
+   * - 1
+     - 57.42, 50.88, 46.35
+     - 72.12, 72.50, 74.45
+     - 18.29, 38.41, 44.14
+     - 22.98, 12.90, 9.88
+     - 103.18, 109.27, 109.73
+     - 7.25, 6.67
+   * - 2
+     - 53.60, 47.43, 40.73
+     - 51.62, 54.16, 58.28
+     - 11.43, 35.20, 45.09
+     - 24.45, 15.46, 12.46
+     - 85.26, 93.07, 95.72
+     - 6.95, 5.77
+   * - 3
+     - 70.18, 59.24, 51.35
+     - 57.03, 64.90, 72.84
+     - 14.58, 33.76, 41.45
+     - 30.80, 16.50, 12.65
+     - 98.38, 109.02, 109.69
+     - 6.26, 6.21
+
+No attempt holds a limit cycle in band 0 at ff. Its envelope rings down, keeping 0.36, 0.53 and 0.45 of each peak a
+period at 81.7, 63.1 and 89.7 MHz. At ss no band rings in any attempt, so the ss margins are the broken loop's. No
+attempt meets either row. The ff margin misses by 27 to 34 degrees in band 0, and bands 8 and 15 miss or just meet
+it (33.76 to 45.09). The ss crossover of band 15 misses by 0.35 to 3.12 MHz. Attempt 3 is the nearest to meeting
+both (12.65 MHz at ss, 14.58 degrees at ff). At tt it reads 53.64, 37.47 and 28.12 MHz and a margin of 31.72 degrees
+in band 0 by its ringing (89.5 MHz, 0.154 kept a period) against 71.61 broken, 5.66 CPU minutes
+(``signoff sim`` of amploop at tt on the attempt's copy). The seven runs took 44.8 CPU minutes.
+
+The 20 uA discharge alone costs gain. Attempt 1 left peak and ref about 0.1 V lower than the committed design in
+its run at ss, 0.10 and 0.11 V against 0.19 and 0.20 V in band 15 at ss, and
+the detector and amplifier gave 4.8 V/V at 100 kHz there against 7.1, so the ss crossover stayed at 9.88 MHz
+despite a third less capacitance. Re-centring the divider gave back 6.7 V/V and 12.46 MHz. At ff band 0 sits
+at vbias 0.74 V in all three, where the detector and amplifier give 1.0, 1.9 and 3.5 V/V at 100 kHz against 2.2, 5.6 and 6.7 in band 15.
+
+A hand fit of the closed runs of band 0 at ff (a script outside the repository, no ngspice run) fits one damped
+sinusoid to the envelope and to vbias averaged over each half carrier cycle, and reads the phase between them at the
+ringing. The oscillator's envelope lags vbias by 11 to 20 degrees more than the bench's single pole gives at the same
+complex frequency (19.6, 16.0 and 11.2 in attempts 1 to 3). The detector and amplifier then lag the .ac at rest by 25
+to 30 degrees (29.6, 25.4 and 29.7), of which up to about 10 is the ringing's decay, which the .ac at real frequency
+leaves out. So the 40 to 54 degrees between the broken-loop and ringing margins of band 0 (53.8, 40.2 and 42.5) lie in both
+halves, at 63 to 90 MHz. The ringing margin moved with the broken loop's, and no change to the centre tap's zero or
+the detector's speed closed that gap. The
+gain from band 15 at ss to band 0 at ff is about five times, so with 13 MHz at ss the loop crosses near 60 MHz or
+more at ff, where that lag alone takes most of the 45 degrees. The next step is a gain that falls with the bank's
+setting or the corner (a centre-tap capacitor switched with the bank's top bit, or an amplifier current that
+tracks the tank's gain), not a further retune of the detector's pole or the centre tap.
+
+Failures on the way, with cause and fix:
+
+- The first run of attempt 1 stopped before any simulation. The extracted netlist's centre tap no longer matched
+  the schematic (signoff compares the two). The schematic copy in the clone got the same values.
+- Attempt 1's retune, taken from the schematic attempt in "Attempts on the amplitude loop's ringing", moved the
+  amplifier's inputs 0.1 V down and put its output in triode at ff. Attempt 2 re-centred the divider.

@@ -313,7 +313,9 @@ notes, the model's code and a whole ``.ci/run`` of 74304bf in a clean clone. Its
      - None yet. Nine and three attempts are recorded, so both rows stay open under the same rule. The directions
        are slower band-switch gates with longer holds and a retuned detector pole and centre tap. On the drawn core,
        extracted, band 0's closed run in ``amploop`` holds a limit cycle at ff, and settling after a band change
-       reads 147.3 ns there (whole run of 4d22174).
+       reads 147.3 ns there (whole run of 4d22174). Three attempts on the extracted core's detector and centre tap
+       end the limit cycle, but the best reads 14.58 degrees at ff and 12.65 MHz at ss (design notes). A loop gain
+       that falls with the bank's setting is the next direction.
      - device_stress, amplitude_steady and amplitude_settle, listed in ``signoff/pending``.
    * - R-16
      - The model counted half the spread either side of the band's frequency at vdd/2, but the search calibrated at

@@ -106,9 +106,22 @@ at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
 | Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
 | Cases run by the logic's benches | at least 6 | 29 | | | logic | RTL on Icarus | met |
-| Setup slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.713 | | | flow, `make flow` | routed netlist in OpenSTA, 5 % derate | met |
-| Hold slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.053 | | | flow, `make flow` | routed netlist in OpenSTA, 5 % derate | met |
-| Detailed-routing violations | 0 | 0 | | | flow, `make flow` | router | met |
+| Setup slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.713 | | | flow, release run of a4c7563 | routed netlist in OpenSTA, 5 % derate | met |
+| Hold slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.053 | | | flow, release run of a4c7563 | routed netlist in OpenSTA, 5 % derate | met |
+| Detailed-routing violations | 0 | 0 | | | flow, release run of a4c7563 | router | met |
+
+The flow rows come from `signoff run signoff/pll.toml --release` of a4c7563 in a clean clone with an empty HOME,
+which reran every bench of the table. Its analog figures equal those of the whole run of e0baf9f, and the table's
+figures above are the same but the spur sample named. The flow times the routed logic at the kit's slow (1.08 V,
+125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, and p against the divider's window at ss and at
+ff. Setup slack is 0.713 and 1.362 ns, where p3 to the divider binds, and hold slack 0.197 and 0.053 ns.
+
+**Release.** That release run ended in `SIGNOFF FAIL pll (not signed off)`. Its spec check passed 25 of 34 items,
+and the nine that failed are the open rows of `signoff/pending`, which a release does not excuse: `device_stress`,
+`amplitude_settle`, `amplitude_steady`, `amplitude_crossover` and `amplitude_margin` (R-15), and `bandwidth`,
+`peaking`, `reach_margin` and `drift_window` (R-14). Its faults check caught all three planted faults. It took 61
+minutes on this machine, 52.8 for the specification and 8.1 for the faults, with a by-hand amplitude-loop run on two
+of the eight cores for most of it. The IP is therefore not released.
 
 The drift bench prints its bandwidth and peaking only where the lock point lies inside the window, so only for the
 calibration at 125 °C run at -40 °C. Calibrated at -40 °C the band locks 39 mV above the window at 125 °C. Each half of
