@@ -635,8 +635,8 @@ Figures printed by the same run with no row:
 
 The logic is judged once. Its bench ran in the same sign-off run. The flow bench ran in the release run of a4c7563
 (``signoff run signoff/pll.toml --release`` in a clean clone), since the sign-off of e0baf9f had no flow yet. That run
-reran every bench, and every analog figure above came out the same. It times the routed design at the kit's slow (1.08
-V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, p against the divider's window at ss and at
+reran every bench, and every analog figure above came out the same. It times the routed design at the kit's slow
+(1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, p against the divider's window at ss and at
 ff, and each slack row takes the worse of the two.
 
 .. list-table::

@@ -2210,3 +2210,12 @@ Failures on the way, with cause and fix:
   the schematic (signoff compares the two). The schematic copy in the clone got the same values.
 - Attempt 1's retune, taken from the schematic attempt in "Attempts on the amplitude loop's ringing", moved the
   amplifier's inputs 0.1 V down and put its output in triode at ff. Attempt 2 re-centred the divider.
+
+Whole run with the flow
+-----------------------
+
+The whole ``.ci/run`` of 730a86a in a clean clone with an empty HOME on this machine passed in 3,598 s, 60 seconds
+under the hour: 3,099 s for the ``pll`` specification, 488 s for its faults, and the tests beside them took
+17.7 minutes. That is about two minutes more than the run of e0baf9f. The flow holds one slot for about ten minutes,
+and the loop bench still starts only some 21 minutes in, once the spur bench's samples have been launched, so it ends
+the specification. The next change to the schedule must start the loop earlier or take CPU out of the run.
