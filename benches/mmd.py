@@ -21,13 +21,8 @@ CHECKED = 20
 # p after reset and the value it alternates with, a bit that starts high taken from Q_N
 CASES = {"p7_8": (8, 7), "p4_11": (11, 4)}
 
-DECK = """\
-* mmd ratio, p {first} and {second} in turn
-.include {header}
-.include {stdcells}
-.include {netlist}
-.include {root}/circuits/mmd.spice
-
+# the divider with its input drive and reset, and its loads on fdiv, shared with benches/p_window.py
+DIVIDER = """\
 Vdd vdd 0 {{vdd}}
 Vclock clock 0 pulse(0 {{vdd}} 0 20p 20p {high:.4e} {period:.4e})
 xclock fin clock vdd 0 sg13g2_buf_4
@@ -37,15 +32,26 @@ Vreset reset 0 pwl(0 0 {reset:.3e} 0 {release:.3e} {{vdd}})
 xreset reset_b reset vdd 0 sg13g2_buf_1
 
 xdut vdd 0 fin p0 p1 p2 p3 fdiv mmd
-
-* p flip-flops, each toggling on fdiv
-{flops}
+"""
+FDIV_LOADS = """\
 * fdiv loads in the loop, the pfd's fb flip-flop and the logic's clock
 xpfd fbq fbqn fdiv vdd reset_b vdd 0 sg13g2_dfrbp_1
 xlogic logicq logicqn fdiv logicqn reset_b vdd 0 sg13g2_dfrbp_1
 * wire
 Cwdiv fdiv 0 15f
+"""
 
+DECK = """\
+* mmd ratio, p {first} and {second} in turn
+.include {header}
+.include {stdcells}
+.include {netlist}
+.include {root}/circuits/mmd.spice
+
+""" + DIVIDER + """
+* p flip-flops, each toggling on fdiv
+{flops}
+""" + FDIV_LOADS + """
 * The TSPC cells have no DC solution of their own, and at ss and -40 C no operating point is found, so the
 * transient starts from uic with the supplies and the tie net preset and reset held low.
 .ic v(vdd)={{vdd}} v(xdut.hi)={{vdd}} v(reset)=0 v(reset_b)=0

@@ -182,26 +182,12 @@ DECK = """\
 .include "{netlist}"
 .include "{root}/circuits/mmd.spice"
 
-Vdd vdd 0 {{vdd}}
-Vclock clock 0 pulse(0 {{vdd}} 0 20p 20p {high:.4e} {period:.4e})
-xclock fin clock vdd 0 sg13g2_buf_4
-* wire
-Cwfin fin 0 10f
-Vreset reset 0 pwl(0 0 {reset:.3e} 0 {release:.3e} {{vdd}})
-xreset reset_b reset vdd 0 sg13g2_buf_1
-
-xdut vdd 0 fin p0 p1 p2 p3 fdiv mmd
-
+""" + mmd.DIVIDER + """
 * p toggling on fdiv through the chain, the bits high after reset through one inverter from t, the others two
 {chain}
 xtn tn t vdd 0 sg13g2_inv_1
 {bits}
-* fdiv loads in the loop, the pfd's fb flip-flop and the logic's clock, as in benches/mmd.py
-xpfd fbq fbqn fdiv vdd reset_b vdd 0 sg13g2_dfrbp_1
-xlogic logicq logicqn fdiv logicqn reset_b vdd 0 sg13g2_dfrbp_1
-* wire
-Cwdiv fdiv 0 15f
-
+""" + mmd.FDIV_LOADS + """
 * The TSPC cells have no operating point of their own, so the run starts from uic with the chain at rest.
 .ic v(vdd)={{vdd}} v(xdut.hi)={{vdd}} v(reset)=0 v(reset_b)=0 {start}
 .option method=trap
