@@ -74,7 +74,7 @@ def band_sources(vdd, band):
 
 def loads():
     """Bias, and the charge that the MMD's first cell and div2 draw a cycle on ck and ckb."""
-    return """Xbias vdd 0 en ib_cp ib ib_cml bias_cgm
+    return """Xbias vdd 0 en ib_cp ib ib_cml ib_track bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
 """ + divider_loads()
@@ -114,9 +114,10 @@ def closed_deck(context, middle, band, sides):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vctrl vctrl 0 {vctrl}
+Vtrack vtrack 0 {0.5 * vdd:.6g}
 {band_sources(vdd, band)}
 {loads()}
-Xvco vdd 0 en vctrl {BAND_PORTS} ib ck ckb vco
+Xvco vdd 0 en vctrl vtrack {BAND_PORTS} ib ck ckb vco
 * The start-up floor is preset below the regulated range, and a kick starts the tank.
 .ic v(xvco.vbias)={guess:.4g} v(xvco.xamp.ramp)=0 v(xvco.g_p)={guess + 0.05:.4g} v(xvco.g_n)={guess - 0.05:.4g}
 .ic v(ck)=0 v(ckb)=0
@@ -125,7 +126,7 @@ Xvco vdd 0 en vctrl {BAND_PORTS} ib ck ckb vco
 
 def leaves(vbias):
     """The oscillator wired from its leaves as in vco, with vbias a node of the bench."""
-    return f"""Xcore vdd 0 g_p g_n s_p s_n vctrl {vbias} {BAND_PORTS} vco_core
+    return f"""Xcore vdd 0 g_p g_n s_p s_n vctrl vtrack {vbias} {BAND_PORTS} vco_core
 Xlsp vdd s_p 0 coil_pi l=10n
 Xlsn vdd s_n 0 coil_pi l=10n
 Xltp g_p {vbias} 0 coil_pi l=2.5n
@@ -150,6 +151,7 @@ def frozen_deck(context, middle, vbias, band, sides):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vctrl vctrl 0 {vctrl}
+Vtrack vtrack 0 {0.5 * vdd:.6g}
 {band_sources(vdd, band)}
 {loads()}
 {leaves("vbias")}
@@ -175,6 +177,7 @@ def ac_deck(context, middle, vbias, vrep, band):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vctrl vctrl 0 {middle:.6g}
+Vtrack vtrack 0 {0.5 * vdd:.6g}
 {band_sources(vdd, band)}
 {loads()}
 Xamp vdd 0 en g_p g_n vbias ib vco_amp

@@ -76,7 +76,7 @@ MAX_STEP = 6.7e-12
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 OSCILLATOR_CELLS = ("vco_core", "vco_amp", "vco_buf")
 # bench nodes of the vco's ports
-VCO_PORTS = {"vdd": "vdd_osc", "vss": "0", "en": "en", "vctrl": "vctrl", "band0": "band0", "band1": "band1",
+VCO_PORTS = {"vdd": "vdd_osc", "vss": "0", "en": "en", "vctrl": "vctrl", "vtrack": "vtrack", "band0": "band0", "band1": "band1",
              "band2": "band2", "band3": "band3", "ib": "ib", "ck": "ck", "ckb": "ckb"}
 
 
@@ -410,7 +410,7 @@ def deck(header, netlists, parent, subckts, vdd, pairs, holds, cells):
 {chr(10).join(f".include {path}" for path in netlists)}
 .include {parent}
 {load_lines(subckts, cells)}
-xbias vdd 0 en ib_cp ib ib_cml bias_cgm
+xbias vdd 0 en ib_cp ib ib_cml ib_track bias_cgm
 * consumers' diodes on the unused outputs
 xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1

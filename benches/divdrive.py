@@ -65,7 +65,7 @@ Cwdiv fdiv 0 15f
 
 xdiv2 vdd 0 ckb q qb div2
 xout vdd 0 q qb out_p out_n ib_cml cml_buf
-Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
+Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 

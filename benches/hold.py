@@ -33,14 +33,14 @@ xfb fb fb_src vdd 0 sg13g2_buf_4
 xhold hold vdd 0 sg13g2_tiehi
 xen en vdd 0 sg13g2_tiehi
 
-xbias vdd 0 en ib_cp ib_amp ib_cml bias_cgm
+xbias vdd 0 en ib_cp ib_amp ib_cml ib_track bias_cgm
 xpfd vdd 0 ref fb hold up upb dn dnb late early pfd
 xcp vdd 0 up upb dn dnb pump_out en ib_cp icp0 icp1 cp
 xicp0 icp0 vdd 0 sg13g2_tiehi
 xicp1 icp1 vdd 0 sg13g2_tielo
 * ammeter, the pump's current into the filter
 Vpump pump_out vctrl_cp 0
-xlf vdd 0 vctrl_cp vctrl hold shift lf
+xlf vdd 0 vctrl_cp vctrl hold shift vmid lf
 xshift shift vdd 0 sg13g2_tielo
 * the oscillator's varactors on vctrl, 2 pF
 Cvaractor vctrl 0 2p

@@ -240,10 +240,10 @@ Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
 
 * the blocks of pll that stay transistors, enabled, not held, not shifted
-Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
+Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 Xpfd vdd 0 ref fdiv lo up upb dn dnb late early pfd
 Xcp vdd 0 up upb dn dnb vctrl_cp hi ib_cp {icp0} {icp1} cp
-Xlf vdd 0 vctrl_cp vctrl lo lo lf
+Xlf vdd 0 vctrl_cp vctrl lo lo vmid lf
 XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=2u ng=1
 

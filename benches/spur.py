@@ -59,11 +59,12 @@ Vosc vdd_osc 0 {vdd:.6g}
 Vdd vdd 0 {vdd:.6g}
 Vbench vbench 0 {vdd:.6g}
 Vctrl vctrl 0 pwl(0 {low:.6g} {SETTLE:.6g} {low:.6g} {SETTLE + RAMP:.6g} {high:.6g})
+Vtrack vtrack 0 {0.5 * vdd:.6g}
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
 
-Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
-Xvco vdd_osc 0 hi vctrl {bits} ib_amp ck ckb vco
+Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
+Xvco vdd_osc 0 hi vctrl vtrack {bits} ib_amp ck ckb vco
 {LOADS}
 
 .ic v(xvco.g_p)={vbias + KICK:.6g} v(xvco.g_n)={vbias - KICK:.6g}
@@ -143,12 +144,12 @@ Vfb fb_src 0 pulse(0 {vdd:.6g} {2e-9 + lag:.6e} 50p 50p {high:.6e} {PERIOD:.6e})
 xref ref ref_src vbench 0 sg13g2_buf_4
 xfb fb fb_src vbench 0 sg13g2_buf_4
 
-xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
+xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 xpfd vdd 0 ref fb lo up upb dn dnb late early pfd
 xcp vdd 0 up upb dn dnb pump_out hi ib_cp {icp0} {icp1} cp
 * ammeter, the pump's current into the filter
 Vpump pump_out vctrl_cp 0
-xlf vdd 0 vctrl_cp vctrl lo lo lf
+xlf vdd 0 vctrl_cp vctrl lo lo vmid lf
 * the oscillator's varactors on vctrl, {load * 1e12:.3f} pF as measured
 xvaractor vctrl 0 cap_cmim w={side:.4e} l={side:.4e}
 

@@ -40,10 +40,10 @@ def header():
 def deck():
     """One vco_core a code, g_p driven at 3 GHz against g_n held, sources on vdd as the source coils hold them."""
     lines = ["* bank weights, vco_core at tt", header(), f'.include "{ROOT / "circuits/vco_core.spice"}"',
-             ".temp 27", f"Vdd vdd 0 {VDD}", f"Vctrl vctrl 0 {VCTRL}", f"Vbias vbias 0 {VBIAS}"]
+             ".temp 27", f"Vdd vdd 0 {VDD}", f"Vctrl vctrl 0 {VCTRL}", f"Vtrack vtrack 0 {0.5 * VDD}", f"Vbias vbias 0 {VBIAS}"]
     for code in CODES:
         bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(4))
-        lines += [f"Xcore{code} vdd 0 gp{code} gn{code} vdd vdd vctrl vbias {bits} vco_core",
+        lines += [f"Xcore{code} vdd 0 gp{code} gn{code} vdd vdd vctrl vtrack vbias {bits} vco_core",
                   f"Vp{code} gp{code} 0 dc {VBIAS} ac 1", f"Vn{code} gn{code} 0 dc {VBIAS}"]
     lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}"]
     lines += [f"let c{code} = -imag(i(vp{code}))/(2*pi*{FREQUENCY:.6g})" for code in CODES]

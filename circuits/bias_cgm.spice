@@ -1,5 +1,5 @@
 * Constant-gm bias, 10 uA from each PMOS output
-.subckt bias_cgm vdd vss en ib_cp ib_amp ib_cml
+.subckt bias_cgm vdd vss en ib_cp ib_amp ib_cml ib_track
 
 * enable inverter
 XMIP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic drive, no current
@@ -17,6 +17,7 @@ XCP vdd pbias cap_cmim w=18u l=18u ; about 0.5 pF, quiets pbias against output k
 XMPO1 ib_cp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; copy of XMP2, 10 uA
 XMPO2 ib_amp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; copy of XMP2, 10 uA
 XMPO3 ib_cml pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; copy of XMP2, 10 uA
+XMPO4 ib_track pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; copy of XMP2, 10 uA
 
 * start-up
 XMS1 kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; weak pull-up, well under 1 uA
@@ -34,6 +35,8 @@ Cw1 ib_cp vss 10f
 Cw2 ib_amp vss 10f
 * wire
 Cw3 ib_cml vss 10f
+* wire
+Cw5 ib_track vss 10f
 * wire
 Cw4 pbias vss 2f
 .ends bias_cgm

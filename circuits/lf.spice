@@ -1,5 +1,5 @@
 * Third-order passive loop filter, held at vdd/2 or at 0.7 * vdd
-.subckt lf vdd vss vctrl_cp vctrl hold shift
+.subckt lf vdd vss vctrl_cp vctrl hold shift vmid
 
 * zero
 XR1 vctrl_cp zero vss rppd w=2u l=53.9u b=0 ; 7.0 kOhm, 2 um wide like the pump's reference resistor

@@ -1,6 +1,6 @@
 * Oscillator, core with its coils, amplitude limit and buffer
-.subckt vco vdd vss en vctrl band0 band1 band2 band3 ib ck ckb
-Xcore vdd vss g_p g_n s_p s_n vctrl vbias band0 band1 band2 band3 vco_core
+.subckt vco vdd vss en vctrl vtrack band0 band1 band2 band3 ib ck ckb
+Xcore vdd vss g_p g_n s_p s_n vctrl vtrack vbias band0 band1 band2 band3 vco_core
 * source coils, 10 nH, 190 ohm at 3 GHz against about 1.6 pF on the source
 Xlsp vdd s_p vss coil_pi l=10n
 Xlsn vdd s_n vss coil_pi l=10n

@@ -1,7 +1,7 @@
 * Differential PMOS Colpitts core with 4-bit capacitor bank
 * Topology of "Differential Colpitts VCO for low phase noise at sub-1 V supply voltage", section II.
 * Junction areas and perimeters of every MOS come from w and ng in the model (z1 = 0.34 um end diffusion).
-.subckt vco_core vdd vss g_p g_n s_p s_n vctrl vbias band0 band1 band2 band3
+.subckt vco_core vdd vss g_p g_n s_p s_n vctrl vtrack vbias band0 band1 band2 band3
 
 * pair, about 2.5 mA a side at 0.6 V gate swing with vbias near 0.45 V; twice lmin for flicker
 XM1 vss g_p x_p x_p sg13_lv_pmos w=500u l=0.26u ng=125

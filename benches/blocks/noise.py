@@ -72,8 +72,8 @@ def bits(band):
 def oscillator_copy(name, band):
     """One oscillator with its bias, loaded with the charge that the first cells of both dividers draw a cycle,
     as in benches/blocks/oscillator.py."""
-    return f"""Xbias{name} vdd 0 hi ib_cp{name} ib_amp{name} ib_cml{name} bias_cgm
-Xvco{name} vdd 0 hi vctrl {bits(band)} ib_amp{name} ck{name} ckb{name} vco
+    return f"""Xbias{name} vdd 0 hi ib_cp{name} ib_amp{name} ib_cml{name} ib_track{name} bias_cgm
+Xvco{name} vdd 0 hi vctrl vtrack {bits(band)} ib_amp{name} ck{name} ckb{name} vco
 {divider_loads(name)}
 * pump and output buffer bias inputs
 XMcp{name} ib_cp{name} ib_cp{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
@@ -87,6 +87,7 @@ def deck(context, title, band, vctrl, body, analysis):
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 Vctrl vctrl 0 {vctrl:.6f}
+Vtrack vtrack 0 {{vdd/2}}
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
 

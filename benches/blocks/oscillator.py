@@ -179,7 +179,7 @@ def oscillator_leaves(frozen):
     Frozen, the amplitude loop drives a net of its own and leaves vbias where it was preset.
     """
     ports, lines = subcircuit(ROOT / "circuits" / "vco.spice", "vco")
-    outside = {"vdd": "vdd_osc", "vss": "0", "en": "hi", "vctrl": "vctrl", "band0": "band0", "band1": "band1",
+    outside = {"vdd": "vdd_osc", "vss": "0", "en": "hi", "vctrl": "vctrl", "vtrack": "vtrack", "band0": "band0", "band1": "band1",
                "band2": "band2", "band3": "band3", "ib": "ib_amp", "ck": "ck", "ckb": "ckb"}
     if set(ports) != set(outside):
         raise BenchError(f"vco ports {ports} are not {sorted(outside)}")
@@ -272,11 +272,12 @@ Vosc vdd_osc 0 {{vdd}}
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 Vctrl vctrl 0 {pwl(vctrl_points, 1.0)}
+Vtrack vtrack 0 {{vdd/2}}
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
 {chr(10).join(sources)}
 
-Xbias vdd 0 hi ib_cp ib_amp ib_cml bias_cgm
+Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 {oscillator_leaves(frozen)}
 {LOADS}
 

@@ -33,7 +33,7 @@ def _pump(name, up, dn, code, out):
     icp0, icp1 = bits(code)
     upb = "lo" if up == "hi" else "hi"
     dnb = "lo" if dn == "hi" else "hi"
-    return f"""xbias_{name} vdd 0 hi ib_{name} ib_amp_{name} ib_cml_{name} bias_cgm
+    return f"""xbias_{name} vdd 0 hi ib_{name} ib_amp_{name} ib_cml_{name} ib_track_{name} bias_cgm
 xamp_{name} ib_amp_{name} ib_amp_{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcml_{name} ib_cml_{name} ib_cml_{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcp_{name} vdd 0 {up} {upb} {dn} {dnb} {out} hi ib_{name} {icp0} {icp1} cp
@@ -92,7 +92,7 @@ xfb{index} fb{index} fb_src{index} vbench 0 sg13g2_buf_4
 xpfd{index} vdd 0 ref{index} fb{index} lo up{index} upb{index} dn{index} dnb{index} late{index} early{index} pfd
 xlate{index} late_q{index} late_qn{index} ref{index} late{index} hi vbench 0 sg13g2_dfrbp_1
 xearly{index} early_q{index} early_qn{index} fb{index} early{index} hi vbench 0 sg13g2_dfrbp_1
-xbias{index} vdd 0 hi ib{index} ib_amp{index} ib_cml{index} bias_cgm
+xbias{index} vdd 0 hi ib{index} ib_amp{index} ib_cml{index} ib_track{index} bias_cgm
 xamp{index} ib_amp{index} ib_amp{index} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcml{index} ib_cml{index} ib_cml{index} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcp{index} vdd 0 up{index} upb{index} dn{index} dnb{index} out{index} hi ib{index} {icp0} {icp1} cp
@@ -238,10 +238,10 @@ def filter_values(context):
 * vctrl_cp driven with vctrl held, then vctrl driven with vctrl_cp held
 Vcp_a cp_a 0 dc {vdd / 2:.6g} ac 1
 Vv_a v_a 0 dc {vdd / 2:.6g} ac 0
-xlf_a vdd 0 cp_a v_a lo lo lf
+xlf_a vdd 0 cp_a v_a lo lo vmid_a lf
 Vcp_b cp_b 0 dc {vdd / 2:.6g} ac 0
 Vv_b v_b 0 dc {vdd / 2:.6g} ac 1
-xlf_b vdd 0 cp_b v_b lo lo lf
+xlf_b vdd 0 cp_b v_b lo lo vmid_b lf
 .control
 set num_threads=1
 set wr_singlescale
@@ -287,8 +287,8 @@ def held_levels(context):
     deck = f"""* lf held levels
 {context.includes()}
 {_sources(context.vdd)}
-xlf_mid vdd 0 cp_mid v_mid hi lo lf
-xlf_shift vdd 0 cp_shift v_shift hi hi lf
+xlf_mid vdd 0 cp_mid v_mid hi lo vmid_mid lf
+xlf_shift vdd 0 cp_shift v_shift hi hi vmid_shift lf
 .control
 set num_threads=1
 op
