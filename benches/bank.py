@@ -258,10 +258,12 @@ def drift(t, v, t0, t1):
 
 
 def charge(t, i, t0, t1):
-    inside = (t >= t0) & (t <= t1)
-    ti, ii = t[inside], i[inside]
-    if len(ti) < 2:
+    """Integral of i from t0 to t1, with the current at each end interpolated between the samples around it."""
+    inside = (t > t0) & (t < t1)
+    if not (t[0] <= t0 and t1 <= t[-1]) or not np.any(inside):
         raise ValueError(f"no samples between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    ti = np.concatenate(([t0], t[inside], [t1]))
+    ii = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
     return float(np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)))
 
 

@@ -20,21 +20,21 @@ def test_envelope_reads_amplitude():
     t, v = tone(0.8)
     starts, ends, swing = bank.envelope(t, v)
     assert len(swing) == pytest.approx(20e-9 * F - 1, abs=1)
-    assert np.allclose(swing, 0.8, rtol=2e-3)
-    assert np.allclose(ends - starts, 1 / F, rtol=1e-3)
+    assert np.allclose(swing, 0.8, rtol=2e-3, atol=0)
+    assert np.allclose(ends - starts, 1 / F, rtol=1e-3, atol=0)
 
 
 def test_envelope_ignores_offset():
     t, v = tone(0.5)
     _, _, swing = bank.envelope(t, v + 0.1)
-    assert np.allclose(swing, 0.5, rtol=2e-3)
+    assert np.allclose(swing, 0.5, rtol=2e-3, atol=0)
 
 
 def test_envelope_step():
     t, v = tone(lambda t: np.where(t < 10e-9, 0.4, 0.8))
     starts, _, swing = bank.envelope(t, v)
-    assert np.allclose(swing[starts > 10.5e-9], 0.8, rtol=2e-3)
-    assert np.allclose(swing[starts < 9.5e-9], 0.4, rtol=2e-3)
+    assert np.allclose(swing[starts > 10.5e-9], 0.8, rtol=2e-3, atol=0)
+    assert np.allclose(swing[starts < 9.5e-9], 0.4, rtol=2e-3, atol=0)
 
 
 def test_envelope_needs_two_crossings():
@@ -107,7 +107,9 @@ def test_frequency():
 def test_charge_of_a_constant_current():
     t = np.linspace(0, 10e-9, 1001)
     i = np.full_like(t, 2e-6)
-    assert bank.charge(t, i, 2e-9, 7e-9) == pytest.approx(1e-14, rel=1e-9)
+    assert bank.charge(t, i, 2e-9, 7e-9) == pytest.approx(1e-14, rel=1e-9, abs=0)
+    # ends between the samples, 100 ps apart
+    assert bank.charge(t[::10], i[::10], 2.05e-9, 7.03e-9) == pytest.approx(2e-6 * 4.98e-9, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         bank.charge(t, i, 20e-9, 30e-9)
 

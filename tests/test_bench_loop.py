@@ -414,7 +414,7 @@ def test_settled_curve_is_dense_by_default():
 @pytest.mark.parametrize("error, expected", [([150e-12, 120e-12], 30e-12), ([-150e-12, -100e-12], 50e-12),
                                              ([150e-12, 170e-12], -20e-12), ([-150e-12, 40e-12], 190e-12)])
 def test_correction_is_positive_toward_zero(error, expected):
-    assert loop.correction(error) == pytest.approx(expected)
+    assert loop.correction(error) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("error", [[150e-12], [], [0.0, 1e-12], [150e-12, np.nan]])

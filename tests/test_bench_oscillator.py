@@ -155,8 +155,8 @@ def test_mean_charge_of_a_steady_current_with_ripple():
     time = np.linspace(0, 120e-9, 120001)
     current = 2e-6 + 50e-6 * np.cos(2 * np.pi * 3e9 * time)
     # charge 2 uA * t, mean over 100 to 108 ns
-    assert oscillator.mean_charge(time, current, 100e-9, 108e-9) == pytest.approx(2e-6 * 104e-9, rel=2e-3)
-    assert oscillator.mean_charge(time, -current, 100e-9, 108e-9) == pytest.approx(-2e-6 * 104e-9, rel=2e-3)
+    assert oscillator.mean_charge(time, current, 100e-9, 108e-9) == pytest.approx(2e-6 * 104e-9, rel=2e-3, abs=0)
+    assert oscillator.mean_charge(time, -current, 100e-9, 108e-9) == pytest.approx(-2e-6 * 104e-9, rel=2e-3, abs=0)
 
 
 def test_mean_charge_too_few_samples_raises():
@@ -295,14 +295,14 @@ def test_tuning_load_of_a_rising_capacitance():
     # C = 0.9 pF + 0.2 pF/V * v, so the charge from zero is 0.9 pF * v + 0.1 pF/V * v^2
     charges = [0.9e-12 * v + 0.1e-12 * v * v for v in VOLTS]
     tuning = tuning_with(charges)
-    assert tuning.load(0.6) == pytest.approx(1.02e-12, rel=1e-9)
-    assert tuning.load(0.7) == pytest.approx(1.04e-12, rel=1e-9)
-    assert tuning_with([-q for q in charges]).load(0.6) == pytest.approx(-1.02e-12, rel=1e-9)
+    assert tuning.load(0.6) == pytest.approx(1.02e-12, rel=1e-9, abs=0)
+    assert tuning.load(0.7) == pytest.approx(1.04e-12, rel=1e-9, abs=0)
+    assert tuning_with([-q for q in charges]).load(0.6) == pytest.approx(-1.02e-12, rel=1e-9, abs=0)
 
 
 def test_tuning_load_of_a_falling_capacitance():
     charges = [1.2e-12 * v - 0.2e-12 * v * v for v in VOLTS]
-    assert tuning_with(charges).load(0.6) == pytest.approx(0.96e-12, rel=1e-9)
+    assert tuning_with(charges).load(0.6) == pytest.approx(0.96e-12, rel=1e-9, abs=0)
 
 
 def test_tuning_readers():

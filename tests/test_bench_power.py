@@ -104,8 +104,8 @@ def test_split_known_currents():
     data, vectors = run_data(given)
     blocks, supplies = power.split(data, VDD, vectors)
     for block, current in given.items():
-        assert blocks[block] == pytest.approx(VDD * current, rel=1e-9)
-    assert supplies["vdd_osc"] == pytest.approx(VDD * sum(given[b] for b in power.VCO_BLOCKS), rel=1e-9)
+        assert blocks[block] == pytest.approx(VDD * current, rel=1e-9, abs=0)
+    assert supplies["vdd_osc"] == pytest.approx(VDD * sum(given[b] for b in power.VCO_BLOCKS), rel=1e-9, abs=0)
 
 
 def test_split_reads_the_last_cycles_alone():
@@ -115,7 +115,7 @@ def test_split_reads_the_last_cycles_alone():
     data["i(core)"][early] *= 2
     data["i(vosc)"][early] -= given["core"]
     blocks, _ = power.split(data, VDD, vectors)
-    assert blocks["core"] == pytest.approx(VDD * given["core"], rel=1e-9)
+    assert blocks["core"] == pytest.approx(VDD * given["core"], rel=1e-9, abs=0)
 
 
 def test_split_meters_that_miss_their_supply_fail():

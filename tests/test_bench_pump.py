@@ -175,8 +175,9 @@ def noise_files(white, corner):
 def test_noise_floor_and_flicker_corner(tmp_path, corner):
     context = Context(tmp_path, noise_files(4e-24, corner))
     white, found = pump.noise(context, 0.6, 1)
-    # the floor read from 0.5 to 5 MHz carries a little of the flicker noise
-    assert white == pytest.approx(4e-24 * (1 + corner / 10 ** 6.25), rel=0.01)
+    # The floor is the median of the ten points from 0.5 to 5 MHz, between those at 10^6.1 and 10^6.2 Hz, so it
+    # carries a little of the flicker noise.
+    assert white == pytest.approx(4e-24 * (1 + corner * (10 ** -6.1 + 10 ** -6.2) / 2), rel=1e-6, abs=0)
     # where the density is twice that floor
     assert found == pytest.approx(corner / (2 * white / 4e-24 - 1), rel=0.02)
 
@@ -209,7 +210,7 @@ def filter_files(r1, c1, c2, r3, c3, leak=0.0):
 def test_filter_fit_returns_the_parts(tmp_path, values):
     context = Context(tmp_path, filter_files(*values))
     found = pump.filter_values(context)
-    assert (found.r1_ohm, found.c1_f, found.c2_f, found.r3_ohm, found.c3_f) == pytest.approx(values, rel=0.01)
+    assert (found.r1_ohm, found.c1_f, found.c2_f, found.r3_ohm, found.c3_f) == pytest.approx(values, rel=0.01, abs=0)
 
 
 def test_filter_fit_of_another_network_raises(tmp_path):

@@ -70,7 +70,7 @@ def test_sine_period_and_frequency():
     t, v = sine()
     mean, periods = edges.period(t, v, 0.6)
     assert len(periods) == 12
-    assert mean == pytest.approx(1 / FREQUENCY, rel=1e-5)
+    assert mean == pytest.approx(1 / FREQUENCY, rel=1e-5, abs=0)
     np.testing.assert_allclose(periods, 1 / FREQUENCY, rtol=1e-3)
     assert edges.frequency(t, v, 0.6) == pytest.approx(FREQUENCY, rel=1e-5)
 
@@ -121,7 +121,7 @@ def test_square_period_with_skip():
     t, v = square()
     mean, periods = edges.period(t, v, 0.6, skip=2)
     assert len(periods) == 2
-    assert mean == pytest.approx(PERIOD, rel=1e-12)
+    assert mean == pytest.approx(PERIOD, rel=1e-12, abs=0)
 
 
 def test_rise_reaching_level_exactly():
@@ -214,7 +214,7 @@ def test_mixed_errors_and_worst():
     offsets = np.array([100e-12, -300e-12, 200e-12, -50e-12])
     error = edges.phase_error(ref, ref + offsets)
     np.testing.assert_allclose(error, offsets, rtol=1e-9)
-    assert edges.worst(error) == pytest.approx(-300e-12, rel=1e-9)
+    assert edges.worst(error) == pytest.approx(-300e-12, rel=1e-9, abs=0)
 
 
 def test_no_pairs_raises():

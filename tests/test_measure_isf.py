@@ -56,7 +56,7 @@ def test_samples_and_phases():
     found = isf.isf(reference, kicked, kicks, CHARGE, SWING)
     np.testing.assert_allclose(found.phase, phase, atol=1e-9)
     np.testing.assert_allclose(found.gamma, true_gamma(phase), atol=1e-3)
-    assert found.period == pytest.approx(PERIOD, rel=1e-9)
+    assert found.period == pytest.approx(PERIOD, rel=1e-9, abs=0)
 
 
 def test_rms_and_dc():
@@ -72,7 +72,7 @@ def test_slow_part_is_read_apart_and_added():
     exact = [0.3, 1.0, 0.9 * TAU, TAU, 1.1 * TAU]
     response = isf.responses(reference, kicked, kicks, taus=exact, rings=[np.inf])
     scale = CHARGE / SWING * PERIOD / (2 * np.pi)
-    assert response.tau == pytest.approx(TAU * PERIOD, rel=1e-9)
+    assert response.tau == pytest.approx(TAU * PERIOD, rel=1e-9, abs=0)
     np.testing.assert_allclose(-response.slow / scale, slow_gamma(phase), atol=1e-6)
     np.testing.assert_allclose(-response.fast / scale, true_gamma(phase) - slow_gamma(phase), atol=1e-6)
     found = isf.isf(reference, kicked, kicks, CHARGE, SWING)
@@ -85,7 +85,7 @@ def test_ringing_slow_part():
     response = isf.responses(reference, kicked, kicks, taus=[3.0, TAU, 12.0], rings=[np.inf, 20.0, 40.0, 80.0],
                              turns=[-0.5, 0.0, 0.5])
     scale = CHARGE / SWING * PERIOD / (2 * np.pi)
-    assert response.ring == pytest.approx(40 * PERIOD, rel=1e-9)
+    assert response.ring == pytest.approx(40 * PERIOD, rel=1e-9, abs=0)
     assert response.turn == pytest.approx(0.0, abs=1e-9)
     np.testing.assert_allclose(-response.eventual / scale, true_gamma(phase), atol=2e-3)
     np.testing.assert_allclose(-response.slow / scale, slow_gamma(phase), atol=2e-3)

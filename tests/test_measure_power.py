@@ -34,38 +34,38 @@ def expected_average():
 
 def test_whole_periods():
     t, i = pulse_train()
-    assert average_power(t, i, VDD, 0.0, 10 * PERIOD) == pytest.approx(expected_average(), rel=1e-12)
+    assert average_power(t, i, VDD, 0.0, 10 * PERIOD) == pytest.approx(expected_average(), rel=1e-12, abs=0)
 
 
 def test_window_ends_between_samples():
     t, i = pulse_train()
     start = 0.5e-9 + 2 * PERIOD + 0.3 * RISE
     stop = start + 5 * PERIOD
-    assert average_power(t, i, VDD, start, stop) == pytest.approx(expected_average(), rel=1e-12)
+    assert average_power(t, i, VDD, start, stop) == pytest.approx(expected_average(), rel=1e-12, abs=0)
 
 
 def test_window_on_pulse_top():
     t, i = pulse_train()
     start = 0.5e-9 + RISE + 0.1e-9
-    assert average_power(t, i, VDD, start, start + 0.5e-9) == pytest.approx(VDD * (BASE + CURRENT), rel=1e-12)
+    assert average_power(t, i, VDD, start, start + 0.5e-9) == pytest.approx(VDD * (BASE + CURRENT), rel=1e-12, abs=0)
 
 
 def test_window_on_falling_edge():
     t, i = pulse_train()
     top = 0.5e-9 + RISE + HIGH
     average = average_power(t, i, VDD, top, top + FALL)
-    assert average == pytest.approx(VDD * (BASE + 0.5 * CURRENT), rel=1e-12)
+    assert average == pytest.approx(VDD * (BASE + 0.5 * CURRENT), rel=1e-12, abs=0)
 
 
 def test_supply_vector():
     t, i = pulse_train()
     vdd = np.full_like(t, VDD)
-    assert average_power(t, i, vdd, 0.0, 10 * PERIOD) == pytest.approx(expected_average(), rel=1e-12)
+    assert average_power(t, i, vdd, 0.0, 10 * PERIOD) == pytest.approx(expected_average(), rel=1e-12, abs=0)
 
 
 def test_delivered_current_gives_negative_power():
     t, i = pulse_train()
-    assert average_power(t, -i, VDD, 0.0, 10 * PERIOD) == pytest.approx(-expected_average(), rel=1e-12)
+    assert average_power(t, -i, VDD, 0.0, 10 * PERIOD) == pytest.approx(-expected_average(), rel=1e-12, abs=0)
 
 
 def test_bad_window_raises():

@@ -89,7 +89,7 @@ wrdata paired.txt v(a) v(b) i(v1)
     paired = read_wrdata(tmp_path / "paired.txt", names=["v(a)", "v(b)", "i(v1)"])
     for name in ["time", "v(a)", "v(b)", "i(v1)"]:
         np.testing.assert_array_equal(single[name], paired[name])
-    assert single["time"][-1] == pytest.approx(3e-9)
+    assert single["time"][-1] == pytest.approx(3e-9, rel=1e-6, abs=0)
     assert single["v(a)"].max() == pytest.approx(1.2)
     # a source delivering current reads negative
     np.testing.assert_allclose(single["i(v1)"], -(single["v(a)"] - single["v(b)"]) / 1e3, atol=1e-9)

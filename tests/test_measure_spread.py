@@ -77,7 +77,7 @@ def test_instantaneous_frequency_of_a_chirp():
     edges = np.concatenate(([0.0], np.cumsum(1 / frequency)))
     middles, found = spread.instantaneous_frequency(edges)
     np.testing.assert_allclose(found, frequency, rtol=1e-12)
-    assert middles[0] == pytest.approx(0.5 / frequency[0], rel=1e-12)
+    assert middles[0] == pytest.approx(0.5 / frequency[0], rel=1e-12, abs=0)
 
 
 def test_excess_phase_sign_and_slope():
@@ -85,7 +85,7 @@ def test_excess_phase_sign_and_slope():
     times, phase = spread.excess_phase(edges, CARRIER, REFERENCE)
     slope = np.polyfit(times, phase, 1)[0]
     assert slope == pytest.approx(2 * np.pi * 3e6, rel=1e-6)
-    assert np.all(np.diff(times) == pytest.approx(1 / REFERENCE))
+    assert np.all(np.diff(times) == pytest.approx(1 / REFERENCE, rel=1e-6, abs=0))
 
 
 def test_excess_phase_of_triangle_edges():

@@ -119,12 +119,14 @@ def test_filter_negative_value_raises():
 # pump
 
 def test_pump_charge_late_and_early():
-    assert pump.charge(100e-12, 200e-6, 180e-6, 150e-12, 0, 8e-9) == pytest.approx(200e-6 * 100e-12 + 20e-6 * 150e-12)
-    assert pump.charge(-100e-12, 200e-6, 180e-6, 150e-12, 0, 8e-9) == pytest.approx(-180e-6 * 100e-12 + 3e-15)
+    # in fC: 200 uA or 180 uA alone for 100 ps, then 20 uA of mismatch for 150 ps
+    assert pump.charge(100e-12, 200e-6, 180e-6, 150e-12, 0, 8e-9) * 1e15 == pytest.approx(20 + 3)
+    assert pump.charge(-100e-12, 200e-6, 180e-6, 150e-12, 0, 8e-9) * 1e15 == pytest.approx(-18 + 3)
 
 
 def test_pump_saturates_beyond_a_cycle():
-    assert pump.charge(20e-9, 180e-6, 180e-6, 150e-12, 0, 8e-9) == pytest.approx(180e-6 * (8e-9 - 150e-12))
+    # in fC: 180 uA for the cycle less the reset pulse, 7.85 ns
+    assert pump.charge(20e-9, 180e-6, 180e-6, 150e-12, 0, 8e-9) * 1e15 == pytest.approx(180 * 7.85)
 
 
 @pytest.mark.parametrize("up, down", [(190e-6, 170e-6), (170e-6, 190e-6)])
@@ -203,7 +205,7 @@ def test_sampled_step_matches_continuous():
 def test_step_response_settles_at_offset():
     corner = example_corner()
     errors = run.step_response(corner, 150e-12, 4000)
-    assert errors[0] == pytest.approx(150e-12)
+    assert errors[0] == pytest.approx(150e-12, rel=1e-6, abs=0)
     assert errors[-1] == pytest.approx(-5e-12, abs=0.2e-12)
 
 
@@ -402,7 +404,7 @@ def test_oscillator_noise_open_loop():
     _, parts = noise.jitter_s(corner, 8, 1, 0.6)
     density = 2 * 1e-10 * 1e10 / 4
     expected = np.sqrt(density * (1 / 10e3 - 1 / 100e6)) / (2 * np.pi * 1.5e9)
-    assert parts["oscillator"] == pytest.approx(expected, rel=0.01)
+    assert parts["oscillator"] == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_reference_noise_through_second_order_loop():
@@ -416,8 +418,8 @@ def test_reference_noise_through_second_order_loop():
     noise_bandwidth = 0.5 * natural * (damping + 1 / (4 * damping))
     _, parts = noise.jitter_s(corner, 8, 1, 0.6)
     expected = np.sqrt(2e-15 * 12 ** 2 * noise_bandwidth) / (2 * np.pi * 1.5e9)
-    assert parts["reference"] == pytest.approx(expected, rel=0.03)
-    assert parts["divider"] == pytest.approx(expected, rel=0.03)
+    assert parts["reference"] == pytest.approx(expected, rel=0.03, abs=0)
+    assert parts["divider"] == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_pump_noise_in_band():
@@ -434,8 +436,8 @@ def test_resistor_noise_scales_with_temperature():
     _, cold = noise.jitter_s(corner, 8, 1, 0.6)
     corner.temp = 2 * (27 + 273.15) - 273.15
     _, hot = noise.jitter_s(corner, 8, 1, 0.6)
-    assert hot["r1"] == pytest.approx(np.sqrt(2) * cold["r1"], rel=1e-6)
-    assert hot["oscillator"] == pytest.approx(cold["oscillator"], rel=1e-9)
+    assert hot["r1"] == pytest.approx(np.sqrt(2) * cold["r1"], rel=1e-6, abs=0)
+    assert hot["oscillator"] == pytest.approx(cold["oscillator"], rel=1e-9, abs=0)
 
 
 def test_noise_short_oscillator_curve_raises():

@@ -14,7 +14,7 @@ FLAT = 9.1385226e-11
 def test_quantisation_where_the_shaping_is_one():
     # 2 sin(pi / 6) = 1
     density = noise.quantisation_rad2_hz(125e6, 24, [125e6 / 6])
-    assert density[0] == pytest.approx(FLAT, rel=1e-6)
+    assert density[0] == pytest.approx(FLAT, rel=1e-6, abs=0)
 
 
 def test_quantisation_third_order_shaping():
@@ -33,7 +33,7 @@ def test_quantisation_in_band_follows_the_divider():
     corner = example_corner()
     density = noise.quantisation(corner, 8, 1, 0.6, [10e3])
     # 2 (2 pi)^2 / (12 * 125 MHz) (2 sin(pi * 10 kHz / 125 MHz))^4 / 4, by hand
-    assert density[0] == pytest.approx(8.4007e-22, rel=0.01)
+    assert density[0] == pytest.approx(8.4007e-22, rel=0.01, abs=0)
 
 
 def test_quantisation_against_the_sampled_loop():
@@ -62,7 +62,7 @@ def test_quantisation_against_the_sampled_loop():
     grid = np.logspace(5, np.log10(corner.f_ref / 2), 401)
     formula = noise.quantisation(corner, 8, 1, vctrl, grid)
     expected = jitter.integrated(grid, 10 * np.log10(formula / 2), 1.5e9, 1e5, corner.f_ref / 2)
-    assert sampled == pytest.approx(expected, rel=0.05)
+    assert sampled == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_quantisation_not_in_the_spread_off_sources():

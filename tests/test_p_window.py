@@ -192,7 +192,7 @@ def test_chain_known_delays():
     # two pairs take 1.5 ns, and 2.4 ns leaves 0.9 ns, five eighths of the first load step
     pairs = chain.pairs(2.0e-9, 3.0e-9)
     assert pairs == 2
-    assert chain.load(pairs, 2.4e-9) == pytest.approx(p_window.LOADS[1] * 0.625, rel=1e-9)
+    assert chain.load(pairs, 2.4e-9) == pytest.approx(p_window.LOADS[1] * 0.625, rel=1e-9, abs=0)
 
 
 def test_chain_out_of_reach_fails():

@@ -15,7 +15,7 @@ def log(values):
 
 def test_capacitances_read_every_code():
     found = weights.capacitances(log({0: 1.2e-12, 1: 1.215e-12, 2: 1.23e-12, 4: 1.26e-12, 8: 1.32e-12}))
-    assert found[8] == pytest.approx(1.32e-12)
+    assert found[8] == pytest.approx(1.32e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [{0: 1e-12, 1: 1e-12, 2: 1e-12, 4: 1e-12},
@@ -28,7 +28,7 @@ def test_capacitances_bad_log_raises(values):
 
 def test_ratios_of_a_binary_bank_are_two():
     added, ratio = weights.ratios({0: 1.0e-12, 1: 1.015e-12, 2: 1.03e-12, 4: 1.06e-12, 8: 1.12e-12})
-    assert added[3] == pytest.approx(120e-15)
+    assert added[3] == pytest.approx(120e-15, rel=1e-6, abs=0)
     assert ratio == pytest.approx([2.0, 2.0, 2.0])
 
 
