@@ -101,6 +101,7 @@ class Plant:
         self.p_history = []
         self.seen = {}
         self.events = []  # (reference edge, signal, value) at each change
+        self.forced_late = set()  # reference edges whose late flag is set whatever the phase
 
     def held_hz(self, band, shift):
         """What the model's calibration counts: the band at vdd/2, or its curve's point at 0.7 vdd."""
@@ -149,7 +150,7 @@ class Plant:
                 self.pfd.reference()
             await Timer(FLAG_PS, "ps")
             if not self.hold():
-                self.dut.late.value = int(self.pfd.state == Pfd.UP)
+                self.dut.late.value = int(self.pfd.state == Pfd.UP or self.edges in self.forced_late)
             self.watch(now)
 
     def watch(self, edge_ps):

@@ -13,6 +13,7 @@ SPREAD, OVERRIDE, START, AUTO_RELOCK = 1 << 0, 1 << 1, 1 << 8, 1 << 9
 LOCK_WAIT = startup.LOCK_WAIT_CYCLES  # the sequencer's wait for lock after calibration
 HELD_LOCK = 400  # cycles that lock must hold after it is declared
 LOCK_TIME_S = 50e-6
+CLEAN_CYCLES = 256  # flag-free reference cycles in a row that declare lock
 
 
 def override_bits(band):
@@ -145,7 +146,7 @@ async def cold_start(dut, corner, name):
     lock = plant.edge_of("locked", 1) - plant.edge_of("en", 1)
     dut._log.info("%s: band %d, pump code %d, lock after %d reference cycles (%.3f us), model %d",
                   name, expected.band, expected.code, lock, lock / corner.f_ref * 1e6, model_cycles)
-    assert abs(lock - model_cycles) <= 1, f"{name}: RTL locks after {lock} cycles, model after {model_cycles}"
+    assert lock == model_cycles, f"{name}: RTL locks after {lock} cycles, model after {model_cycles}"
     await run_cycles(dut, HELD_LOCK, lambda: dut.locked.value and not dut.cal_fail.value, "lock")
     assert dut.cal_done.value
     return expected, lock
@@ -278,7 +279,8 @@ async def small_frequency_errors(dut):
         await run_until(dut, plant, lambda: plant.edge_of("cal_fail", 1, after), LOCK_WAIT + 100, "cal_fail")
         assert plant.edge_of("locked", 1, after) is None, f"locked with the oscillator {error:+.2%} off"
         waited = plant.edge_of("cal_fail", 1, after) - closed
-        assert abs(waited - LOCK_WAIT) <= 2, f"cal_fail {waited} cycles after hold fell, not {LOCK_WAIT}"
+        wanted = LOCK_WAIT + startup.FAIL_CYCLES
+        assert waited == wanted, f"cal_fail {waited} cycles after hold fell, model {wanted}"
         assert not dut.hold.value, "vctrl held after a lock that never came"
         dut._log.info("oscillator %+.2f %% off: never locked, cal_fail %d cycles after the loop closed",
                       error * 100, waited)
@@ -317,7 +319,7 @@ async def band_override(dut):
     check_calibration(dut, plant, expected, f"override {band}")
     assert plant.visited == [band], f"bands held {plant.visited}, override {band}"
     lock = plant.edge_of("locked", 1) - plant.edge_of("en", 1)
-    assert abs(lock - model_cycles) <= 1, f"override: RTL locks after {lock} cycles, model after {model_cycles}"
+    assert lock == model_cycles, f"override: RTL locks after {lock} cycles, model after {model_cycles}"
     await run_cycles(dut, HELD_LOCK, lambda: dut.locked.value and int(dut.band.value) == band, "override lock")
     dut._log.info("band %d forced: pump code %d, lock after %d reference cycles, model %d",
                   band, expected.code, lock, model_cycles)
@@ -384,7 +386,7 @@ async def impossible(dut, offset_hz, label):
     plant = await start(dut, corner)
     await run_until(dut, plant, lambda: dut.cal_fail.value, wanted + 200, "cal_fail")
     failed = plant.edge_of("cal_fail", 1) - plant.edge_of("en", 1)
-    assert abs(failed - wanted) <= 1, f"{label}: cal_fail after {failed} cycles, model {wanted}"
+    assert failed == wanted, f"{label}: cal_fail after {failed} cycles, model {wanted}"
     assert int(dut.band.value) == expected.band, f"{label}: band {int(dut.band.value)}, model {expected.band}"
     assert plant.edge_of("locked", 1) is None, f"{label}: locked"
     await run_cycles(dut, 500, lambda: dut.cal_fail.value and not dut.hold.value and not dut.locked.value
@@ -546,3 +548,27 @@ async def target_in_band_0(dut):
     assert lock / corner.f_ref < LOCK_TIME_S, f"locked {lock / corner.f_ref * 1e6:.2f} us after en"
     dut._log.info("band 0 at the target: gain counted in band %d, locked %.2f us after en, model %.2f us",
                   expected.gain_band, lock / corner.f_ref * 1e6, model_s * 1e6)
+
+
+@cocotb.test()
+async def lock_on_the_256th_clean_cycle(dut):
+    # locked in lock, four late flags clear it, 255 clean cycles and a flag, then lock on the 256th clean cycle
+    _, _, plant = await locked_at_tt(dut)
+    await run_cycles(dut, 100)
+    first = plant.edges + 10
+    fourth = first + 3
+    last = fourth + CLEAN_CYCLES
+    plant.forced_late = {first, first + 1, first + 2, fourth, last}
+    await run_until(dut, plant, lambda: plant.edge_of("locked", 1, first), 2 * CLEAN_CYCLES + 100,
+                    "lock after the flags")
+    plant.forced_late = set()
+    fell = plant.edge_of("locked", 0, first)
+    rose = plant.edge_of("locked", 1, first)
+    # a flag reaches the detector FLAG_CYCLES edges after its reference edge
+    assert fell == fourth + startup.FLAG_CYCLES, \
+        f"locked fell {fell - first} cycles after the first of four flags, not {3 + startup.FLAG_CYCLES}"
+    assert rose == last + CLEAN_CYCLES + startup.FLAG_CYCLES, \
+        f"locked rose after {rose - last - startup.FLAG_CYCLES} clean cycles, not {CLEAN_CYCLES}"
+    assert not dut.hold.value and not dut.cal_fail.value, "the loop opened or failed while the flags were forced"
+    dut._log.info("four flags: locked fell %d cycles after the first; after 255 clean cycles and a flag, locked rose "
+                  "on the %dth clean cycle after that flag", fell - first, rose - last - startup.FLAG_CYCLES)

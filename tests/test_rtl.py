@@ -8,7 +8,7 @@ BUILD = runner.ROOT / "build" / "rtl"
 BENCHES = {
     "mash111": ("test_mash111", "mash111", ["mash111"], 5),
     "gain_cal": ("test_gain_cal", "gain_cal", ["gain_cal"], 1),
-    "pll_ctrl": ("test_pll_ctrl", "pll_ctrl", runner.PLL_CTRL_SOURCES, 18),
+    "pll_ctrl": ("test_pll_ctrl", "pll_ctrl", runner.PLL_CTRL_SOURCES, 19),
     "reset": ("test_reset", "pll_ctrl", runner.PLL_CTRL_SOURCES, 5),
 }
 
