@@ -567,8 +567,9 @@ async def lock_on_the_256th_clean_cycle(dut):
     # a flag reaches the detector FLAG_CYCLES edges after its reference edge
     assert fell == fourth + startup.FLAG_CYCLES, \
         f"locked fell {fell - first} cycles after the first of four flags, not {3 + startup.FLAG_CYCLES}"
+    flag = last if rose > last + startup.FLAG_CYCLES else fourth
     assert rose == last + CLEAN_CYCLES + startup.FLAG_CYCLES, \
-        f"locked rose after {rose - last - startup.FLAG_CYCLES} clean cycles, not {CLEAN_CYCLES}"
+        f"locked rose after {rose - flag - startup.FLAG_CYCLES} clean cycles, not {CLEAN_CYCLES}"
     assert not dut.hold.value and not dut.cal_fail.value, "the loop opened or failed while the flags were forced"
     dut._log.info("four flags: locked fell %d cycles after the first; after 255 clean cycles and a flag, locked rose "
                   "on the %dth clean cycle after that flag", fell - first, rose - last - startup.FLAG_CYCLES)
