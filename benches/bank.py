@@ -259,6 +259,9 @@ def drift(t, v, t0, t1):
 
 def charge(t, i, t0, t1):
     """Integral of i from t0 to t1, with the current at each end interpolated between the samples around it."""
+    # a run's last point can fall a rounding error short of its stop time
+    if t[-1] < t1 <= t[-1] + 1e-15:
+        t1 = t[-1]
     inside = (t > t0) & (t < t1)
     if not (t[0] <= t0 and t1 <= t[-1]) or not np.any(inside):
         raise ValueError(f"no samples between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")

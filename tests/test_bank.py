@@ -110,8 +110,15 @@ def test_charge_of_a_constant_current():
     assert bank.charge(t, i, 2e-9, 7e-9) == pytest.approx(1e-14, rel=1e-9, abs=0)
     # ends between the samples, 100 ps apart
     assert bank.charge(t[::10], i[::10], 2.05e-9, 7.03e-9) == pytest.approx(2e-6 * 4.98e-9, rel=1e-9, abs=0)
+    # a window that ends at the run's stop time, written as 300 * 1e-9 against a last point of 3e-7
+    t = np.linspace(0, 3e-7, 3001)
+    assert 300 * 1e-9 > t[-1]
+    assert bank.charge(t, np.full_like(t, 2e-6), 19.5e-9, 300 * 1e-9) == pytest.approx(2e-6 * 280.5e-9, rel=1e-9,
+                                                                                        abs=0)
     with pytest.raises(ValueError):
-        bank.charge(t, i, 20e-9, 30e-9)
+        bank.charge(t, np.full_like(t, 2e-6), 20e-9, 301e-9)
+    with pytest.raises(ValueError):
+        bank.charge(t, np.full_like(t, 2e-6), 400e-9, 500e-9)
 
 
 V = [0.3, 0.45, 0.6, 0.75, 0.9]
