@@ -76,7 +76,8 @@ Cwen en 0 5f
 xfc vdd_fc 0 en q q0 q1 q2 q3 fcount
 
 * the logic's flip-flops on a reference-like clock
-Vref reference 0 pulse(0 {{vdd}} {first_edge - 60e-12:.4e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.4e} {REFERENCE_PERIOD:.4e})
+Vref reference 0 pulse(0 {{vdd}} {first_edge - 60e-12:.4e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.4e}
++ {REFERENCE_PERIOD:.4e})
 xref refck reference vdd 0 sg13g2_buf_1
 * wire
 Cwref refck 0 5f

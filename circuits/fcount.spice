@@ -1,16 +1,16 @@
-* Fine counter: four-stage TSPC Johnson counter on div2's output, one bit changing an edge
+* Fine counter, a four-stage TSPC Johnson counter on div2's output with one bit changing an edge
 * Each stage is a TSPC flip-flop of four inverting stages, a p-latch then an n-latch, with no precharged node, so an
 * output that keeps its level does not glitch at the clock edge while the logic samples it.
 * Stage 2 takes s1 and (s0 or s2), which sends every one of the eight other states into the count within five edges.
 * Clocked devices sit next to the stage outputs, so a shared middle node charges only while the output is driven.
 * q0..q3 are the inverted stage outputs, which run through the same eight states.
-* While en is low the clock rests low and every stage is held at s = 0, q = 1111, so that no node floats: a slave
+* While en is low the clock rests low and every stage is held at s = 0 (q = 1111), so that no node floats. A slave
 * node left floating through a long hold drifts to mid-rail, where it draws a crowbar current and can flip the state.
 .subckt fcount vdd vss en ck q0 q1 q2 q3
 * clock gate, the only load on div2's q
-XG1 ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; with XG3 and the wire 6.3 fF on div2's q at tt, the least that drives XG5 in time
+XG1 ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; with XG3 and the wire 6.3 fF on div2's q at tt
 XG2 ckn en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; holds ckn high while disabled
-XG3 ckn ck g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pair, ckn falls 60 ps after ck at ss
+XG3 ckn ck g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; the least that drives XG5, ckn falls 60 ps after ck at ss
 XG4 g1 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as XG3, en next to the rail so a held-off gate takes no charge
 * clock to the four stages, low while disabled
 XG5 cg ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 16 clocked gates and wire, 20 to 80 % in under 60 ps at ss
