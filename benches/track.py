@@ -18,9 +18,9 @@ LEVEL_CODES = (0, 4, 8, 12, 15)
 CENTRE_CODE = 8
 SWEEP = 0.25
 SWEEP_STEP = 1e-3
-SAMPLES = 30
+SAMPLES = 20
 MISMATCH_SWEEP = 0.04
-MISMATCH_STEP = 2e-3
+MISMATCH_STEP = 4e-3
 AC_HZ = 100e3
 # preset steps from the centre tap, the long ones and the mid ones whose tap sits highest in the ladder
 PRESET_CODES = (0, 15, 4, 12)
@@ -30,7 +30,7 @@ PRESET_TOLERANCE = 2e-3
 # the integrator's full drive, far past its linear range of a few n UT
 DRIVE = 0.25
 HOLD_BEFORE = 1.5e-6
-CLAMP_RUN = 60e-6
+CLAMP_RUN = 150e-6
 FREEZE_RUN = 50e-6
 EDGE = 50e-12
 
@@ -218,6 +218,8 @@ def run_mismatch(context, vmid_from_lf, vmid):
 {fixture(context, vmid_from_lf, SAMPLES)}
 .control
 set num_threads=1
+* KLU takes 64 s of the sparse solver's 107 at tt here, with the same offsets to 1 uV
+option klu
 set wr_singlescale
 set wr_vecnames
 dc vpump {vmid - MISMATCH_SWEEP:.6g} {vmid + MISMATCH_SWEEP:.6g} {MISMATCH_STEP:.6g}
