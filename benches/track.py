@@ -218,8 +218,6 @@ def run_mismatch(context, vmid_from_lf, vmid):
 {fixture(context, vmid_from_lf, SAMPLES)}
 .control
 set num_threads=1
-* KLU takes 64 s of the sparse solver's 107 at tt here, with the same offsets to 1 uV
-option klu
 set wr_singlescale
 set wr_vecnames
 dc vpump {vmid - MISMATCH_SWEEP:.6g} {vmid + MISMATCH_SWEEP:.6g} {MISMATCH_STEP:.6g}
