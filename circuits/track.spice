@@ -14,18 +14,18 @@ XLB1 presetb1 preset1 vdd vss sg13g2_inv_1 ; decoder literal
 XLB2 presetb2 preset2 vdd vss sg13g2_inv_1 ; decoder literal
 XLB3 presetb3 preset3 vdd vss sg13g2_inv_1 ; decoder literal
 
-* bias, 10 uA from ib down to 12.5 nA in two steps of equal-width fingers
+* bias, 10 uA from ib down to about 12 nA in two steps of equal-width fingers
 XMSE ib en nb1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; breaks ib while disabled, 5 mV at 10 uA
 XMB1 nb1 nb1 vss vss sg13_lv_nmos w=20u l=2u ng=20 ; takes the 10 uA, twenty units
 XMB2 pb1 nb1 vss vss sg13_lv_nmos w=1u l=2u ng=1 ; one unit, 0.5 uA, long against the drain voltage it sees
-XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=17.5u l=2u ng=35 ; PMOS diode, 35 fingers of 0.5 um, sets the tail for 3 kHz at tt
+XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=17.5u l=2u ng=35 ; PMOS diode, 35 fingers of 0.5 um, sets the tail for near 3 kHz at tt
 XMB4 nb2 pb1 vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ; one finger of twice the length, near 12 nA into the NMOS diode
-XMB5 nb2 nb2 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; NMOS diode at 12.5 nA, W/L 1/40 keeps Vgs above 4 UT
+XMB5 nb2 nb2 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; NMOS diode at about 12 nA, W/L 1/40 keeps Vgs above 4 UT
 XMD1 nb1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; switch, bias off
 XMD2 pb1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; switch, bias off
 XMD3 nb2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; switch, bias off
 
-* transconductor, gm = 6.25 nA / (n UT), about 195 nS at tt
+* transconductor, gm = half the tail over n UT, about 180 nS at tt
 * The sign is the pair's gate order: vmid on XM1 raises vtrack while vctrl sits below vmid. Swap the two gates
 * to reverse it.
 XMT tail nb2 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; tail, copy of XMB5
