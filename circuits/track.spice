@@ -36,7 +36,7 @@ XM4 dn1 dn1 vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ; load diode
 XM5 up_out up1 vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ; unity copy of XM3 into vtrack, long for output resistance
 XM6 dn2 dn1 vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ; unity copy of XM4
 * An sg13_lv NMOS copy at 12 nA gives 27 % more current at Vds 1 V than at 0.1 V even 40 um long, so XM7's
-* drain is lifted by a follower to about 0.45 V, the middle of vtrack's range, instead of sitting at its Vgs.
+* drain is lifted by a follower to about 0.37 V at tt, toward the middle of vtrack's range, from its Vgs.
 XM7 dn2 dn3 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; NMOS mirror input, W/L 1/40 like XMB5
 XMF vdd dn2 dn3 vss sg13_lv_nmos w=1u l=40u ng=1 ; follower, closes XM7's loop one Vgs below its drain
 XMFS dn3 nb2 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; follower sink, copy of XMB5
