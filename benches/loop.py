@@ -176,7 +176,9 @@ Vbench vbench 0 {{vdd}}
 * band, p = 8 and the pump code from tie cells, enabled, not held, not shifted
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd vdd_osc 0 ref hi lo lo {bits(band, 4)} lo lo lo hi {bits(code, 2)} out_p out_n fdiv late early pll
+* the integrator frozen at its centre tap, the fine counter off
+Xpll vdd vdd_osc 0 ref hi lo lo {bits(band, 4)} lo lo lo hi {bits(code, 2)} out_p out_n fdiv late early
++ hi lo lo lo hi lo fine0 fine1 fine2 fine3 pll
 
 * output receiver, clock tree root on fdiv, flag inputs on late and early
 Cout_p out_p 0 150f
@@ -184,11 +186,16 @@ Cout_n out_n 0 150f
 Xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_2
 Xlate_load late_load late vbench 0 sg13g2_inv_1
 Xearly_load early_load early vbench 0 sg13g2_inv_1
+Xfine_load0 fine_load0 fine0 vbench 0 sg13g2_inv_1
+Xfine_load1 fine_load1 fine1 vbench 0 sg13g2_inv_1
+Xfine_load2 fine_load2 fine2 vbench 0 sg13g2_inv_1
+Xfine_load3 fine_load3 fine3 vbench 0 sg13g2_inv_1
 
 {hold(context.vdd, vctrl, release)}
 
 * filter at the lock point, amplitude loop at its settled point, and a kick
 .ic v(xpll.vctrl_cp)={vctrl:.6g} v(xpll.vctrl)={vctrl:.6g} v(xpll.xlf.zero)={vctrl:.6g}
+.ic v(xpll.vtrack)={0.5 * context.vdd:.6g}
 {settled}
 * The dividers find no operating point with their clock at mid-rail, so ck and ckb start low.
 .ic v(xpll.xvco.g_p)={vbias + KICK:.6g} v(xpll.xvco.g_n)={vbias - KICK:.6g} v(xpll.ck)=0 v(xpll.ckb)=0

@@ -19,8 +19,8 @@ from benches.loop import LOCK_CYCLES  # noqa: E402
 from measure import edges, ngspice, power, spice  # noqa: E402
 
 # blocks of each parent, by instance, and the supply net that they share inside it
-PLL_BLOCKS = {"bias": ["xbias"], "pfd": ["xpfd"], "pump": ["xcp"], "filter": ["xlf"], "mmd": ["xmmd"],
-              "div2": ["xdiv2"], "output": ["xout"]}
+PLL_BLOCKS = {"bias": ["xbias"], "pfd": ["xpfd"], "pump": ["xcp"], "filter": ["xlf"], "track": ["xtrack"],
+              "mmd": ["xmmd"], "div2": ["xdiv2"], "fine_count": ["xfcount", "xfcount_dummy"], "output": ["xout"]}
 VCO_BLOCKS = {"core": ["Xcore", "Xlsp", "Xlsn"], "amplitude": ["Xamp"], "buffer": ["Xbuf"]}
 SUPPLY = "vdd"
 # The meters sit in series with the supplies, so their sum equals the supply's current but for rounding in wrdata.
