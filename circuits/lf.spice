@@ -1,4 +1,4 @@
-* Third-order passive loop filter, held at vdd/2 or at 0.7 * vdd
+* Third-order passive loop filter, held at vdd/2 or at 0.7 * vdd, and the source of vmid
 .subckt lf vdd vss vctrl_cp vctrl hold shift vmid
 
 * zero
@@ -44,6 +44,20 @@ XMGN zero select_mid mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate,
 XMGP zero select_midb mid vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; transmission gate
 XMSN zero select_shift tap70 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; transmission gate, weak at 0.84 V, the PMOS carries it
 XMSP zero select_shiftb tap70 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; transmission gate
+
+* vmid, always on
+* The fine curve is steepest where the fine varactors' channel turns over, a threshold below their gates'
+* level. A follower of one varactor finger, its body at vss like theirs, puts vmid a threshold below a fixed
+* fraction of vdd and so follows that point over process, supply and temperature.
+XRRT vdd replica_gate vss rppd w=0.5u l=98u b=0 ; 51 kOhm, the tap at 0.915 * vdd
+XRRB replica_gate vss vss rppd w=0.5u l=1056u b=0 ; 549 kOhm, 2 uA through both
+XMR vdd replica_gate replica vss sg13_lv_nmos w=2u l=0.3u ng=1 ; one finger of the varactor's width and length
+* At 10 uA a finger the follower's threshold moves with temperature as the steepest point does; at 1 uA it
+* moves twice as far.
+XRRS replica vss vss rppd w=0.5u l=119u b=0 ; 62 kOhm, 10 uA at 0.63 V
+* 10 kHz, over 200 times below the loop's bandwidth; the load is a gate, so no current crosses the resistor
+XRF replica vmid vss rppd w=0.5u l=3892u b=0 ; 2 MOhm
+XCF vmid vss cap_cmim w=73u l=73u ; 8 pF
 
 * wire
 Cw1 vctrl_cp vss 5f
