@@ -52,8 +52,8 @@ XMSP zero select_shiftb tap70 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; transmission 
 XRRT vdd replica_gate vss rppd w=0.5u l=98u b=0 ; 51 kOhm, the tap at 0.915 * vdd
 XRRB replica_gate vss vss rppd w=0.5u l=1056u b=0 ; 549 kOhm, 2 uA through both
 XMR vdd replica_gate replica vss sg13_lv_nmos w=2u l=0.3u ng=1 ; one finger of the varactor's width and length
-* At 10 uA a finger the follower's threshold moves with temperature as the steepest point does; at 1 uA it
-* moves twice as far.
+* At 10 uA a finger the follower's Vgs falls with temperature as fast as the steepest point rises; at 1 uA
+* it falls nearly twice as fast.
 XRRS replica vss vss rppd w=0.5u l=119u b=0 ; 62 kOhm, 10 uA at 0.63 V
 * 10 kHz, over 200 times below the loop's bandwidth; the load is a gate, so no current crosses the resistor
 XRF replica vmid vss rppd w=0.5u l=3892u b=0 ; 2 MOhm

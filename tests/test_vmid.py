@@ -11,7 +11,6 @@ class Context:
 
     def __init__(self, log):
         self.vdd = VDD
-        self.corner = "tt"
         self.log = log
         self.decks = {}
 
