@@ -127,6 +127,8 @@ Xvco vdd 0 en vctrl vtrack {BAND_PORTS} ib ck ckb vco
 def leaves(vbias):
     """The oscillator wired from its leaves as in vco, with vbias a node of the bench."""
     return f"""Xcore vdd 0 g_p g_n s_p s_n vctrl vtrack {vbias} {BAND_PORTS} vco_core
+XDWP xcore.x_p 0 ddnwpsub ab=640.8p pb=104.2u
+XDWN xcore.x_n 0 ddnwpsub ab=640.8p pb=104.2u
 Xlsp vdd s_p 0 coil_pi l=10n
 Xlsn vdd s_n 0 coil_pi l=10n
 Xltp g_p {vbias} 0 coil_pi l=2.5n
