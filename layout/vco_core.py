@@ -132,6 +132,26 @@ def mos(kind, w, l, ng):
     return cell, {"gate": (gx0, wf + 0.25, gx1, wf + 0.55), "x1": x1, "wf": wf}
 
 
+def varactor(w, l, ng):
+    """An rfnmos with its diffusions on a Metal3 sheet and its gate on a Metal2 and Metal3 pad above the ring;
+    the ring's tie reaches Metal4 at the upper left. Returns the cell and the top of the ring."""
+    cell = ly.create_cell(f"rfnmos_{ng}f_strapped")
+    device = pcell("rfnmos", w=f"{w}u", l=f"{l}u", ng=ng)
+    place(cell, device)
+    top, right = device.dbbox().top, device.dbbox().right - 0.76
+    pitch, x1 = 0.38 + l, 1.19 + round((w / ng - 0.1) / GRID) * GRID
+    for i in range(ng + 1):
+        y = 1.3 + pitch * i
+        for x in (1.24, 1.72, 2.2, 2.68):
+            box(cell, "Via2", x, y + 0.005, x + 0.19, y + 0.195)
+    box(cell, "M3", 1.19, 1.3, x1, 1.5 + pitch * ng)
+    cuts(cell, "Via1", 0.19, 0.29, 0.05, 0.76, top - 1.01, right, top - 0.71)
+    box(cell, "M2", 0.76, top - 1.005, right, top + 0.94)
+    stack(cell, "M2", "M3", 0.76, top + 0.24, right, top + 0.94)
+    stack(cell, "M1", "M4", 0.03, top - 1.96, 0.35, top - 0.06)
+    return cell, top
+
+
 def mim(parent, side, x, y):
     """A cmim of side um with its MIM's lower left corner at (x, y): (top plate, bottom plate) boxes."""
     cap = pcell("cmim", w=f"{side}u", l=f"{side}u")
@@ -223,17 +243,7 @@ stack(half, "M4", "TM2", 44.4, -30.3, 46.4, -28.3)
 box(half, "TM2", 44.4, -30.3, 50.0, -28.3)
 
 # varactors: V1 gate on x, V2 gate on s; source and drain vctrl on a Metal3 sheet, ring tie vss
-var = ly.create_cell("rfnmos_strapped")
-place(var, pcell("rfnmos", w="75u", l="0.3u", ng=37))
-for i in range(38):
-    y = 1.3 + 0.68 * i
-    for x in (1.24, 1.72, 2.2, 2.68):
-        box(var, "Via2", x, y + 0.005, x + 0.19, y + 0.195)
-box(var, "M3", 1.19, 1.3, 3.115, 26.66)
-cuts(var, "Via1", 0.19, 0.29, 0.05, 0.76, 26.95, 3.545, 27.25)
-box(var, "M2", 0.76, 26.955, 3.545, 28.9)
-stack(var, "M2", "M3", 0.76, 28.2, 3.545, 28.9)
-stack(var, "M1", "M4", 0.03, 26.0, 0.35, 27.9)
+var, var_top = varactor(75.0, 0.3, 37)
 VY = -74.0
 for vx, gate_x in ((29.0, (29.9, 30.9)), (36.0, (37.5, 38.5))):
     place(half, var, vx, VY)
@@ -294,6 +304,27 @@ for k in range(4):
     ym = -136.0 - 0.8 * k
     box(half, "M3", XB[k] - 0.15, ym - 0.15, XB[k] + 0.15, bottom[3])
     cuts(half, "Via2", 0.19, 0.29, 0.05, XB[k] - 0.15, ym - 0.15, XB[k] + 0.15, ym + 0.15)
+
+# tracking slice below the bank: MIM from g to t, a varactor with its diffusions on t and its gate vt on Metal2
+# to the axis, RT from t to the bias line vlo
+SLICE_MIM, SLICE_VAR = 12.9, (16.0, 2.0, 8)
+ST, SX = -97.5, 29.0  # top of the varactor's ring, its left edge
+slice_var, slice_top = varactor(*SLICE_VAR)
+place(half, slice_var, SX, ST - slice_top)
+box(half, "M2", -0.1, ST + 0.3, SX + 1.0, ST + 0.7)  # vt, above the ring's tie
+box(half, "M4", SX + 0.03, ST - 1.96, SX + 0.35, VY + 26.0)  # ring tie to V1's, vss
+t_top, t_bottom = mim(half, SLICE_MIM, 15.5, -99.0 - SLICE_MIM)
+box(half, "TM2", 17.0, -92.0, 28.0, -91.0)
+box(half, "TM1", 17.0, t_top.top - 1.0, 28.0, -89.6)
+cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.0, -92.0, 28.0, -89.6)
+yt = t_bottom.center().y
+box(half, "M5", t_bottom.right - 1.0, yt - 1.0, SX + 3.0, yt + 1.0)
+stack(half, "M3", "M5", SX + 1.19, yt - 1.0, SX + 3.0, yt + 1.0)
+rt_bottom, rt_top = resistor_up(half, 0.5, 38.5, 35.0, -139.0)
+stack(half, "M1", "M3", *grow(rt_top, 0, 0.1))
+box(half, "M3", SX + 2.5, rt_top[1] - 0.1, rt_top[2], rt_top[3] + 0.1)
+stack(half, "M1", "M2", *grow(rt_bottom, 0, 0.1))
+box(half, "M2", -0.1, rt_bottom[1] - 0.1, rt_bottom[2], rt_bottom[3] + 0.1)  # vlo
 
 # ---------------------------------------------------------------- the cell
 core = ly.create_cell("vco_core")
@@ -404,9 +435,27 @@ for a, b in zip(ct_plates, ct_plates[1:]):
 # vctrl from both halves' varactors to the left edge
 box(core, "M3", -103.0, -93.8, 39.115, -93.2)
 
+# tracking slice's bias at the left: RV from vtrack to vt, the divider RL1 (vdd to vlo) and RL2 (vlo to vss)
+rv_bottom, rv_top = resistor_up(core, 0.5, 38.5, -44.0, ST + 0.22 - 38.5)
+stack(core, "M1", "M2", *grow(rv_top, 0, 0.1))
+box(core, "M2", rv_top[0], ST + 0.3, -SX - 1.0, ST + 0.7)
+stack(core, "M1", "M2", *grow(rv_bottom, 0, 0.1))
+box(core, "M2", -103.0, rv_bottom[1] - 0.1, rv_bottom[2], rv_bottom[3] + 0.1)
+rl1_bottom, rl1_top = resistor_up(core, 0.5, 38.5, -60.0, -139.0)
+stack(core, "M1", "M4", *grow(rl1_top, 0, 0.1))
+box(core, "M4", -99.0, rl1_top[1] - 0.1, rl1_top[2], rl1_top[3] + 0.1)
+rl2_bottom, rl2_top = resistor_up(core, 0.5, 14.6, -65.0, -139.0)
+stack(core, "M1", "M4", *grow(rl2_top, 0, 0.1))
+box(core, "M4", -96.5, rl2_top[1] - 0.1, rl2_top[2], rl2_top[3] + 0.1)
+stack(core, "M4", "M5", -96.5, -125.8, -95.0, rl2_top[3] + 0.1)
+for pad in (rl1_bottom, rl2_bottom):
+    stack(core, "M1", "M2", *grow(pad, 0, 0.1))
+box(core, "M2", rl2_bottom[0], rl2_bottom[1] - 0.1, -35.0, rl2_bottom[3] + 0.1)  # vlo
+
 for metal, text, x, y in (("TM2", "g_p", -37.0, -1.0), ("TM2", "g_n", 37.0, -1.0), ("TM2", "s_p", -63.0, -1.0),
                           ("TM2", "s_n", 63.0, -1.0), ("TM2", "vdd", -95.0, -1.0), ("TM2", "vbias", 93.2, -1.0),
-                          ("M4", "vss", 0.0, -42.3), ("M3", "vctrl", -102.5, -93.5)):
+                          ("M4", "vss", 0.0, -42.3), ("M3", "vctrl", -102.5, -93.5),
+                          ("M2", "vtrack", -102.5, (rv_bottom[1] + rv_bottom[3]) / 2)):
     label(core, metal, text, x, y)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
