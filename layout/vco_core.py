@@ -307,7 +307,7 @@ for k in range(4):
 
 # tracking slice below the bank: MIM from g to t, a varactor with its diffusions on t and its gate vt on Metal2
 # to the axis, RT from t to the bias line vlo
-SLICE_MIM, SLICE_VAR = 12.9, (16.0, 2.0, 8)
+SLICE_MIM, SLICE_VAR = 14.5, (20.0, 2.0, 10)
 ST, SX = -97.5, 29.0  # top of the varactor's ring, its left edge
 slice_var, slice_top = varactor(*SLICE_VAR)
 place(half, slice_var, SX, ST - slice_top)
@@ -444,10 +444,9 @@ box(core, "M2", -103.0, rv_bottom[1] - 0.1, rv_bottom[2], rv_bottom[3] + 0.1)
 rl1_bottom, rl1_top = resistor_up(core, 0.5, 38.5, -60.0, -139.0)
 stack(core, "M1", "M4", *grow(rl1_top, 0, 0.1))
 box(core, "M4", -99.0, rl1_top[1] - 0.1, rl1_top[2], rl1_top[3] + 0.1)
-rl2_bottom, rl2_top = resistor_up(core, 0.5, 14.6, -65.0, -139.0)
+rl2_bottom, rl2_top = resistor_up(core, 0.5, 12.9, -65.0, -139.0)
 stack(core, "M1", "M4", *grow(rl2_top, 0, 0.1))
-box(core, "M4", -96.5, rl2_top[1] - 0.1, rl2_top[2], rl2_top[3] + 0.1)
-stack(core, "M4", "M5", -96.5, -125.8, -95.0, rl2_top[3] + 0.1)
+box(core, "M4", -96.5, rl2_top[1] - 0.1, rl2_top[2], rl2_top[3] + 0.1)  # to the inverters' vss stack
 for pad in (rl1_bottom, rl2_bottom):
     stack(core, "M1", "M2", *grow(pad, 0, 0.1))
 box(core, "M2", rl2_bottom[0], rl2_bottom[1] - 0.1, -35.0, rl2_bottom[3] + 0.1)  # vlo
