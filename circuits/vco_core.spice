@@ -4,8 +4,17 @@
 .subckt vco_core vdd vss g_p g_n s_p s_n vctrl vtrack vbias band0 band1 band2 band3
 
 * pair, about 2.5 mA a side at 0.6 V gate swing with vbias near 0.45 V; twice lmin for flicker
-XM1 vss g_p x_p x_p sg13_lv_pmos w=500u l=0.26u ng=125
-XM2 vss g_n x_n x_n sg13_lv_pmos w=500u l=0.26u ng=125
+* Each side is drawn as five 100 um pieces of 25 fingers, listed as drawn since the kit's model depends on ng.
+XM1A vss g_p x_p x_p sg13_lv_pmos w=100u l=0.26u ng=25
+XM1B vss g_p x_p x_p sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM1C vss g_p x_p x_p sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM1D vss g_p x_p x_p sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM1E vss g_p x_p x_p sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM2A vss g_n x_n x_n sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM2B vss g_n x_n x_n sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM2C vss g_n x_n x_n sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM2D vss g_n x_n x_n sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
+XM2E vss g_n x_n x_n sg13_lv_pmos w=100u l=0.26u ng=25 ; as XM1A
 
 * A source coil alone pins the source at vdd. The swing then grows until the gate falls a threshold below
 * ground whatever vbias is. This resistor sets the current instead, so vbias controls the amplitude.
