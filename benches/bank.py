@@ -6,13 +6,15 @@ It ends with every bit turning off at once while vctrl jumps to the top of the w
 from the zero crossings of the differential gate voltage at the end of a hold. A hold whose envelope has not
 stayed within 3 % of its final value for its last 5 ns is counted as unsettled, and a tank that stops fails the
 bench. The lock run holds band 8 (or the band nearest 3.0 GHz at vdd/2) at its lock point with the oscillator's
-own supply at vdd and 30 mV either side. With no band reaching 3.0 GHz there is no lock run, and the other
-figures still print.
-The sweeps load ck and ckb with capacitors that draw the charge of the MMD's first cell and div2 a cycle, and
-the lock run with the cells themselves. Its frequency at the lock point read from the sweeps' curve, as an offset
+own supply at vdd and 30 mV either side. Beside it the tracking run reads the same band at vmid and 50 mV either
+side with vtrack at its centre, vdd/2, then at seven points of vtrack over 0.1 to 1.1 V with vctrl at vmid. Every
+other run holds vtrack at vdd/2. With no band reaching 3.0 GHz there is neither run, and the other figures still
+print.
+The sweeps and the tracking run load ck and ckb with capacitors that draw the charge of the MMD's first cell and
+div2 a cycle, and the lock run with the cells themselves. Its frequency at the lock point read from the sweeps' curve, as an offset
 from 3.0 GHz, covers the curve's fit and the loads' difference together.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
-over every run.
+over every run, and over the tracking run alone.
 With the argument ends it reads only band 15 at 0.3 V and band 0 at 0.9 V, each at the end of an enable hold
 in a run of its own. With the argument core it runs the sweep at the two ends of the window alone, on the extracted
 core that signoff gives with the coils, amplitude limit, buffer and bias from their schematics, and prints the
@@ -50,6 +52,14 @@ ORDER = [8, 9, 11, 10, 2, 3, 1, 0, 4, 5, 7, 6, 14, 12, 13, 15]
 # first ends, so every band change of the order is simulated once, and its readings of that first band are
 # dropped.
 SWEEP_RUNS = [ORDER[:9], ORDER[8:]]
+# vctrl's resting point with two-path tuning, until lf's vmid sets it
+VMID = 0.6
+# Kv1 at vmid from a parabola through vmid and this far either side
+FINE_STEP = 0.05
+# vtrack over the tracking slice's range, with its centre vdd/2 and this far either side for Kv2
+TRACK_ENDS = (0.1, 1.1)
+TRACK_INNER = (0.35, 0.85)
+TRACK_STEP = 0.05
 
 # schedule in ns
 # The swing settles within 3 % about 250 ns after enable, 18 to 30 ns after a vctrl step and 60 to 80 ns
@@ -66,6 +76,12 @@ T_SHOLD = 70.0
 # a 1 ns ramp stopped ngspice at ss at the jump
 T_JRAMP = 5.0
 T_JUMP = 150.0
+# vtrack reaches the varactors through the slice's bias resistors
+T_TRAMP = 10.0
+T_THOLD = 100.0
+# a tracking hold's frequency has settled when it has moved at most F_SETTLE over its last T_FQUIET
+F_SETTLE = 0.2e6
+T_FQUIET = 10.0
 T_MEASURE = 2.5
 STOPPED = "oscillation stopped"
 # a hold has settled when its envelope stays within SETTLE of its final value for at least T_QUIET
@@ -294,22 +310,64 @@ def local_slope(v, f, target=F_LOCK):
     return float(lock), float(np.polyval(np.polyder(p), lock))
 
 
-def value_at(v, f, x):
-    """The curve at x from a parabola through the three points nearest it."""
+def parabola_near(v, f, x):
     v = np.asarray(v, dtype=float)
     f = np.asarray(f, dtype=float)
     if len(v) < 3 or v.shape != f.shape or not np.all(np.diff(v) > 0):
-        raise ValueError("need three or more points at increasing vctrl")
+        raise ValueError("need three or more points at increasing voltage")
     if not (np.all(np.isfinite(f)) and math.isfinite(x) and v[0] <= x <= v[-1]):
         raise ValueError(f"{x} outside the points or NaN")
     middle = int(np.clip(np.argmin(np.abs(v - x)), 1, len(v) - 2))
-    return float(np.polyval(np.polyfit(v[middle - 1:middle + 2], f[middle - 1:middle + 2], 2), x))
+    return np.polyfit(v[middle - 1:middle + 2], f[middle - 1:middle + 2], 2)
+
+
+def value_at(v, f, x):
+    """The curve at x from a parabola through the three points nearest it."""
+    return float(np.polyval(parabola_near(v, f, x), x))
+
+
+def slope_at(v, f, x):
+    """The curve's slope at x from a parabola through the three points nearest it."""
+    return float(np.polyval(np.polyder(parabola_near(v, f, x)), x))
+
+
+def reach(v, f, centre):
+    """How far the curve reaches below and above its value at centre, both zero or more.
+
+    The reach ends where the curve turns back, since past that point the path's gain has the wrong sign. A centre
+    between two points takes its value from value_at.
+    """
+    v = np.asarray(v, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if len(v) < 3 or v.shape != f.shape or not np.all(np.diff(v) > 0):
+        raise ValueError("need three or more points at increasing voltage")
+    if not np.all(np.isfinite(f)):
+        raise ValueError("NaN or infinite point")
+    at = np.flatnonzero(np.abs(v - centre) < 1e-9)
+    if len(at):
+        k = int(at[0])
+    else:
+        k = int(np.searchsorted(v, centre))
+        f = np.insert(f, k, value_at(v, f, centre))
+        v = np.insert(v, k, centre)
+    sign = np.sign(f[min(k + 1, len(v) - 1)] - f[max(k - 1, 0)])
+    if sign == 0:
+        return 0.0, 0.0
+    right = k
+    while right + 1 < len(v) and (f[right + 1] - f[right]) * sign > 0:
+        right += 1
+    left = k
+    while left > 0 and (f[left] - f[left - 1]) * sign > 0:
+        left -= 1
+    low, high = (f[left], f[right]) if sign > 0 else (f[right], f[left])
+    return float(f[k] - low), float(high - f[k])
 
 
 # schedule
 
-def hold(kind, start, length, band, vctrl, supply, ramp=0.0):
-    return dict(kind=kind, start=start, end=start + length, band=band, vctrl=vctrl, supply=supply, ramp=ramp)
+def hold(kind, start, length, band, vctrl, supply, vtrack, ramp=0.0):
+    return dict(kind=kind, start=start, end=start + length, band=band, vctrl=vctrl, supply=supply, vtrack=vtrack,
+                ramp=ramp)
 
 
 def sweep_schedule(bands, first_index, vdd, jump, window=VCTRL):
@@ -325,21 +383,21 @@ def sweep_schedule(bands, first_index, vdd, jump, window=VCTRL):
         index = first_index + n
         levels = points(index)
         if n == 0:
-            holds.append(hold("enable", t, T_START, band_next, levels[0], vdd))
+            holds.append(hold("enable", t, T_START, band_next, levels[0], vdd, vdd / 2))
         else:
             flipped = band ^ band_next
             if bin(flipped).count("1") != 1:
                 fail(f"band {band} to {band_next} flips more than one bit")
-            holds.append(hold("band", t, T_BAND[flipped.bit_length() - 1], band_next, levels[0], vdd))
+            holds.append(hold("band", t, T_BAND[flipped.bit_length() - 1], band_next, levels[0], vdd, vdd / 2))
         t = holds[-1]["end"]
         band = band_next
         for level in levels[1:]:
-            holds.append(hold("vctrl", t, T_VHOLD, band, level, vdd, ramp=T_VRAMP))
+            holds.append(hold("vctrl", t, T_VHOLD, band, level, vdd, vdd / 2, ramp=T_VRAMP))
             t = holds[-1]["end"]
     if jump:
         if (band, holds[-1]["vctrl"]) != (BANDS - 1, VCTRL[0]):
             fail("the sweep does not end in the lowest band at the low end")
-        holds.append(hold("jump", t, T_JUMP, 0, VCTRL[-1], vdd, ramp=T_JRAMP))
+        holds.append(hold("jump", t, T_JUMP, 0, VCTRL[-1], vdd, vdd / 2, ramp=T_JRAMP))
     return holds
 
 
@@ -356,9 +414,36 @@ def sweep_schedules(vdd, levels=VCTRL, jump=True):
 
 def lock_schedule(band, vctrl, vdd):
     """The lock point at vdd, then at vdd_osc 30 mV above and below."""
-    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd)]
+    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd, vdd / 2)]
     for supply in (vdd + PUSH_V, vdd - PUSH_V):
-        holds.append(hold("supply", holds[-1]["end"], T_SHOLD, band, vctrl, supply, ramp=T_SRAMP))
+        holds.append(hold("supply", holds[-1]["end"], T_SHOLD, band, vctrl, supply, vdd / 2, ramp=T_SRAMP))
+    return holds
+
+
+def fine_levels():
+    return [VMID - FINE_STEP, VMID, VMID + FINE_STEP]
+
+
+def track_levels(vdd):
+    centre = vdd / 2
+    return sorted({*TRACK_ENDS, *TRACK_INNER, centre - TRACK_STEP, centre, centre + TRACK_STEP})
+
+
+def tracking_schedule(band, vdd):
+    """The fine curve about vmid with vtrack at its centre, then vtrack across its range with vctrl at vmid.
+
+    vtrack steps first to either side of its centre, so that the points of Kv2 follow small steps, then down to the
+    bottom of its range and up to the top. Only the upper inner point follows the step across the centre.
+    """
+    centre = vdd / 2
+    low, middle, high = fine_levels()
+    holds = [hold("enable", T_EN, T_START, band, low, vdd, centre)]
+    for level in (high, middle):
+        holds.append(hold("fine", holds[-1]["end"], T_VHOLD, band, level, vdd, centre, ramp=T_VRAMP))
+    levels = track_levels(vdd)
+    k = levels.index(centre)
+    for level in [levels[k + 1], levels[k - 1], *levels[k - 2::-1], *levels[k + 2:]]:
+        holds.append(hold("track", holds[-1]["end"], T_THOLD, band, VMID, vdd, level, ramp=T_TRAMP))
     return holds
 
 
@@ -389,6 +474,7 @@ def deck(header, netlists, parent, subckts, vdd, pairs, holds, cells):
     band_steps = [(0.0, first["band"], 0.05)] + [(h["start"], h["band"], 0.05) for h in holds]
     vctrl_steps = [(0.0, first["vctrl"], 0.0)] + [(h["start"], h["vctrl"], h["ramp"]) for h in holds]
     supply_steps = [(0.0, first["supply"], 0.0)] + [(h["start"], h["supply"], h["ramp"]) for h in holds]
+    vtrack_steps = [(0.0, first["vtrack"], 0.0)] + [(h["start"], h["vtrack"], h["ramp"]) for h in holds]
     sources = [f"vdd vdd 0 {vdd:.5g}", f"vdd_osc vdd_osc 0 {pwl(supply_steps)}"]
     for k in range(4):
         # kit inverter from a source, so the source carries the inverse bit
@@ -398,6 +484,7 @@ def deck(header, netlists, parent, subckts, vdd, pairs, holds, cells):
     sources.append(f"venin enin 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.05}n {vdd:.5g})")
     sources.append("xen en enin vdd 0 sg13g2_buf_4")
     sources.append(f"vctrl vctrl 0 {pwl(vctrl_steps)}")
+    sources.append(f"vtrack vtrack 0 {pwl(vtrack_steps)}")
     nodes = sorted({n for pair in pairs for n in pair if n != "0"} | {"xvco.g_p", "xvco.g_n", "xvco.vbias"})
     measures = []
     for index, (a, b) in enumerate(pairs):
@@ -414,6 +501,7 @@ xbias vdd 0 en ib_cp ib ib_cml ib_track bias_cgm
 * consumers' diodes on the unused outputs
 xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xdtrack ib_track ib_track 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xvco {' '.join(vco_nodes(subckts))} vco
 {chr(10).join(sources)}
 .control
@@ -493,6 +581,7 @@ def read_holds(name, data, holds):
             settle, final = settle_time(starts, ends, swing, t0, t1, m0)
             f = frequency(edges, m0, t1)
             f_before = frequency(edges, m0 - T_MEASURE * 1e-9, m0)
+            f_earlier = frequency(edges, m0 - T_FQUIET * 1e-9, t1 - T_FQUIET * 1e-9)
             slope = drift(t, data["vbias"], t1 - 2 * T_MEASURE * 1e-9, t1)
             power = -float(np.mean(data["idd"][(t >= m0) & (t <= t1)])) * h["supply"]
             q = -charge(t, data["ictrl"], t0 - 0.5e-9, t1)
@@ -501,7 +590,7 @@ def read_holds(name, data, holds):
         if problem is None and (t1 - t0) - settle < T_QUIET * 1e-9:
             problem = (f"envelope not within {SETTLE * 100:.0f} % of its final value for the last {T_QUIET:.0f} ns of"
                        f" the {where}, settles {settle * 1e9:.1f} ns after the change")
-        results.append(dict(h, f=f, f_step=f - f_before, swing=final, settle=settle, drift=slope, power=power,
+        results.append(dict(h, f=f, f_step=f - f_before, f_move=f - f_earlier, swing=final, settle=settle, drift=slope, power=power,
                             charge=q, problem=problem))
     return results
 
@@ -514,14 +603,16 @@ def write_csv(path, header, rows):
 
 
 def reading_rows(readings):
-    return [[r["band"], f"{r['vctrl']:.4f}", f"{r['supply']:.3f}", f"{r['f'] / 1e9:.5f}", f"{r['f_step'] / 1e6:.3f}",
-             f"{r['swing']:.4f}", f"{r['settle'] * 1e9:.2f}", "no" if r["problem"] else "yes",
+    return [[r["band"], f"{r['vctrl']:.4f}", f"{r['supply']:.3f}", f"{r['vtrack']:.4f}", f"{r['f'] / 1e9:.5f}",
+             f"{r['f_step'] / 1e6:.3f}", f"{r['f_move'] / 1e6:.3f}", f"{r['swing']:.4f}", f"{r['settle'] * 1e9:.2f}", "no" if r["problem"] else "yes",
              f"{r['drift'] * 1e-6:.4f}", f"{r['power'] * 1e3:.3f}", r["kind"], r["run"], f"{r['start']:.1f}"]
             for r in readings]
 
 
-# f_change_mhz: the frequency's change from the 2.5 ns before the reading's window
-READING_HEADER = ["band", "vctrl_v", "vdd_osc_v", "f_ghz", "f_change_mhz", "swing_v", "settle_ns", "settled",
+# f_change_mhz: the frequency's change from the 2.5 ns before the reading's window, f_move_mhz from the window
+# T_FQUIET before it
+READING_HEADER = ["band", "vctrl_v", "vdd_osc_v", "vtrack_v", "f_ghz", "f_change_mhz", "f_move_mhz", "swing_v",
+                  "settle_ns", "settled",
                   "vbias_drift_v_us", "supply_mw", "hold", "run", "start_ns"]
 
 
@@ -543,6 +634,27 @@ def least_overlap(curves):
         # a band that is not below its neighbour breaks the search, and counts as no overlap at all
         overlaps.append(100.0 * (lower.max() - upper.min()) / step if step > 0 else -100.0)
     return min(overlaps)
+
+
+def tracking_figures(readings, vdd):
+    """Kv1 at vmid and Kv2 at vtrack's centre in Hz/V, their ratio, and the tracking curve's reach below and above
+    its frequency at the centre in Hz, from the tracking run's readings."""
+    centre = vdd / 2
+    fine = [(r["vctrl"], r["f"]) for r in readings if abs(r["vtrack"] - centre) < 1e-9]
+    track = [(r["vtrack"], r["f"]) for r in readings if abs(r["vctrl"] - VMID) < 1e-9]
+    for name, points, levels in (("fine", fine, fine_levels()), ("tracking", track, track_levels(vdd))):
+        read = sorted(v for v, _ in points)
+        if len(read) != len(levels) or not np.allclose(read, levels, rtol=0, atol=1e-9):
+            raise ValueError(f"{name} curve read at {', '.join(f'{v:.3f}' for v in read)} V, "
+                             f"not at {', '.join(f'{v:.3f}' for v in levels)} V")
+    fine_v, fine_f = zip(*sorted(fine))
+    track_v, track_f = zip(*sorted(track))
+    kv1 = slope_at(fine_v, fine_f, VMID)
+    if kv1 == 0:
+        raise ValueError("no fine slope at vmid")
+    kv2 = slope_at(track_v, track_f, centre)
+    below, above = reach(track_v, track_f, centre)
+    return dict(kv1=kv1, kv2=kv2, ratio=kv2 / kv1, below=below, above=above, f_centre=value_at(track_v, track_f, centre))
 
 
 def run_readings(name, data, holds, repeated_band):
@@ -578,21 +690,24 @@ def main():
     stress = np.zeros(len(pair_list))
     stress_run = [""] * len(pair_list)
     minutes = {}
+    run_stress_max = {}
     readings = []
+    tracking = []
 
     def simulated(name, holds, cells=False):
         return simulate(directory / name, name,
                         deck(header, netlists, parent, subckts, vdd, pair_list, holds, cells), pair_list)
 
-    def one_run(name, holds, result, repeated_band=None):
+    def one_run(name, holds, result, repeated_band=None, into=readings):
         data, run_stress, cpu = result
         minutes[name] = cpu
+        run_stress_max[name] = max(run_stress.values())
         for index, value in run_stress.items():
             if value > stress[index]:
                 stress[index] = value
                 stress_run[index] = name
         results = run_readings(name, data, holds, repeated_band)
-        readings.extend(results)
+        into.extend(results)
         return results
 
     schedules = sweep_schedules(vdd)
@@ -636,11 +751,25 @@ def main():
         push_band = None
         print("bank: no band reaches 3.0 GHz, so pushing is not measured", file=sys.stderr)
     if push_band is not None:
-        holds = lock_schedule(push_band, lock[push_band], vdd)
-        f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", holds, simulated("lock", holds, cells=True))]
+        # the lock run with the dividers' cells, the tracking run beside it with their loads as capacitors
+        lock_holds = lock_schedule(push_band, lock[push_band], vdd)
+        tracking_holds = tracking_schedule(push_band, vdd)
+        with ThreadPoolExecutor(2) as pool:
+            lock_result = pool.submit(simulated, "lock", lock_holds, True)
+            tracking_result = pool.submit(simulated, "tracking", tracking_holds)
+            lock_result, tracking_result = lock_result.result(), tracking_result.result()
+        f_centre, f_plus, f_minus = [r["f"] for r in one_run("lock", lock_holds, lock_result)]
         pushing = (f_plus - f_minus) / (2 * PUSH_V)
         write_csv(directory / "pushing.csv", READING_HEADER,
                   reading_rows([r for r in readings if r["band"] == push_band and all(r is not n for n in nominal)]))
+        one_run("tracking", tracking_holds, tracking_result, into=tracking)
+        write_csv(directory / "tracking.csv", READING_HEADER, reading_rows(tracking))
+        try:
+            paths = tracking_figures(tracking, vdd)
+            fine_below, fine_above = reach(VCTRL, curves[push_band], VMID)
+        except ValueError as error:
+            fail(f"tracking run: {error}")
+        track_unsettled = [r for r in tracking if r["kind"] == "track" and abs(r["f_move"]) > F_SETTLE]
 
     f_low = min(curves[BANDS - 1])
     f_high = max(curves[0])
@@ -665,8 +794,15 @@ def main():
              else "no band reaches 3.0 GHz, so no lock run and no pushing",
              f"band 0 at {VCTRL[-1]} V after the jump from band 15 at {VCTRL[0]} V {jump['f'] / 1e9:.5f} GHz, "
              f"{curves[0][-1] / 1e9:.5f} GHz in the sweep"]
+    if push_band is not None:
+        lines += [f"tracking run in band {push_band}: {paths['f_centre'] / 1e9:.5f} GHz at vctrl {VMID} V and vtrack "
+                  f"{vdd / 2:.3f} V, Kv1 {paths['kv1'] / 1e6:.1f} MHz/V, Kv2 {paths['kv2'] / 1e6:.1f} MHz/V, reach "
+                  f"{paths['below'] / 1e6:.2f} MHz below and {paths['above'] / 1e6:.2f} MHz above, stress "
+                  f"{run_stress_max['tracking']:.4f} V"]
+        lines += [f"frequency moved {r['f_move'] / 1e6:.3f} MHz over the last {T_FQUIET:.0f} ns of the tracking hold "
+                  f"at vtrack {r['vtrack']:.3f} V, {r['start']:.1f} ns into the run" for r in track_unsettled]
     lines += [f"run {name} {cpu:.2f} CPU minutes" for name, cpu in minutes.items()]
-    problems = [r["problem"] for r in readings if r["problem"]]
+    problems = [r["problem"] for r in readings + tracking if r["problem"]]
     (directory / "summary.txt").write_text("\n".join(lines + problems) + "\n")
     stopped = [problem for problem in problems if problem.startswith(STOPPED)]
     if stopped:
@@ -682,11 +818,20 @@ def main():
     if push_band is not None:
         print(f"pushing_mhz_v = {pushing / 1e6:.1f}")
         print(f"lock_offset_mhz = {(f_centre - F_LOCK) / 1e6:.2f}")
-    print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings) * 1e-6:.3f}")
+    print(f"vbias_drift_v_us = {max(abs(r['drift']) for r in readings + tracking) * 1e-6:.3f}")
     for band in range(BANDS):
         print(f"kvco_b{band}_mhz_v = {kvco[band] / 1e6:.1f}")
     if push_band is not None:
         print(f"vctrl_load_pf = {load[push_band] * 1e12:.3f}")
+        print(f"kv1_vmid_mhz_v = {paths['kv1'] / 1e6:.1f}")
+        print(f"kv2_mhz_v = {paths['kv2'] / 1e6:.1f}")
+        print(f"gain_ratio = {paths['ratio']:.3f}")
+        print(f"track_below_mhz = {paths['below'] / 1e6:.2f}")
+        print(f"track_above_mhz = {paths['above'] / 1e6:.2f}")
+        print(f"fine_below_mhz = {fine_below / 1e6:.2f}")
+        print(f"fine_above_mhz = {fine_above / 1e6:.2f}")
+        print(f"stress_track_v = {run_stress_max['tracking']:.4f}")
+        print(f"track_unsettled_holds = {len(track_unsettled)}")
 
 
 # ends mode
@@ -700,7 +845,7 @@ def end_reading(name, band, vctrl):
     minutes."""
     header, netlists, directory, vdd, parent, subckts, pairs = setting()
     pairs = sorted(pairs)
-    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd)]
+    holds = [hold("enable", T_EN, T_START, band, vctrl, vdd, vdd / 2)]
     data, _, minutes = simulate(directory / name, name,
                                 deck(header, netlists, parent, subckts, vdd, pairs, holds, False), pairs)
     return read_holds(name, data, holds)[0], minutes

@@ -1,5 +1,6 @@
 """Known answers for the bank bench's measurements on synthetic signals."""
 
+import csv
 import math
 
 import numpy as np
@@ -217,3 +218,178 @@ def test_single_times_drops_repeats_only():
     assert list(out["v"]) == [5.0, 6.0, 8.0]
     with pytest.raises(ValueError):
         bank.single_times({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)})
+
+
+def test_slope_at_a_parabola_and_a_line():
+    f = curve(2.9e9, 300e6, -100e6)
+    assert bank.slope_at(V, f, 0.6) / 1e6 == pytest.approx(300 - 2 * 100 * 0.6, abs=1e-6)
+    assert bank.slope_at(V, f, 0.3) / 1e6 == pytest.approx(300 - 2 * 100 * 0.3, abs=1e-6)
+    falling = [3.1e9 - 80e6 * v for v in V]
+    assert bank.slope_at(V, falling, 0.52) / 1e6 == pytest.approx(-80, abs=1e-6)
+    with pytest.raises(ValueError):
+        bank.slope_at(V, f, 0.2)
+
+
+TRACK = [0.1, 0.35, 0.55, 0.6, 0.65, 0.85, 1.1]
+
+
+def test_reach_of_a_rising_and_a_falling_curve():
+    # 100 MHz/V with a bend: 0.5 V below the centre reaches 50 + 10, above it 50 - 10 MHz
+    rising = [3.0e9 + 100e6 * (v - 0.6) - 40e6 * (v - 0.6) ** 2 for v in TRACK]
+    below, above = bank.reach(TRACK, rising, 0.6)
+    assert below / 1e6 == pytest.approx(60, abs=1e-6) and above / 1e6 == pytest.approx(40, abs=1e-6)
+    falling = [3.0e9 - 100e6 * (v - 0.6) - 40e6 * (v - 0.6) ** 2 for v in TRACK]
+    below, above = bank.reach(TRACK, falling, 0.6)
+    # now 1.1 V gives the frequency's bottom, 60 MHz below, and 0.1 V its top, 40 MHz above
+    assert below / 1e6 == pytest.approx(60, abs=1e-6) and above / 1e6 == pytest.approx(40, abs=1e-6)
+
+
+def test_reach_ends_where_the_curve_turns():
+    # rises up to 0.85 V and falls back by 1.1 V: the top is the 0.85 V point
+    f = [3.0e9 + 100e6 * (v - 0.6) for v in TRACK[:-1]] + [3.0e9]
+    below, above = bank.reach(TRACK, f, 0.6)
+    assert below / 1e6 == pytest.approx(50, abs=1e-6) and above / 1e6 == pytest.approx(25, abs=1e-6)
+
+
+def test_reach_of_a_flat_curve_is_zero():
+    assert bank.reach(TRACK, [3.0e9] * len(TRACK), 0.6) == (0.0, 0.0)
+
+
+def test_reach_with_the_centre_between_points():
+    # the fine curve's window ends about a vmid that is not a sweep point, from the parabola through its neighbours
+    f = curve(2.9e9, 300e6, -100e6)
+    middle = 2.9e9 + 300e6 * 0.55 - 100e6 * 0.55 ** 2
+    below, above = bank.reach(V, f, 0.55)
+    assert below / 1e6 == pytest.approx((middle - f[0]) / 1e6, abs=1e-6)
+    assert above / 1e6 == pytest.approx((f[-1] - middle) / 1e6, abs=1e-6)
+
+
+def test_reach_rejects_garbled_points():
+    with pytest.raises(ValueError):
+        bank.reach(TRACK, [3.0e9] * 6, 0.6)
+    with pytest.raises(ValueError):
+        bank.reach(TRACK, [3.0e9, np.nan, 3.0e9, 3.0e9, 3.0e9, 3.0e9, 3.0e9], 0.6)
+    with pytest.raises(ValueError):
+        bank.reach(TRACK, [3.0e9] * 7, 1.2)
+
+
+def test_tracking_schedule_reads_both_curves_once():
+    for vdd in (1.14, 1.2, 1.26):
+        holds = bank.tracking_schedule(8, vdd)
+        assert all(h["band"] == 8 and h["supply"] == vdd for h in holds)
+        assert all(b["start"] == a["end"] for a, b in zip(holds, holds[1:]))
+        fine = sorted(h["vctrl"] for h in holds if h["vtrack"] == vdd / 2)
+        track = sorted(h["vtrack"] for h in holds if h["vctrl"] == bank.VMID)
+        assert fine == pytest.approx([bank.VMID - 0.05, bank.VMID, bank.VMID + 0.05], abs=1e-12)
+        assert track == pytest.approx(sorted([0.1, 0.35, vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05, 0.85, 1.1]), abs=1e-12)
+        # each point is read once, and Kv2's points follow steps of at most 0.1 V
+        assert len(holds) == len(fine) + len(track) - 1
+        steps = {b["vtrack"]: abs(b["vtrack"] - a["vtrack"]) for a, b in zip(holds, holds[1:])}
+        assert steps[vdd / 2 + 0.05] <= 0.1 + 1e-12 and steps[vdd / 2 - 0.05] <= 0.1 + 1e-12
+        assert holds[0]["kind"] == "enable" and holds[0]["vtrack"] == vdd / 2
+
+
+def tracking_readings(vdd, kv2, bend=0.0):
+    """Readings of the tracking schedule on a fine curve of 130 MHz/V and a tracking curve of kv2 with a bend."""
+    readings = []
+    for h in bank.tracking_schedule(8, vdd):
+        x = h["vtrack"] - vdd / 2
+        f = 3.0e9 + 130e6 * (h["vctrl"] - bank.VMID) - 200e6 * (h["vctrl"] - bank.VMID) ** 2 + kv2 * x + bend * x * x
+        readings.append(dict(h, f=f))
+    return readings
+
+
+@pytest.mark.parametrize("kv2", [90e6, -90e6])
+def test_tracking_figures_rising_and_falling(kv2):
+    # centre 0.57 V at ss: 0.47 V below it to 0.1 V and 0.53 V above it to 1.1 V, with the bend raising both ends
+    figures = bank.tracking_figures(tracking_readings(1.14, kv2, bend=-30e6), 1.14)
+    assert figures["kv1"] / 1e6 == pytest.approx(130, abs=1e-6)
+    assert figures["kv2"] / 1e6 == pytest.approx(kv2 / 1e6, abs=1e-6)
+    assert figures["ratio"] == pytest.approx(kv2 / 130e6, abs=1e-9)
+    low_end = 90 * 0.47 + 30 * 0.47 ** 2
+    high_end = 90 * 0.53 - 30 * 0.53 ** 2
+    if kv2 > 0:
+        assert figures["below"] / 1e6 == pytest.approx(low_end, abs=1e-6)
+        assert figures["above"] / 1e6 == pytest.approx(high_end, abs=1e-6)
+    else:
+        # 1.1 V gives the bottom: 90 * 0.53 + 30 * 0.53^2 below; 0.1 V the top
+        assert figures["below"] / 1e6 == pytest.approx(90 * 0.53 + 30 * 0.53 ** 2, abs=1e-6)
+        assert figures["above"] / 1e6 == pytest.approx(90 * 0.47 - 30 * 0.47 ** 2, abs=1e-6)
+    assert figures["f_centre"] / 1e6 == pytest.approx(3000, abs=1e-6)
+
+
+def test_tracking_figures_need_every_reading():
+    readings = tracking_readings(1.2, 90e6)
+    for missing in range(len(readings)):
+        with pytest.raises(ValueError):
+            bank.tracking_figures(readings[:missing] + readings[missing + 1:], 1.2)
+    with pytest.raises(ValueError):
+        bank.tracking_figures(readings + readings[-1:], 1.2)
+    # readings of another corner's centre do not pass for this one's
+    with pytest.raises(ValueError):
+        bank.tracking_figures(readings, 1.26)
+
+
+def synthetic_frequency(h, vdd, kv2):
+    """Bands 30 MHz apart about band 8 near 3.0 GHz, 130 MHz/V on vctrl, kv2 on vtrack, 10 MHz/V on the supply."""
+    return (3.0e9 + 30e6 * (8 - h["band"]) + 130e6 * (h["vctrl"] - 0.6) - 100e6 * (h["vctrl"] - 0.6) ** 2
+            + kv2 * (h["vtrack"] - vdd / 2) + 10e6 * (h["supply"] - vdd))
+
+
+def fake_bench(monkeypatch, tmp_path, kv2, vdd=1.2, tracking=None):
+    """main() on tones whose frequency holds each hold's synthetic_frequency, 0.8 V of swing and no stress."""
+    pairs = {("a", "b"): "xm1", ("a", "c"): "xm2"}
+    monkeypatch.setattr(bank, "setting", lambda: ("h", [], tmp_path, vdd, None, {}, pairs))
+    monkeypatch.setattr(bank, "deck", lambda *args: args[6])
+    if tracking is not None:
+        monkeypatch.setattr(bank, "tracking_schedule", tracking)
+
+    def simulate(folder, name, holds, pair_list):
+        step = 5e-12
+        t = np.arange(0, holds[-1]["end"] * 1e-9, step)
+        f = np.full_like(t, synthetic_frequency(holds[0], vdd, kv2))
+        for h in holds:
+            f[t >= h["start"] * 1e-9] = synthetic_frequency(h, vdd, kv2)
+        v = 0.8 * np.sin(2 * np.pi * np.cumsum(f) * step)
+        zeros = np.zeros_like(t)
+        stress = 1.4 if name == "tracking" else 1.3
+        return dict(time=t, vdiff=v, ictrl=zeros, idd=zeros, vbias=zeros + 0.5), {0: stress, 1: 1.0}, 1.0
+
+    monkeypatch.setattr(bank, "simulate", simulate)
+
+
+@pytest.mark.parametrize("kv2", [100e6, -100e6])
+def test_bench_prints_both_curves_figures(monkeypatch, tmp_path, capsys, kv2):
+    fake_bench(monkeypatch, tmp_path, kv2)
+    bank.main()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    # band 8 reaches 3.0 GHz at 0.6 V; the tracking curve is straight, 0.5 V either side of 0.6 V
+    assert figures["kv1_vmid_mhz_v"] == pytest.approx(130, abs=0.1)
+    assert figures["kv2_mhz_v"] == pytest.approx(kv2 / 1e6, abs=0.1)
+    assert figures["gain_ratio"] == pytest.approx(kv2 / 130e6, abs=0.002)
+    assert figures["track_below_mhz"] == pytest.approx(50, abs=0.02)
+    assert figures["track_above_mhz"] == pytest.approx(50, abs=0.02)
+    # the fine curve of band 8 from 0.6 V: 39 + 9 MHz down to 0.3 V, 39 - 9 MHz up to 0.9 V
+    assert figures["fine_below_mhz"] == pytest.approx(48, abs=0.02)
+    assert figures["fine_above_mhz"] == pytest.approx(30, abs=0.02)
+    assert figures["stress_track_v"] == pytest.approx(1.4, abs=0)
+    assert figures["stress_v"] == pytest.approx(1.4, abs=0)
+    assert figures["track_unsettled_holds"] == 0 and figures["unsettled_holds"] == 0
+    # the bank's own rows read the sweeps alone
+    assert figures["f_low_ghz"] == pytest.approx(3.0 - 0.21 - 0.039 - 0.009, abs=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx(3.0 + 0.24 + 0.03, abs=1e-4)
+    with open(tmp_path / "tracking.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 9
+    assert sorted(float(r["vtrack_v"]) for r in rows if r["hold"] == "track") == [0.1, 0.35, 0.55, 0.65, 0.85, 1.1]
+    assert "tracking" in (tmp_path / "summary.txt").read_text()
+
+
+def test_bench_fails_on_a_missing_tracking_reading(monkeypatch, tmp_path, capsys):
+    schedule = bank.tracking_schedule
+    fake_bench(monkeypatch, tmp_path, 100e6, tracking=lambda band, vdd: schedule(band, vdd)[:-1])
+    with pytest.raises(SystemExit) as stop:
+        bank.main()
+    assert stop.value.code == 1
+    out, err = capsys.readouterr()
+    assert "tracking curve read at" in err and "track_below_mhz" not in out
