@@ -336,8 +336,9 @@ def synthetic_frequency(h, vdd, kv2):
             + kv2 * (h["vtrack"] - vdd / 2) + 10e6 * (h["supply"] - vdd))
 
 
-def fake_bench(monkeypatch, tmp_path, kv2, vdd=1.2, tracking=None):
-    """main() on tones whose frequency holds each hold's synthetic_frequency, 0.8 V of swing and no stress."""
+def fake_bench(monkeypatch, tmp_path, kv2, vdd=1.2, tracking=None, track_stress=1.4, tau=0.0):
+    """main() on tones of 0.8 V whose frequency holds each hold's synthetic_frequency, reached with the time
+    constant tau in the tracking holds; stress 1.3 V in every run but the tracking run's."""
     pairs = {("a", "b"): "xm1", ("a", "c"): "xm2"}
     monkeypatch.setattr(bank, "setting", lambda: ("h", [], tmp_path, vdd, None, {}, pairs))
     monkeypatch.setattr(bank, "deck", lambda *args: args[6])
@@ -348,11 +349,16 @@ def fake_bench(monkeypatch, tmp_path, kv2, vdd=1.2, tracking=None):
         step = 5e-12
         t = np.arange(0, holds[-1]["end"] * 1e-9, step)
         f = np.full_like(t, synthetic_frequency(holds[0], vdd, kv2))
-        for h in holds:
-            f[t >= h["start"] * 1e-9] = synthetic_frequency(h, vdd, kv2)
+        for before, h in zip([holds[0]] + holds, holds):
+            after = t >= h["start"] * 1e-9
+            f_before, f_after = synthetic_frequency(before, vdd, kv2), synthetic_frequency(h, vdd, kv2)
+            if h["kind"] == "track" and tau > 0:
+                f[after] = f_after + (f_before - f_after) * np.exp(-(t[after] - h["start"] * 1e-9) / tau)
+            else:
+                f[after] = f_after
         v = 0.8 * np.sin(2 * np.pi * np.cumsum(f) * step)
         zeros = np.zeros_like(t)
-        stress = 1.4 if name == "tracking" else 1.3
+        stress = track_stress if name == "tracking" else 1.3
         return dict(time=t, vdiff=v, ictrl=zeros, idd=zeros, vbias=zeros + 0.5), {0: stress, 1: 1.0}, 1.0
 
     monkeypatch.setattr(bank, "simulate", simulate)
@@ -393,3 +399,23 @@ def test_bench_fails_on_a_missing_tracking_reading(monkeypatch, tmp_path, capsys
     assert stop.value.code == 1
     out, err = capsys.readouterr()
     assert "tracking curve read at" in err and "track_below_mhz" not in out
+
+
+def test_bench_keeps_the_sweeps_stress_above_the_tracking_runs(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, 100e6, track_stress=1.2)
+    bank.main()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert figures["stress_v"] == pytest.approx(1.3, abs=0)
+    assert figures["stress_track_v"] == pytest.approx(1.2, abs=0)
+
+
+def test_bench_counts_tracking_holds_still_moving(monkeypatch, tmp_path, capsys):
+    # With 30 ns the reading moves 1.5 % of its step over the last 10 ns of a 100 ns hold, over 0.2 MHz after the
+    # steps of 0.2 V and more (20 to 75 MHz) and under it after those of 0.05 and 0.1 V (5 and 10 MHz).
+    fake_bench(monkeypatch, tmp_path, 100e6, tau=30e-9)
+    bank.main()
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    assert figures["track_unsettled_holds"] == 4
+    assert figures["unsettled_holds"] == 0
+    assert (tmp_path / "summary.txt").read_text().count("over the last 10 ns of the tracking hold") == 4
