@@ -11,8 +11,8 @@ side with vtrack at its centre, vdd/2, then at seven points of vtrack over 0.1 t
 other run holds vtrack at vdd/2. With no band reaching 3.0 GHz there is neither run, and the other figures still
 print.
 The sweeps and the tracking run load ck and ckb with capacitors that draw the charge of the MMD's first cell and
-div2 a cycle, and the lock run with the cells themselves. Its frequency at the lock point read from the sweeps' curve, as an offset
-from 3.0 GHz, covers the curve's fit and the loads' difference together.
+div2 a cycle, and the lock run with the cells themselves. The lock run's frequency at the lock point read from the
+sweeps' curve, as an offset from 3.0 GHz, covers the curve's fit and the loads' difference together.
 Stress is the largest voltage between any two terminals of any MOS device of vco_core, vco_amp and vco_buf
 over every run, and over the tracking run alone.
 With the argument ends it reads only band 15 at 0.3 V and band 0 at 0.9 V, each at the end of an enable hold
@@ -92,8 +92,8 @@ MAX_STEP = 6.7e-12
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 OSCILLATOR_CELLS = ("vco_core", "vco_amp", "vco_buf")
 # bench nodes of the vco's ports
-VCO_PORTS = {"vdd": "vdd_osc", "vss": "0", "en": "en", "vctrl": "vctrl", "vtrack": "vtrack", "band0": "band0", "band1": "band1",
-             "band2": "band2", "band3": "band3", "ib": "ib", "ck": "ck", "ckb": "ckb"}
+VCO_PORTS = {"vdd": "vdd_osc", "vss": "0", "en": "en", "vctrl": "vctrl", "vtrack": "vtrack", "band0": "band0",
+             "band1": "band1", "band2": "band2", "band3": "band3", "ib": "ib", "ck": "ck", "ckb": "ckb"}
 
 
 def fail(message):
@@ -590,8 +590,8 @@ def read_holds(name, data, holds):
         if problem is None and (t1 - t0) - settle < T_QUIET * 1e-9:
             problem = (f"envelope not within {SETTLE * 100:.0f} % of its final value for the last {T_QUIET:.0f} ns of"
                        f" the {where}, settles {settle * 1e9:.1f} ns after the change")
-        results.append(dict(h, f=f, f_step=f - f_before, f_move=f - f_earlier, swing=final, settle=settle, drift=slope, power=power,
-                            charge=q, problem=problem))
+        results.append(dict(h, f=f, f_step=f - f_before, f_move=f - f_earlier, swing=final, settle=settle,
+                            drift=slope, power=power, charge=q, problem=problem))
     return results
 
 
@@ -604,16 +604,16 @@ def write_csv(path, header, rows):
 
 def reading_rows(readings):
     return [[r["band"], f"{r['vctrl']:.4f}", f"{r['supply']:.3f}", f"{r['vtrack']:.4f}", f"{r['f'] / 1e9:.5f}",
-             f"{r['f_step'] / 1e6:.3f}", f"{r['f_move'] / 1e6:.3f}", f"{r['swing']:.4f}", f"{r['settle'] * 1e9:.2f}", "no" if r["problem"] else "yes",
-             f"{r['drift'] * 1e-6:.4f}", f"{r['power'] * 1e3:.3f}", r["kind"], r["run"], f"{r['start']:.1f}"]
+             f"{r['f_step'] / 1e6:.3f}", f"{r['f_move'] / 1e6:.3f}", f"{r['swing']:.4f}", f"{r['settle'] * 1e9:.2f}",
+             "no" if r["problem"] else "yes", f"{r['drift'] * 1e-6:.4f}", f"{r['power'] * 1e3:.3f}", r["kind"],
+             r["run"], f"{r['start']:.1f}"]
             for r in readings]
 
 
 # f_change_mhz: the frequency's change from the 2.5 ns before the reading's window, f_move_mhz from the window
 # T_FQUIET before it
 READING_HEADER = ["band", "vctrl_v", "vdd_osc_v", "vtrack_v", "f_ghz", "f_change_mhz", "f_move_mhz", "swing_v",
-                  "settle_ns", "settled",
-                  "vbias_drift_v_us", "supply_mw", "hold", "run", "start_ns"]
+                  "settle_ns", "settled", "vbias_drift_v_us", "supply_mw", "hold", "run", "start_ns"]
 
 
 def curve(readings, band, supply, levels=VCTRL):
@@ -654,7 +654,8 @@ def tracking_figures(readings, vdd):
         raise ValueError("no fine slope at vmid")
     kv2 = slope_at(track_v, track_f, centre)
     below, above = reach(track_v, track_f, centre)
-    return dict(kv1=kv1, kv2=kv2, ratio=kv2 / kv1, below=below, above=above, f_centre=value_at(track_v, track_f, centre))
+    return dict(kv1=kv1, kv2=kv2, ratio=kv2 / kv1, below=below, above=above,
+                f_centre=value_at(track_v, track_f, centre))
 
 
 def run_readings(name, data, holds, repeated_band):
@@ -795,7 +796,7 @@ def main():
              f"band 0 at {VCTRL[-1]} V after the jump from band 15 at {VCTRL[0]} V {jump['f'] / 1e9:.5f} GHz, "
              f"{curves[0][-1] / 1e9:.5f} GHz in the sweep"]
     if push_band is not None:
-        lines += [f"tracking run in band {push_band}: {paths['f_centre'] / 1e9:.5f} GHz at vctrl {VMID} V and vtrack "
+        lines += [f"tracking run in band {push_band}, {paths['f_centre'] / 1e9:.5f} GHz at vctrl {VMID} V and vtrack "
                   f"{vdd / 2:.3f} V, Kv1 {paths['kv1'] / 1e6:.1f} MHz/V, Kv2 {paths['kv2'] / 1e6:.1f} MHz/V, reach "
                   f"{paths['below'] / 1e6:.2f} MHz below and {paths['above'] / 1e6:.2f} MHz above, stress "
                   f"{run_stress_max['tracking']:.4f} V"]

@@ -281,7 +281,8 @@ def test_tracking_schedule_reads_both_curves_once():
         fine = sorted(h["vctrl"] for h in holds if h["vtrack"] == vdd / 2)
         track = sorted(h["vtrack"] for h in holds if h["vctrl"] == bank.VMID)
         assert fine == pytest.approx([bank.VMID - 0.05, bank.VMID, bank.VMID + 0.05], abs=1e-12)
-        assert track == pytest.approx(sorted([0.1, 0.35, vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05, 0.85, 1.1]), abs=1e-12)
+        centre = vdd / 2
+        assert track == pytest.approx(sorted([0.1, 0.35, centre - 0.05, centre, centre + 0.05, 0.85, 1.1]), abs=1e-12)
         # each point is read once, and Kv2's points follow steps of at most 0.1 V
         assert len(holds) == len(fine) + len(track) - 1
         steps = {b["vtrack"]: abs(b["vtrack"] - a["vtrack"]) for a, b in zip(holds, holds[1:])}
