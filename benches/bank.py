@@ -76,9 +76,11 @@ T_SHOLD = 70.0
 # a 1 ns ramp stopped ngspice at ss at the jump
 T_JRAMP = 5.0
 T_JUMP = 150.0
-# vtrack reaches the varactors through the slice's bias resistors
+# vtrack reaches the varactor through the slice's bias resistors, and at tt the frequency's tail after a step
+# takes about 12 ns at the bottom of vtrack's range and 25 to 35 ns at the top, where the varactor is inverted
 T_TRAMP = 10.0
-T_THOLD = 100.0
+T_THOLD_BELOW = 90.0
+T_THOLD_ABOVE = 130.0
 # a tracking hold's frequency has settled when it has moved at most F_SETTLE over its last T_FQUIET
 F_SETTLE = 0.2e6
 T_FQUIET = 10.0
@@ -432,8 +434,9 @@ def track_levels(vdd):
 def tracking_schedule(band, vdd):
     """The fine curve about vmid with vtrack at its centre, then vtrack across its range with vctrl at vmid.
 
-    vtrack steps first to either side of its centre, so that the points of Kv2 follow small steps, then down to the
-    bottom of its range and up to the top. Only the upper inner point follows the step across the centre.
+    vtrack steps first to either side of its centre, so that the points of Kv2 follow small steps, then up to the
+    top of its range and down to the bottom. The step across the centre ends below it, where the slice settles
+    fastest.
     """
     centre = vdd / 2
     low, middle, high = fine_levels()
@@ -442,8 +445,9 @@ def tracking_schedule(band, vdd):
         holds.append(hold("fine", holds[-1]["end"], T_VHOLD, band, level, vdd, centre, ramp=T_VRAMP))
     levels = track_levels(vdd)
     k = levels.index(centre)
-    for level in [levels[k + 1], levels[k - 1], *levels[k - 2::-1], *levels[k + 2:]]:
-        holds.append(hold("track", holds[-1]["end"], T_THOLD, band, VMID, vdd, level, ramp=T_TRAMP))
+    for level in [levels[k - 1], levels[k + 1], *levels[k + 2:], *levels[k - 2::-1]]:
+        length = T_THOLD_ABOVE if level > centre else T_THOLD_BELOW
+        holds.append(hold("track", holds[-1]["end"], length, band, VMID, vdd, level, ramp=T_TRAMP))
     return holds
 
 

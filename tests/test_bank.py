@@ -411,12 +411,15 @@ def test_bench_keeps_the_sweeps_stress_above_the_tracking_runs(monkeypatch, tmp_
 
 
 def test_bench_counts_tracking_holds_still_moving(monkeypatch, tmp_path, capsys):
-    # With 30 ns the reading moves 1.5 % of its step over the last 10 ns of a 100 ns hold, over 0.2 MHz after the
-    # steps of 0.2 V and more (20 to 75 MHz) and under it after those of 0.05 and 0.1 V (5 and 10 MHz).
+    # With 30 ns the reading moves 2.1 % of its step over the last 10 ns of a 90 ns hold and 0.54 % over those of a
+    # 130 ns one. Below the centre that is 0.10 MHz at 0.55 V, 1.54 at 0.35 V (from 1.1 V) and 0.51 at 0.1 V, and
+    # above it under 0.14 MHz.
     fake_bench(monkeypatch, tmp_path, 100e6, tau=30e-9)
     bank.main()
     out = capsys.readouterr().out
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
-    assert figures["track_unsettled_holds"] == 4
+    assert figures["track_unsettled_holds"] == 2
     assert figures["unsettled_holds"] == 0
-    assert (tmp_path / "summary.txt").read_text().count("over the last 10 ns of the tracking hold") == 4
+    summary = (tmp_path / "summary.txt").read_text()
+    assert summary.count("over the last 10 ns of the tracking hold") == 2
+    assert "hold at vtrack 0.350 V" in summary and "hold at vtrack 0.100 V" in summary
