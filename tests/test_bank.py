@@ -423,3 +423,22 @@ def test_bench_counts_tracking_holds_still_moving(monkeypatch, tmp_path, capsys)
     summary = (tmp_path / "summary.txt").read_text()
     assert summary.count("over the last 10 ns of the tracking hold") == 2
     assert "hold at vtrack 0.350 V" in summary and "hold at vtrack 0.100 V" in summary
+
+
+def source(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"{name} "))
+
+
+def test_deck_drives_vtrack_in_every_run():
+    subckts = {"vco": {"ports": list(bank.VCO_PORTS), "lines": []}}
+    sweep = bank.deck("h", [], "vco.spice", subckts, 1.2, [("a", "b")], bank.sweep_schedules(1.2)[0][1], False)
+    assert source(sweep, "vtrack") == "vtrack vtrack 0 pwl(0.000n 0.6)"
+    holds = bank.tracking_schedule(8, 1.2)
+    text = bank.deck("h", [], "vco.spice", subckts, 1.2, [("a", "b")], holds, False)
+    # vctrl 0.55, 0.65 and 0.6 V at vtrack 0.6 V, then vtrack ramps 10 ns into each of its holds
+    assert source(text, "vctrl").startswith("vctrl vctrl 0 pwl(0.000n 0.55 300.000n 0.55 305.000n 0.65 345.000n 0.65 "
+                                            "350.000n 0.6)")
+    assert source(text, "vtrack").startswith("vtrack vtrack 0 pwl(0.000n 0.6 390.000n 0.6 400.000n 0.55 480.000n 0.55 "
+                                             "490.000n 0.65 610.000n 0.65 620.000n 0.85")
+    assert source(text, "vtrack").endswith("960.000n 0.35 970.000n 0.1)")
+    assert "xvco vdd_osc 0 en vctrl vtrack band0" in text
