@@ -77,10 +77,12 @@ T_SHOLD = 70.0
 T_JRAMP = 5.0
 T_JUMP = 150.0
 # vtrack reaches the varactor through the slice's bias resistors, and at tt the frequency's tail after a step
-# takes about 12 ns at the bottom of vtrack's range and 25 to 35 ns at the top, where the varactor is inverted
+# takes about 12 ns at the bottom of vtrack's range, 15 ns at 0.35 V and 30 to 45 ns at the top, where the varactor
+# is inverted
 T_TRAMP = 10.0
 T_THOLD_BELOW = 90.0
-T_THOLD_ABOVE = 130.0
+T_THOLD_CROSS = 130.0
+T_THOLD_ABOVE = 150.0
 # a tracking hold's frequency has settled when it has moved at most F_SETTLE over its last T_FQUIET
 F_SETTLE = 0.2e6
 T_FQUIET = 10.0
@@ -446,7 +448,10 @@ def tracking_schedule(band, vdd):
     levels = track_levels(vdd)
     k = levels.index(centre)
     for level in [levels[k - 1], levels[k + 1], *levels[k + 2:], *levels[k - 2::-1]]:
-        length = T_THOLD_ABOVE if level > centre else T_THOLD_BELOW
+        if level > centre:
+            length = T_THOLD_ABOVE
+        else:
+            length = T_THOLD_CROSS if holds[-1]["vtrack"] > centre else T_THOLD_BELOW
         holds.append(hold("track", holds[-1]["end"], length, band, VMID, vdd, level, ramp=T_TRAMP))
     return holds
 

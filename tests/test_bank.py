@@ -411,9 +411,9 @@ def test_bench_keeps_the_sweeps_stress_above_the_tracking_runs(monkeypatch, tmp_
 
 
 def test_bench_counts_tracking_holds_still_moving(monkeypatch, tmp_path, capsys):
-    # With 30 ns the reading moves 2.1 % of its step over the last 10 ns of a 90 ns hold and 0.54 % over those of a
-    # 130 ns one. Below the centre that is 0.10 MHz at 0.55 V, 1.54 at 0.35 V (from 1.1 V) and 0.51 at 0.1 V, and
-    # above it under 0.14 MHz.
+    # With 30 ns the reading moves 2.1 % of its step over the last 10 ns of a 90 ns hold, 0.54 % of a 130 ns one
+    # and 0.28 % of a 150 ns one. Below the centre that is 0.10 MHz at 0.55 V, 0.41 at 0.35 V (130 ns, from 1.1 V)
+    # and 0.51 at 0.1 V, and above it under 0.07 MHz.
     fake_bench(monkeypatch, tmp_path, 100e6, tau=30e-9)
     bank.main()
     out = capsys.readouterr().out
@@ -439,6 +439,6 @@ def test_deck_drives_vtrack_in_every_run():
     assert source(text, "vctrl").startswith("vctrl vctrl 0 pwl(0.000n 0.55 300.000n 0.55 305.000n 0.65 345.000n 0.65 "
                                             "350.000n 0.6)")
     assert source(text, "vtrack").startswith("vtrack vtrack 0 pwl(0.000n 0.6 390.000n 0.6 400.000n 0.55 480.000n 0.55 "
-                                             "490.000n 0.65 610.000n 0.65 620.000n 0.85")
-    assert source(text, "vtrack").endswith("960.000n 0.35 970.000n 0.1)")
+                                             "490.000n 0.65 630.000n 0.65 640.000n 0.85")
+    assert source(text, "vtrack").endswith("1060.000n 0.35 1070.000n 0.1)")
     assert "xvco vdd_osc 0 en vctrl vtrack band0" in text
