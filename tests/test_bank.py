@@ -357,7 +357,8 @@ def fake_bench(monkeypatch, tmp_path, kv2, vdd=1.2, tracking=None, track_stress=
 
     def simulate(folder, name, holds, pair_list):
         step = 5e-12
-        t = np.arange(0, holds[-1]["end"] * 1e-9, step)
+        # ngspice writes the stop time as the last point
+        t = np.arange(0, holds[-1]["end"] * 1e-9 + step / 2, step)
         f = np.full_like(t, synthetic_frequency(holds[0], vdd, kv2))
         for before, h in zip([holds[0]] + holds, holds):
             after = t >= h["start"] * 1e-9
