@@ -45,6 +45,12 @@ XM8 dn_out dn3 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; unity copy of XM7 out of v
 * under 10 pA. The up switch's well is therefore its source, which sits just above vtrack while it runs.
 XSP vtrack up_gate up_out up_out sg13_lv_pmos w=0.3u l=0.13u ng=1 ; output switch, open while frozen, held or above the high level
 XSN vtrack dn_gate dn_out vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output switch, open while frozen, held or below the low level
+* An open output switch's outer node is parked on the copy of vtrack, so that no junction on vtrack sees a
+* reverse bias and no switch on it sees a drain voltage.
+XUPN up_out up_gate copy vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; park, low levels
+XUPP up_out up_on copy copy sg13_lv_pmos w=0.3u l=0.13u ng=1 ; park, high levels
+XDPN dn_out dn_off copy vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; park, low levels
+XDPP dn_out dn_gate copy copy sg13_lv_pmos w=0.3u l=0.13u ng=1 ; park, high levels
 XC vtrack vss cap_cmim w=81.6u l=81.6u ; 10.0 pF
 
 * clamp references, always on, 400 kOhm for 3 uA
@@ -84,31 +90,49 @@ XQL5 under_low ql_o vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; second stage, as XQH5
 XQL6 under_low nb2 vss vss sg13_lv_nmos w=1u l=40u ng=1 ; second stage sink, copy of XMB5
 XQLD under_low enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; switch, low while disabled
 XLU up_gate run under_high vdd vss sg13g2_nand2_1 ; up path on while running below the high level
+XLUI up_on up_gate vdd vss sg13g2_inv_1 ; for the up park's PMOS
 XLD dn_gate runb under_low vdd vss sg13g2_nor2_1 ; down path on while running above the low level
+XLDI dn_off dn_gate vdd vss sg13g2_inv_1 ; for the down park's NMOS
 
-* ladder switches, about 30 Ohm each and matched, so the centre tap stays at vdd/2
-XMLT ltop holdb_on vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; top switch
-XMLB lbot en vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; bottom switch, on while enabled so that the taps rest at vss between holds
+* copy of vtrack onto the preset bus and the parked nodes, a follower of two simple OTAs side by side
+* The NMOS pair serves vtrack above about 0.5 V and the PMOS pair below about 0.6 V. Both take vtrack on
+* their diode side, so each is non-inverting from vtrack, and the shared output is the inverting input.
+XCR1 pc1 nb1 vss vss sg13_lv_nmos w=1u l=2u ng=1 ; one unit of XMB1, 0.5 uA
+XCR2 pc1 pc1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; PMOS diode for the PMOS pair's tail
+XCNT cn_t nb1 vss vss sg13_lv_nmos w=2u l=2u ng=2 ; NMOS pair's tail, two units, 1 uA
+XCN1 cn_d vtrack cn_t vss sg13_lv_nmos w=2u l=4u ng=1 ; pair, gate only on vtrack, weak inversion
+XCN2 copy copy cn_t vss sg13_lv_nmos w=2u l=4u ng=1 ; pair
+XCN3 cn_d cn_d vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ; load diode, long for the output's Vds
+XCN4 copy cn_d vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ; load copy
+XCPT cp_t pc1 vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ; PMOS pair's tail, 1 uA
+XCP1 cp_d vtrack cp_t cp_t sg13_lv_pmos w=2u l=4u ng=1 ; pair, gate only on vtrack, well on its sources for headroom
+XCP2 copy copy cp_t cp_t sg13_lv_pmos w=2u l=4u ng=1 ; pair
+XCP3 cp_d cp_d vss vss sg13_lv_nmos w=8u l=4u ng=2 ; load diode
+XCP4 copy cp_d vss vss sg13_lv_nmos w=8u l=4u ng=2 ; load copy
+
+* ladder switches, matched so that the centre tap stays at vdd/2
+XMLT ltop holdb_on vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; top switch, about 15 Ohm
+XMLB lbot en vss vss sg13_lv_nmos w=48u l=0.13u ng=16 ; bottom switch, about 15 Ohm, on while enabled so that the taps rest at vss between holds
 
 * preset ladder from vdd while hold is high, 21 kOhm: 2.5 kOhm, fifteen units of 1 kOhm between the taps of
 * codes 0 to 15, then 3.5 kOhm, so code 8 sits at vdd/2 and the taps step vdd/21 inside the clamp levels
-XRUB lbot t0 vss rppd w=2u l=19.25u b=0 ; 2.5 units
-XRU1 t0 t1 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU2 t1 t2 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU3 t2 t3 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU4 t3 t4 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU5 t4 t5 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU6 t5 t6 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU7 t6 t7 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU8 t7 t8 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU9 t8 t9 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU10 t9 t10 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU11 t10 t11 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU12 t11 t12 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU13 t12 t13 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU14 t13 t14 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRU15 t14 t15 vss rppd w=2u l=7.7u b=0 ; unit, 1 kOhm
-XRUT t15 ltop vss rppd w=2u l=26.95u b=0 ; 3.5 units
+XRUB lbot t0 vss rppd w=4u l=11.55u b=0 ; 2.5 units
+XRU1 t0 t1 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU2 t1 t2 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU3 t2 t3 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU4 t3 t4 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU5 t4 t5 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU6 t5 t6 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU7 t6 t7 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU8 t7 t8 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU9 t8 t9 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU10 t9 t10 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU11 t10 t11 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU12 t11 t12 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU13 t12 t13 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU14 t13 t14 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRU15 t14 t15 vss rppd w=4u l=4.62u b=0 ; unit, 300 Ohm
+XRUT t15 ltop vss rppd w=4u l=16.17u b=0 ; 3.5 units
 
 * tap decoder, one transmission gate a code onto the preset bus
 XDC0 dec0 preset0 preset1 preset2 preset3 vdd vss sg13g2_nor4_1 ; code 0
@@ -192,12 +216,11 @@ XDI15 sel15 selb15 vdd vss sg13g2_inv_1 ; gate of the NMOS side
 XTN15 bus sel15 t15 vss sg13_lv_nmos w=8u l=0.13u ng=2 ; code 15, about 0.3 kOhm with its PMOS
 XTP15 bus selb15 t15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; code 15
 
-* preset bus onto vtrack while held, else parked at vdd/2
-* Parked at vdd/2 with vtrack clamped inside 0.11 to 0.855 vdd, the off NMOS sees a negative Vgs.
-XHN vtrack hold_on bus vss sg13_lv_nmos w=8u l=0.13u ng=2 ; preset switch, an NMOS diffusion leaks under 10 pA
-XHP vtrack holdb_on bus vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; preset switch for the high taps, narrow for its diffusion's leakage
-XPN bus holdb_on cmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; park switch, only holds the bus against leakage
-XPP bus hold_on cmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; park switch
+* preset bus onto vtrack while held, else parked on the copy of vtrack
+XHN vtrack hold_on bus vss sg13_lv_nmos w=16u l=0.13u ng=4 ; preset switch
+XHP vtrack holdb_on bus bus sg13_lv_pmos w=8u l=0.13u ng=2 ; preset switch, well on the bus, which is the copy of vtrack between holds
+XPN bus holdb_on copy vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; park switch
+XPP bus hold_on copy vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; park switch
 
 * wire
 Cw1 vtrack vss 20f
@@ -207,4 +230,6 @@ Cw2 bus vss 20f
 Cw3 vctrl vss 2f
 * wire
 Cw4 vmid vss 2f
+* wire
+Cw5 copy vss 10f
 .ends track
