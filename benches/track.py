@@ -152,12 +152,6 @@ def run_dc(context, vmid_from_lf):
         blocks.append(f"""alter vforce0 dc={tap(code, vdd):.6g}
 dc vpump {(0.5 - SWEEP / 1.2) * vdd:.6g} {(0.5 + SWEEP / 1.2) * vdd:.6g} {SWEEP_STEP:.6g}
 wrdata track_sweep{code}.dat v(vctrl) v(vmid) i(vforce0)""")
-    frozen = []
-    for code in LEVEL_CODES:
-        frozen.append(f"""alter vforce0 dc={tap(code, vdd):.6g}
-op
-let frozen{code} = i(vforce0)
-echo frozen{code} $&frozen{code}""")
     deck = f"""* track, DC sweeps, frozen leakage and the capacitance on vtrack
 {context.includes()}
 {fixture(context, vmid_from_lf)}
@@ -173,7 +167,8 @@ echo ib $&ib_level
 {chr(10).join(blocks)}
 alter vfreeze_source dc={vdd:.6g}
 alter vpump dc={(0.5 - SWEEP / 1.2) * vdd:.6g}
-{chr(10).join(frozen)}
+dc vforce0 {tap(min(LEVEL_CODES), vdd):.6g} {tap(max(LEVEL_CODES), vdd) + vdd / 42:.6g} {vdd / 21:.6g}
+wrdata track_frozen.dat v(vtrack0) i(vforce0)
 alter vforce0 dc={vdd / 2:.6g}
 ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}
 let reactive = imag(i(vforce0))
@@ -189,8 +184,23 @@ echo RUN DONE
         # ngspice counts a source's current from its positive node through it, so i(vforce) is the current
         # that the integrator drives into vtrack
         sweeps[code] = (data["v(vctrl)"] - data["v(vmid)"], data["i(vforce0)"])
-    frozen = {code: echoed(text, f"frozen{code}") for code in LEVEL_CODES}
+    data = read_wrdata(context.folder / "track_frozen.dat", ["v(vtrack0)", "i(vforce0)"])
+    frozen = at_taps(data["v(vtrack0)"], data["i(vforce0)"], vdd)
     return sweeps, frozen, echoed(text, "reactive"), echoed(text, "vmid"), abs(echoed(text, "ib"))
+
+
+def at_taps(vtrack, current, vdd):
+    """Currents of one sweep of vtrack in tap steps, at the taps of LEVEL_CODES."""
+    vtrack, current = np.asarray(vtrack, float), np.asarray(current, float)
+    if len(vtrack) != len(current) or not np.all(np.isfinite(current)):
+        raise BenchError("frozen sweep garbled")
+    values = {}
+    for code in LEVEL_CODES:
+        nearest = int(np.argmin(np.abs(vtrack - tap(code, vdd)))) if len(vtrack) else 0
+        if not len(vtrack) or abs(vtrack[nearest] - tap(code, vdd)) > 1e-3:
+            raise BenchError(f"the frozen sweep has no point at the tap of code {code}")
+        values[code] = float(current[nearest])
+    return values
 
 
 def echoed(text, key):
