@@ -112,3 +112,35 @@ def test_taps():
     assert track.tap(8, 1.2) * 1e3 == pytest.approx(600, abs=1e-9)
     assert track.tap(0, 1.2) * 1e3 == pytest.approx(1200 * 5 / 42, abs=1e-9)
     assert track.tap(15, 1.2) * 1e3 == pytest.approx(1200 * 35 / 42, abs=1e-9)
+
+
+def test_at_taps_picks_each_code():
+    vdd = 1.14
+    vtrack = np.array([track.tap(code, vdd) for code in range(16)])
+    # a current in pA that names its code, negative above the centre tap
+    current = np.array([(8 - code) * 10e-12 + 1e-12 for code in range(16)])
+    values = track.at_taps(vtrack, current, vdd)
+    assert sorted(values) == sorted(track.LEVEL_CODES)
+    assert values[0] * 1e12 == pytest.approx(81, abs=1e-6)
+    assert values[4] * 1e12 == pytest.approx(41, abs=1e-6)
+    assert values[15] * 1e12 == pytest.approx(-69, abs=1e-6)
+    reversed_values = track.at_taps(vtrack[::-1], current[::-1], vdd)
+    assert reversed_values == values
+
+
+def test_at_taps_refuses_a_short_or_garbled_sweep():
+    vdd = 1.14
+    vtrack = np.array([track.tap(code, vdd) for code in range(16)])
+    current = np.full(16, 5e-12)
+    with pytest.raises(BenchError):
+        track.at_taps(vtrack[:12], current[:12], vdd)
+    with pytest.raises(BenchError):
+        track.at_taps(vtrack + 5e-3, current, vdd)
+    garbled = current.copy()
+    garbled[3] = np.nan
+    with pytest.raises(BenchError):
+        track.at_taps(vtrack, garbled, vdd)
+    with pytest.raises(BenchError):
+        track.at_taps(vtrack, current[:15], vdd)
+    with pytest.raises(BenchError):
+        track.at_taps(np.array([]), np.array([]), vdd)
