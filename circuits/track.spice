@@ -114,8 +114,8 @@ XCP3 cp_d cp_d vss vss sg13_lv_nmos w=8u l=4u ng=2 ; load diode, wide for a low 
 XCP4 copy cp_d vss vss sg13_lv_nmos w=8u l=4u ng=2 ; load copy
 
 * ladder switches, matched so that the centre tap stays at vdd/2
-XMLT ltop holdb_on vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; top switch, about 15 Ohm
-XMLB lbot en vss vss sg13_lv_nmos w=48u l=0.13u ng=16 ; bottom switch, about 15 Ohm, on while enabled so that the taps rest at vss between holds
+XMLT ltop holdb_on vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32 ; top switch, 16 Ohm at tt, 21 Ohm at ss
+XMLB lbot en vss vss sg13_lv_nmos w=48u l=0.13u ng=16 ; bottom switch, 13 Ohm at tt, 19 Ohm at ss, on while enabled so that the taps rest at vss between holds
 
 * preset ladder from vdd while hold is high, 6.3 kOhm: 2.5 units, fifteen units of 300 Ohm between the taps of
 * codes 0 to 15, then 3.5 units, so code 8 sits at vdd/2 and the taps step vdd/21 inside the clamp levels
