@@ -65,8 +65,8 @@ def main():
     if cell is None:
         sys.exit(f"{gds}: no cell {TOP}")
     ports = labels(layout, cell)
-    if len(ports) != 12:
-        sys.exit(f"{gds}: {len(ports)} port labels in {TOP}, not 12")
+    if len(ports) != 13:
+        sys.exit(f"{gds}: {len(ports)} port labels in {TOP}, not 13")
 
     box = cell.dbbox()
     fig, ax = plt.subplots(figsize=(7, 7.4), dpi=80)
