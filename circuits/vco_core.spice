@@ -42,15 +42,17 @@ XV1N vctrl x_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 XV2P vctrl s_p vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 
-* tracking slice between the gates through MIM, like a bank bit; raising vtrack lowers the frequency, by about
-* 180 MHz over vtrack 0.1 to 1.1 V. Between the gates the slice leaves the Colpitts ratio as it was, and its
-* gate on vtrack's side keeps the gate's depletion off the tank.
-XT1P g_p tp cap_cmim w=14.5u l=14.5u ; 0.32 pF, sets the reach with the varactor's ratio
-XT1N g_n tn cap_cmim w=14.5u l=14.5u ; as XT1P
-XVTP tp vt tp vss sg13_lv_nmos w=20u l=2u ng=10 rfmode=1 ; long channel, so overlap and junction add little to Cmin
-XVTN tn vt tn vss sg13_lv_nmos w=20u l=2u ng=10 rfmode=1 ; as XVTP
+* tracking slice between the gates through MIM, like a bank bit; raising vtrack lowers the frequency. Between the
+* gates the slice leaves the Colpitts ratio as it was, and its gate on vtrack's side keeps the gate's depletion off
+* the tank.
+XT1P g_p tp cap_cmim w=19u l=19u ; 0.55 pF, sets the reach with the varactor's ratio
+XT1N g_n tn cap_cmim w=19u l=19u ; as XT1P
+* The 0.3 um channel keeps the slice's loss low enough for start-up; a 2 um channel had a series Q near 2 and
+* held band 15 at ss below oscillation. Fingers of 4.4 um fit the drawn slice's height.
+XVTP tp vt tp vss sg13_lv_nmos w=230u l=0.3u ng=52 rfmode=1
+XVTN tn vt tn vss sg13_lv_nmos w=230u l=0.3u ng=52 rfmode=1 ; as XVTP
 XRVT vtrack vt vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, vt is the slice's differential ground
-XRTP tp vlo vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, large beside the slice's 170 ohm reactance
+XRTP tp vlo vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, large beside the 0.55 pF MIM's 96 ohm at 3 GHz
 XRTN tn vlo vss rppd w=0.5u l=38.5u b=0 ; as XRTP
 * t swings about 0.6 V about vlo, near 0.25 vdd, so its junction is forward biased by 0.31 V at most, and the
 * curve's steep part lies just above vtrack's centre, where the reach below must be the larger

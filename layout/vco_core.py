@@ -306,8 +306,8 @@ for k in range(4):
     cuts(half, "Via2", 0.19, 0.29, 0.05, XB[k] - 0.15, ym - 0.15, XB[k] + 0.15, ym + 0.15)
 
 # tracking slice below the bank: MIM from g to t, a varactor with its diffusions on t and its gate vt on Metal2
-# to the axis, RT from t to the bias line vlo
-SLICE_MIM, SLICE_VAR = 14.5, (20.0, 2.0, 10)
+# to the axis, RT from t to the bias line vlo; the MIM's bottom plate reaches over the varactor's column
+SLICE_MIM, SLICE_VAR = 19.0, (230.0, 0.3, 52)
 ST, SX = -97.5, 29.0  # top of the varactor's ring, its left edge
 slice_var, slice_top = varactor(*SLICE_VAR)
 place(half, slice_var, SX, ST - slice_top)
@@ -320,7 +320,7 @@ cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.0, -92.0, 28.0, -89.6)
 yt = t_bottom.center().y
 box(half, "M5", t_bottom.right - 1.0, yt - 1.0, SX + 3.0, yt + 1.0)
 stack(half, "M3", "M5", SX + 1.19, yt - 1.0, SX + 3.0, yt + 1.0)
-rt_bottom, rt_top = resistor_up(half, 0.5, 38.5, 35.0, -139.0)
+rt_bottom, rt_top = resistor_up(half, 0.5, 38.5, SX + round(slice_var.dbbox().right) + 2.0, -139.0)
 stack(half, "M1", "M3", *grow(rt_top, 0, 0.1))
 box(half, "M3", SX + 2.5, rt_top[1] - 0.1, rt_top[2], rt_top[3] + 0.1)
 stack(half, "M1", "M2", *grow(rt_bottom, 0, 0.1))
