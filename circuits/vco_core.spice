@@ -69,15 +69,16 @@ XCT2 ct vss cap_cmim w=48.3u l=48.3u
 XCT3 ct vss cap_cmim w=48.3u l=48.3u
 XCT4 ct vss cap_cmim w=48.3u l=48.3u
 
-* bank, bit k is two MIM of 30 fF times 2^k about its switches, steps of about 30 MHz
-XB0P g_p a0 cap_cmim w=4.47u l=4.47u
-XB0N g_n b0 cap_cmim w=4.47u l=4.47u
-XB1P g_p a1 cap_cmim w=6.32u l=6.32u
-XB1N g_n b1 cap_cmim w=6.32u l=6.32u
-XB2P g_p a2 cap_cmim w=8.94u l=8.94u
-XB2N g_n b2 cap_cmim w=8.94u l=8.94u
-XB3P g_p a3 cap_cmim w=12.65u l=12.65u
-XB3N g_n b3 cap_cmim w=12.65u l=12.65u
+* bank, bit k is two MIM of 39 fF times 2^k about its switches; 30 fF times 2^k left too little range
+* beside the tracking slice's fixed part
+XB0P g_p a0 cap_cmim w=5.1u l=5.1u
+XB0N g_n b0 cap_cmim w=5.1u l=5.1u
+XB1P g_p a1 cap_cmim w=7.21u l=7.21u
+XB1N g_n b1 cap_cmim w=7.21u l=7.21u
+XB2P g_p a2 cap_cmim w=10.19u l=10.19u
+XB2N g_n b2 cap_cmim w=10.19u l=10.19u
+XB3P g_p a3 cap_cmim w=14.42u l=14.42u
+XB3N g_n b3 cap_cmim w=14.42u l=14.42u
 * Each bit has two switches in series with their midpoint biased like the ends, so an off switch sees
 * about half the differential swing across its drain and source.
 XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20

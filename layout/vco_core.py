@@ -266,7 +266,7 @@ cuts(half, "Via4", 0.19, 0.29, 0.05, 74.0, -42.8, 82.0, -41.4)
 
 # bank: switch B of each bit near the axis, its capacitor outside, a substrate tie between them
 XS = 3.6
-BANK = [(4, 4.47), (8, 6.32), (16, 8.94), (32, 12.65)]  # fingers, MIM side
+BANK = [(4, 5.1), (8, 7.21), (16, 10.19), (32, 14.42)]  # fingers, MIM side
 XB = [10.0 + 1.5 * k for k in range(4)]  # b lines, and the feed resistors below them
 FEED_TOP, FEED_L = -96.0, 38.5
 bank_rows = {}
@@ -286,7 +286,8 @@ for k in (3, 2, 1, 0):
     cuts(half, "Via2", 0.19, 0.29, 0.05, XS + 0.82, yc - 0.3, XS + 2.42, yc + 0.3)
     box(half, "M2", -0.1, yg - 0.15, XS + 0.37, yg + 0.15)  # g, joined likewise
     cap_top, cap_bottom = mim(half, side, 10.6, centre - side / 2)
-    top_plate(half, cap_top, 10.0, cap_top.bottom, 28.0, cap_top.top)
+    # TopMetal2 stays 2 um above the slow-gate line at y = -94, which the LSB's plate reaches
+    top_plate(half, cap_top, 10.0, max(cap_top.bottom, -92.0), 28.0, cap_top.top)
     stack(half, "M2", "M5", XS + 2.82, centre - 0.5, XS + 4.42, centre + 0.5)
     box(half, "M5", XS + 2.82, centre - 0.5, cap_bottom.left + 0.2, centre + 0.5)
     box(half, "M4", XS + 2.82, centre - 0.15, XB[k] + 0.15, centre + 0.15)
@@ -315,8 +316,8 @@ box(half, "M2", -0.1, ST + 0.3, SX + 1.0, ST + 0.7)  # vt, above the ring's tie
 box(half, "M4", SX + 0.03, ST - 1.96, SX + 0.35, VY + 26.0)  # ring tie to V1's, vss
 t_top, t_bottom = mim(half, SLICE_MIM, 15.5, -99.0 - SLICE_MIM)
 box(half, "TM2", 17.0, -92.0, 28.0, -91.0)
-box(half, "TM1", 17.0, t_top.top - 1.0, 28.0, -89.6)
-cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.0, -92.0, 28.0, -89.6)
+box(half, "TM1", 17.4, t_top.top - 1.0, 28.0, -89.6)
+cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.4, -92.0, 28.0, -89.6)
 yt = t_bottom.center().y
 box(half, "M5", t_bottom.right - 1.0, yt - 1.0, SX + 3.0, yt + 1.0)
 stack(half, "M3", "M5", SX + 1.19, yt - 1.0, SX + 3.0, yt + 1.0)
