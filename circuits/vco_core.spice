@@ -81,7 +81,7 @@ XB3P g_p a3 cap_cmim w=14.42u l=14.42u
 XB3N g_n b3 cap_cmim w=14.42u l=14.42u
 * Each bit has two switches in series with their midpoint biased like the ends, so an off switch sees
 * about half the differential swing across its drain and source.
-XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20
+XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q near 18
 XS0B c0 g0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XS0A
 XS1A a1 g1 c1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; twice bit 0, Ron scales with the bit
 XS1B c1 g1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; as XS1A
