@@ -266,7 +266,7 @@ cuts(half, "Via4", 0.19, 0.29, 0.05, 74.0, -42.8, 82.0, -41.4)
 
 # bank: switch B of each bit near the axis, its capacitor outside, a substrate tie between them
 XS = 3.6
-BANK = [(4, 4.47), (8, 6.32), (16, 8.94), (32, 12.65)]  # fingers, MIM side
+BANK = [(4, 5.1), (8, 7.21), (16, 10.19), (32, 14.42)]  # fingers, MIM side
 XB = [10.0 + 1.5 * k for k in range(4)]  # b lines, and the feed resistors below them
 FEED_TOP, FEED_L = -96.0, 38.5
 bank_rows = {}
@@ -286,7 +286,8 @@ for k in (3, 2, 1, 0):
     cuts(half, "Via2", 0.19, 0.29, 0.05, XS + 0.82, yc - 0.3, XS + 2.42, yc + 0.3)
     box(half, "M2", -0.1, yg - 0.15, XS + 0.37, yg + 0.15)  # g, joined likewise
     cap_top, cap_bottom = mim(half, side, 10.6, centre - side / 2)
-    top_plate(half, cap_top, 10.0, cap_top.bottom, 28.0, cap_top.top)
+    # TopMetal2 stays 2 um above the slow-gate line at y = -94, which the LSB's plate reaches
+    top_plate(half, cap_top, 10.0, max(cap_top.bottom, -92.0), 28.0, cap_top.top)
     stack(half, "M2", "M5", XS + 2.82, centre - 0.5, XS + 4.42, centre + 0.5)
     box(half, "M5", XS + 2.82, centre - 0.5, cap_bottom.left + 0.2, centre + 0.5)
     box(half, "M4", XS + 2.82, centre - 0.15, XB[k] + 0.15, centre + 0.15)
@@ -306,8 +307,8 @@ for k in range(4):
     cuts(half, "Via2", 0.19, 0.29, 0.05, XB[k] - 0.15, ym - 0.15, XB[k] + 0.15, ym + 0.15)
 
 # tracking slice below the bank: MIM from g to t, a varactor with its diffusions on t and its gate vt on Metal2
-# to the axis, RT from t to the bias line vlo
-SLICE_MIM, SLICE_VAR = 14.5, (20.0, 2.0, 10)
+# to the axis, RT from t to the bias line vlo; the MIM's bottom plate reaches over the varactor's column
+SLICE_MIM, SLICE_VAR = 19.0, (230.0, 0.3, 52)
 ST, SX = -97.5, 29.0  # top of the varactor's ring, its left edge
 slice_var, slice_top = varactor(*SLICE_VAR)
 place(half, slice_var, SX, ST - slice_top)
@@ -315,12 +316,12 @@ box(half, "M2", -0.1, ST + 0.3, SX + 1.0, ST + 0.7)  # vt, above the ring's tie
 box(half, "M4", SX + 0.03, ST - 1.96, SX + 0.35, VY + 26.0)  # ring tie to V1's, vss
 t_top, t_bottom = mim(half, SLICE_MIM, 15.5, -99.0 - SLICE_MIM)
 box(half, "TM2", 17.0, -92.0, 28.0, -91.0)
-box(half, "TM1", 17.0, t_top.top - 1.0, 28.0, -89.6)
-cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.0, -92.0, 28.0, -89.6)
+box(half, "TM1", 17.4, t_top.top - 1.0, 28.0, -89.6)
+cuts(half, "TopVia2", 0.9, 1.06, 0.5, 17.4, -92.0, 28.0, -89.6)
 yt = t_bottom.center().y
 box(half, "M5", t_bottom.right - 1.0, yt - 1.0, SX + 3.0, yt + 1.0)
 stack(half, "M3", "M5", SX + 1.19, yt - 1.0, SX + 3.0, yt + 1.0)
-rt_bottom, rt_top = resistor_up(half, 0.5, 38.5, 35.0, -139.0)
+rt_bottom, rt_top = resistor_up(half, 0.5, 38.5, SX + round(slice_var.dbbox().right) + 2.0, -139.0)
 stack(half, "M1", "M3", *grow(rt_top, 0, 0.1))
 box(half, "M3", SX + 2.5, rt_top[1] - 0.1, rt_top[2], rt_top[3] + 0.1)
 stack(half, "M1", "M2", *grow(rt_bottom, 0, 0.1))
