@@ -131,8 +131,8 @@ XDWP xcore.x_p 0 ddnwpsub ab=640.8p pb=104.2u
 XDWN xcore.x_n 0 ddnwpsub ab=640.8p pb=104.2u
 Xlsp vdd s_p 0 coil_pi l=10n
 Xlsn vdd s_n 0 coil_pi l=10n
-Xltp g_p {vbias} 0 coil_pi l=1.8n
-Xltn {vbias} g_n 0 coil_pi l=1.8n
+Xltp g_p {vbias} 0 coil_pi l=2.5n
+Xltn {vbias} g_n 0 coil_pi l=2.5n
 Xbuf vdd 0 g_p g_n ck ckb vco_buf"""
 
 

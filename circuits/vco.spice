@@ -9,10 +9,9 @@ XDWN xcore.x_n vss ddnwpsub ab=640.8p pb=104.2u
 * source coils, 10 nH, 190 ohm at 3 GHz against about 1.6 pF on the source
 Xlsp vdd s_p vss coil_pi l=10n
 Xlsn vdd s_n vss coil_pi l=10n
-* tank coil in two halves, centre tap at vbias; 1.8 nH a half with Q 11.6 gives about 390 ohm a side at 3 GHz.
-* 2.5 nH left the bands too low once the kit's coupling, the wiring, the well junctions and the slice were in.
-Xltp g_p vbias vss coil_pi l=1.8n
-Xltn vbias g_n vss coil_pi l=1.8n
+* tank coil in two halves, centre tap at vbias; 2.5 nH a half with Q 11.6 gives about 550 ohm a side
+Xltp g_p vbias vss coil_pi l=2.5n
+Xltn vbias g_n vss coil_pi l=2.5n
 Xamp vdd vss en g_p g_n vbias ib vco_amp
 Xbuf vdd vss g_p g_n ck ckb vco_buf
 .ends vco

@@ -44,15 +44,16 @@ XV2N vctrl s_n vctrl vss sg13_lv_nmos w=75u l=0.3u ng=37 rfmode=1
 
 * tracking slice between the gates through MIM, like a bank bit; raising vtrack lowers the frequency. Between the
 * gates the slice leaves the Colpitts ratio as it was, and its gate on vtrack's side keeps the gate's depletion off
-* the tank.
-XT1P g_p tp cap_cmim w=19u l=19u ; 0.55 pF, sets the reach with the varactor's ratio
-XT1N g_n tn cap_cmim w=19u l=19u ; as XT1P
-* The 0.3 um channel keeps the slice's loss low enough for start-up; a 2 um channel had a series Q near 2 and
-* held band 15 at ss below oscillation. Fingers of 4.4 um fit the drawn slice's height.
-XVTP tp vt tp vss sg13_lv_nmos w=230u l=0.3u ng=52 rfmode=1
-XVTN tn vt tn vss sg13_lv_nmos w=230u l=0.3u ng=52 rfmode=1 ; as XVTP
+* the tank. It is drawn at a quarter of the size that the tracking reach needs, since the full slice lowers the bands
+* by 6 to 8 % and delays start-up at ss past the amplitude limit's release.
+XT1P g_p tp cap_cmim w=7.25u l=7.25u ; 0.08 pF, a quarter of the reach's MIM
+XT1N g_n tn cap_cmim w=7.25u l=7.25u ; as XT1P
+* The 0.3 um channel and 2 um fingers keep the slice's loss low; a 2 um channel had a series Q near 2 and held band
+* 15 at ss below oscillation, and 4.4 um fingers delayed start-up at ss through their gate resistance.
+XVTP tp vt tp vss sg13_lv_nmos w=33u l=0.3u ng=16 rfmode=1
+XVTN tn vt tn vss sg13_lv_nmos w=33u l=0.3u ng=16 rfmode=1 ; as XVTP
 XRVT vtrack vt vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, vt is the slice's differential ground
-XRTP tp vlo vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, large beside the 0.55 pF MIM's 96 ohm at 3 GHz
+XRTP tp vlo vss rppd w=0.5u l=38.5u b=0 ; 20 kOhm, large beside the 0.08 pF MIM's 660 ohm at 3 GHz
 XRTN tn vlo vss rppd w=0.5u l=38.5u b=0 ; as XRTP
 * t swings about 0.6 V about vlo, near 0.25 vdd, so its junction is forward biased by 0.31 V at most, and the
 * curve's steep part lies just above vtrack's centre, where the reach below must be the larger
@@ -69,19 +70,18 @@ XCT2 ct vss cap_cmim w=48.3u l=48.3u
 XCT3 ct vss cap_cmim w=48.3u l=48.3u
 XCT4 ct vss cap_cmim w=48.3u l=48.3u
 
-* bank, bit k is two MIM of 39 fF times 2^k about its switches; 30 fF times 2^k left too little range
-* beside the tracking slice's fixed part
-XB0P g_p a0 cap_cmim w=5.1u l=5.1u
-XB0N g_n b0 cap_cmim w=5.1u l=5.1u
-XB1P g_p a1 cap_cmim w=7.21u l=7.21u
-XB1N g_n b1 cap_cmim w=7.21u l=7.21u
-XB2P g_p a2 cap_cmim w=10.19u l=10.19u
-XB2N g_n b2 cap_cmim w=10.19u l=10.19u
-XB3P g_p a3 cap_cmim w=14.42u l=14.42u
-XB3N g_n b3 cap_cmim w=14.42u l=14.42u
+* bank, bit k is two MIM of 30 fF times 2^k about its switches, steps of about 30 MHz
+XB0P g_p a0 cap_cmim w=4.47u l=4.47u
+XB0N g_n b0 cap_cmim w=4.47u l=4.47u
+XB1P g_p a1 cap_cmim w=6.32u l=6.32u
+XB1N g_n b1 cap_cmim w=6.32u l=6.32u
+XB2P g_p a2 cap_cmim w=8.94u l=8.94u
+XB2N g_n b2 cap_cmim w=8.94u l=8.94u
+XB3P g_p a3 cap_cmim w=12.65u l=12.65u
+XB3N g_n b3 cap_cmim w=12.65u l=12.65u
 * Each bit has two switches in series with their midpoint biased like the ends, so an off switch sees
 * about half the differential swing across its drain and source.
-XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q near 18
+XS0A a0 g0 c0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 75 ohm, the pair's 150 ohm keeps the LSB's Q above 20
 XS0B c0 g0 b0 vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as XS0A
 XS1A a1 g1 c1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; twice bit 0, Ron scales with the bit
 XS1B c1 g1 b1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ; as XS1A

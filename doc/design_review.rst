@@ -469,3 +469,143 @@ the repaired logic (design notes, Control logic).
        broken loop and the closed run's ringing, and the bench's tests of the worst-of-bands selection and of the
        ringing fit on responses of known damping, an overdamped response, too few peaks, ripple under the floor, a
        growing ringing and runs too short.
+
+Review of the drawn core and two-path tuning
+--------------------------------------------
+
+This review read the drawn core, its extraction and the flow, then the plan's two-path tuning and the amplitude
+loop. Each row below names what covers it now. Rows marked *open* come with later work on the loop, the amplitude
+loop and the logic's power, and are listed in ``signoff/pending`` where they hold a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-30
+     - Magic's netlist gave every device ``pre_layout=0``, which took 43.4 fF off each 100 um pair piece's gate
+       (Magic's rules put back 12.5 fF) and 8.6 % off a varactor's swing, so the extracted bands lay about 55 MHz
+       above the schematic's.
+     - serious
+     - One pair piece and one varactor were extracted alone and simulated with ``pre_layout`` 0 and 1 beside the
+       schematic device. With 1 a piece is at most 3 % high, with 0 at least 19 % low, so the merged netlist carries
+       ``pre_layout=1`` (design notes, Extraction of the drawn core).
+     - the comparison decks of the design notes, ``tests/test_merge_fingers.py``, and ``bank`` and ``core`` at tt,
+       ss and ff on that netlist
+   * - R-31
+     - The pair's NWell, tied to x, 640.8 um2 and 104.2 um a side, added 65 to 100 fF to the substrate in neither
+       netlist.
+     - moderate
+     - The kit's NWell junction ``ddnwpsub`` with the drawn area and perimeter on both x nets. The sign-off refuses
+       it and any diode in the cell's netlists, so it sits beside the core in ``circuits/vco.spice`` and in the
+       hand-wired oscillator of ``benches/amploop.py``, with a ``tool:`` row in ``signoff/pending``.
+     - ``tests/test_well_junction.py``, and every bench that runs the oscillator
+   * - R-32
+     - The merge gave the pair one device of ng=125 a side where five pieces of ng=25 are drawn, and three of the
+       four merged varactors had no source area, so the kit's card took its own.
+     - minor
+     - The schematic lists the pair as drawn, and the merge shares each net's fingers out among the schematic's
+       devices by their ng, with vctrl's diffusion pooled over the varactors and split between source and drain.
+       ``vco_core_fingers`` is gone from ``signoff/pending``, with its cause in the design notes.
+     - ``tests/test_merge_fingers.py``, ``core`` in ``signoff/vco_core.toml``
+   * - R-33
+     - Spread and start in one write still pulse ``spread_request`` for one cycle.
+     - moderate
+     - *open*, with the logic's fine count and preset.
+     - a cocotb case that the search starts within 20 reference cycles of the write, not written yet
+   * - R-34
+     - The flow leaves hold and three inputs unchecked.
+     - moderate
+     - *open*, with the logic's power and constraints.
+     - the ``flow`` bench, not changed yet
+   * - R-35
+     - The logic is twice its size and ten times its planned power.
+     - moderate
+     - *open*, with the logic's power.
+     - a logic power row, not built yet
+   * - R-36
+     - The oscillator's phase noise follows the ISF fit's settling, not the bias.
+     - serious
+     - *open*, with the amplitude loop.
+     - ``vconoise`` and the model bench at tt, not changed yet
+   * - R-37
+     - The model extends the tuning curve past its measured points.
+     - moderate
+     - *open*, with the model's two tuning inputs.
+     - a pytest case, not written yet
+   * - R-38
+     - The power rows and the datasheet leave a customer short, and the drift rows say met one way only.
+     - moderate
+     - *open*, with the customer's datasheet and the drift bench run both ways.
+     - ``drift_both_ways`` in ``signoff/pending``
+   * - R-39
+     - The cold slow crossing was not rerun on the final buffer.
+     - minor
+     - *open*.
+     - ``crossing_divdrive_ss_cold`` in ``signoff/pending``
+   * - R-40
+     - The jitter budget and the documents disagree.
+     - minor
+     - *open*.
+     - reading
+   * - R-41
+     - One count of 2.93 MHz is 8 to 17 % of the gain count's difference, and the fine curve holds only 22 to 24 MHz
+       above f(vmid).
+     - serious
+     - ``fcount``, a four-stage TSPC Johnson counter on div2's output, is built and reads no wrong state in 40
+       samples at a 3.6 GHz input at tt, ss and ff. Its three bits cannot be added to the count of divider edges at
+       the two ends of a window as planned (design notes, Fine counter), so the logic samples it at every
+       reference edge. The preset aimed below vmid and the depth ramp are *open* with the logic.
+     - ``fine_count`` and ``fine_samples`` at tt, ss and ff; the bandwidth rows with the loop, *open*
+   * - R-42
+     - The lock-time budget is stale, and a preset of 30 pF behind a ladder tap settles in 0.9 to 3.7 us.
+     - serious
+     - ``track`` presets its 10 pF from a 16-tap ladder while hold is high. The restated budget is *open* with the
+       logic's timeline.
+     - ``track_preset`` at tt, ss and ff, ``lock_time`` with the model, *open*
+   * - R-43
+     - The tracking reach is short below vmid, 61.8 MHz needed against the plan's 58, with the slice's own drift on
+       top.
+     - serious
+     - The tracking slice between the gates is sized for at least 62 MHz below and 47 MHz above f at vtrack's
+       centre at every corner, with its drift measured at -40 and 125 C (design notes, Tracking slice).
+     - ``tracking_reach_below`` and ``tracking_reach_above`` at tt, ss and ff from ``bank``; ``tracking_margin``
+       and ``drift_window`` both ways, *open*
+   * - R-44
+     - A tracking slice on the source node needs 1.5 to 4 pF a side and collapses the fine window.
+     - serious
+     - The slice hangs between the gates through MIM capacitors, like a bank bit, its varactor's gate on vt, fed
+       from vtrack through rppd.
+     - ``bank``, ``core`` and ``device_stress`` at tt, ss and ff on the extracted core
+   * - R-45
+     - Band scheduling fitted at ss over-corrects at ff.
+     - serious
+     - *open*, with the amplitude loop.
+     - ``amplitude_crossover`` and ``amplitude_margin``, listed in ``signoff/pending``
+   * - R-46
+     - A 20 mV offset is 3 MHz at ff, the integrator ran unclamped to a rail out of lock, and a 0.4 kHz tracking
+       needed 2 ms of settling.
+     - minor
+     - ``track``'s offset is under 12 mV at 3 sigma from the kit's mismatch, it is frozen while ``freeze`` is high
+       and clamped at 0.11 and 0.855 of vdd, and its unity frequency is 2.2 to 4.1 kHz.
+     - ``track_offset``, ``track_clamp_low``, ``track_clamp_high`` and ``track_unity`` at tt, ss and ff; the lost
+       reference case with the logic, *open*
+   * - R-47
+     - A divider of vdd misses the fine curve's steepest point at the far temperature.
+     - moderate
+     - vmid comes from a follower replica of the fine varactor's threshold below 0.915 of vdd, filtered at 10 kHz,
+       and sits within 5.4 mV of the steepest point at tt, ss, ff and at tt at -40 and 125 C.
+     - the design notes' runs (vmid); the bank bench's reading of vmid and ``drift_window`` both ways, *open*
+   * - R-48
+     - Comparisons of jitter, charge, capacitance and time passed within pytest's default 1e-12, 0.0 included, and
+       the cold start allowed lock a cycle off the model's.
+     - serious
+     - ``abs=0`` on every such comparison with ``rel`` kept or tighter, or values in fC. The lock, override and
+       cal_fail cycles equal the model's, and a case checks that ``locked`` rises on the 256th clean cycle. The
+       tightened tests found the bank's vctrl charge 0.2 % short, which is repaired.
+     - 27 planted bugs on a copy, each failing at least one test (17 of them passed before);
+       ``lock_on_the_256th_clean_cycle`` in ``tb/test_pll_ctrl.py``

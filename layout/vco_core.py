@@ -266,7 +266,7 @@ cuts(half, "Via4", 0.19, 0.29, 0.05, 74.0, -42.8, 82.0, -41.4)
 
 # bank: switch B of each bit near the axis, its capacitor outside, a substrate tie between them
 XS = 3.6
-BANK = [(4, 5.1), (8, 7.21), (16, 10.19), (32, 14.42)]  # fingers, MIM side
+BANK = [(4, 4.47), (8, 6.32), (16, 8.94), (32, 12.65)]  # fingers, MIM side
 XB = [10.0 + 1.5 * k for k in range(4)]  # b lines, and the feed resistors below them
 FEED_TOP, FEED_L = -96.0, 38.5
 bank_rows = {}
@@ -308,7 +308,7 @@ for k in range(4):
 
 # tracking slice below the bank: MIM from g to t, a varactor with its diffusions on t and its gate vt on Metal2
 # to the axis, RT from t to the bias line vlo; the MIM's bottom plate reaches over the varactor's column
-SLICE_MIM, SLICE_VAR = 19.0, (230.0, 0.3, 52)
+SLICE_MIM, SLICE_VAR = 7.25, (33.0, 0.3, 16)
 ST, SX = -97.5, 29.0  # top of the varactor's ring, its left edge
 slice_var, slice_top = varactor(*SLICE_VAR)
 place(half, slice_var, SX, ST - slice_top)

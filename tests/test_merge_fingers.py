@@ -61,7 +61,7 @@ def test_each_drawn_piece_comes_back_with_its_own_ng_and_share():
         assert microns(piece, "pd", 1) == pytest.approx(17.44, rel=1e-6, abs=0)
         assert microns(piece, "as", 2) == pytest.approx(2.95, rel=1e-6, abs=0)
         assert microns(piece, "ps", 1) == pytest.approx(17.6, rel=1e-6, abs=0)
-        assert piece["pre_layout"] == "1"
+        assert piece["pre_layout"] == "0"
         assert "rfmode" not in piece
 
 

@@ -176,13 +176,15 @@ corner with the most jitter. That script also prints the jitter budget of `doc/j
 | bias_cgm | circuits/bias_cgm.spice | constant-gm reference with start-up, 10 µA to the pump, amplitude loop and CML buffer |
 | pfd | circuits/pfd.spice | tristate PFD of kit flip-flops reset by one a21oi gate, `hold`, and the `late` and `early` flags |
 | cp | circuits/cp.spice | current-steering pump, 45 µA times (3 + code) from a V/R reference, dummy branch held by a unity-gain OTA |
-| lf | circuits/lf.spice | third-order passive filter in rppd and cap_cmim, held at vdd/2 or, with `shift`, at 0.7 vdd |
-| vco_core | circuits/vco_core.spice | PMOS Colpitts pair, feedback capacitors, varactors, 4-bit switched cap_cmim bank with slow gates, centre tap |
+| lf | circuits/lf.spice | third-order passive filter in rppd and cap_cmim, held at vdd/2 or, with `shift`, at 0.7 vdd, and the always-on vmid from a replica of the fine varactor's threshold |
+| track | circuits/track.spice | tracking integrator of two-path tuning, weak-inversion gm-C into 10 pF on vtrack, 16-tap preset, freeze and clamps |
+| vco_core | circuits/vco_core.spice | PMOS Colpitts pair, feedback capacitors, fine varactors on vctrl, tracking slice on vtrack between the gates, 4-bit switched cap_cmim bank with slow gates, centre tap |
 | coil_pi | circuits/coil_pi.spice | pi model of a coil, Q about 11 at 3 GHz |
 | vco_amp | circuits/vco_amp.spice | amplitude loop: peak detector, replica and degenerated transconductance amplifier into vbias |
 | vco_buf | circuits/vco_buf.spice | 0.6 capacitive divider, self-biased inverters, three AC-coupled NMOS gain stages and a driver, tank to rail-to-rail 3 GHz |
 | tspc23 | circuits/tspc23.spice | TSPC 2/3 cell of the multi-modulus divider |
 | div2 | circuits/div2.spice | TSPC divide-by-2 with both phases |
+| fcount | circuits/fcount.spice | four-stage TSPC Johnson counter on div2's output, on only while the logic counts |
 | cml_buf | circuits/cml_buf.spice | CML output buffer into 150 fF each side |
 | vco, mmd, pll | circuits/ | parents that only wire the leaves |
 | pll_ctrl | rtl/pll_ctrl.sv | control logic, wiring only |
