@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RUNS := build/signoff/pll
 
-.PHONY: setup test gds layout signoff bank loop model spur weights crossings plots corners logic flow p_window clean
+.PHONY: setup test gds layout signoff bank loop model spur weights pump_levels crossings plots corners logic flow p_window clean
 
 setup:
 	bash .ci/setup
@@ -27,6 +27,9 @@ signoff: setup layout
 
 weights:
 	$(PYTHON) benches/weights.py
+
+pump_levels:
+	$(PYTHON) benches/pump_levels.py
 
 bank loop model spur:
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@

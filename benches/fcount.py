@@ -1,4 +1,4 @@
-"""The fine counter on div2's output at a 3.6 GHz input, sampled by kit flip-flops on a reference-like clock that
+"""The fine counter on div2's output at a 3.6 GHz input, sampled by kit flip-flops on a clock that
 bears no relation to the input, counting sampled states that are no Johnson state or that disagree with the div2
 edges counted from the waveform."""
 
@@ -19,8 +19,10 @@ MAX_STEP = 1 / F_IN / 50
 EN_RISE = 4e-9
 # the counter leaves any of the other eight states within five edges
 FIRST_SAMPLE = EN_RISE + 5e-9
-# 14.618 div2 periods, a golden-ratio fraction, so that successive samples spread over every phase of the count
-REFERENCE_PERIOD = (14 + (np.sqrt(5) - 1) / 2) * 2 / F_IN
+# 6.618 div2 periods, a golden-ratio fraction, so that successive samples spread over every phase of the count.
+# The sampling clock near 272 MHz takes the 40 samples in under half the time of 125 MHz, and its step of about
+# 6.6 counts lies far from 4, where counting down would look like counting up.
+REFERENCE_PERIOD = (6 + (np.sqrt(5) - 1) / 2) * 2 / F_IN
 SAMPLES = 40
 # the span after en falls that must show no output change, and whose supply current is the disabled power
 HOLD_SETTLE = 1e-9
@@ -75,7 +77,7 @@ xen en enable vdd 0 sg13g2_buf_1
 Cwen en 0 5f
 xfc vdd_fc 0 en q q0 q1 q2 q3 fcount
 
-* the logic's flip-flops on a reference-like clock
+* the logic's flip-flops on a clock unrelated to the input
 Vref reference 0 pulse(0 {{vdd}} {first_edge - 60e-12:.4e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.4e}
 + {REFERENCE_PERIOD:.4e})
 xref refck reference vdd 0 sg13g2_buf_1

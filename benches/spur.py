@@ -36,6 +36,7 @@ SETTLED = 0.1
 # a count of 1,024 reference cycles
 COUNT_HZ = F_REF * RATIO / calibration.COUNT_CYCLES
 CYCLES = 8
+LONGEST = 32
 SEARCH_CYCLES = 3
 # net charge of the ripple run, as a lag of the feedback edge
 LAG_TOLERANCE = 1.5e-12
@@ -248,12 +249,25 @@ def main():
     else:
         raise BenchError(f"{residual * 1e15:.3f} fC a cycle left at the lag of zero charge "
                          f"after {REFINEMENTS} refinements")
-    ripple = wave["v(vctrl)"]
-    error = spur.periodic_error(t, ripple, PERIOD)
-    amplitude = spur.amplitude(t, ripple, F_REF)
-    if error > PERIODIC * max(amplitude, 1e-6):
-        raise BenchError(f"ripple not periodic: {error * 1e6:.3f} uV between its last periods, "
-                         f"{amplitude * 1e6:.3f} uV at 125 MHz")
+    # The filter's slower states may still move after the short run, so a ripple that is not yet periodic is run
+    # again at the same lag for twice as many cycles.
+    cycles = CYCLES
+    while True:
+        ripple = wave["v(vctrl)"]
+        error = spur.periodic_error(t, ripple, PERIOD)
+        amplitude = spur.amplitude(t, ripple, F_REF)
+        if error <= PERIODIC * max(amplitude, 1e-6):
+            break
+        if cycles >= LONGEST:
+            raise BenchError(f"ripple not periodic after {cycles} cycles: {error * 1e6:.3f} uV between its last "
+                             f"periods, {amplitude * 1e6:.3f} uV at 125 MHz")
+        print(f"ripple not periodic after {cycles} cycles, {error * 1e6:.3f} uV between its last periods "
+              f"against {amplitude * 1e6:.3f} uV, run for {2 * cycles}", file=sys.stderr)
+        cycles *= 2
+        wave = ripple_run(context, f"spur_ripple_{cycles}_cycles", vctrl, code, lag, load, cycles)
+        t = wave["time"]
+        if t[-1] < 2e-9 + cycles * PERIOD:
+            raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
     dbc = spur.sideband_dbc(amplitude, gain, F_REF, OUTPUT_DIVIDE)
     pulse = on_time(wave, vdd, t[-1] - 3 * PERIOD)
     print(f"CPU {context.minutes:.2f} min", file=sys.stderr)

@@ -11,7 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks.context import BenchError, Context  # noqa: E402
+from benches.blocks.typical import Typical  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
+
+CELLS = ("track", "lf", "bias_cgm")
+# the plan's fT over the corners; the track_unity row holds a tighter window at every corner
+PLAN_UNITY_HZ = (1.5e3, 6e3)
 
 # vtrack levels of the DC runs, as preset codes; code c is tap 1/2 + (c - 8)/21 of vdd
 LEVEL_CODES = (0, 4, 8, 12, 15)
@@ -319,12 +324,8 @@ def mean_over(t, values, start, stop):
     return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
-def main():
-    context = Context()
-    vdd = context.vdd
-    vmid_from_lf = netlist_drives_vmid(context.netlist.read_text())
-    sweeps, frozen, reactive, vmid, ib = run_dc(context, vmid_from_lf)
-
+def gain(sweeps, reactive):
+    """Offset at each level, gm and tail at the centre tap, and the capacitance on vtrack, from the DC run."""
     systematic = {}
     for code, (difference, current) in sweeps.items():
         zero, slope = balance(difference, current)
@@ -335,6 +336,35 @@ def main():
     capacitance = -reactive / (2 * math.pi * AC_HZ)
     if not 1e-12 < capacitance < 100e-12:
         raise BenchError(f"{capacitance * 1e12:.3f} pF on vtrack")
+    return systematic, gm, full, capacitance
+
+
+def unity_check(folder):
+    """The unity frequency at tt from the DC run alone, against the plan's 1.5 to 6 kHz, in seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    context = Typical(folder, CELLS)
+    sweeps, _, reactive, _, _ = run_dc(context, netlist_drives_vmid(context.netlist.read_text()))
+    _, gm, full, capacitance = gain(sweeps, reactive)
+    unity = abs(gm) / (2 * math.pi * capacitance)
+    print(f"gm_ns = {abs(gm) * 1e9:.2f}")
+    print(f"tail_na = {full * 1e9:.3f}")
+    print(f"unity_khz = {unity / 1e3:.3f}")
+    if not PLAN_UNITY_HZ[0] <= unity <= PLAN_UNITY_HZ[1]:
+        raise BenchError(f"unity frequency {unity / 1e3:.3f} kHz outside the plan's "
+                         f"{PLAN_UNITY_HZ[0] / 1e3:.1f} to {PLAN_UNITY_HZ[1] / 1e3:.1f} kHz")
+
+
+def main():
+    if sys.argv[1:2] == ["unity"]:
+        unity_check((Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/track_unity").resolve())
+        return
+    if sys.argv[1:]:
+        raise BenchError(f"unknown mode {' '.join(sys.argv[1:])}, the modes are the default and 'unity [folder]'")
+    context = Context()
+    vdd = context.vdd
+    vmid_from_lf = netlist_drives_vmid(context.netlist.read_text())
+    sweeps, frozen, reactive, vmid, ib = run_dc(context, vmid_from_lf)
+    systematic, gm, full, capacitance = gain(sweeps, reactive)
     mean, sigma = offset_spread(run_mismatch(context, vmid_from_lf, vmid))
     worst_systematic = max(abs(value) for value in systematic.values())
     leakage = max(abs(value) for value in frozen.values())
@@ -379,6 +409,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, KeyError) as problem:
+    except (BenchError, ValueError, KeyError, OSError) as problem:
         print(f"track bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

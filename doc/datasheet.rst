@@ -105,6 +105,26 @@ clk_ref but for p, which is on clk_div.
      - out
      - ref and fdiv
      - PFD flags, up sampled a delay after the reference edge and dn the same delay after the feedback edge
+   * - ``freeze``
+     - in
+     - clk_ref
+     - stops the tracking integrator, vtrack holds its level
+   * - ``preset0`` to ``preset3``
+     - in
+     - clk_ref
+     - tap of the tracking integrator's 16-tap ladder, taken while ``hold`` is high
+   * - ``count``
+     - in
+     - clk_ref
+     - enables the fine counter on div2's output
+   * - ``fine0`` to ``fine3``
+     - out
+     - div2's output
+     - fine counter's state, one bit changing an edge, to be sampled on clk_ref
+
+``pll_ctrl`` does not drive ``freeze``, the preset or ``count`` yet. Until it does, tie ``freeze`` high, the preset to
+tap 8 (``preset3`` high, the others low) and ``count`` low, as the benches do, and the clock generator tunes on vctrl
+alone with vtrack held.
 
 The logic ``pll_ctrl`` (``rtl/pll_ctrl.sv``) takes ``clk_ref`` from the reference and ``clk_div`` from ``fdiv``.
 

@@ -2219,3 +2219,189 @@ under the hour: 3,099 s for the ``pll`` specification, 488 s for its faults, and
 17.7 minutes. That is about two minutes more than the run of e0baf9f. The flow holds one slot for about ten minutes,
 and the loop bench still starts only some 21 minutes in, once the spur bench's samples have been launched, so it ends
 the specification. The next change to the schedule must start the loop earlier or take CPU out of the run.
+
+Two-path tuning, part 1
+-----------------------
+
+The core now carries the tracking slice on a new port ``vtrack``, ``lf`` gives ``vmid``, and two new leaves sit in
+the clock generator: ``track``, the tracking integrator, and ``fcount``, the fine counter on div2's output. The
+logic does not drive them yet. The loop bench ties ``freeze`` high, the preset to code 8 and the counter's enable
+low, and starts vtrack at vdd/2, so the clock generator still locks on one path. The slice is drawn at a quarter of
+the size that the tracking reach needs, and the merged devices keep Magic's ``pre_layout=0``. Both wait for start-up
+margin in the amplitude limit's release, for the reasons below. The blocks were built in separate working copies by
+``signoff sim`` of one bench at one corner, and the figures below name those runs. None of them is a whole run
+unless it says so.
+
+Extraction of the drawn core
+----------------------------
+
+Magic's netlist gives every device ``pre_layout=0``. With it the kit's card drops the overlap and the RF length
+terms that it adds for a schematic, expecting the extractor to draw that coupling. Magic's rules for the kit add
+only part of it back. One pair piece (100 um, 25 fingers) and one varactor were drawn and extracted alone, outside the
+repository, and simulated with ``pre_layout`` 0 and 1 beside the schematic's device. The comparison decks were not
+committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ``pre_layout=0`` against the schematic
+     - ``pre_layout=1`` against the schematic
+   * - pair piece, gate capacitance
+     - at least 19 % low, 43.4 fF taken off and 12.5 fF of Magic's coupling put back
+     - at most 3 % high
+   * - varactor, capacitance swing over 0.3 to 0.9 V
+     - 8.6 % lower
+     - within the piece's 3 %
+
+``pre_layout=1`` holds more of the real coupling, and with ``pre_layout=0`` the extracted bands lie about 55 MHz
+above the schematic's, which this explains. The merge was built for ``pre_layout=1`` and tested with it. It was then
+set back to 0 in the committed netlist. With 1, band 0 at 0.9 V at ss reads 3.0526 GHz against ``bank_high``'s
+3.075 GHz before any slice, and the re-centred tank of the slice's third attempt (below) starts too late at ss. So
+``pre_layout=1`` waits for the start-up repair and stays open as ``extraction_pre_layout`` in ``signoff/pending``.
+``tests/test_merge_fingers.py`` checks the value that the merge writes.
+
+The pair's NWell, tied to its source node, covers 640.8 um2 with a perimeter of 104.2 um a side. The kit's
+``ddnwpsub`` with those figures gives 70 fF at 0.87 V. The sign-off refuses it in the cell's netlists (LVS finds no
+``.subckt ddnwpsub``, the extracted netlist's check finds it undefined, and a plain D element fails LVS as ideal),
+so both junctions sit on ``xcore.x_p`` and ``xcore.x_n`` in ``circuits/vco.spice`` and in the hand-wired oscillator
+of ``benches/amploop.py``, with the ``tool:`` row ``vco_core_well_junction``.
+
+The row ``vco_core_fingers`` named the wrong cause. The merge was exact net by net. The gap came from the kit's
+terms that depend on ng (a fringe term divided by ng, an RF length term below ng 3), since the merge gave each side
+one device of 125 fingers where five of 25 are drawn, and from 147 varactor fingers whose source and drain are both
+on vctrl, whose pooled diffusion the merge had put on one terminal. The schematic now lists the pair as drawn, five
+pieces of ng=25 a side, the merge shares each net's fingers out among the schematic's devices by their ng, and
+vctrl's diffusion is pooled over the varactors and split evenly between source and drain. The row is gone.
+
+Tracking slice
+--------------
+
+The slice hangs between the gates through a MIM capacitor a side, like a bank bit. Its MOS varactor's gate is on vt,
+fed from vtrack through 20 kOhm of rppd, and its diffusions sit on a divider near a quarter of vdd, so raising
+vtrack lowers the frequency. Between the gates it leaves the Colpitts ratio as it was, and on the source node it
+would need 1.5 to 4 pF a side and collapse the fine window (R-44). Five sizes were run. Each full-size attempt reached
+the tracking reach or came near it, and each cost start-up or the bands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Attempt
+     - Slice and tank
+     - Result
+     - Cause
+   * - 1
+     - long channel, l=2 um, fingers of 4.4 um
+     - band 15 at ss does not oscillate, pushing 93 MHz/V against 21 before
+     - a series Q near 2, and the divider of vlo on vdd moves the slice with the supply
+   * - 2
+     - 0.32 pF MIM and 132 um on a 0.3 um channel a side
+     - bands 7.6 % lower, f_high 3.02 GHz at ss, start-up at ss fails
+     - the slice's fixed capacitance between the gates
+   * - 3
+     - 0.55 pF and 230 um a side, tank coil 1.8 nH a half, bank capacitors 1.3 times larger
+     - the reach mostly met, Kv2/Kv1 2.2 to 3.4 at the centre, start-up at ss near 400 ns against the
+       amplitude limit's 280 ns hold after enable
+     - a smaller coil lowers the tank's gain at ss, and the slice's loss adds to it
+   * - 4
+     - 134 um on a 0.3 um channel, tank coil 2.2 nH
+     - at ff 1.542 V of stress, settling 68.7 ns with no unsettled hold, reach 50.6 MHz below and 45.3 above
+     - short of the reach below, run at ff only
+   * - committed
+     - 0.08 pF and 33 um (16 fingers of 0.3 um channel) a side, tank as before
+     - f_high 3.1916 GHz and band 15 settled in 246.9 ns at ss, f_low 2.8624 GHz at ff; the reach is short
+       (``tracking_reach_below`` and ``tracking_reach_above``)
+     - a quarter of the size that the reach needs
+
+Each attempt ran in a copy of the tree on the extracted core, by the bank bench or by its band ends alone (``bank.py
+ends``), at the corners that its figures name. Attempt 3 was merged and then taken back. Its start-up at
+ss fails the amplitude limit's release, which holds the limit 280 ns after enable. The repair of that release
+comes with the amplitude loop, and with it the full slice of attempt 3 and ``pre_layout=1`` can return. Until then
+``track_gain_ratio`` records that each full slice has a gain 2.2 to 3.4 times the fine path's at the centre, above
+the 0.75 to 1.33 for which ``track_unity``'s window keeps the tracking loop's fT within 1.5 to 6 kHz.
+
+The slice's vlo divider sits on the oscillator's supply. With the long channel of attempt 1 it raised the pushing
+from 21 to 93 MHz/V. The committed slice's pushing was not measured apart from the whole run's rows.
+
+Tracking integrator
+-------------------
+
+``track`` is a gm-C integrator in deep weak inversion, every branch near 12 nA, with 10 pF of MIM on vtrack. A
+16-tap ladder of 300 Ohm units presets vtrack while ``hold`` is high, ``freeze`` opens both output switches, and
+two comparators open one switch each at 0.11 and 0.855 of vdd. The bench ``track`` runs it with ``lf``'s vmid and
+reads gm and the tail from one DC sweep of vctrl, the offset from 20 mismatch samples, the leakage frozen at
+125 C, the preset's settling and the clamps from transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - unity frequency (kHz)
+     - 2.843
+     -
+   * - offset, 3 sigma (mV)
+     - 8.88
+     -
+   * - leakage at 125 C, share of the tail (%)
+     - 0.136
+     - 0.352
+   * - preset settling (us)
+     - 0.124
+     - 0.168
+   * - clamps, low and high (V)
+     - 0.124, 1.037
+     -
+
+These come from ``signoff sim`` of ``track`` in the working copies that built it. The whole run's figures at every
+corner are in the README's results. While ``hold`` is high the ladder draws 198 to 288 uW over the corners, for the
+40 or so reference cycles of a preset only.
+
+Failures on the way, with cause and fix:
+
+- Separate operating points after each ``alter`` of vtrack met a singular matrix at ff. One DC sweep of vtrack over
+  the taps gives every frozen current.
+- KLU found the first operating point of the mismatch run singular at ss. The mismatch samples run on the sparse
+  solver.
+- A PMOS diffusion on vtrack leaks about 0.1 nA per volt to its well at ss and 125 C. Every PMOS on vtrack has its
+  well on a node that follows vtrack, and a follower parks each open switch's outer node on a copy of vtrack.
+- An NMOS copy at 12 nA gave 27 % more current at 1 V than at 0.1 V even 40 um long. A follower lifts the mirror
+  input's drain toward the middle of vtrack's range.
+- The first planted fault, the clamp reference's top resistor a tenth as long, was replaced by the bias copy's length
+  entered as 0.4 um, which ``track_unity`` catches.
+
+vmid
+----
+
+vmid comes from a follower of one varactor finger, its gate at 0.915 of vdd, at 10 uA, filtered by 2 MOhm and 8 pF
+(10 kHz), always on. The follower's Vgs falls with temperature as fast as the steepest point of the fine curve rises.
+Against the steepest point read from the bank bench's fine curve it sits within 5.4 mV at tt, ss and ff and at tt
+at -40 and 125 C, measured on the core before the slice was added. ``benches/blocks/vmid.py`` reads vmid and the
+filter's supply from one operating point of ``lf`` alone.
+
+Fine counter
+------------
+
+``fcount`` is a four-stage TSPC Johnson counter on div2's q, gated by its enable. Its clock gate is the only load on
+q, 6.3 fF at tt with its wire, and a disabled copy loads qb alike so that div2's halves stay balanced. The ``fcount``
+bench drives it at 3.6 GHz at tt, ss and ff and samples its state with the kit's flip-flops on an unrelated clock like
+the reference. Over 40 samples a corner it reads no wrong state (``fine_count`` 0, ``fine_samples`` 40), in 5.3 to
+6.1 CPU minutes a corner.
+
+The plan adds three fine bits read at the two ends of a count window to the count of divider edges. That cannot
+work. A divider edge is 12 div2 edges, and the divider's phase at each end of the window is unknown, so the counter's
+state at the ends says nothing that the coarse count lacks. The logic must sample ``fcount`` at every reference edge
+and add the steps, which the bench's step check supports. The row ``fine_count_join`` in ``signoff/pending`` holds
+this until the logic is built.
+
+Known-answer tests
+------------------
+
+``pytest.approx`` with ``rel`` alone allows an absolute error of 1e-12, so tests of jitter in seconds, charge in
+coulombs and capacitance in farads passed for 0.0. Every such comparison now has ``abs=0`` or works in ps, fF and
+fC. 27 bugs planted on a copy of the tree each fail at least one test, and 17 of them passed before. The tightened
+tests found the bank's vctrl charge 0.2 % short, because its window ended a rounding error before the run's last
+point, which is repaired. The cocotb cold start, band override and failed starts match the model's cycle exactly,
+and ``lock_on_the_256th_clean_cycle`` checks that ``locked`` rises on the 256th clean cycle after a flag.

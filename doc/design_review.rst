@@ -492,10 +492,12 @@ loop and the logic's power, and are listed in ``signoff/pending`` where they hol
        above the schematic's.
      - serious
      - One pair piece and one varactor were extracted alone and simulated with ``pre_layout`` 0 and 1 beside the
-       schematic device. With 1 a piece is at most 3 % high, with 0 at least 19 % low, so the merged netlist carries
-       ``pre_layout=1`` (design notes, Extraction of the drawn core).
-     - the comparison decks of the design notes, ``tests/test_merge_fingers.py``, and ``bank`` and ``core`` at tt,
-       ss and ff on that netlist
+       schematic device. With 1 a piece is at most 3 % high, with 0 at least 19 % low, so 1 holds more of the real
+       coupling (design notes, Extraction of the drawn core). With 1, band 0 at ss falls below ``bank_high`` and
+       the re-centred tank starts too late at ss, so the merged netlist keeps 0. *open*, with the amplitude limit's
+       start-up.
+     - ``extraction_pre_layout`` in ``signoff/pending``; the comparison ran outside the repository;
+       ``tests/test_merge_fingers.py`` checks the value written
    * - R-31
      - The pair's NWell, tied to x, 640.8 um2 and 104.2 um a side, added 65 to 100 fF to the substrate in neither
        netlist.
@@ -571,8 +573,10 @@ loop and the logic's power, and are listed in ``signoff/pending`` where they hol
      - The tracking reach is short below vmid, 61.8 MHz needed against the plan's 58, with the slice's own drift on
        top.
      - serious
-     - The tracking slice between the gates is sized for at least 62 MHz below and 47 MHz above f at vtrack's
-       centre at every corner, with its drift measured at -40 and 125 C (design notes, Tracking slice).
+     - The tracking slice between the gates is drawn at a quarter of the size that 62 MHz below and 47 MHz above f
+       at vtrack's centre need. Each full-size slice delayed start-up at ss past the amplitude limit's release
+       (design notes, Tracking slice). *open*, with the amplitude limit's start-up. The slice's own drift and
+       pushing at -40 and 125 C are not measured yet.
      - ``tracking_reach_below`` and ``tracking_reach_above`` at tt, ss and ff from ``bank``; ``tracking_margin``
        and ``drift_window`` both ways, *open*
    * - R-44
@@ -590,8 +594,9 @@ loop and the logic's power, and are listed in ``signoff/pending`` where they hol
      - A 20 mV offset is 3 MHz at ff, the integrator ran unclamped to a rail out of lock, and a 0.4 kHz tracking
        needed 2 ms of settling.
      - minor
-     - ``track``'s offset is under 12 mV at 3 sigma from the kit's mismatch, it is frozen while ``freeze`` is high
-       and clamped at 0.11 and 0.855 of vdd, and its unity frequency is 2.2 to 4.1 kHz.
+     - ``track``'s offset is under 20 mV at 3 sigma from the kit's mismatch (8.88 mV at tt), it is frozen while
+       ``freeze`` is high and clamped at 0.11 and 0.855 of vdd, and its unity frequency is held within 2.0 to
+       4.5 kHz by ``track_unity`` (2.843 kHz at tt).
      - ``track_offset``, ``track_clamp_low``, ``track_clamp_high`` and ``track_unity`` at tt, ss and ff; the lost
        reference case with the logic, *open*
    * - R-47

@@ -196,7 +196,7 @@ def test_deck_samples_the_counter_with_four_kit_flops():
     assert "xfc vdd_fc 0 en q q0 q1 q2 q3 fcount" in deck
     for bit in range(4):
         assert f"xs{bit} f{bit} f{bit}n refck q{bit} hi vdd 0 sg13g2_dfrbp_1" in deck
-    # a reference-like clock, and its period no whole number of div2 periods
-    assert 7.5e-9 < fcount.REFERENCE_PERIOD < 8.5e-9
+    # a clock near 272 MHz, and its period no whole number of div2 periods
+    assert 3.5e-9 < fcount.REFERENCE_PERIOD < 4.0e-9
     cycles = fcount.REFERENCE_PERIOD / PERIOD
     assert 0.1 < cycles % 1 < 0.9

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from benches.blocks.context import BenchError
 
 # track's input pair, its gate the only load on vmid; the channel at vss gives the largest gate leakage
-LOAD = "xtrack_input 0 vmid 0 0 sg13_lv_nmos w=4u l=1u ng=1"
+LOAD = "xtrack_input 0 vmid 0 0 sg13_lv_nmos w=4u l=4u ng=1"
 
 
 @dataclass
