@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks.context import BenchError, Context  # noqa: E402
+from benches.blocks.context import BenchError, Context, echoed_once  # noqa: E402
 from benches.blocks.typical import Typical  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 
@@ -191,7 +191,7 @@ echo RUN DONE
         sweeps[code] = (data["v(vctrl)"] - data["v(vmid)"], data["i(vforce0)"])
     data = read_wrdata(context.folder / "track_frozen.dat", ["v(vtrack0)", "i(vforce0)"])
     frozen = at_taps(data["v(vtrack0)"], data["i(vforce0)"], vdd)
-    return sweeps, frozen, echoed(text, "reactive"), echoed(text, "vmid"), abs(echoed(text, "ib"))
+    return sweeps, frozen, echoed_once(text, "reactive"), echoed_once(text, "vmid"), abs(echoed_once(text, "ib"))
 
 
 def at_taps(vtrack, current, vdd):
@@ -206,16 +206,6 @@ def at_taps(vtrack, current, vdd):
             raise BenchError(f"the frozen sweep has no point at the tap of code {code}")
         values[code] = float(current[nearest])
     return values
-
-
-def echoed(text, key):
-    values = re.findall(rf"(?m)^{re.escape(key)}\s+(\S+)\s*$", text)
-    if len(values) != 1:
-        raise BenchError(f"{len(values)} '{key}' lines in the log")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"'{key}' is not a number: {values[0]}") from None
 
 
 def run_mismatch(context, vmid_from_lf, vmid):

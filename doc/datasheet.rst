@@ -14,6 +14,12 @@ cells dividing by 16 + p. With spread off p is 8 and the ratio is 24. With sprea
 moves the mean ratio along a triangle from 24 down to 23.88. A tristate PFD, a current-steering pump with a V/R
 reference and a third-order passive filter close the loop.
 
+The parts of two-path tuning are on transistors but not yet driven by the logic. A tracking slice between the
+oscillator's gates tunes with ``vtrack``, which the slow integrator ``track`` drives from vctrl against ``vmid``, a
+replica of the fine varactor's steepest point in the filter. A fine counter ``fcount`` on div2's output gives the
+logic the phase of the count between divider edges. Until the logic drives them, ``freeze`` is held high and vtrack
+stays at its centre tap.
+
 The control logic ``pll_ctrl`` calibrates the loop at start. It holds vctrl at vdd/2 and finds the band by a binary
 search, one count of 1,024 reference cycles for each of the four bits. It then counts the gain of the chosen band at a
 second held level (0.7 vdd), picks one of four pump currents from 135 to 270 µA, releases the loop and declares lock
@@ -28,7 +34,7 @@ after 256 reference cycles without a flag from the PFD. The rules and the timeli
    * - Reference
      - 125 MHz, CMOS
    * - Oscillator
-     - 3.0 GHz, 16 bands, 2.825 to 3.376 GHz over vctrl 0.3 to 0.9 V at tt
+     - 3.0 GHz, 16 bands, 2.769 to 3.276 GHz over vctrl 0.3 to 0.9 V at tt
    * - Feedback ratio
      - 24, spread 23.88 to 24
    * - Output
@@ -38,7 +44,7 @@ after 256 reference cycles without a flag from the PFD. The rules and the timeli
    * - Pump current
      - 45 µA × (3 + code), code 0 to 3 from the gain count
    * - Loop filter
-     - R1 7.0 kΩ, C1 140 pF, C2 3.0 pF, R3 3.2 kΩ, C3 1.57 pF beside the varactors' 0.85 pF at tt
+     - R1 7.0 kΩ, C1 140 pF, C2 3.0 pF, R3 3.2 kΩ, C3 1.57 pF beside the varactors' 0.86 pF at tt
 
 Pins
 ----
@@ -307,163 +313,213 @@ The corners of sign-off are those of ``signoff/pll.limits.toml``.
 Results
 -------
 
-Every analog figure below comes from the whole sign-off run of commit e0baf9f in a clean clone with an empty HOME. It
-ran in ngspice on the drawn ``vco_core``, extracted by Magic for capacitance with its gate fingers merged, and every
-other block as its schematic. "Transistors, core extracted" marks such a run. "Model" marks the sampled loop model on
-parameters that the same bench measured in block runs at that corner. The run ended in SIGNOFF OPEN for ``pll`` and
-SIGNOFF PASS for ``vco_core``, with every fault caught. Each row is the specification's or the project's own
-(``signoff/pll.toml``), and an unmet row is open in ``signoff/pending`` with the reason given in the next table.
+Every analog figure below comes from the whole sign-off run of commit 7ee6f89 in a clean clone with an empty HOME. It
+ran in ngspice on the drawn ``vco_core``, extracted by Magic for capacitance with its gate fingers merged and the
+tracking slice held at its centre, and every other block as its schematic. "Transistors, core extracted" marks such
+a run. "Model" marks the sampled loop model on parameters that the same bench measured in block runs at that corner.
+The run ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for ``vco_core``, with every fault caught. Each row is the
+specification's or the project's own (``signoff/pll.toml``), and an unmet row is open in ``signoff/pending`` with the
+reason given in the next table. The stretch row of the phase noise is printed by the sign-off as a note, and its
+miss is listed there too.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt, e0baf9f
-     - ss, e0baf9f
-     - ff, e0baf9f
+     - tt, 7ee6f89
+     - ss, 7ee6f89
+     - ff, 7ee6f89
      - Bench
      - Source
      - Status
    * - Lowest band, lowest frequency (GHz)
      - at most 2.925
-     - 2.8252
-     - 2.7311
-     - 2.9232
+     - 2.7686
+     - 2.6783
+     - 2.8623
      - bank
      - transistors, core extracted
      - met
    * - Highest band, highest frequency (GHz)
      - at least 3.075
-     - 3.3763
-     - 3.2873
-     - 3.4622
+     - 3.2755
+     - 3.1916
+     - 3.3571
      - bank
      - transistors, core extracted
      - met
    * - Least overlap of adjacent bands (% of a step)
      - at least 20
-     - 79.1
-     - 42.2
-     - 109.2
+     - 74.4
+     - 39.4
+     - 104.1
      - bank
      - transistors, core extracted
      - met
    * - The same, in the sign-off of ``vco_core`` (% of a step)
      - at least 20
-     - 79.1
-     - 42.9
-     - 108.1
+     - 74.4
+     - 40.1
+     - 103.9
      - core
      - transistors, core extracted
      - met
    * - Largest voltage across an oscillator device (V)
      - at most 1.65
-     - 1.6203
-     - 1.4122
-     - 1.9072
+     - 1.5133
+     - 1.3922
+     - 1.8036
      - bank
+     - transistors, core extracted
+     - unmet at ff
+   * - Envelope settling after a band change (ns)
+     - at most 100
+     - 78.7
+     - 91.2
+     - 93.5
+     - bank
+     - transistors, core extracted
+     - met
+   * - Holds whose envelope never settles
+     - 0
+     - 0.0
+     - 0.0
+     - 3.0
+     - bank
+     - transistors, core extracted
+     - unmet at ff
+   * - Tracking curve's reach below f at vtrack's centre (MHz)
+     - at least 62
+     - 18.53
+     - 19.51
+     - 15.21
+     - bank
+     - transistors, core extracted
+     - unmet
+   * - Tracking curve's reach above f at vtrack's centre (MHz)
+     - at least 47
+     - 11.35
+     - 12.16
+     - 12.13
+     - bank
+     - transistors, core extracted
+     - unmet
+   * - Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz)
+     - at least 13
+     - 18.62
+     - 8.36
+     - 37.24
+     - amploop
+     - transistors, core extracted
+     - unmet at ss
+   * - Amplitude loop phase margin, worst of bands 0, 8 and 15 (degrees)
+     - at least 45
+     - 72.68
+     - 99.3
+     - 10.49
+     - amploop
      - transistors, core extracted
      - unmet at ff
    * - Cold-start lock time, band search included (µs)
      - at most 50
-     - 47.50
-     - 47.66
+     - 47.23
+     - 47.23
      - 47.23
      - model
      - model
      - met
    * - Closed-loop bandwidth, worst over the reach (MHz)
      - 1.4 to 2.6
-     - 1.102
-     - 0.578
-     - 0.789
+     - 1.02
+     - 0.5272
+     - 0.8293
      - model
      - model
      - unmet
    * - Closed-loop peaking, worst over the reach (dB)
      - at most 1.5
-     - 1.312
-     - 1.787
-     - 1.972
+     - 1.377
+     - 1.903
+     - 1.904
      - model
      - model
      - unmet at ss and ff
-   * - Integrated jitter, 10 kHz to 100 MHz, spread off (ps)
-     - at most 1.5
-     - 0.6705
-     - 0.8615
-     - 0.5124
+   * - Room between the reach and the ends of the band's curve (MHz)
+     - at least 0
+     - -19.05
+     - -24.54
+     - -16.17
      - model
-     - model, an estimate from device noise
-     - met
-   * - Integrated jitter, stretch (ps)
-     - at most 1.2
-     - 0.6705
-     - 0.8615
-     - 0.5124
+     - model
+     - unmet
+   * - Integrated jitter, 10 kHz to 100 MHz, spread off (ps)
+     - at most 1.5 (1.2 stretch)
+     - 0.6748
+     - 0.8464
+     - 0.4624
      - model
      - model, an estimate from device noise
      - met
    * - Spectral peak reduction in 100 kHz, spread on (dB)
      - at least 15
-     - 16.17
+     - 16.16
      - 16.19
-     - 16.14
+     - 16.17
      - model
      - model
      - met
    * - Reference spur at 125 MHz on 1.5 GHz (dBc)
      - at most -42
-     - -91.98
-     - -92.52
-     - -87.76
+     - -93.44
+     - -92.98
+     - -92.04
      - spur
      - pump and filter on transistors with the core's measured gain
      - met
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - at most -42
-     - -91.04
+     - -91.71
      -
      -
      - spur
      - as above
      - met
-   * - Largest phase error over the last 8 of 128 cycles, tt (ps)
-     - at most 50
-     - 11.4
-     -
-     -
-     - loop, settling run
-     - PFD, pump, filter and bias on transistors, oscillator and divider behavioural
-     - met
    * - Largest phase error over the last 8 of 128 cycles (ps)
      - at most 50
-     - 11.4
-     - 17.7
-     - 11.7
+     - 12.9
+     - 17.3
+     - 10.9
      - loop, settling run
-     - as above
+     - PFD, pump, filter and bias on transistors, oscillator and divider behavioural
      - met
    * - Phase error at the start of the closed loop (ps)
      - at least 100
      - 156.7
-     - 162.7
-     - 151.9
+     - 162.6
+     - 151.8
+     - loop, transistor run
+     - transistors, core extracted
+     - met
+   * - Move of the phase error toward zero in 10 cycles (ps)
+     - at least 0
+     - 76.1
+     - 62.1
+     - 54.9
      - loop, transistor run
      - transistors, core extracted
      - met
    * - Model against transistors on the phase step (% of the step)
      - at most 20
-     - 4.8
-     - 5.2
+     - 8.6
+     - 6.4
      - 2.2
      - loop, transistor run
      - both
      - met
    * - Supply power of the analog blocks in lock (mW)
      - at most 40, at tt
-     - 15.31
+     - 15.36
      -
      -
      - loop, transistor run
@@ -471,31 +527,31 @@ SIGNOFF PASS for ``vco_core``, with every fault caught. Each row is the specific
      - met
    * - Oscillator phase noise at 1 MHz from 3 GHz, stretch (dBc/Hz)
      - at most -114, at tt
-     - -119.43
+     - -113.62
      -
      -
      - vconoise
      - transistors, core extracted, an estimate from device noise
-     - met
+     - stretch missed
    * - Lock point inside the pump's window after -40 to 125 °C, each way (V)
      - at least 0
-     - -0.039 and 0.107
+     - 0.172 and 0.158
      -
      -
      - drift
      - transistors, core extracted
-     - unmet
-   * - Bandwidth calibrated at the other end of the temperature range (MHz)
+     - met
+   * - Bandwidth calibrated at the other end of the temperature range, each way (MHz)
      - 1.4 to 2.6
-     - 1.898
+     - 2.056 and 2.025
      -
      -
      - drift
      - model on transistor curves
      - met
-   * - Peaking calibrated at the other end of the temperature range (dB)
+   * - Peaking calibrated at the other end of the temperature range, each way (dB)
      - at most 1.5
-     - 0.95
+     - 0.85 and 0.89
      -
      -
      - drift
@@ -504,86 +560,94 @@ SIGNOFF PASS for ``vco_core``, with every fault caught. Each row is the specific
    * - Held vctrl drift during the band search (mV)
      - at most 17
      - 0.258
-     - 0.240
-     - 0.040
+     - 0.24
+     - 0.04
      - hold
      - transistors
      - met
-   * - Move of the phase error toward zero in 10 cycles (ps)
-     - at least 0
-     - 66.8
-     - 59.0
-     - 64.5
-     - loop, transistor run
-     - transistors, core extracted
-     - met
-   * - Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz)
-     - at least 13
-     - 23.07
-     - 9.84
-     - no figure
-     - amploop
-     - transistors, core extracted
-     - unmet at ss, no figure at ff
-   * - Amplitude loop phase margin, worst of bands 0, 8 and 15 (degrees)
-     - at least 45
-     - 27.41
-     - 91.71
-     - no figure
-     - amploop
-     - transistors, core extracted
-     - unmet at tt, no figure at ff
-   * - Envelope settling after a band change (ns)
-     - at most 100
-     - 78.5
-     - 86.9
-     - 147.3
-     - bank
-     - transistors, core extracted
-     - unmet at ff
-   * - Holds whose envelope never settles
-     - 0
-     - 0
-     - 0
-     - 17
-     - bank
-     - transistors, core extracted
-     - unmet at ff
    * - Divider periods of the wrong length, p switched every cycle
      - 0
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
      - mmd
      - transistors
      - met
    * - Divider periods of the wrong length, driven through ``vco_buf``
      - 0
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
      - divdrive
      - transistors
      - met
    * - PFD flag cases read wrong
      - 0
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
      - lockflag
      - transistors
      - met
-   * - Room between the reach and the ends of the band's curve (MHz)
-     - at least 0
-     - -16.64
-     - -21.64
-     - -14.38
-     - model
-     - model
-     - unmet
+   * - Fine counter states sampled wrong, 40 samples at a 3.6 GHz input
+     - 0
+     - 0.0
+     - 0.0
+     - 0.0
+     - fcount
+     - transistors
+     - met
+   * - Tracking integrator's unity frequency (kHz)
+     - 2.0 to 4.5
+     - 2.843
+     - 2.164
+     - 4.167
+     - track
+     - transistors
+     - met
+   * - Tracking integrator's offset, systematic and 3 sigma (mV)
+     - at most 20
+     - 8.884
+     - 12.662
+     - 8.236
+     - track
+     - transistors
+     - met
+   * - Tracking integrator's frozen leakage at 125 °C (% of its tail)
+     - at most 1
+     -
+     - 0.352
+     -
+     - track
+     - transistors
+     - met
+   * - Preset settling within 2 mV (µs)
+     - at most 0.3
+     - 0.1241
+     - 0.168
+     - 0.0958
+     - track
+     - transistors
+     - met
+   * - Lowest vtrack at full drive down (V)
+     - at least 0.1
+     - 0.1243
+     - 0.1189
+     - 0.1309
+     - track
+     - transistors
+     - met
+   * - Highest vtrack at full drive up (V)
+     - at most 1.1
+     - 1.0368
+     - 0.9808
+     - 1.0883
+     - track
+     - transistors
+     - met
 
-The release run of a4c7563 ended in SIGNOFF FAIL, since a release excuses no open row. Rows still open, with the
-reason that ``signoff/pending`` gives in full:
+No release run has been made since that of a4c7563, which ended in SIGNOFF FAIL, since a release excuses no open
+row. Rows still open, with the reason that ``signoff/pending`` gives in full:
 
 .. list-table::
    :header-rows: 1
@@ -591,25 +655,23 @@ reason that ``signoff/pending`` gives in full:
    * - Row
      - Reason
    * - Largest device voltage
-     - 1.907 V at ff between the core pair's gate and ground. Nine attempts on the schematic are recorded in the
-       design notes.
+     - 1.804 V at ff between the core pair's gate and ground, an overshoot at enable and band changes. Nine attempts
+       on the schematic are recorded in the design notes.
    * - Bandwidth, peaking, reach
      - The band's tuning curve is narrower than the reach that one calibration must hold and its slope falls toward
-       the ends, where the bandwidth falls. The layout's capacitance on the core's sources and gates dilutes the
-       varactors, so Kvco at the lock point fell against the schematic. The repair is a flatter and wider varactor
-       curve with finer bank steps.
-   * - Drift window
-     - Calibrated at -40 °C, band 10 locks at 0.939 V at 125 °C, 39 mV above the pump's window. Each half of the
-       window must tune 41 MHz for one calibration to hold the temperature range, and the extracted band tunes 31 to
-       32 MHz. Three attempts on the extracted netlist are recorded. The repair is the one above.
+       the ends, where the bandwidth falls. Two-path tuning is the repair. Its tracking slice, integrator, vmid and
+       fine counter are built, and the loop around them is not closed yet.
+   * - Tracking reach below and above
+     - The tracking slice is drawn at a quarter of the size that 62 MHz below and 47 MHz above need, and reaches
+       15.2 to 19.5 MHz below and 11.4 to 12.2 MHz above. Each full-size slice started too late at ss for the
+       amplitude loop's release, whose repair comes first.
    * - Amplitude loop crossover and margin
-     - Band 15 at ss crosses over at 9.84 MHz, since its bank loads the tank most and its envelope gain is the
-       least. Band 0 at tt rings with a margin of 27.41 degrees, since the detector and amplifier have more lag with
-       a carrier than the AC analysis sees at rest. At ff the closed run of band 0 holds a limit cycle, so the bench
-       stops with no figure. The repair retunes the detector and the centre tap.
-   * - Envelope settling and unsettled holds
-     - At ff the envelope of 17 holds of the bank run never settles, a ringing of the amplitude loop, and the
-       slowest settling takes 147.3 ns. Both wait on the repair of the amplitude loop.
+     - Band 15 at ss crosses over at 8.36 MHz, since its bank loads the tank most and its envelope gain is the least.
+       At ff the margin is 10.49 degrees, since the detector and amplifier have more lag with a carrier than the AC
+       analysis sees at rest. The repair is a gain that falls with the bank's setting or the corner.
+   * - Unsettled holds
+     - At ff the envelope of 3 holds of the bank run still rings at their end. It waits on the repair of the
+       amplitude loop.
 
 Figures printed by the same run with no row:
 
@@ -617,45 +679,56 @@ Figures printed by the same run with no row:
    :header-rows: 1
 
    * - Figure
-     - tt, e0baf9f
-     - ss, e0baf9f
-     - ff, e0baf9f
+     - tt, 7ee6f89
+     - ss, 7ee6f89
+     - ff, 7ee6f89
      - Bench
      - Source
    * - Band and pump code chosen by the calibration
-     - 9, 3
-     - 6, 3
-     - 13, 2
+     - 7, 3
+     - 4, 3
+     - 10, 2
      - model
      - transistors, core extracted
    * - Kvco at the lock point (MHz/V)
-     - 117.4
-     - 97.1
-     - 145.9
+     - 111.8
+     - 105.4
+     - 107.7
      - model
      - transistors, core extracted
+   * - Fine gain Kv1 at vmid and tracking gain Kv2 at vtrack's centre (MHz/V)
+     - 125.4, -54.4
+     - 114.6, -56.7
+     - 124.1, -51.6
+     - bank, tracking run
+     - transistors, core extracted
    * - Supply pushing at the lock point (MHz/V)
-     - 21.6
-     - 52.5
-     - -16.8
+     - 24.1
+     - 67.3
+     - 20.0
      - bank
      - transistors, core extracted
    * - Supply power of the analog blocks in lock (mW)
-     - 15.31
-     - 13.13
-     - 16.84
+     - 15.36
+     - 13.26
+     - 17.27
      - loop, transistor run
      - transistors, core extracted
    * - Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz)
-     - -0.05
-     - -0.01
-     - 0.10
+     - 0.01
+     - 0.06
+     - 0.13
      - loop, transistor run
      - transistors, core extracted
+   * - Tracking integrator's power, running and while a preset is held (µW)
+     - 20.3, 238.0
+     - 21.6, 197.8
+     - 21.0, 288.1
+     - track
+     - transistors
 
-The logic is judged once. Its bench ran in the same sign-off run. The flow bench ran in the release run of a4c7563
-(``signoff run signoff/pll.toml --release`` in a clean clone), since the sign-off of e0baf9f had no flow yet. That run
-reran every bench, and every analog figure above came out the same. It times the routed design at the kit's slow
+The logic is judged once. Its bench ran in the same sign-off run of 7ee6f89. The flow bench ran in the release run
+of a4c7563 (``signoff run signoff/pll.toml --release`` in a clean clone), and the logic has not changed since. It times the routed design at the kit's slow
 (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, p against the divider's window at ss and at
 ff, and each slack row takes the worse of the two.
 
@@ -671,13 +744,13 @@ ff, and each slack row takes the worse of the two.
    * - Failed cases of the logic's benches and reset test
      - 0
      - 0
-     - logic bench, e0baf9f
+     - logic bench, 7ee6f89
      - RTL on Icarus, loops closed around the model
      - met
    * - Cases run by the logic's benches
      - at least 6
-     - 29
-     - logic bench, e0baf9f
+     - 30
+     - logic bench, 7ee6f89
      - RTL on Icarus
      - met
    * - Setup slack after routing (ns)
@@ -711,6 +784,11 @@ extracted), and fed each block through a 0 V source of its own. It averages each
 cycles of the run. The run took 7.3 CPU minutes outside sign-off (``build/sim/datasheet-power-tt``). Its two supplies
 gave 6.428 and 8.884 mW, the figures that the whole run's own data gives over the same window, and its sum of
 15.312 mW equals the loop bench's 15.31 mW to the printed digit.
+
+The tracking slice, ``track`` and ``fcount`` came after that run and are not in the split below. In the whole run of
+7ee6f89 the loop bench reads 15.36 mW at tt with all three in place, ``track`` frozen and the counter off. Its own
+bench gives ``track`` 20.3 µW running at tt and 238 µW while a preset is held, and ``fcount`` draws 171 µW counting
+at 3.6 GHz and 0.1 µW off at tt.
 
 .. list-table::
    :header-rows: 1

@@ -2339,25 +2339,31 @@ reads gm and the tail from one DC sweep of vctrl, the offset from 20 mismatch sa
    * - Figure
      - tt
      - ss
+     - ff
    * - unity frequency (kHz)
      - 2.843
-     -
-   * - offset, 3 sigma (mV)
-     - 8.88
-     -
+     - 2.164
+     - 4.167
+   * - offset, worst systematic plus 3 sigma (mV)
+     - 8.884
+     - 12.662
+     - 8.236
    * - leakage at 125 C, share of the tail (%)
-     - 0.136
+     -
      - 0.352
+     -
    * - preset settling (us)
      - 0.124
      - 0.168
+     - 0.096
    * - clamps, low and high (V)
      - 0.124, 1.037
-     -
+     - 0.119, 0.981
+     - 0.131, 1.088
 
-These come from ``signoff sim`` of ``track`` in the working copies that built it. The whole run's figures at every
-corner are in the README's results. While ``hold`` is high the ladder draws 198 to 288 uW over the corners, for the
-40 or so reference cycles of a preset only.
+The figures come from the ``track`` bench in the whole run of 61f3154, with ``lf``'s vmid. The leakage row runs at ss
+only, where 125 C and the slow corner bound it. While ``hold`` is high the ladder draws 198 to 288 uW over the corners
+(whole run of 7ee6f89), for the 40 or so reference cycles of a preset only.
 
 Failures on the way, with cause and fix:
 
@@ -2370,7 +2376,9 @@ Failures on the way, with cause and fix:
 - An NMOS copy at 12 nA gave 27 % more current at 1 V than at 0.1 V even 40 um long. A follower lifts the mirror
   input's drain toward the middle of vtrack's range.
 - The first planted fault, the clamp reference's top resistor a tenth as long, was replaced by the bias copy's length
-  entered as 0.4 um, which ``track_unity`` catches.
+  entered as 0.4 um. ``track_unity`` caught it at three corners in 256 s after the specification (whole run of
+  61f3154). ``benches/track.py unity`` now catches it from the DC run alone at tt, 12.35 kHz against the plan's 1.5
+  to 6 kHz, in under half a minute.
 
 vmid
 ----
@@ -2405,3 +2413,109 @@ fC. 27 bugs planted on a copy of the tree each fail at least one test, and 17 of
 tests found the bank's vctrl charge 0.2 % short, because its window ended a rounding error before the run's last
 point, which is repaired. The cocotb cold start, band override and failed starts match the model's cycle exactly,
 and ``lock_on_the_256th_clean_cycle`` checks that ``locked`` rises on the 256th clean cycle after a flag.
+
+Whole run with the tracking slice
+---------------------------------
+
+The whole ``.ci/run`` of 61f3154 in a clean clone with an empty HOME took 4,312 s and 514 CPU minutes (user and
+system time of everything it started), and failed. The specification took 3,850 s, its faults 441 s after it, and
+the drawn core's sign-off 2,784 s beside it, behind the tests. ``ref_spur`` gave no figure at ss, where the spur
+bench stopped on a ripple that was not yet periodic, 3.736 uV between its last two periods against 5 % of its
+66.878 uV. Every other row printed, and what failed besides is in ``signoff/pending``.
+
+The ripple run starts the filter from its lock point and runs 8 reference cycles. At ss the mean of vctrl still
+moved 20 to 30 uV a cycle after them, the slower states of the filter settling from the preset. Hand reruns of that
+run's deck read 3.736 uV again with lf's vmid source taken out and with a diode on the bias's ib_track output, which
+the spur bench had left open, so neither new part moved it. 16 cycles read 1.50 uV and a ripple of 66.66 uV. The
+bench now runs the ripple again at the same lag for twice as many cycles, up to 32, until it is periodic. At ss it
+reads -92.98 dBc after one such rerun (``signoff sim`` of spur at ss on the working tree).
+
+The new benches cost about 70 CPU minutes, so that run took 12 minutes longer than the whole run of 730a86a. Its
+ngspice CPU minutes by bench, and those of the whole run of 7ee6f89 after the changes below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 61f3154
+     - 7ee6f89
+   * - ``bank``
+     - 137.2
+     - 119.6
+   * - ``loop``
+     - 112.5
+     - 82.3
+   * - ``core`` (drawn core's sign-off)
+     - 49.0
+     - 40.9
+   * - ``model``
+     - 42.9
+     - 34.6
+   * - ``spur``
+     - 29.2
+     - 24.0
+   * - ``amploop``
+     - 19.5
+     - 22.3
+   * - faults
+     - 19.2
+     - under 0.1
+   * - ``hold``
+     - 16.1
+     - 16.8
+   * - ``fcount``
+     - 15.8
+     - 5.8
+   * - ``drift``
+     - 14.3
+     - 14.8
+   * - ``mmd``
+     - 11.3
+     - 9.9
+   * - ``divdrive``
+     - 10.1
+     - 6.3
+   * - ``track``
+     - 9.7
+     - 6.9
+   * - ``vconoise``
+     - 5.7
+     - 5.3
+   * - ``lockflag``
+     - 2.6
+     - 1.8
+
+The machine was busy for 7.1 of its 8 cores on average, so the time follows the CPU. Four changes take CPU out.
+
+- The loop and model benches run the same band search, tuning, frozen-gain and pump decks at each corner. A bench
+  that asks for it now takes the result of a deck that another bench of the same tree has run or is running, when
+  the two decks and every file they include are the same but for comments, by a digest of their content with the
+  kit's models and ngspice itself. The second bench waits for the first's run rather than running it again. Each
+  loop bench saves about 9 CPU minutes, and its chain starts with its own prerun.
+- The pump fault reran the drift bench at tt, about 12 CPU minutes and most of the 441 s after the specification.
+  ``benches/pump_levels.py`` reads each code's current against 45 uA times (3 + code) from one operating point at
+  tt, within 10 %, in seconds. It reads 0.26 to 1.89 % on the schematic and -48.2 to -48.9 % with the fault.
+- The track fault reran the track bench at three corners, 7 CPU minutes. ``benches/track.py unity`` reads the unity
+  frequency from the DC run alone at tt against the plan's 1.5 to 6 kHz.
+- The fine counter is sampled near 272 MHz instead of 125 MHz, 6.618 div2 periods a sample, so its 40 samples take
+  less than half the run. At ss it reads no wrong state in 2.14 CPU minutes against 5.3 (``signoff sim`` of fcount
+  at ss on the working tree).
+
+The whole ``.ci/run`` of 7ee6f89 with these changes, in a clean clone with an empty HOME, passed in 3,356 s and 413.5
+CPU minutes, and ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for ``vco_core``. The specification took
+3,024 s and its four faults 54 s. The loop benches started 20.9 minutes in, 4 minutes earlier than before, and took
+their band search and pump runs from the model benches. The tests took 22.9 minutes beside the specification, and
+the drawn core's sign-off behind them took 1,969 s and ended the run. Runs that had less company took less CPU time
+each, so the bank, model and core benches also read lower. Every row reads as in the run of 61f3154 but ``ref_spur``
+at ss, which now has its figure, -92.98 dBc.
+
+The slice moved some figures of the run of 61f3154 against the whole run of 4d22174 before it. ``drift_window`` is
+met both ways at tt, 0.172 and 0.158 V inside the window, where the band locked 39 mV outside it, since both
+temperatures now choose band 7 and its lock point moves 0.27 V over -40 to 125 C. ``amplitude_settle`` reads 93.5 ns
+at ff against 147.3, and ``amplitude_steady`` 3 holds against 17. The amplitude loop's margin reads 72.68 degrees at
+tt against 27.41, and 10.49 at ff where band 0 held a limit cycle, while the crossover at ss fell from 9.84 to
+8.36 MHz. The stretch row of ``vco_phase_noise`` reads -113.62 dBc/Hz at tt against -119.4, its pair share -114.79
+with the ISF's gate rms at 0.576. R-36 found that figure set by how the ISF fit settles, so the slice's own noise is
+not read apart yet, and the row stays in ``signoff/pending`` as ``vco_phase_noise_stretch``. The slice's bias
+resistors and the vlo divider put their thermal noise on the varactor's terminals, which the full slice, four times
+the gain, would make larger.

@@ -594,9 +594,9 @@ loop and the logic's power, and are listed in ``signoff/pending`` where they hol
      - A 20 mV offset is 3 MHz at ff, the integrator ran unclamped to a rail out of lock, and a 0.4 kHz tracking
        needed 2 ms of settling.
      - minor
-     - ``track``'s offset is under 20 mV at 3 sigma from the kit's mismatch (8.88 mV at tt), it is frozen while
-       ``freeze`` is high and clamped at 0.11 and 0.855 of vdd, and its unity frequency is held within 2.0 to
-       4.5 kHz by ``track_unity`` (2.843 kHz at tt).
+     - ``track``'s offset with 3 sigma of the kit's mismatch is 8.24 to 12.66 mV over tt, ss and ff, it is frozen
+       while ``freeze`` is high and clamped at 0.11 and 0.855 of vdd (0.119 to 1.088 V reached), and its unity
+       frequency is 2.164 to 4.167 kHz, inside ``track_unity``'s 2.0 to 4.5 kHz (whole run of 61f3154).
      - ``track_offset``, ``track_clamp_low``, ``track_clamp_high`` and ``track_unity`` at tt, ss and ff; the lost
        reference case with the logic, *open*
    * - R-47

@@ -1,6 +1,7 @@
 """What a bench knows about its corner, and how it runs a deck there."""
 
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -11,6 +12,17 @@ ROOT = Path(__file__).resolve().parents[2]
 
 class BenchError(Exception):
     pass
+
+
+def echoed_once(log, key):
+    """The number of the one line 'KEY value' that a deck echoed into its log."""
+    found = re.findall(rf"(?m)^{re.escape(key)}\s+(\S+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} '{key}' lines in the log, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"'{key} {found[0]}' is not a number") from None
 
 
 class Context:

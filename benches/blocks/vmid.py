@@ -1,9 +1,8 @@
 """vmid of the filter alone at the bench's corner, from one operating point."""
 
-import re
 from dataclasses import dataclass
 
-from benches.blocks.context import BenchError
+from benches.blocks.context import BenchError, echoed_once
 
 # track's input pair, its gate the only load on vmid; the channel at vss gives the largest gate leakage
 LOAD = "xtrack_input 0 vmid 0 0 sg13_lv_nmos w=4u l=4u ng=1"
@@ -43,21 +42,11 @@ echo RUN DONE
 """
 
 
-def value(log, key):
-    found = re.findall(rf"(?m)^{key}\s+(\S+)\s*$", log)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} '{key}' lines in the operating point's log, not one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"'{key} {found[0]}' is not a number") from None
-
-
 def parse(log, vdd):
     """vmid and the current drawn from vdd; a level outside the rails or a current of the wrong sign fails."""
-    volts = value(log, "VMID")
+    volts = echoed_once(log, "VMID")
     # the source's current flows from its + node through it, so the filter's draw is its negative
-    supply = -value(log, "IDD")
+    supply = -echoed_once(log, "IDD")
     if not 0.0 < volts < vdd:
         raise BenchError(f"vmid of {volts:.4f} V lies outside the rails of {vdd:.3f} V")
     if not supply > 0.0:

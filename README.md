@@ -8,13 +8,18 @@ clock, with an optional 0.5 % triangular down-spread from a MASH 1-1-1 modulator
 The oscillator uses coils as the current sources of its PMOS pair and a MOS varactor as one of the two feedback
 capacitors of each half, so the swing at the gates exceeds the supply. Its amplitude loop is a linear loop: a peak
 detector against a replica drives a transconductance amplifier into the centre tap of the tank coil, whose 14 pF is
-the dominant pole. Read in bands 0, 8 and 15 on the drawn core, the loop crosses over at 13 MHz or more at tt, near
-ten times the PLL's crossover, so the PLL sees the oscillator's settled gain, but band 15 at ss crosses over at
-9.8 MHz. The pair is held off until enable and released by a slow ramp, and the bank's switch gates turn over some
+the dominant pole. Read in bands 0, 8 and 15 on the drawn core, the loop crosses over at 18.6 MHz at tt, near
+fourteen times the PLL's crossover, so the PLL sees the oscillator's settled gain, but band 15 at ss crosses over at
+8.4 MHz. The pair is held off until enable and released by a slow ramp, and the bank's switch gates turn over some
 50 ns to soften a band change. The loop's margin, read from the ringing of its closed run as well as with the loop
-broken, is short of 45 degrees in the fastest band at tt, and at ff the loop of band 0 holds a limit cycle. At ff
-the envelope also settles too slowly after a band change, and the swing exceeds the rating. All of these are listed
-in `signoff/pending`.
+broken, is 72.7 degrees at tt and 10.5 degrees at ff. At ff three holds of the bank run still ring at their end, and
+the swing exceeds the rating. These are listed in `signoff/pending`.
+
+Two-path tuning is built in part. A tracking slice between the gates, its varactor on `vtrack`, a slow
+gm-C integrator `track` that drives vtrack from vctrl against `vmid`, vmid from a replica of the fine varactor in `lf`,
+and a fine counter `fcount` on div2's output are on transistors. The logic does not drive them yet, so vtrack is held
+at its centre tap and the loop tunes on vctrl alone. The slice is drawn at a quarter of the size its reach needs,
+since the full slice starts too late at ss for the amplitude loop's release.
 
 The band search aims at the ratio of 24 with spread off, and the down-spread then runs the lock point up to 0.5 %
 below it without a new search. Each count waits 32 reference cycles after its band changes. When no trial bit is kept,
@@ -39,6 +44,10 @@ set and vctrl released. Its rules, crossings and timeline are in `doc/control_lo
                 └─► pll_ctrl ────┴─────┴───────────┴─────────┴───────────────────┘
                     startup_seq, band_search, gain_cal, lock_detect, pll_regs, spread_tri, mash111
                     en ─► bias_cgm, cp, vco   APB3, rst_n ◄─►   ─► locked, cal_done, cal_fail
+
+ lf ─vctrl, vmid─► track ─vtrack─► vco          div2 ─q─► fcount ─fine0..3─►
+                     ▲ hold, freeze, preset0..3               ▲ count
+                     (tied in the benches until pll_ctrl drives them)
 ```
 
 | Register | Address | Bits | Field | Reset |
@@ -60,73 +69,77 @@ changes nothing.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 4d22174 in a clean clone with an empty HOME on an 8-core
+The figures below come from one whole `.ci/run` of commit 7ee6f89 in a clean clone with an empty HOME on an 8-core
 machine, in ngspice, on the drawn `vco_core` extracted by Magic with its fingers merged and every other block as its
-schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). It
-ended in SIGNOFF OPEN for `pll` and SIGNOFF PASS for `vco_core`, with every fault caught, in 69 minutes. The whole run
-of 97b0eea, with the schedule and the pump fault of the design notes' last section, gave the same figures but the worst
-spur sample (-91.04 dBc), ended the same way and took 55 minutes, 46.5 for the specification and 8 for the faults. The source column says whether a figure comes from the transistors, from the loop model on parameters that the
-same bench measured at that corner, or from the RTL. Against the schematic (whole run of 2ea0789) the bands rose by
-about 60 MHz and Kvco at the lock point fell by a fifth at tt and a third at ss, so the drift window is now unmet, and
-at ff the amplitude loop of band 0 holds a limit cycle, where `amploop` gives no figure.
+schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). The
+tracking slice is in the core with vtrack held at its centre. The run ended in SIGNOFF OPEN for `pll` and SIGNOFF
+PASS for `vco_core`, with every fault caught, in 56 minutes and 413.5 CPU minutes. The source column says whether a figure comes from the
+transistors, from the loop model on parameters that the same bench measured at that corner, or from the RTL. Against
+the core before the slice (whole run of 4d22174) the drift window is now met both ways, the envelope settles within
+100 ns at ff, and the amplitude loop's margin at tt rose from 27.4 to 72.7 degrees.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.825 | 2.731 | 2.923 | bank | transistors | met |
-| Highest band, highest frequency (GHz) | at least 3.075 | 3.376 | 3.287 | 3.462 | bank | transistors | met |
-| Least overlap of adjacent bands (%) | at least 20 | 79.1 | 42.2 | 109.2 | bank | transistors | met |
-| Largest voltage across an oscillator device (V) | at most 1.65 | 1.620 | 1.412 | 1.907 | bank | transistors | unmet at ff, pending |
-| Envelope settling after a band change (ns) | at most 100 | 78.5 | 86.9 | 147.3 | bank | transistors | unmet at ff, pending |
-| Holds whose envelope never settles | 0 | 0 | 0 | 17 | bank | transistors | unmet at ff, pending |
-| Supply pushing at the lock point (MHz/V) | printed | 21.6 | 52.5 | -16.8 | bank | transistors | |
-| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | 0.08 | 0.22 | 0.02 | bank | transistors | |
-| Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz) | at least 13 | 23.07 | 9.84 | no figure | amploop | transistors | unmet at ss (band 15) and ff, pending |
-| Amplitude loop phase margin, lesser of the broken loop and the closed run's ringing, worst of bands 0, 8 and 15 (degrees) | at least 45 | 27.41 | 91.71 | no figure | amploop | transistors | unmet at tt (band 0) and ff, pending |
-| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.50 | 47.66 | 47.23 | model | model, on the logic's timeline | met |
-| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.10 | 0.58 | 0.79 | model | model | unmet, pending |
-| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.31 | 1.79 | 1.97 | model | model | unmet at ss and ff, pending |
-| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -16.64 | -21.64 | -14.38 | model | model | unmet, pending |
-| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.67 | 0.86 | 0.51 | model | model, an estimate | met |
-| Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.17 | 16.19 | 16.14 | model | model | met |
-| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -91.98 | -92.52 | -87.76 | spur | transistors with the measured gain | met |
-| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -90.95 (-91.04 in 97b0eea) | | | spur | transistors | met |
-| Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | -0.05 | -0.01 | 0.10 | loop, transistor run | transistors | |
-| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.7 | 151.9 | loop, transistor run | transistors | met |
-| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 11.4 | 17.7 | 11.7 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
-| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 66.8 | 59.0 | 64.5 | loop, transistor run | transistors | met |
-| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 4.8 | 5.2 | 2.2 | loop, transistor run | both | met |
-| Power of the analog blocks in lock (mW) | at most 40 at tt | 15.31 | | | loop, transistor run | transistors | met |
-| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | -0.039 | | | drift | transistors | unmet, pending |
-| Bandwidth at the other end of the temperature range (MHz) | 1.4 to 2.6 | 1.90 | | | drift | model on transistor curves | met, one way only |
-| Peaking at the other end of the temperature range (dB) | at most 1.5 | 0.95 | | | drift | model on transistor curves | met, one way only |
-| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -119.4 | | | vconoise | transistors, an estimate | stretch, met |
+| Lowest band, lowest frequency (GHz) | at most 2.925 | 2.769 | 2.678 | 2.862 | bank | transistors | met |
+| Highest band, highest frequency (GHz) | at least 3.075 | 3.276 | 3.192 | 3.357 | bank | transistors | met |
+| Least overlap of adjacent bands (%) | at least 20 | 74.4 | 39.4 | 104.1 | bank | transistors | met |
+| Largest voltage across an oscillator device (V) | at most 1.65 | 1.513 | 1.392 | 1.804 | bank | transistors | unmet at ff, pending |
+| Envelope settling after a band change (ns) | at most 100 | 78.7 | 91.2 | 93.5 | bank | transistors | met |
+| Holds whose envelope never settles | 0 | 0 | 0 | 3 | bank | transistors | unmet at ff, pending |
+| Supply pushing at the lock point (MHz/V) | printed | 24.1 | 67.3 | 20.0 | bank | transistors | |
+| Lock run on the divider cells, at the sweeps' lock point, from 3.0 GHz (MHz) | printed | -0.30 | -0.78 | 0.07 | bank | transistors | |
+| Tracking curve's reach below f at vtrack's centre (MHz) | at least 62 | 18.53 | 19.51 | 15.21 | bank, tracking run | transistors | unmet, slice at a quarter size, pending |
+| Tracking curve's reach above f at vtrack's centre (MHz) | at least 47 | 11.35 | 12.16 | 12.13 | bank, tracking run | transistors | unmet, pending |
+| Fine gain Kv1 at vmid and tracking gain Kv2 at vtrack's centre (MHz/V) | printed | 125.4, -54.4 | 114.6, -56.7 | 124.1, -51.6 | bank, tracking run | transistors | |
+| Amplitude loop crossover, worst of bands 0, 8 and 15 (MHz) | at least 13 | 18.62 | 8.36 | 37.24 | amploop | transistors | unmet at ss (band 15), pending |
+| Amplitude loop phase margin, lesser of the broken loop and the closed run's ringing, worst of bands 0, 8 and 15 (degrees) | at least 45 | 72.68 | 99.3 | 10.49 | amploop | transistors | unmet at ff, pending |
+| Cold-start lock time, band search and gain count included (µs) | at most 50 | 47.23 | 47.23 | 47.23 | model | model, on the logic's timeline | met |
+| Closed-loop bandwidth, worst over the reach (MHz) | 1.4 to 2.6 | 1.02 | 0.53 | 0.83 | model | model | unmet, pending |
+| Closed-loop peaking, worst over the reach (dB) | at most 1.5 | 1.38 | 1.90 | 1.90 | model | model | unmet at ss and ff, pending |
+| Room between the reach and the ends of the band's curve (MHz) | at least 0 | -19.05 | -24.54 | -16.17 | model | model | unmet, pending |
+| Integrated jitter, 10 kHz to 100 MHz, spread off (ps) | at most 1.5 (1.2 stretch) | 0.67 | 0.85 | 0.46 | model | model, an estimate | met |
+| Spectral peak reduction, 100 kHz Gaussian (dB) | at least 15 | 16.16 | 16.19 | 16.17 | model | model | met |
+| Reference spur at 125 MHz on 1.5 GHz (dBc) | at most -42 | -93.44 | -92.98 | -92.04 | spur | transistors with the measured gain | met |
+| Reference spur, worst of 10 mismatch samples at tt (dBc) | at most -42 | -91.71 | | | spur | transistors | met |
+| Oscillator frequency at the start of the closed loop, against 3.0 GHz (MHz) | printed | 0.01 | 0.06 | 0.13 | loop, transistor run | transistors | |
+| Phase error at the start of the closed loop (ps) | at least 100 | 156.7 | 162.6 | 151.8 | loop, transistor run | transistors | met |
+| Largest phase error, last 8 of 128 reference cycles (ps) | at most 50 | 12.9 | 17.3 | 10.9 | loop, settling run | PFD, pump and filter on transistors, oscillator and divider behavioural | met |
+| Move of the phase error toward zero in 10 cycles (ps) | at least 0 | 76.1 | 62.1 | 54.9 | loop, transistor run | transistors | met |
+| Model against transistors on the phase step, 10 cycles (% of the step) | at most 20 | 8.6 | 6.4 | 2.2 | loop, transistor run | both | met |
+| Power of the analog blocks in lock (mW) | at most 40 at tt | 15.36 | | | loop, transistor run | transistors | met |
+| Lock point inside the pump's window after -40 to 125 °C, both ways (V) | at least 0 | 0.158 | | | drift | transistors | met |
+| Bandwidth at the other end of the temperature range, both ways (MHz) | 1.4 to 2.6 | 2.03 to 2.06 | | | drift | model on transistor curves | met |
+| Peaking at the other end of the temperature range, both ways (dB) | at most 1.5 | 0.89 | | | drift | model on transistor curves | met |
+| Oscillator phase noise at 1 MHz from 3 GHz (dBc/Hz) | at most -114, stretch | -113.62 | | | vconoise | transistors, an estimate | stretch, missed (R-36), pending |
 | Held vctrl drift during the band search (mV) | at most 17 | 0.26 | 0.24 | 0.04 | hold | transistors | met |
 | PFD flag cases read wrong | 0 | 0 | 0 | 0 | lockflag | transistors | met |
 | Divider periods of the wrong length, p switched every cycle | 0 | 0 | 0 | 0 | mmd | transistors | met |
 | Divider periods of the wrong length, driven through vco_buf from 0.8 of the least settled swing | 0 | 0 | 0 | 0 | divdrive | transistors | met |
+| Fine counter states sampled wrong, 40 samples at a 3.6 GHz input | 0 | 0 | 0 | 0 | fcount | transistors | met |
+| Tracking integrator's unity frequency (kHz) | 2.0 to 4.5 | 2.843 | 2.164 | 4.167 | track | transistors | met |
+| Tracking integrator's offset, systematic and 3 sigma of 20 samples (mV) | at most 20 | 8.88 | 12.66 | 8.24 | track | transistors | met |
+| Tracking integrator's frozen leakage at 125 °C (% of its tail) | at most 1 | | 0.352 | | track | transistors | met |
+| Preset settling within 2 mV (µs) | at most 0.3 | 0.124 | 0.168 | 0.096 | track | transistors | met |
+| Clamps, lowest and highest vtrack at full drive (V) | 0.1 to 1.1 | 0.124, 1.037 | 0.119, 0.981 | 0.131, 1.088 | track | transistors | met |
 | Failed cases of the logic's benches and reset test | 0 | 0 | | | logic | RTL on Icarus, loops closed around the model | met |
-| Cases run by the logic's benches | at least 6 | 29 | | | logic | RTL on Icarus | met |
+| Cases run by the logic's benches | at least 6 | 30 | | | logic | RTL on Icarus | met |
 | Setup slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.713 | | | flow, release run of a4c7563 | routed netlist in OpenSTA, 5 % derate | met |
 | Hold slack after routing, worse of the slow and fast corners (ns) | at least 0 | 0.053 | | | flow, release run of a4c7563 | routed netlist in OpenSTA, 5 % derate | met |
 | Detailed-routing violations | 0 | 0 | | | flow, release run of a4c7563 | router | met |
 
-The flow rows come from `signoff run signoff/pll.toml --release` of a4c7563 in a clean clone with an empty HOME,
-which reran every bench of the table. Its analog figures equal those of the whole run of e0baf9f, and the table's
-figures above are the same but the spur sample named. The flow times the routed logic at the kit's slow (1.08 V,
-125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, and p against the divider's window at ss and at
-ff. Setup slack is 0.713 and 1.362 ns, where p3 to the divider binds, and hold slack 0.197 and 0.053 ns.
+The flow rows come from `signoff run signoff/pll.toml --release` of a4c7563 in a clean clone with an empty HOME.
+The flow has not changed since. It times the routed logic at the kit's slow (1.08 V, 125 °C) and fast (1.32 V,
+-40 °C) Liberty corners with a 5 % derate, and p against the divider's window at ss and at ff. Setup slack is 0.713
+and 1.362 ns, where p3 to the divider binds, and hold slack 0.197 and 0.053 ns.
 
-**Release.** That release run ended in `SIGNOFF FAIL pll (not signed off)`. Its spec check passed 25 of 34 items,
-and the nine that failed are the open rows of `signoff/pending`, which a release does not excuse: `device_stress`,
-`amplitude_settle`, `amplitude_steady`, `amplitude_crossover` and `amplitude_margin` (R-15), and `bandwidth`,
-`peaking`, `reach_margin` and `drift_window` (R-14). Its faults check caught all three planted faults. It took 61
-minutes on this machine, 52.8 for the specification and 8.1 for the faults, with a by-hand amplitude-loop run on two
-of the eight cores for most of it. The IP is therefore not released.
+**Release.** That release run ended in `SIGNOFF FAIL pll (not signed off)`, since a release excuses no open row, and
+no release run has been made since. The rows open now are those of `signoff/pending`. The IP is therefore not
+released.
 
-The drift bench prints its bandwidth and peaking only where the lock point lies inside the window, so only for the
-calibration at 125 °C run at -40 °C. Calibrated at -40 °C the band locks 39 mV above the window at 125 °C. Each half of
-the window must tune about 41 MHz for one calibration to hold the whole temperature range, and the extracted band
-tunes 31 to 32 MHz. The row is open with R-14 (`signoff/pending`).
+The drift bench calibrates at -40 °C and runs at 125 °C, and the other way round, with vtrack held at its centre.
+With the tracking slice in the core both temperatures choose band 7, whose lock point moves 0.27 V between them, and
+both ways lock 0.16 to 0.17 V inside the pump's window. Before the slice a band locked 39 mV outside it (whole run of
+4d22174). The tracking path's share of the drift comes with its closed loop.
 
 The search aims at the ratio of 24 with spread off. Aimed at the spread's centre it kept a band one step slower
 calibrated at -40 °C, whose lock point at 125 °C lay 26 mV above the pump's window (whole run of c09d0f2). The reach
@@ -162,12 +175,13 @@ drift bench's one lock point inside the window gives 1.90 MHz.
 ![Output phase noise by source at ss, the corner with the most jitter](doc/plots/phase_noise.png)
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots come from the run folders of the whole run of 4d22174 on the extracted core (`make plots RUNS=...`): `benches/plot_model.py` on
-the `model` bench's folders at tt, ss and ff (the model on the parameters that each measured), `benches/plot_lock.py`
-on the `loop` bench's folder at tt (both runs, each with the model started as it was), `benches/plot_tuning.py` on
-the `bank` bench's folder at tt, and `benches/plot_layout.py` on the GDS that `make layout` draws. The phase noise by
-source comes from `benches/jitter_budget.py` on the `model` bench's folders of the whole run of e0baf9f, drawn at the
-corner with the most jitter. That script also prints the jitter budget of `doc/jitter_budget.rst`.
+The plots come from the run folders of the whole run of 7ee6f89 on the extracted core (`make plots RUNS=...`):
+`benches/plot_model.py` on the `model` bench's folders at tt, ss and ff (the model on the parameters that each
+measured), `benches/plot_lock.py` on the `loop` bench's folder at tt (both runs, each with the model started as it
+was), `benches/plot_tuning.py` on the `bank` bench's folder at tt (the bands against vctrl, and the tracking curve
+against vtrack with the reach rows' limits), `benches/jitter_budget.py` on the `model` bench's folders, drawn at the
+corner with the most jitter, and `benches/plot_layout.py` on the GDS that `make layout` draws. The jitter budget of
+`doc/jitter_budget.rst`, which the same script prints, is still that of the whole run of e0baf9f.
 
 ## Blocks
 
@@ -211,7 +225,7 @@ output.
 `vco_core.area_um2` 42273. `make layout` draws it, extracts it with `signoff extract` and merges Magic's gate fingers
 into ng (`layout/merge_fingers.py`), and both configurations simulate that netlist. `signoff run
 signoff/vco_core.toml` checks DRC and LVS, extracts the capacitance, runs the `core` bench at tt, ss and ff (least
-overlap 79.1, 42.9 and 108.1 %) and plants one layout fault, which LVS catches. The results table above is on that
+overlap 74.4, 40.1 and 103.9 %) and plants one layout fault, which LVS catches. The results table above is on that
 netlist. The design notes give the shift of each figure from the schematic and the failures of the first whole run on it.
 
 ## Sign-off and tests
@@ -228,7 +242,10 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, these two commands
 | `make signoff` | draws and extracts the core (`make layout`), runs `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`, whole, at tt, ss and ff, then prints `signoff/pending` |
 
 `make weights` reads the capacitance that each band bit adds at 3 GHz in one AC run of `vco_core` at tt, and fails
-unless each bit adds 1.6 to 2.4 times the bit below. `make test` runs it, and it catches the planted bank fault.
+unless each bit adds 1.6 to 2.4 times the bit below. `make pump_levels` reads each pump code's current at tt and fails
+unless it lies within 10 % of 45 µA times (3 + code), and `python3 benches/track.py unity` reads the tracking
+integrator's unity frequency at tt against the plan's 1.5 to 6 kHz. `make test` runs all three, and they catch the
+planted bank, pump and track faults in seconds.
 `make bank`, `make loop`, `make model` and `make spur` run one bench at tt while designing, and `make plots` redraws
 the plots from the folders of a whole run. `make logic` runs the logic bench alone, and
 `make corners RUNS=... RUN_NAME=...` saves the model bench's corners of a whole run for it in `tests/cases/corners`. `make crossings` runs each block's shortest bench at the four crossings of
