@@ -2254,10 +2254,12 @@ committed.
      - 8.6 % lower
      - within the piece's 3 %
 
-``pre_layout=1`` holds more of the real coupling, and with ``pre_layout=0`` the extracted bands lie about 55 MHz
-above the schematic's, which this explains. The merge was built for ``pre_layout=1`` and tested with it. It was then
-set back to 0 in the committed netlist. With 1, band 0 at 0.9 V at ss reads 3.0526 GHz against ``bank_high``'s
-3.075 GHz before any slice, and the re-centred tank of the slice's third attempt (below) starts too late at ss. So
+``pre_layout=1`` holds more of the real coupling. With ``pre_layout=0`` the overlap that the card drops outweighs
+the wiring capacitance that the extraction adds, so the extracted bands lie about 55 MHz above the schematic's, which
+this explains. With 1 both are there, and the bands fall below the schematic's. The merge was built for
+``pre_layout=1`` and tested with it. It was then set back to 0 in the committed netlist. With 1, band 0 at 0.9 V at
+ss reads 3.0526 GHz against ``bank_high``'s 3.075 GHz before any slice, and the re-centred tank of the slice's third
+attempt (below) starts too late at ss. So
 ``pre_layout=1`` waits for the start-up repair and stays open as ``extraction_pre_layout`` in ``signoff/pending``.
 ``tests/test_merge_fingers.py`` checks the value that the merge writes.
 
@@ -2310,8 +2312,8 @@ the tracking reach or came near it, and each cost start-up or the bands.
      - short of the reach below, run at ff only
    * - committed
      - 0.08 pF and 33 um (16 fingers of 0.3 um channel) a side, tank as before
-     - f_high 3.1916 GHz and band 15 settled in 246.9 ns at ss, f_low 2.8624 GHz at ff; the reach is short
-       (``tracking_reach_below`` and ``tracking_reach_above``)
+     - f_high 3.1916 GHz and band 15 settled in 246.9 ns at ss, f_low 2.8624 GHz at ff, and a reach of 15.2 to
+       19.5 MHz below and 11.4 to 12.2 MHz above (whole run of 7ee6f89)
      - a quarter of the size that the reach needs
 
 Each attempt ran in a copy of the tree on the extracted core, by the bank bench or by its band ends alone (``bank.py
@@ -2322,7 +2324,9 @@ comes with the amplitude loop, and with it the full slice of attempt 3 and ``pre
 the 0.75 to 1.33 for which ``track_unity``'s window keeps the tracking loop's fT within 1.5 to 6 kHz.
 
 The slice's vlo divider sits on the oscillator's supply. With the long channel of attempt 1 it raised the pushing
-from 21 to 93 MHz/V. The committed slice's pushing was not measured apart from the whole run's rows.
+from 21 to 93 MHz/V. With the committed slice the bank bench reads 24.1, 67.3 and 20.0 MHz/V at the lock point at
+tt, ss and ff (whole run of 7ee6f89), against 21.6, 52.5 and -16.8 before the slice (whole run of 4d22174). The
+slice's own drift over temperature was not measured apart from the tank's.
 
 Tracking integrator
 -------------------
@@ -2507,7 +2511,9 @@ CPU minutes, and ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for ``vco_co
 their band search and pump runs from the model benches. The tests took 22.9 minutes beside the specification, and
 the drawn core's sign-off behind them took 1,969 s and ended the run. Runs that had less company took less CPU time
 each, so the bank, model and core benches also read lower. Every row reads as in the run of 61f3154 but ``ref_spur``
-at ss, which now has its figure, -92.98 dBc.
+at ss, which now has its figure, -92.98 dBc. The whole run of 3073a3c, which changed only documents, plots and two
+benches' log readers, passed in 3,211 s and 400.7 CPU minutes with the same figures in every row (specification
+2,926 s, faults 58 s, drawn core's sign-off 1,211 s behind 33.1 minutes of tests).
 
 The slice moved some figures of the run of 61f3154 against the whole run of 4d22174 before it. ``drift_window`` is
 met both ways at tt, 0.172 and 0.158 V inside the window, where the band locked 39 mV outside it, since both
