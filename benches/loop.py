@@ -587,8 +587,6 @@ def main():
     mode = sys.argv[1]
     # the longest chain of runs of the sign-off
     ngspice.QUEUE_CLASS = 0
-    # the loop and model benches run the same search, tuning and pump decks at a corner
-    ngspice.SHARE = True
     try:
         context = Context()
         figures = run_model(context) if mode == "model" else run_loop(context)

@@ -8,7 +8,6 @@ A bench that only fills the cores that others leave idle sets it to 2.
 """
 
 import fcntl
-import hashlib
 import os
 import re
 import shutil
@@ -16,7 +15,6 @@ import subprocess
 import threading
 import time
 from contextlib import contextmanager
-from functools import lru_cache
 from pathlib import Path
 
 PROBLEM = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|aborted|timestep too small|singular matrix|"
@@ -28,14 +26,6 @@ DONE = "RUN DONE"
 SLOTS = Path(__file__).resolve().parent.parent / "build" / "ngspice_slots"
 POLL = 0.1
 QUEUE_CLASS = 1
-# A bench that sets SHARE takes the result of a deck that another bench of the same tree has run or is running,
-# when the two decks and every file they include are the same but for comments (the loop and model benches run
-# the same oscillator and pump decks at each corner).
-SHARED = SLOTS.parent / "ngspice_shared"
-SHARE = False
-# .include FILE, or .lib FILE SECTION; a .lib line with one word opens a section of a library
-INCLUDE = re.compile(r"(?i)^\s*\.(?:include|inc\s|lib\s+(?=\S+\s+\S))\s*(\"[^\"]+\"|'[^']+'|\S+)(.*)$")
-OUTPUT = re.compile(r"(?im)^\s*(?:wrdata|write)\s+(\S+)")
 
 
 class SimulationError(Exception):
@@ -91,100 +81,6 @@ def slot(folder=None, count=None, queue_class=None):
             handle.close()
 
 
-def _text_digest(text, folder, seen):
-    """Digest of SPICE text without its comments, each include replaced by its own file's digest, or None when an
-    included file cannot be found."""
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            name = match[1].strip("\"'")
-            path = Path(name) if os.path.isabs(name) else folder / name
-            inner = _file_digest(path.resolve(), seen)
-            if inner is None:
-                return None
-            line = f".include {inner} {match[2].strip()}"
-        digest.update(line.strip().encode() + b"\n")
-    return digest.hexdigest()
-
-
-def _file_digest(path, seen):
-    if path in seen:
-        return seen[path]
-    if not path.is_file():
-        return None
-    seen[path] = "loop"
-    seen[path] = _text_digest(path.read_text(errors="replace"), path.parent, seen)
-    return seen[path]
-
-
-@lru_cache(maxsize=1)
-def _tool_digest():
-    """The ngspice program, the kit's .spiceinit and its compiled models, by content."""
-    digest = hashlib.sha256()
-    paths = [Path(shutil.which("ngspice")), kit_paths()["spiceinit"]]
-    paths += sorted((kit_paths()["spiceinit"].parent / "osdi").glob("*.osdi"))
-    for path in paths:
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def deck_digest(folder, deck):
-    """Digest of everything a run of the deck in folder depends on, or None when it cannot be taken."""
-    body = _text_digest(deck, Path(folder), {})
-    if body is None:
-        return None
-    return hashlib.sha256(f"{body} {_tool_digest()}".encode()).hexdigest()
-
-
-def outputs(deck):
-    """Files that the deck's control block writes, or None when one is not a plain name in the folder."""
-    names = [name.strip("\"'") for name in OUTPUT.findall(deck)]
-    if any("/" in name or "{" in name or "$" in name for name in names):
-        return None
-    return names
-
-
-@contextmanager
-def shared_result(folder, name, deck):
-    """Yields a function that stores a finished run, or a stored result (log text) to use in its place.
-
-    Another run of the same digest holds the digest's lock until it has stored its result or failed, so a second
-    bench waits for it rather than running the deck again.
-    """
-    digest = deck_digest(folder, deck) if SHARE else None
-    files = outputs(deck) if digest else None
-    if digest is None or files is None:
-        yield None, None
-        return
-    SHARED.mkdir(parents=True, exist_ok=True)
-    stored = SHARED / digest
-    with open(SHARED / f"{digest}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (stored / "done").exists():
-            for output in files:
-                shutil.copy(stored / output, Path(folder) / output)
-            yield None, (stored / "log").read_text(errors="replace")
-            return
-
-        def store(log_text):
-            partial = SHARED / f"{digest}.partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            partial.mkdir()
-            for output in files:
-                if not (Path(folder) / output).exists():
-                    return
-                shutil.copy(Path(folder) / output, partial / output)
-            (partial / "log").write_text(log_text)
-            (partial / "done").write_text(f"{name} in {folder}\n")
-            shutil.rmtree(stored, ignore_errors=True)
-            partial.rename(stored)
-
-        yield store, None
-
-
 def kit_paths():
     root = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     return {"stdcells": root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
@@ -208,32 +104,24 @@ def run(folder, name, deck):
         shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    with shared_result(folder, name, deck) as (store, text):
-        if text is not None:
-            log.write_text(text)
-            with open(folder / "cpu.txt", "a") as table:
-                table.write(f"{name} 0.00 shared\n")
-            return text, 0.0
-        # CPU time of this ngspice alone, since a bench may run several at once
-        with slot(), open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        minutes = usage.ru_utime / 60
-        with open(folder / "cpu.txt", "a") as table:
-            table.write(f"{name} {minutes:.2f}\n")
-        text = log.read_text(errors="replace")
-        if process.returncode != 0:
-            raise SimulationError(f"ngspice exited with {process.returncode} on {name}.sp, see {log}")
-        problem = PROBLEM.search(text)
-        if problem:
-            raise SimulationError(f"'{problem[0].strip()}' in {log}")
-        if not re.search(rf"(?m)^{DONE}\s*$", text):
-            raise SimulationError(f"{name}.sp did not finish, see {log}")
-        if store is not None:
-            store(text)
-        return text, minutes
+    # CPU time of this ngspice alone, since a bench may run several at once
+    with slot(), open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    minutes = usage.ru_utime / 60
+    with open(folder / "cpu.txt", "a") as table:
+        table.write(f"{name} {minutes:.2f}\n")
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {name}.sp, see {log}")
+    problem = PROBLEM.search(text)
+    if problem:
+        raise SimulationError(f"'{problem[0].strip()}' in {log}")
+    if not re.search(rf"(?m)^{DONE}\s*$", text):
+        raise SimulationError(f"{name}.sp did not finish, see {log}")
+    return text, minutes
 
 
 def echoed(text, key):
