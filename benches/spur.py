@@ -157,6 +157,7 @@ xvaractor vctrl 0 cap_cmim w={side:.4e} l={side:.4e}
 * diode loads of the other bias outputs, flag inputs
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcml_load ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=2u ng=1
+xtrack_load ib_track ib_track 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xlate_load late_q late_qn ref late hi vbench 0 sg13g2_dfrbp_1
 xearly_load early_q early_qn fb early hi vbench 0 sg13g2_dfrbp_1
 
@@ -173,7 +174,10 @@ echo RUN DONE
 .end
 """
     context.run(name, deck)
-    return read_wrdata(context.folder / f"{name}.dat", ["v(ref)", "v(vctrl)", "v(upb)", "v(dn)", "i(vpump)"])
+    wave = read_wrdata(context.folder / f"{name}.dat", ["v(ref)", "v(vctrl)", "v(upb)", "v(dn)", "i(vpump)"])
+    if wave["time"][-1] < 2e-9 + cycles * PERIOD:
+        raise BenchError(f"{name} ended at {wave['time'][-1] * 1e9:.2f} ns")
+    return wave
 
 
 def net_charge(wave, vdd):
@@ -234,8 +238,6 @@ def main():
         name = "spur_ripple" if attempt == 0 else f"spur_ripple_{attempt}"
         wave = ripple_run(context, name, vctrl, code, lag, load, CYCLES)
         t = wave["time"]
-        if t[-1] < 2e-9 + CYCLES * PERIOD:
-            raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
         residual = net_charge(wave, vdd)
         if abs(residual) <= tolerance:
             break
@@ -266,8 +268,6 @@ def main():
         cycles *= 2
         wave = ripple_run(context, f"spur_ripple_{cycles}_cycles", vctrl, code, lag, load, cycles)
         t = wave["time"]
-        if t[-1] < 2e-9 + cycles * PERIOD:
-            raise BenchError(f"ripple run ended at {t[-1] * 1e9:.2f} ns")
     dbc = spur.sideband_dbc(amplitude, gain, F_REF, OUTPUT_DIVIDE)
     pulse = on_time(wave, vdd, t[-1] - 3 * PERIOD)
     print(f"CPU {context.minutes:.2f} min", file=sys.stderr)
