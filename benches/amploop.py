@@ -77,6 +77,7 @@ def loads():
     return """Xbias vdd 0 en ib_cp ib ib_cml ib_track bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMtrack ib_track ib_track 0 0 sg13_lv_nmos w=2u l=1u ng=1
 """ + divider_loads()
 
 

@@ -68,6 +68,7 @@ xout vdd 0 q qb out_p out_n ib_cml cml_buf
 Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMtrack ib_track ib_track 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * The TSPC cells have no DC solution of their own at ss and -40 C, so the run starts from uic.
 .ic v(vdd)={vdd} v(vdd_osc)={vdd} v(g_p)={VBIAS} v(g_n)={VBIAS} v(tank_p)={VBIAS} v(tank_n)={VBIAS}

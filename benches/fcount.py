@@ -69,6 +69,7 @@ xout vdd 0 q qb out_p out_n ib_cml cml_buf
 Xbias vdd 0 hi ib_cp ib_amp ib_cml ib_track bias_cgm
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMtrack ib_track ib_track 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * enable from a kit cell, as the logic's flip-flop drives it
 Ven enable 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + 50e-12:.4e} {{vdd}} {en_fall:.4e} {{vdd}} {en_fall + 50e-12:.4e} 0)

@@ -48,6 +48,7 @@ Cvaractor vctrl 0 2p
 * diode loads of the other bias outputs, as in their blocks
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u
 xcml_load ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=2u
+xtrack_load ib_track ib_track 0 0 sg13_lv_nmos w=1u l=2u
 * logic inputs
 xlate_load late_q late_qn ref late vdd vdd 0 sg13g2_dfrbp_1
 xearly_load early_q early_qn fb early vdd vdd 0 sg13g2_dfrbp_1

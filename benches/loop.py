@@ -252,6 +252,7 @@ Xpfd vdd 0 ref fdiv lo up upb dn dnb late early pfd
 Xcp vdd 0 up upb dn dnb vctrl_cp hi ib_cp {icp0} {icp1} cp
 Xlf vdd 0 vctrl_cp vctrl lo lo vmid lf
 XMamp ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XMtrack ib_track ib_track 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
 * oscillator, {frozen / 1e6:.1f} MHz/V frozen, amplitude loop pole {pole / 1e6:.2f} MHz

@@ -77,6 +77,7 @@ Xvco{name} vdd 0 hi vctrl vtrack {bits(band)} ib_amp{name} ck{name} ckb{name} vc
 {divider_loads(name)}
 * pump and output buffer bias inputs
 XMcp{name} ib_cp{name} ib_cp{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XMtrack{name} ib_track{name} ib_track{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XMcml{name} ib_cml{name} ib_cml{name} 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1"""
 
 

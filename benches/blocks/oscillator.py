@@ -28,13 +28,14 @@ def divider_loads(name=""):
     return f"Cmmd{name} ck{name} 0 21f\nCdiv2{name} ckb{name} 0 9f"
 
 
-# The oscillator's loads in the loop, on nets ck, ckb, ib_cp and ib_cml.
+# The oscillator's loads in the loop, on nets ck, ckb, ib_cp, ib_cml and ib_track.
 LOADS = f"""* the MMD's first cell and div2
 {divider_loads()}
 
-* pump and output buffer bias inputs
+* pump, output buffer and tracking integrator bias inputs
 XMload ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1
-XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1"""
+XMcml ib_cml ib_cml 0 0 sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMtrack ib_track ib_track 0 0 sg13_lv_nmos w=2u l=2u ng=2"""
 VBIAS_START = 0.5
 KICK = 0.05
 # Frequency is read over three divider periods, so the divider's load pattern drops out. At ss the edges of one

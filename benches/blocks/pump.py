@@ -35,6 +35,7 @@ def _pump(name, up, dn, code, out):
     dnb = "lo" if dn == "hi" else "hi"
     return f"""xbias_{name} vdd 0 hi ib_{name} ib_amp_{name} ib_cml_{name} ib_track_{name} bias_cgm
 xamp_{name} ib_amp_{name} ib_amp_{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
+xtrack_{name} ib_track_{name} ib_track_{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcml_{name} ib_cml_{name} ib_cml_{name} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcp_{name} vdd 0 {up} {upb} {dn} {dnb} {out} hi ib_{name} {icp0} {icp1} cp
 """
@@ -95,6 +96,7 @@ xearly{index} early_q{index} early_qn{index} fb{index} early{index} hi vbench 0 
 xbias{index} vdd 0 hi ib{index} ib_amp{index} ib_cml{index} ib_track{index} bias_cgm
 xamp{index} ib_amp{index} ib_amp{index} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcml{index} ib_cml{index} ib_cml{index} 0 0 sg13_lv_nmos w=1u l=2u ng=1
+xtrack{index} ib_track{index} ib_track{index} 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xcp{index} vdd 0 up{index} upb{index} dn{index} dnb{index} out{index} hi ib{index} {icp0} {icp1} cp
 Vout{index} out{index} vctrl 0""")
     vectors = " ".join(probe.format(index=index) for index in range(len(lags)) for probe in probes)
