@@ -2489,13 +2489,13 @@ ngspice CPU minutes by bench, and those of the whole run of 7ee6f89 after the ch
      - 2.6
      - 1.8
 
-The machine was busy for 7.1 of its 8 cores on average, so the time follows the CPU. Four changes take CPU out.
+The machine was busy for 7.1 of its 8 cores on average, so the time follows the CPU. Four changes took CPU out, and three of them stay.
 
-- The loop and model benches run the same band search, tuning, frozen-gain and pump decks at each corner. A bench
-  that asks for it now takes the result of a deck that another bench of the same tree has run or is running, when
-  the two decks and every file they include are the same but for comments, by a digest of their content with the
-  kit's models and ngspice itself. The second bench waits for the first's run rather than running it again. Each
-  loop bench saves about 9 CPU minutes, and its chain starts with its own prerun.
+- The loop and model benches run the same band search, tuning, frozen-gain and pump decks at each corner. For the
+  runs of 7ee6f89 and 3073a3c a bench could take the result of a deck that another bench had run, when the two decks
+  and every file they include were the same but for comments. That saved about 9 CPU minutes a loop bench. It was
+  taken out again, since each bench's figures must come from its own runs at its corner, and the loop bench runs
+  its own decks as before.
 - The pump fault reran the drift bench at tt, about 12 CPU minutes and most of the 441 s after the specification.
   ``benches/pump_levels.py`` reads each code's current against 45 uA times (3 + code) from one operating point at
   tt, within 10 %, in seconds. It reads 0.26 to 1.89 % on the schematic and -48.2 to -48.9 % with the fault.
@@ -2508,7 +2508,7 @@ The machine was busy for 7.1 of its 8 cores on average, so the time follows the 
 The whole ``.ci/run`` of 7ee6f89 with these changes, in a clean clone with an empty HOME, passed in 3,356 s and 413.5
 CPU minutes, and ended in SIGNOFF OPEN for ``pll`` and SIGNOFF PASS for ``vco_core``. The specification took
 3,024 s and its four faults 54 s. The loop benches started 20.9 minutes in, 4 minutes earlier than before, and took
-their band search and pump runs from the model benches. The tests took 22.9 minutes beside the specification, and
+their band search and pump runs from the model benches, which they no longer do. The tests took 22.9 minutes beside the specification, and
 the drawn core's sign-off behind them took 1,969 s and ended the run. Runs that had less company took less CPU time
 each, so the bank, model and core benches also read lower. Every row reads as in the run of 61f3154 but ``ref_spur``
 at ss, which now has its figure, -92.98 dBc. The whole run of 3073a3c, which changed only documents, plots and two
@@ -2525,3 +2525,10 @@ with the ISF's gate rms at 0.576. R-36 found that figure set by how the ISF fit 
 not read apart yet, and the row stays in ``signoff/pending`` as ``vco_phase_noise_stretch``. The slice's bias
 resistors and the vlo divider put their thermal noise on the varactor's terminals, which the full slice, four times
 the gain, would make larger.
+
+The whole ``.ci/run`` of 277fa8c, with each bench on its own runs again and the bias's ib_track output loaded by a
+diode in every bench that has no ``track``, in a clean clone with ``../shared`` beside it and an empty HOME, passed in 3,463 s and 426.5 CPU minutes
+(specification 3,403 s, faults 52 s, drawn core's sign-off 2,057 s behind 22.5 minutes of tests). The loop benches
+took 103.2 CPU minutes on their own runs. The diodes on ib_track moved no row across its limit. The amplitude loop's
+margin at tt moved most, to 73.8 from 72.68 degrees. Every other row moved by at most 0.2 in its printed unit (0.2 ps
+of correction at ff, 0.1 % of agreement, 0.11 MHz of crossover at ff, 0.006 dB of peaking) or not at all. The README and datasheet give the run of 7ee6f89.

@@ -73,7 +73,7 @@ The figures below come from one whole `.ci/run` of commit 7ee6f89 in a clean clo
 machine, in ngspice, on the drawn `vco_core` extracted by Magic with its fingers merged and every other block as its
 schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V, -40 °C, bcs). The
 tracking slice is in the core with vtrack held at its centre. The run ended in SIGNOFF OPEN for `pll` and SIGNOFF
-PASS for `vco_core`, with every fault caught, in 56 minutes and 413.5 CPU minutes. The whole run of 3073a3c gave the same figures in 54 minutes and 400.7 CPU minutes. The source column says whether a figure comes from the
+PASS for `vco_core`, with every fault caught, in 56 minutes and 413.5 CPU minutes. The whole run of 3073a3c gave the same figures in 54 minutes and 400.7 CPU minutes. The whole run of 277fa8c, with each bench on its own runs and the bias's ib_track output loaded in every bench, took 58 minutes and 426.5 CPU minutes, and its rows differ from these by at most 0.2 in their printed units, but the amplitude loop's margin at tt reads 73.8 degrees. The source column says whether a figure comes from the
 transistors, from the loop model on parameters that the same bench measured at that corner, or from the RTL. Against
 the core before the slice (whole run of 4d22174) the drift window is now met both ways, the envelope settles within
 100 ns at ff, and the amplitude loop's margin at tt rose from 27.4 to 72.7 degrees.
